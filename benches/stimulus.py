@@ -1,0 +1,214 @@
+#!/usr/bin/env python3
+"""Macro bench stimulus"""
+import argparse
+import json
+import pathlib
+
+PERIOD = 10.0  # ns, 100 MHz
+EDGE = 0.2  # ns, input edges
+FIRST_EDGE = 5.0  # ns, first rising clock edge
+INPUT_DELAY = 1.0  # ns after the falling edge, inputs change while the latches are open
+WAKE_IDLE = 6  # cycles after SLEEP falls, past the access inhibit at every corner
+SETTLE = 5.0e6  # ns of clock-stopped sleep, long enough for VVSS to stop at ss_cold
+MAX_STEP = 10000.0  # ns, lets the solver stride through a sleep with the clock stopped
+CHECK_AT = 6.0  # ns after the rising edge, the limit on access time
+BITS = 16
+WORDS = 16
+
+
+def checkerboard(address):
+    """Distinct checkerboard word of each address, inverting from one address to the next"""
+    base = 0x5555 if address % 2 == 0 else 0xAAAA
+    return base ^ address * 0x0101
+
+
+class Sequence:
+    """Cycle list with clock stops and sleep events, turned into PWL sources"""
+
+    def __init__(self):
+        self.cycles = []  # (edge_ns, ce, we, address, data)
+        self.clock_stops = []  # (start_ns, end_ns), clock held low
+        self.sleep_edges = [(0.0, 0)]  # (time_ns, level)
+        self.checks = []  # (time_ns, bit, level, label)
+        self.marks = {}
+        self.windows = {}
+        self.time = FIRST_EDGE
+        self.last_read = None
+
+    def _cycle(self, ce, we, address, data):
+        self.cycles.append((self.time, ce, we, address, data))
+        edge = self.time
+        self.time += PERIOD
+        return edge
+
+    def write(self, address, data):
+        edge = self._cycle(1, 1, address, data)
+        self._check_unchanged(edge, "after write")
+        return edge
+
+    def read(self, address, expect=None):
+        edge = self._cycle(1, 0, address, 0)
+        if expect is not None:
+            for bit in range(BITS):
+                self.checks.append((edge + CHECK_AT, bit, expect >> bit & 1, f"read {address}"))
+            self.last_read = expect
+        return edge
+
+    def idle(self, count=1, check=True):
+        for _ in range(count):
+            edge = self._cycle(0, 0, 0, 0)
+            if check:
+                self._check_unchanged(edge, "after idle")
+        return self.time
+
+    def _check_unchanged(self, edge, label):
+        if self.last_read is None:
+            return
+        for bit in range(BITS):
+            self.checks.append((edge + CHECK_AT, bit, self.last_read >> bit & 1, label))
+
+    def sleep(self, level, at):
+        self.sleep_edges.append((at, level))
+
+    def stop_clock(self, duration):
+        self.clock_stops.append((self.time - PERIOD / 2, self.time - PERIOD / 2 + duration))
+        self.time += duration
+
+    def mark(self, name, value):
+        self.marks[name] = value
+
+    def window(self, name, start, end):
+        self.windows[name] = (start, end)
+
+    def end(self):
+        return self.time
+
+    # PWL output
+
+    def _clock(self):
+        points = [(0.0, 0)]
+        for edge, *_ in self.cycles:
+            points += [(edge, 0), (edge + EDGE, 1), (edge + PERIOD / 2, 1), (edge + PERIOD / 2 + EDGE, 0)]
+        return points
+
+    def _input(self, pick):
+        points = [(0.0, pick(self.cycles[0]) if self.cycles else 0)]
+        for cycle in self.cycles:
+            start = cycle[0] - PERIOD / 2 + INPUT_DELAY
+            level = pick(cycle)
+            if start > points[-1][0] + EDGE:
+                points += [(start, points[-1][1]), (start + EDGE, level)]
+        return points
+
+    def _sleep(self):
+        points = [(0.0, 0)]
+        for at, level in self.sleep_edges[1:]:
+            points += [(at, points[-1][1]), (at + EDGE, level)]
+        return points
+
+    @staticmethod
+    def _pwl(name, node, points):
+        values = " ".join(f"{time:.4f}n {'{vdd}' if level else '0'}" for time, level in points)
+        return f"v{name} {node} 0 pwl({values})"
+
+    def sources(self):
+        lines = [self._pwl("clk", "clk_in", self._clock())]
+        lines.append(self._pwl("ce", "ce_in", self._input(lambda c: c[1])))
+        lines.append(self._pwl("we", "we_in", self._input(lambda c: c[2])))
+        lines.append(self._pwl("sleep", "sleep_in", self._sleep()))
+        for bit in range(4):
+            lines.append(self._pwl(f"a{bit}", f"a{bit}_in", self._input(lambda c, b=bit: c[3] >> b & 1)))
+        for bit in range(BITS):
+            lines.append(self._pwl(f"d{bit}", f"d{bit}_in", self._input(lambda c, b=bit: c[4] >> b & 1)))
+        return lines
+
+
+def write_all(sequence):
+    for address in range(WORDS):
+        sequence.write(address, checkerboard(address))
+
+
+def read_all(sequence):
+    for address in range(WORDS):
+        sequence.read(address, checkerboard(address))
+
+
+def sleep_and_wake(sequence, entry_edge, entry_offset, settle_ns, name):
+    """SLEEP rises inside an access, the rails settle with the clock stopped, SLEEP falls"""
+    sequence.sleep(1, entry_edge + entry_offset)
+    sequence.idle(2, check=False)
+    start = sequence.time - PERIOD / 2
+    sequence.stop_clock(settle_ns)
+    release = sequence.time - PERIOD / 2
+    sequence.sleep(0, release)
+    sequence.window(name, start, release)
+    sequence.idle(WAKE_IDLE, check=False)
+
+
+def function_sequence(settle_ns):
+    sequence = Sequence()
+    sequence.idle(1, check=False)
+    write_all(sequence)
+    read_all(sequence)
+
+    # Q holds through a write and an idle cycle
+    sequence.write(0, checkerboard(0))
+    sequence.idle(1)
+
+    # sleep rising 0.5 ns into a read, then every word read back
+    edge = sequence.read(3, checkerboard(3))
+    sleep_and_wake(sequence, edge, 0.5, settle_ns, "sleep_1")
+    read_all(sequence)
+
+    # sleep rising inside the wordline pulse of a write, which must complete
+    new_word = checkerboard(5) ^ 0xFFFF
+    edge = sequence.write(5, new_word)
+    sleep_and_wake(sequence, edge, 0.9, settle_ns, "sleep_2")
+    for address in (4, 5, 6):
+        sequence.read(address, new_word if address == 5 else checkerboard(address))
+    return sequence
+
+
+def smoke_sequence():
+    sequence = Sequence()
+    sequence.idle(1, check=False)
+    sequence.write(1, checkerboard(1))
+    sequence.write(2, checkerboard(2))
+    sequence.read(1, checkerboard(1))
+    sequence.read(2, checkerboard(2))
+    sequence.idle(1)
+    return sequence
+
+
+SEQUENCES = {
+    "smoke": smoke_sequence,
+    "function": lambda: function_sequence(settle_ns=SETTLE),
+}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(SEQUENCES))
+    parser.add_argument("--out", default="build/stimulus")
+    arguments = parser.parse_args()
+    sequence = SEQUENCES[arguments.bench]()
+    out = pathlib.Path(arguments.out)
+    out.mkdir(parents=True, exist_ok=True)
+    lines = [f"* {arguments.bench} stimulus", "* Generated by benches/stimulus.py; do not edit.", ""]
+    lines += sequence.sources()
+    lines.append(f".tran 20p {sequence.end():.4f}n 0 {MAX_STEP}n")
+    for name, value in sequence.marks.items():
+        lines.append(f".param t_{name}={value:.4f}n")
+    (out / f"{arguments.bench}.sp").write_text("\n".join(lines) + "\n")
+    expected = {
+        "checks": [{"time_ns": time, "bit": bit, "level": level, "label": label} for time, bit, level, label in sequence.checks],
+        "windows": {name: list(window) for name, window in sequence.windows.items()},
+        "marks": sequence.marks,
+        "edges_ns": [cycle[0] for cycle in sequence.cycles],
+    }
+    (out / f"{arguments.bench}.json").write_text(json.dumps(expected, indent=1) + "\n")
+    print(f"wrote {out / arguments.bench}.sp: {len(sequence.cycles)} cycles, {sequence.end():.0f} ns")
+
+
+if __name__ == "__main__":
+    main()
