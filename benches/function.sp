@@ -1,4 +1,5 @@
 bigkeep16 function
+.include ../cells/bigkeep16.sp
 .include harness.sp
 .include ../build/stimulus/function.sp
 

@@ -1,13 +1,133 @@
-sa offset probe
-vsup vddp 0 {vdd}
-xinv a y vss vss vddp vddp sky130_fd_sc_hd__inv_2
-vin a 0 pwl(0 0 1n 0 1.1n {vdd})
-vss vss 0 0
+bigkeep16 sense amplifier offset
+.include ../cells/column.sp
+
+.param dv=0
+.param shift=0
+
+* supplies
+vsupply vddp 0 {vdd}
+vdrive vdrv 0 {vdd}
+
+* column under test
+* Wordlines and write pulls stay low and precharge stays off, as at the moment of sensing.
+xcolumn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vddp wbl wblb iso sae sat sab vddp vddp 0 0 column
+
+* io of the same bit
+* The data latch is held open on d low, so write gating keeps wbl and wblb low.
+xio 0 0 vddp vddp sat sab sae wbl wblb q vddp 0 io
+xload_q q vdrv 0 0 vdrv vdrv q_out sky130_fd_sc_hd__and2_1
+cwire_q q 0 20f
+
+* differential drive
+* The column keeps its bitlines inside, so the differential is set on sat and sab
+* and reaches the bitlines through the open isolation devices at the operating
+* point. The lower input sits dv below VDD as after a read, and the 200 kohm
+* feeds barely load the latch once it fires.
+vbl_level bl_level 0 {vdd - (abs(dv) - dv)/2}
+vblb_level blb_level 0 {vdd - (abs(dv) + dv)/2}
+vshift bl_shifted bl_level {shift}
+rbl_feed bl_shifted sat 200k
+rblb_feed blb_level sab 200k
+
+* isolation and enable
+* ISO and SAE take taps two kit stages apart on one chain, so that the gap
+* between them follows the corner as the product chain does.
+vstart start_in 0 pwl(0 0 50p 0 250p {vdd})
+xdrive_start start_in 0 0 vdrv vdrv start sky130_fd_sc_hd__buf_2
+xchain1 start 0 0 vdrv vdrv chain1 sky130_fd_sc_hd__inv_1
+xchain2 chain1 0 0 vdrv vdrv chain2 sky130_fd_sc_hd__inv_1
+xchain3 chain2 0 0 vdrv vdrv chain3 sky130_fd_sc_hd__clkinv_2
+xdrive_iso chain2 0 0 vdrv vdrv iso sky130_fd_sc_hd__buf_8
+xdrive_sae chain3 0 0 vdrv vdrv sae sky130_fd_sc_hd__inv_8
+
+* other columns
+* gates of the 15 other columns and 12 fF of wire on each line
+ciso_rest iso 0 66f
+csae_rest sae 0 153f
+
+* stored data
+* half the cells hold each value, so cell leakage loads both bitlines alike
+.ic v(xcolumn.xcell0.q)=0 v(xcolumn.xcell1.qb)=0 v(xcolumn.xcell2.q)=0 v(xcolumn.xcell3.qb)=0
+.ic v(xcolumn.xcell4.q)=0 v(xcolumn.xcell5.qb)=0 v(xcolumn.xcell6.q)=0 v(xcolumn.xcell7.qb)=0
+.ic v(xcolumn.xcell8.q)=0 v(xcolumn.xcell9.qb)=0 v(xcolumn.xcell10.q)=0 v(xcolumn.xcell11.qb)=0
+.ic v(xcolumn.xcell12.q)=0 v(xcolumn.xcell13.qb)=0 v(xcolumn.xcell14.q)=0 v(xcolumn.xcell15.qb)=0
+.ic v(xio.data)=0
+
 .control
 set num_threads=1
-tran 10p 3n
-meas tran tinv when v(y)=0.9 fall=1
-print vdd
-echo "probe = 1"
+save v(sat) v(sab) v(vddp) v(bl_shifted) v(blb_level) v(xcolumn.bl) v(xcolumn.blb)
+
+* search state
+setplot const
+let lower = -0.1
+let upper = 0.1
+let resolution = 1e-4
+let step = 0
+let failed = 0
+
+* bracket, then bisect
+while upper - lower > resolution
+  destroy all
+  setplot const
+  if step = 0
+    let probe = lower
+  else
+    if step = 1
+      let probe = upper
+    else
+      let probe = (lower + upper)/2
+    end
+  end
+  alterparam dv = $&probe
+  reset
+  tran 10p 2.5n
+
+  * read the decision at the end of the run
+  let last = length(time) - 1
+  let margin = v(sat)[last] - v(sab)[last]
+  let settled = abs(v(xcolumn.bl)[0] - v(xcolumn.blb)[0] - v(bl_shifted)[0] + v(blb_level)[0])
+  let full = v(vddp)[0]/2
+  let step = step + 1
+  echo "offset search step $&step: dv $&probe V, latch margin $&margin V"
+
+  * check the drive and the bracket
+  * Leakage through the feed resistors must not move the bitlines by more than
+  * the search resolution near the flip, and the ends of the range must resolve
+  * fully and in the right direction.
+  if settled > resolution + abs(probe)/100
+    echo "Error: the bitlines sit $&settled V away from the drive"
+    let failed = 1
+    break
+  end
+  if step = 1
+    if margin > -full
+      echo "Error: the latch does not resolve low at dv of -100 mV"
+      let failed = 1
+      break
+    end
+  end
+  if step = 2
+    if margin < full
+      echo "Error: the latch does not resolve high at dv of +100 mV"
+      let failed = 1
+      break
+    end
+  end
+
+  * narrow the interval
+  if step > 2
+    if margin > 0
+      let upper = probe
+    else
+      let lower = probe
+    end
+  end
+end
+
+* offset
+if failed = 0
+  let offset_mv = 1000*(lower + upper)/2
+  print offset_mv
+end
 .endc
 .end

@@ -9,8 +9,9 @@ EDGE = 0.2  # ns, input edges
 FIRST_EDGE = 5.0  # ns, first rising clock edge
 INPUT_DELAY = 1.0  # ns after the falling edge, inputs change while the latches are open
 WAKE_IDLE = 6  # cycles after SLEEP falls, past the access inhibit at every corner
-SETTLE = 5.0e6  # ns of clock-stopped sleep, long enough for VVSS to stop at ss_cold
-MAX_STEP = 10000.0  # ns, lets the solver stride through a sleep with the clock stopped
+SETTLE = 20000.0  # ns of clock-stopped sleep, twice the settling of VVSS at ss_cold
+MEASURE_CYCLES = 8  # cycles of a current window
+MAX_STEP = 50.0  # ns, lets the solver stride through a sleep with the clock stopped
 CHECK_AT = 6.0  # ns after the rising edge, the limit on access time
 BITS = 16
 WORDS = 16
@@ -34,6 +35,7 @@ class Sequence:
         self.windows = {}
         self.time = FIRST_EDGE
         self.last_read = None
+        self.last_data = 0
 
     def _cycle(self, ce, we, address, data):
         self.cycles.append((self.time, ce, we, address, data))
@@ -42,12 +44,13 @@ class Sequence:
         return edge
 
     def write(self, address, data):
+        self.last_data = data
         edge = self._cycle(1, 1, address, data)
         self._check_unchanged(edge, "after write")
         return edge
 
     def read(self, address, expect=None):
-        edge = self._cycle(1, 0, address, 0)
+        edge = self._cycle(1, 0, address, self.last_data)
         if expect is not None:
             for bit in range(BITS):
                 self.checks.append((edge + CHECK_AT, bit, expect >> bit & 1, f"read {address}"))
@@ -56,7 +59,7 @@ class Sequence:
 
     def idle(self, count=1, check=True):
         for _ in range(count):
-            edge = self._cycle(0, 0, 0, 0)
+            edge = self._cycle(0, 0, 0, self.last_data)
             if check:
                 self._check_unchanged(edge, "after idle")
         return self.time
@@ -169,6 +172,59 @@ def function_sequence(settle_ns):
     return sequence
 
 
+def read_sequence():
+    sequence = Sequence()
+    sequence.idle(1, check=False)
+    sequence.write(0, 0x5555)
+    sequence.write(WORDS - 1, 0xAAAA)
+    sequence.read(0, 0x5555)
+
+    # every Q bit toggles in both directions, on the decoder's two end rows
+    sequence.mark("toggle_1", sequence.read(WORDS - 1, 0xAAAA))
+    sequence.mark("toggle_2", sequence.read(0, 0x5555))
+    sequence.idle(1)
+    return sequence
+
+
+def sleep_sequence():
+    sequence = Sequence()
+    sequence.idle(1, check=False)
+    write_all(sequence)
+    sequence.idle(1, check=False)
+
+    # settle with the clock stopped, then measure with it running
+    sequence.sleep(1, sequence.time - PERIOD / 2)
+    sequence.idle(2, check=False)
+    start = sequence.time - PERIOD / 2
+    sequence.stop_clock(SETTLE)
+    sequence.window("settle", start, sequence.time - PERIOD / 2)
+    start = sequence.time - PERIOD / 2
+    sequence.idle(MEASURE_CYCLES, check=False)
+    sequence.window("measure", start, sequence.time - PERIOD / 2)
+    sequence.sleep(0, sequence.time - PERIOD / 2)
+    sequence.idle(WAKE_IDLE, check=False)
+    read_all(sequence)
+    return sequence
+
+
+def supply_sequence():
+    sequence = Sequence()
+    sequence.idle(1, check=False)
+    sequence.write(0, 0x5555)
+    sequence.write(1, 0xAAAA)
+    sequence.read(0, 0x5555)
+
+    # writes and reads of inverting checkerboards, every bitline and Q toggling
+    start = sequence.time - PERIOD / 2
+    for step in range(MEASURE_CYCLES // 2):
+        word = 0xAAAA if step % 2 == 0 else 0x5555
+        sequence.write(2 + step % 2, word)
+        sequence.read(1 - step % 2, word)
+    sequence.window("measure", start, sequence.time - PERIOD / 2)
+    sequence.idle(1, check=False)
+    return sequence
+
+
 def smoke_sequence():
     sequence = Sequence()
     sequence.idle(1, check=False)
@@ -182,6 +238,9 @@ def smoke_sequence():
 
 SEQUENCES = {
     "smoke": smoke_sequence,
+    "read": read_sequence,
+    "sleep": sleep_sequence,
+    "supply": supply_sequence,
     "function": lambda: function_sequence(settle_ns=SETTLE),
 }
 
@@ -205,6 +264,7 @@ def main():
         "windows": {name: list(window) for name, window in sequence.windows.items()},
         "marks": sequence.marks,
         "edges_ns": [cycle[0] for cycle in sequence.cycles],
+        "reads_ns": [cycle[0] for cycle in sequence.cycles if cycle[1] and not cycle[2]],
     }
     (out / f"{arguments.bench}.json").write_text(json.dumps(expected, indent=1) + "\n")
     print(f"wrote {out / arguments.bench}.sp: {len(sequence.cycles)} cycles, {sequence.end():.0f} ns")

@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
-"""Bit-cell 3-sigma shifts"""
+"""Bit-cell 3-sigma cells"""
+import argparse
 import math
+import os
 import pathlib
 import re
 import sys
@@ -8,19 +10,16 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CELL = ROOT / "cells" / "bitcell.sp"
-SENSITIVITY = ROOT / "benches" / "bitcell_sensitivity.toml"
+TABLE = ROOT / "benches" / "bitcell_sensitivity.toml"
 OUTPUT = ROOT / "benches" / "bitcell_3sigma.sp"
-
-# kit mismatch coefficients (sw_mm_vth0_*, V um)
-MISMATCH_VTH0 = {
-    "sky130_fd_pr__nfet_01v8": 3.356e-3,
-    "sky130_fd_pr__pfet_01v8": 5.856e-3,
-}
+KIT = pathlib.Path("sky130A", "libs.tech", "combined", "continuous")
+SIGMAS = 3.0
 
 DIRECTIONS = {
-    "read": ("bitcell_read3s", "read static noise margin, cell holding q low"),
-    "write": ("bitcell_write3s", "write trip voltage of bl, cell holding q high"),
+    "read": ("bitcell_read3s", "read static noise margin, q low"),
+    "write": ("bitcell_write3s", "write trip voltage of blb, q low written high"),
 }
+MARGINS = {"read": "read_snm_v", "write": "write_trip_v"}
 
 
 class InputError(Exception):
@@ -29,7 +28,11 @@ class InputError(Exception):
 
 def parse_cell(path=CELL):
     """Return the bit cell's ports and its devices in netlist order."""
-    text = pathlib.Path(path).read_text()
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise InputError(f"{path}: {error}") from error
     ports = None
     devices = []
     for line in text.splitlines():
@@ -51,33 +54,116 @@ def parse_cell(path=CELL):
     if ports is None or len(devices) != 6:
         raise InputError(f"{path}: expected subckt bitcell with 6 devices")
     for device in devices:
-        if device["model"] not in MISMATCH_VTH0:
-            raise InputError(f"{path}: no mismatch coefficient for {device['model']}")
         for key in ("w", "l"):
             if key not in device["params"]:
                 raise InputError(f"{path}: {device['name']} has no {key}")
+        if "m" in device["params"] or "mult" in device["params"]:
+            raise InputError(f"{path}: {device['name']} has a multiplier, which shares one mismatch draw")
     return ports, devices
 
 
-def sigma_vth(model, w, l, mult=1):
-    """Threshold sigma in volts of one device, w and l in um.
-
-    nfet_01v8 multiplies its mismatch term by the size factors of its
-    delvto expression, pfet_01v8 adds it after them.
-    """
-    if w <= 0 or l <= 0 or mult <= 0:
-        raise InputError(f"size must be positive: w={w} l={l} mult={mult}")
-    pelgrom = MISMATCH_VTH0[model] / math.sqrt(l * w * mult)
-    if model == "sky130_fd_pr__nfet_01v8":
-        return pelgrom * size_factor_nfet(w, l)
-    return pelgrom
+def is_pmos(model):
+    return "pfet" in model
 
 
-def size_factor_nfet(w, l):
-    return (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965) * (0.001 * 56 / (w * l) + 0.999)
+# kit mismatch
+
+class Kit:
+    """Threshold mismatch of the kit's devices, from their delvto expressions."""
+
+    def __init__(self, global_text, fet_text):
+        self.coefficients = {
+            name.lower(): float(value)
+            for name, value in re.findall(r"(?im)^\+\s*(sw_mm_vth0_\w+)\s*=\s*([-+0-9.eE]+)", global_text)
+        }
+        self.fet_text = fet_text
+        self.blocks = {}
+
+    @classmethod
+    def from_pdk(cls, root=None):
+        root = root or os.environ.get("PDK_ROOT")
+        if not root:
+            raise InputError("PDK_ROOT is not set, so the kit's mismatch expressions cannot be read")
+        folder = pathlib.Path(root) / KIT
+        try:
+            return cls((folder / "models_global.spice").read_text(), (folder / "models_fet.spice").read_text())
+        except OSError as error:
+            raise InputError(f"kit models: {error}") from error
+
+    def block(self, model):
+        """Parameters of the model's subckt, up to its first .model card."""
+        if model not in self.blocks:
+            start = re.search(rf"(?im)^\.subckt\s+{re.escape(model)}\s", self.fet_text)
+            if not start:
+                raise InputError(f"the kit has no subckt {model}")
+            end = re.search(r"(?im)^\.(model|ends)\b", self.fet_text[start.end():])
+            body = self.fet_text[start.end():start.end() + (end.start() if end else 0)]
+            params = {}
+            for line in body.splitlines():
+                line = line.split(";")[0].strip()
+                if line.startswith("+") or line.lower().startswith(".param"):
+                    for name, value in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|'[^']*'|\S+)", line):
+                        params[name.lower()] = value.strip("{}'")
+            if "delvto" not in params:
+                raise InputError(f"subckt {model} of the kit has no delvto")
+            self.blocks[model] = params
+        return self.blocks[model]
+
+    def delvto(self, model, w, l, draw, mult=1):
+        """delvto of one device at a draw of the mismatch gaussian, typical corner."""
+        params = self.block(model)
+        fixed = {"w": w, "l": l, "mult": mult, "mismatch_factor": 1.0, "mc_mm_switch": 1.0, "gaussian_draw": draw, "square_root": math.sqrt}
+
+        class Names(dict):
+            def __missing__(names, key):
+                key = key.lower()
+                if key in fixed:
+                    return fixed[key]
+                if key in self.coefficients:
+                    return self.coefficients[key]
+                if key in params:
+                    return evaluate(params[key], names)
+                if key.startswith("sw_"):
+                    return 0.0
+                raise InputError(f"{model}: delvto uses {key}, which is neither a size nor a kit switch")
+
+        return evaluate(params["delvto"], Names())
+
+    def sigma(self, model, w, l, mult=1):
+        if w <= 0 or l <= 0 or mult <= 0:
+            raise InputError(f"size must be positive: w={w} l={l} mult={mult}")
+        return abs(self.delvto(model, w, l, 1.0, mult) - self.delvto(model, w, l, 0.0, mult))
+
+    def pelgrom(self, model, w, l):
+        key = f"sw_mm_vth0_{model}".lower()
+        if key not in self.coefficients:
+            raise InputError(f"the kit has no mismatch coefficient {key}")
+        return self.coefficients[key] / math.sqrt(w * l)
 
 
-def worst_shifts(sigmas, sensitivities, count=3.0):
+def evaluate(expression, names):
+    """Value of a kit expression; names resolves every parameter it uses."""
+    text = re.sub(r"(?i)agauss\s*\([^)]*\)", "gaussian_draw", expression)
+    text = re.sub(r"(?i)\bsqrt\s*\(", "square_root(", text)
+    if not re.fullmatch(r"[\w\s.+\-*/()]*", text):
+        raise InputError(f"cannot evaluate the kit expression {expression}")
+    try:
+        return float(eval(text, {"__builtins__": {}}, names))
+    except (ArithmeticError, SyntaxError, TypeError, ValueError) as error:
+        raise InputError(f"cannot evaluate the kit expression {expression}: {error}") from error
+
+
+def device_size(device):
+    return float(device["params"]["w"]), float(device["params"]["l"])
+
+
+def device_sigmas(devices, kit):
+    return {device["name"]: kit.sigma(device["model"], *device_size(device)) for device in devices}
+
+
+# worst direction
+
+def worst_shifts(sigmas, sensitivities, count=SIGMAS):
     """Threshold shifts in volts that lower the margin by count sigma.
 
     shift_i = -count sigma_i (sigma_i s_i) / sqrt(sum_j (sigma_j s_j)^2)
@@ -88,125 +174,193 @@ def worst_shifts(sigmas, sensitivities, count=3.0):
     norm = math.sqrt(sum(value * value for value in weighted.values()))
     if not norm > 0:
         raise InputError("every sensitivity is zero")
-    return {name: -count * sigmas[name] * weighted[name] / norm for name in sigmas}
+    # Adding zero turns a negative zero into a plain one for the printed cell.
+    return {name: -count * sigmas[name] * weighted[name] / norm + 0.0 for name in sigmas}
 
 
-def read_sensitivities(path=SENSITIVITY, devices=None):
-    """Return {direction: {device: margin volts per threshold volt}}."""
+# sensitivity log and table
+
+def number(text, where):
     try:
-        data = tomllib.loads(pathlib.Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise InputError(f"{path}: {error}") from error
-    result = {}
+        value = float(text)
+    except ValueError:
+        raise InputError(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise InputError(f"{where}: {text!r} is not finite")
+    return value
+
+
+def read_log(text, names):
+    """Margins and sensitivities that the sensitivity bench printed."""
+    wanted = {"supply_v", *MARGINS.values(), *(f"s_{direction}_{name}" for direction in DIRECTIONS for name in names)}
+    found = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if not match or match[1].lower() not in wanted:
+            continue
+        key = match[1].lower()
+        if key in found:
+            raise InputError(f"run log: {key} is printed twice")
+        found[key] = match[2]
+    circuit = re.search(r"(?m)^Circuit: \* \S+ at (\w+),", text)
+    temperature = re.search(r"Doing analysis at TEMP = (\S+)", text)
+    if not circuit or not temperature:
+        raise InputError("run log: no circuit title or analysis temperature, so it is no sensitivity run")
+    data = {
+        "corner": circuit[1],
+        "temp_c": number(temperature[1], "run log temperature"),
+        "supply_v": number(found.get("supply_v", "missing"), "run log supply_v"),
+    }
+    for direction in DIRECTIONS:
+        margin = MARGINS[direction]
+        data[direction] = {
+            "margin_v": number(found.get(margin, "missing"), f"run log {margin}"),
+            "sensitivity": {
+                name: number(found.get(f"s_{direction}_{name}", "missing"), f"run log s_{direction}_{name}")
+                for name in names
+            },
+        }
+    return data
+
+
+def table_text(data):
+    lines = [
+        "# Bit-cell margin sensitivities",
+        "# Written by benches/three_sigma.py --log from a run of benches/bitcell_sensitivity.sp.",
+        "",
+        f'corner = "{data["corner"]}"',
+        f"temp_c = {data['temp_c']:g}",
+        f"supply_v = {data['supply_v']:g}",
+    ]
+    for direction in DIRECTIONS:
+        lines += ["", f"[{direction}]", f"margin_v = {data[direction]['margin_v']:g}", "", f"[{direction}.sensitivity]"]
+        lines += [f"{name} = {value:g}" for name, value in data[direction]["sensitivity"].items()]
+    return "\n".join(lines) + "\n"
+
+
+def read_table(text, names, where="table"):
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise InputError(f"{where}: {error}") from error
+    for key in ("corner", "temp_c", "supply_v"):
+        if key not in data:
+            raise InputError(f"{where}: no {key}")
     for direction in DIRECTIONS:
         table = data.get(direction)
-        if not isinstance(table, dict):
-            raise InputError(f"{path}: no [{direction}] table")
-        values = table.get("sensitivity")
-        if not isinstance(values, dict):
-            raise InputError(f"{path}: no [{direction}.sensitivity] table")
-        names = devices if devices is not None else list(values)
-        result[direction] = {}
-        for name in names:
-            value = values.get(name)
+        if not isinstance(table, dict) or not isinstance(table.get("sensitivity"), dict):
+            raise InputError(f"{where}: no [{direction}.sensitivity] table")
+        values = table["sensitivity"]
+        if set(values) != set(names):
+            raise InputError(f"{where}: [{direction}.sensitivity] lists {sorted(values)}, the cell has {sorted(names)}")
+        for name, value in values.items():
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise InputError(f"{path}: [{direction}.sensitivity] {name} is missing or not a number")
-            result[direction][name] = float(value)
-        extra = set(values) - set(names)
-        if extra:
-            raise InputError(f"{path}: [{direction}.sensitivity] has unknown devices {sorted(extra)}")
-    return result
+                raise InputError(f"{where}: [{direction}.sensitivity] {name} is not a number")
+        table["sensitivity"] = {name: float(values[name]) for name in names}
+    return data
 
 
-def is_pmos(model):
-    return "pfet" in model
+# generated cell
 
-
-def gate_offset(device, shift):
-    """Gate-source voltage that shifts the device threshold magnitude by shift."""
-    return shift if is_pmos(device["model"]) else -shift
-
-
-def cell_subckt(name, ports, devices, offsets, comments=()):
+def cell_subckt(name, ports, devices, shifts, comments=()):
     """Bit cell copy with a DC source in series with each gate.
 
-    offsets maps device name to the source value as SPICE text. The
-    source raises the device gate above its net by that value.
+    A source lowers an NMOS gate or raises a PMOS gate by its value, so the
+    value is the device's threshold shift and a positive one weakens it.
     """
     lines = [f".subckt {name} {' '.join(ports)}"]
     lines += [f"* {comment}" for comment in comments]
     for device in devices:
         drain, gate, source, body = device["nodes"]
         inner = f"gate_{device['name']}"
+        ends = (inner, gate) if is_pmos(device["model"]) else (gate, inner)
         params = " ".join(f"{key}={value}" for key, value in device["params"].items())
-        lines.append(f"vshift_{device['name']} {inner} {gate} dc {offsets[device['name']]}")
+        lines.append(f"vshift_{device['name']} {ends[0]} {ends[1]} dc {shifts[device['name']]:.5f}")
         lines.append(f"x{device['name']} {drain} {inner} {source} {body} {device['model']} {params}")
     lines.append(f".ends {name}")
     return lines
 
 
-def device_sigmas(devices):
-    return {
-        device["name"]: sigma_vth(device["model"], float(device["params"]["w"]), float(device["params"]["l"]))
-        for device in devices
-    }
+def sigma_note(device, kit):
+    w, l = device_size(device)
+    model = device["model"]
+    pelgrom = kit.pelgrom(model, w, l)
+    sigma = kit.sigma(model, w, l)
+    coefficient = kit.coefficients[f"sw_mm_vth0_{model}".lower()]
+    kind = model.removeprefix("sky130_fd_pr__")
+    return (
+        f"{device['name']}: {kind} {w:g} x {l:g} um, {coefficient * 1e3:.3f} mV um / sqrt({w * l:.4f} um2)"
+        f" = {pelgrom * 1e3:.2f} mV, x {sigma / pelgrom:.3f} = {sigma * 1e3:.2f} mV"
+    )
 
 
-def sigma_note(device):
-    w = float(device["params"]["w"])
-    l = float(device["params"]["l"])
-    coefficient = MISMATCH_VTH0[device["model"]]
-    sigma = sigma_vth(device["model"], w, l)
-    base = f"{coefficient * 1e3:.3f} mV um / sqrt({w} um x {l} um)"
-    if is_pmos(device["model"]):
-        return f"{device['name']}: {base} = {sigma * 1e3:.2f} mV"
-    factor = size_factor_nfet(w, l)
-    return f"{device['name']}: {base} x size factor {factor:.3f} = {sigma * 1e3:.2f} mV"
-
-
-def generate(cell=CELL, sensitivity=SENSITIVITY):
+def generate(table_text_in, cell=CELL, kit=None):
+    kit = kit or Kit.from_pdk()
     ports, devices = parse_cell(cell)
     names = [device["name"] for device in devices]
-    sigmas = device_sigmas(devices)
-    measured = read_sensitivities(sensitivity, names)
+    sigmas = device_sigmas(devices, kit)
+    data = read_table(table_text_in, names)
 
     lines = [
-        "* bit cells with 3-sigma threshold shifts",
-        "* Generated by benches/three_sigma.py from cells/bitcell.sp and benches/bitcell_sensitivity.toml; edit those, not this file.",
-        "*",
-        "* Threshold sigma from the kit's delvto expression, mult 1 and mismatch_factor 1.",
-        "* nfet_01v8 carries its size factors (0.064/l+0.992)(0.245/w+0.965)(0.056/(w l)+0.999) on the mismatch term.",
+        "* 3-sigma bit cells, generated by benches/three_sigma.py from cells/bitcell.sp and benches/bitcell_sensitivity.toml",
+        "",
+        "* threshold sigma",
+        "* One draw of the kit's delvto mismatch term, mismatch_factor 1, mult 1: sw_mm_vth0 / sqrt(w l),",
+        "* times the size factors that nfet_01v8 wraps around the term. pfet_01v8 adds its term after",
+        "* its factors, so its factor is 1.",
     ]
-    lines += [f"* {sigma_note(device)}" for device in devices]
-    lines.append("* A positive shift raises the threshold magnitude, so it weakens the device.")
+    lines += [f"* {sigma_note(device, kit)}" for device in devices]
+    lines += [
+        "",
+        "* worst direction",
+        f"* Sensitivities s from benches/bitcell_sensitivity.sp at {data['corner']}, {data['temp_c']:g} C,"
+        f" {data['supply_v']:g} V; shift_i = -3 sigma_i (sigma_i s_i) / sqrt(sum (sigma_j s_j)^2).",
+    ]
 
     for direction, (name, margin) in DIRECTIONS.items():
-        shifts = worst_shifts(sigmas, measured[direction])
-        loss = sum(measured[direction][device] * shifts[device] for device in names)
-        comments = [f"worst {direction} direction of the {margin}"]
+        sensitivity = data[direction]["sensitivity"]
+        shifts = worst_shifts(sigmas, sensitivity)
+        loss = sum(sensitivity[device] * shifts[device] for device in names)
+        comments = [f"{margin}, {data[direction]['margin_v'] * 1e3:.1f} mV without shifts"]
         comments += [
-            f"{device}: s = {measured[direction][device]:+.4f} V/V, shift = {shifts[device] * 1e3:+.2f} mV"
+            f"{device}: s = {sensitivity[device]:+.4f} V/V, shift = {shifts[device] * 1e3:+.2f} mV"
             for device in names
         ]
-        comments.append(f"linear margin loss {loss * 1e3:+.1f} mV")
-        offsets = {device["name"]: f"{gate_offset(device, shifts[device['name']]):.5f}" for device in devices}
+        comments.append(f"linear margin change {loss * 1e3:+.1f} mV")
         lines.append("")
-        lines += cell_subckt(name, ports, devices, offsets, comments)
+        lines += cell_subckt(name, ports, devices, shifts, comments)
     return "\n".join(lines) + "\n"
 
 
-def main():
-    print(f"reading {CELL.relative_to(ROOT)} and {SENSITIVITY.relative_to(ROOT)}")
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the 3-sigma bit cells.")
+    parser.add_argument("--log", type=pathlib.Path, help="run log of the sensitivity bench; rewrites the table first")
+    args = parser.parse_args(argv)
     try:
-        text = generate()
+        if args.log:
+            print(f"reading {args.log}")
+            _, devices = parse_cell()
+            try:
+                log = args.log.read_text()
+            except OSError as error:
+                raise InputError(f"{args.log}: {error}") from error
+            data = read_log(log, [device["name"] for device in devices])
+            TABLE.write_text(table_text(data))
+            print(f"wrote {TABLE.relative_to(ROOT)}")
+        print(f"reading {CELL.relative_to(ROOT)}, {TABLE.relative_to(ROOT)} and the kit's delvto expressions")
+        try:
+            table = TABLE.read_text()
+        except OSError as error:
+            raise InputError(f"{TABLE.relative_to(ROOT)}: {error}") from error
+        text = generate(table)
     except InputError as error:
         print(f"three_sigma: {error}", file=sys.stderr)
         return 1
     OUTPUT.write_text(text)
     print(f"wrote {OUTPUT.relative_to(ROOT)}")
     for line in text.splitlines():
-        if re.match(r"\* (\w+: |worst|linear)", line):
-            print(line[2:])
+        if re.match(r"\* (\w+: |linear)", line) or line.startswith(".subckt"):
+            print(line.lstrip("* "))
     return 0
 
 

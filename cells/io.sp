@@ -6,8 +6,8 @@ xdata_latch d dl dl_n lat lat_n vddp vss latch
 
 * write gating
 * wbl pulls BL low to write a 0, wblb pulls BLB low to write a 1
-xwrite_bl wden_n dl wbl vddp vss nor2 wn=0.84 wp=2.52
-xwrite_blb wden_n dl_n wblb vddp vss nor2 wn=0.84 wp=2.52
+xwrite_bl wden_n dl wbl vddp vss nor2 wn=0.42 wp=1.26
+xwrite_blb wden_n dl_n wblb vddp vss nor2 wn=0.42 wp=1.26
 
 * sense outputs
 * one small inverter a side keeps the latch nodes of the amplifier lightly and evenly loaded
@@ -16,10 +16,10 @@ xsense_b sab fell_b vddp vss inverter
 
 * output latch
 * Only sae opens the set and reset stacks, so writes and idle cycles leave Q alone.
-xreset_sae data sae reset_mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=1.3
-xreset_in reset_mid fell_t vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.15 as=0.29 pd=1.3 ps=2.58
-xset_sae data_n sae set_mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=1.3
-xset_in set_mid fell_b vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.15 as=0.29 pd=1.3 ps=2.58
+xreset_sae data sae reset_mid vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.09 pd=1.78 ps=0.9
+xreset_in reset_mid fell_t vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.09 as=0.174 pd=0.9 ps=1.78
+xset_sae data_n sae set_mid vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.09 pd=1.78 ps=0.9
+xset_in set_mid fell_b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.09 as=0.174 pd=0.9 ps=1.78
 xhold_t data data_n vddp vss inverter wn=0.42 wp=0.42
 xhold_b data_n data vddp vss inverter wn=0.42 wp=0.42
 

@@ -30,41 +30,40 @@ xwlen_n act read_kill_n write_kill_n wlen_n vddp vss nand3
 xwlen wlen_n wlen vddp vss inverter wn=1 wp=2
 
 * dummy wordline
-* The dummy path copies the enable gate, one row gate and one driver, and its line
-* carries the 32 access gates, clamp and wire of a real wordline, so the chain
-* below starts when a real wordline has risen at every corner.
-xdummy_en_n act vddp vddp dummy_en_n vddp vss nand3
-xdummy_en dummy_en_n dummy_en vddp vss inverter wn=1 wp=2
-xdummy_en_load_n dummy_en vss vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=41 ps=41
-xdummy_en_load_p dummy_en vddp vddp vddp sky130_fd_pr__pfet_01v8 w=13.4 l=0.15 ad=3.9 as=3.9 pd=28 ps=28
-cdummy_en_wire dummy_en vss 10f
-xdummy_row vddp vddp dummy_en dummy_wl_n vddp vss nand3
-xdummy_drive dummy_wl_n dummy_wl vddp vss inverter wn=1 wp=3
-xdummy_access dummy_wl vss vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.18 ad=1.95 as=1.95 pd=22.7 ps=22.7
+* The dummy path is a half-size copy of the enable gate, one row gate and one driver,
+* and its line carries half the 32 access gates and wire of a real wordline, so the
+* chain below starts when a real wordline has risen at every corner.
+xdummy_en_n act vddp vddp dummy_en_n vddp vss nand3 wn=0.63 wp=0.42
+xdummy_en dummy_en_n dummy_en vddp vss inverter wn=0.5 wp=1
+xdummy_en_load_n dummy_en vss vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xdummy_en_load_p dummy_en vddp vddp vddp sky130_fd_pr__pfet_01v8 w=6.7 l=0.15 ad=1.95 as=1.95 pd=14.2 ps=14.2
+cdummy_en_wire dummy_en vss 5f
+xdummy_row vddp vddp dummy_en dummy_wl_n vddp vss nand3 wn=0.63 wp=0.42
+xdummy_drive dummy_wl_n dummy_wl vddp vss inverter wn=0.5 wp=1.5
+xdummy_access dummy_wl vss vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.18 ad=0.97 as=0.97 pd=11.4 ps=11.4
 xdummy_clamp dummy_wl vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-cdummy_wire dummy_wl vss 8f
+cdummy_wire dummy_wl vss 4f
 
 * sense chain
 xchain1 dummy_wl chain1 vddp vss inverter
 xchain2 chain1 chain2 vddp vss inverter
 xchain3 chain2 chain3 vddp vss inverter
 xchain4 chain3 chain4 vddp vss inverter
-xchain5 chain4 chain5 vddp vss inverter
-xchain6 chain5 chain6 vddp vss inverter
 
 * read taps
-* The wordline starts to fall at chain2, isolation follows at chain4 and the tail
-* at chain6. act also gates sae, so the tail turns off before isolation reopens.
-xread_kill_n chain2 wel_n read_kill_n vddp vss nand2
-xiso_n chain4 wel_n iso_n vddp vss nand2
+* The wordline starts to fall as soon as the dummy wordline is up, so the bitlines
+* develop for the five gates of the kill path only. Isolation follows at chain2 and
+* the tail at chain4. act also gates sae, so the tail turns off before isolation reopens.
+xread_kill_n dummy_wl wel_n read_kill_n vddp vss nand2
+xiso_n chain2 wel_n iso_n vddp vss nand2
 xiso iso_n iso vddp vss inverter wn=2 wp=4
-xsae_n chain6 wel_n act sae_n vddp vss nand3
+xsae_n chain4 wel_n act sae_n vddp vss nand3
 xsae sae_n sae vddp vss inverter wn=3 wp=6
 
 * write end
-* A write keeps its wordline for four more loaded stages, then ends before
+* A write keeps its wordline for six more loaded stages, then ends before
 * precharge, which starts only when clk falls.
-xwchain1 chain6 wchain1 vddp vss inverter
+xwchain1 chain4 wchain1 vddp vss inverter
 cwchain1 wchain1 vss 10f
 xwchain2 wchain1 wchain2 vddp vss inverter
 cwchain2 wchain2 vss 10f
@@ -72,10 +71,21 @@ xwchain3 wchain2 wchain3 vddp vss inverter
 cwchain3 wchain3 vss 10f
 xwchain4 wchain3 wchain4 vddp vss inverter
 cwchain4 wchain4 vss 10f
-xwrite_kill_n wchain4 wel write_kill_n vddp vss nand2
+xwchain5 wchain4 wchain5 vddp vss inverter
+cwchain5 wchain5 vss 10f
+xwchain6 wchain5 wchain6 vddp vss inverter
+cwchain6 wchain6 vss 10f
+xwrite_kill_n wchain6 wel write_kill_n vddp vss nand2
+
+* write driver end
+* WDEN drops three stages after the kill, once the wordline is down, so neither
+* the cell nor the precharge at clk fall ever fights the write pair.
+xwchain7 wchain6 wchain7 vddp vss inverter
+xwchain8 wchain7 wchain8 vddp vss inverter
+xwchain9 wchain8 wchain9 vddp vss inverter
 
 * write enable
-xwden_x act wel wden_x vddp vss nand2
+xwden_x act wel wchain9 wden_x vddp vss nand3
 xwden wden_x wden vddp vss inverter wn=0.84 wp=1.68
 xwden_n wden wden_n vddp vss inverter wn=2 wp=4
 .ends timing

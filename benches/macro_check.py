@@ -1,0 +1,127 @@
+"""Function, sleep and supply figures of the macro benches"""
+import json
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import waves  # noqa: E402
+
+BITS = 16
+HIGH = 0.7  # share of VDD that reads as 1
+LOW = 0.3  # share of VDD that reads as 0
+SETTLED_MV_PER_MS = 100.0  # a rail slower than this has stopped moving
+TAIL = 0.1  # share of a sleep window over which the rail rate is taken
+
+
+def wrong_bits(data, checks, vdd):
+    """Checks whose Q is not at the expected rail, with their labels"""
+    time = data["time"]
+    wrong = []
+    for check in checks:
+        level = waves.value_at(time, waves.signal(data, f"q{check['bit']}"), check["time_ns"] * 1e-9)
+        if check["level"]:
+            good = level > HIGH * vdd
+        else:
+            good = level < LOW * vdd
+        if not good:
+            wrong.append((check["time_ns"], check["bit"], check["label"], level))
+    return wrong
+
+
+def rail_rate(data, node, window):
+    """Rate of a rail over the tail of a sleep window, in mV per ms"""
+    start, end = (value * 1e-9 for value in window)
+    tail_start = end - TAIL * (end - start)
+    change = waves.drift(data["time"], waves.signal(data, node), tail_start, end)
+    return abs(change) * 1e3 / ((end - tail_start) * 1e3)
+
+
+def unsettled(data, windows):
+    """Sleep windows whose VVSS or VDDP was still moving when SLEEP fell"""
+    found = []
+    for name, window in sorted(windows.items()):
+        for rail in ("vvss", "vddp"):
+            rate = rail_rate(data, f"xdut.{rail}", window)
+            print(f"{name}_{rail}_mv_per_ms = {rate:.4g}")
+            if rate > SETTLED_MV_PER_MS:
+                found.append(f"{name}: {rail} moves {rate:.3g} mV/ms")
+    return found
+
+
+def average_current(data, source, window):
+    """Mean current drawn from a source over a window, in amperes, positive into the circuit"""
+    time = data["time"]
+    start, end = (value * 1e-9 for value in window)
+    if start < time[0] or end > time[-1] or end <= start:
+        raise waves.WaveError("current window lies outside the run")
+    grid = np.linspace(start, end, 20001)
+    current = -np.interp(grid, time, waves.signal(data, f"i({source})"))
+    return float(np.trapezoid(current, grid) / (end - start))
+
+
+def load_current(data, window):
+    """Mean charging current of the Q loads, which the VDD pin supplies while Q rises"""
+    time = data["time"]
+    start, end = (value * 1e-9 for value in window)
+    grid = np.linspace(start, end, 20001)
+    total = 0.0
+    for bit in range(BITS):
+        current = np.interp(grid, time, waves.signal(data, f"i(vload_q{bit})"))
+        total += float(np.trapezoid(np.clip(current, 0.0, None), grid) / (end - start))
+    return total
+
+
+def check_function(data, expected, vdd):
+    wrong = wrong_bits(data, expected["checks"], vdd)
+    for time, bit, label, level in wrong[:20]:
+        print(f"macro_check: q{bit} {level:.3f} V at {time:.1f} ns ({label})")
+    print(f"errors = {len(wrong)}")
+
+
+def check_sleep(data, expected, vdd):
+    wrong = wrong_bits(data, expected["checks"], vdd)
+    if wrong:
+        print(f"macro_check: {len(wrong)} bits lost in sleep, so no sleep current is given")
+        sys.exit(1)
+    current = average_current(data, "vsupply", expected["windows"]["measure"])
+    print(f"i_sleep_ua = {current * 1e6:.4g}")
+
+
+def check_supply(data, expected, vdd):
+    wrong = wrong_bits(data, expected["checks"], vdd)
+    if wrong:
+        print(f"macro_check: {len(wrong)} wrong bits, so no supply current is given")
+        sys.exit(1)
+    window = expected["windows"]["measure"]
+    pin = average_current(data, "vsupply", window)
+    load = load_current(data, window)
+    print(f"i_pin_ua = {pin * 1e6:.4g}")
+    print(f"i_load_ua = {load * 1e6:.4g}")
+    print(f"i_supply_ua = {(pin - load) * 1e6:.4g}")
+
+
+CHECKS = {"function": check_function, "sleep": check_sleep, "supply": check_supply}
+
+
+def main():
+    bench = sys.argv[1]
+    if bench not in CHECKS:
+        raise SystemExit(f"macro_check: unknown bench {bench}")
+    run = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    expected = json.loads(pathlib.Path(f"build/stimulus/{bench}.json").read_text())
+    data = waves.read_raw(run / f"{bench}.raw")
+    print(f"macro_check: {bench}, {len(expected['checks'])} checks, {len(expected['windows'])} windows")
+    moving = unsettled(data, {name: window for name, window in expected["windows"].items() if name != "measure"})
+    if moving:
+        for line in moving:
+            print(f"macro_check: rails not settled before wake, {line}")
+        sys.exit(1)
+    CHECKS[bench](data, expected, vdd)
+
+
+if __name__ == "__main__":
+    main()

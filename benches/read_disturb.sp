@@ -1,0 +1,101 @@
+bigkeep16 read disturb of the 3-sigma cell
+.include ../build/variants/column_read3s.sp
+.include bitcell_3sigma.sp
+
+.param supply=1.98
+.param wl_rise=250p
+
+* wordline pulse
+* The pulse stays high 5 ns, the high phase of the 100 MHz clock. act and so WLEN
+* need lat, so no read wordline outlasts that phase even if its self-timed end were lost.
+.param wl_start=1n
+.param wl_width=5n
+.param settle=2n
+
+* supplies
+vsupply vdd 0 dc {supply}
+vdrive vdrv 0 dc {supply}
+
+* column
+* Write pair off, isolation open and tail off, so the amplifier adds its load to the
+* bitlines and nothing pulls them down but the cell.
+xcolumn wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_n 0 0 0 0 sat sab vdd vdd 0 0 column_read3s
+
+* precharge release
+* PRE_N leads the wordline by a decode delay in the product, so it is fully high as the wordline starts.
+vprecharge pre_in 0 pwl(0 0 {wl_start-400p} 0 {wl_start-200p} {supply})
+xdrive_pre pre_in 0 0 vdrv vdrv pre_n sky130_fd_sc_hd__buf_2
+
+* row 0 wordline
+vwordline wl0 0 pwl(0 0 {wl_start} 0 {wl_start+wl_rise} {supply} {wl_start+wl_rise+wl_width} {supply} {wl_start+2*wl_rise+wl_width} 0)
+
+* stored data
+* Cell 0 holds q low, the state its shifts weaken; the other fifteen hold q high, so
+* no leakage helps the bitline that disturbs cell 0.
+.ic v(xcolumn.xcell0.q)=0 v(xcolumn.xcell0.qb)={supply}
+.ic v(xcolumn.xcell1.q)={supply} v(xcolumn.xcell1.qb)=0
+.ic v(xcolumn.xcell2.q)={supply} v(xcolumn.xcell2.qb)=0
+.ic v(xcolumn.xcell3.q)={supply} v(xcolumn.xcell3.qb)=0
+.ic v(xcolumn.xcell4.q)={supply} v(xcolumn.xcell4.qb)=0
+.ic v(xcolumn.xcell5.q)={supply} v(xcolumn.xcell5.qb)=0
+.ic v(xcolumn.xcell6.q)={supply} v(xcolumn.xcell6.qb)=0
+.ic v(xcolumn.xcell7.q)={supply} v(xcolumn.xcell7.qb)=0
+.ic v(xcolumn.xcell8.q)={supply} v(xcolumn.xcell8.qb)=0
+.ic v(xcolumn.xcell9.q)={supply} v(xcolumn.xcell9.qb)=0
+.ic v(xcolumn.xcell10.q)={supply} v(xcolumn.xcell10.qb)=0
+.ic v(xcolumn.xcell11.q)={supply} v(xcolumn.xcell11.qb)=0
+.ic v(xcolumn.xcell12.q)={supply} v(xcolumn.xcell12.qb)=0
+.ic v(xcolumn.xcell13.q)={supply} v(xcolumn.xcell13.qb)=0
+.ic v(xcolumn.xcell14.q)={supply} v(xcolumn.xcell14.qb)=0
+.ic v(xcolumn.xcell15.q)={supply} v(xcolumn.xcell15.qb)=0
+
+.tran 10p {wl_start+2*wl_rise+wl_width+settle}
+
+.control
+set num_threads=1
+set top = 1.98
+set bottom = 1.0
+set step = 0.02
+let steps = 1 + floor(($top - $bottom) / $step + 0.5)
+set steps = "$&steps"
+set vddmin = 2.0
+set lost = 0
+set index = 0
+
+* scan the supply down
+* The scan ends at 1.00 V, well under the 1.45 V limit. A bench that loses no bit
+* down to there prints 1.00 V, which bounds VDDmin from above.
+* Read stability is not monotonic in the supply, so the scan steps rather than bisects.
+* It stops at the first lost bit, since a lower step can no longer raise VDDmin.
+repeat $steps
+  let value = $top - $step * $index
+  set supply = "$&value"
+  alterparam supply = $supply
+  reset
+  save v(xcolumn.xcell0.q) v(xcolumn.xcell0.qb)
+  run
+  let last = length(time) - 1
+  let q_end = v(xcolumn.xcell0.q)[last]
+  let qb_end = v(xcolumn.xcell0.qb)[last]
+  let q_peak = vecmax(v(xcolumn.xcell0.q))
+  let kept = (q_end lt $supply / 2) * (qb_end gt $supply / 2)
+  if kept
+    echo step $supply V: kept with q peak $&q_peak V and q end $&q_end V
+    set vddmin = $supply
+  else
+    echo step $supply V: lost with q peak $&q_peak V and q end $&q_end V
+    set lost = 1
+    break
+  end
+  destroy all
+  let next = $index + 1
+  set index = "$&next"
+end
+
+* report
+if $lost = 0
+  echo no step lost the data down to the bottom of the scan at $bottom V
+end
+echo vddmin_v = $vddmin
+.endc
+.end
