@@ -55,7 +55,7 @@ def average_current(data, source, window):
     """Mean current drawn from a source over a window, in amperes, positive into the circuit"""
     time = data["time"]
     start, end = (value * 1e-9 for value in window)
-    if start < time[0] or end > time[-1] or end <= start:
+    if start < time[0] - 1e-15 or end > time[-1] + 1e-15 or end <= start:
         raise waves.WaveError("current window lies outside the run")
     grid = np.linspace(start, end, 20001)
     current = -np.interp(grid, time, waves.signal(data, f"i({source})"))

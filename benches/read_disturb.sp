@@ -29,9 +29,9 @@ xdrive_pre pre_in 0 0 vdrv vdrv pre_n sky130_fd_sc_hd__buf_2
 * row 0 wordline
 vwordline wl0 0 pwl(0 0 {wl_start} 0 {wl_start+wl_rise} {supply} {wl_start+wl_rise+wl_width} {supply} {wl_start+2*wl_rise+wl_width} 0)
 
-* stored data
-* Cell 0 holds q low, the state its shifts weaken; the other fifteen hold q high, so
-* no leakage helps the bitline that disturbs cell 0.
+* set the stored data
+* .ic sets every cell before each run. Cell 0 holds q low, the state its shifts weaken,
+* and the other fifteen hold q high, so no leakage pulls down the bitline that disturbs cell 0.
 .ic v(xcolumn.xcell0.q)=0 v(xcolumn.xcell0.qb)={supply}
 .ic v(xcolumn.xcell1.q)={supply} v(xcolumn.xcell1.qb)=0
 .ic v(xcolumn.xcell2.q)={supply} v(xcolumn.xcell2.qb)=0
@@ -53,6 +53,9 @@ vwordline wl0 0 pwl(0 0 {wl_start} 0 {wl_start+wl_rise} {supply} {wl_start+wl_ri
 
 .control
 set num_threads=1
+
+* set up the scan
+* A loss at the top step leaves vddmin at 2.00 V, above the scan.
 set top = 1.98
 set bottom = 1.0
 set step = 0.02
@@ -63,10 +66,10 @@ set lost = 0
 set index = 0
 
 * scan the supply down
-* The scan ends at 1.00 V, well under the 1.45 V limit. A bench that loses no bit
-* down to there prints 1.00 V, which bounds VDDmin from above.
 * Read stability is not monotonic in the supply, so the scan steps rather than bisects.
-* It stops at the first lost bit, since a lower step can no longer raise VDDmin.
+* It stops at the first lost bit, below which no step can raise VDDmin. It ends at
+* 1.00 V, well under the 1.45 V limit, and a bench that keeps the data down to there
+* prints 1.00 V as an upper bound.
 repeat $steps
   let value = $top - $step * $index
   set supply = "$&value"
@@ -92,7 +95,7 @@ repeat $steps
   set index = "$&next"
 end
 
-* report
+* report the scan
 if $lost = 0
   echo no step lost the data down to the bottom of the scan at $bottom V
 end

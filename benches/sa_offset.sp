@@ -1,6 +1,9 @@
 bigkeep16 sense amplifier offset
 .include ../cells/column.sp
 
+* differential and test shift
+* dv is the bitline differential, BL minus BLB, that the search sets. shift adds
+* a fixed source in series with the BL input and stays 0 outside the search test.
 .param dv=0
 .param shift=0
 
@@ -21,8 +24,8 @@ cwire_q q 0 20f
 * differential drive
 * The column keeps its bitlines inside, so the differential is set on sat and sab
 * and reaches the bitlines through the open isolation devices at the operating
-* point. The lower input sits dv below VDD as after a read, and the 200 kohm
-* feeds barely load the latch once it fires.
+* point. The lower input sits dv below VDD as after a read. The 200 kohm feeds
+* move the offset by less than the search resolution against 1 Mohm.
 vbl_level bl_level 0 {vdd - (abs(dv) - dv)/2}
 vblb_level blb_level 0 {vdd - (abs(dv) + dv)/2}
 vshift bl_shifted bl_level {shift}
@@ -30,20 +33,21 @@ rbl_feed bl_shifted sat 200k
 rblb_feed blb_level sab 200k
 
 * isolation and enable
-* ISO and SAE take taps two kit stages apart on one chain, so that the gap
-* between them follows the corner as the product chain does.
+* ISO and SAE come from taps of one kit chain, so their gap follows the corner as
+* the product chain does. ISO stands at 60 to 65 % of VDD when SAE crosses 25 %,
+* against 66 % in the macro at tt and 73 % at ss_cold.
 vstart start_in 0 pwl(0 0 50p 0 250p {vdd})
 xdrive_start start_in 0 0 vdrv vdrv start sky130_fd_sc_hd__buf_2
 xchain1 start 0 0 vdrv vdrv chain1 sky130_fd_sc_hd__inv_1
 xchain2 chain1 0 0 vdrv vdrv chain2 sky130_fd_sc_hd__inv_1
-xchain3 chain2 0 0 vdrv vdrv chain3 sky130_fd_sc_hd__clkinv_2
-xdrive_iso chain2 0 0 vdrv vdrv iso sky130_fd_sc_hd__buf_8
-xdrive_sae chain3 0 0 vdrv vdrv sae sky130_fd_sc_hd__inv_8
+xchain3 chain2 0 0 vdrv vdrv chain3 sky130_fd_sc_hd__inv_1
+xdrive_iso chain2 0 0 vdrv vdrv iso sky130_fd_sc_hd__buf_6
+xdrive_sae chain3 0 0 vdrv vdrv sae sky130_fd_sc_hd__inv_6
 
 * other columns
-* gates of the 15 other columns and 12 fF of wire on each line
-ciso_rest iso 0 66f
-csae_rest sae 0 153f
+* 15 columns of gate charge (1.8 fF a column on ISO, 3.6 fF on SAE at tt) and 12 fF of wire
+ciso_rest iso 0 39f
+csae_rest sae 0 65f
 
 * stored data
 * half the cells hold each value, so cell leakage loads both bitlines alike
@@ -57,7 +61,8 @@ csae_rest sae 0 153f
 set num_threads=1
 save v(sat) v(sab) v(vddp) v(bl_shifted) v(blb_level) v(xcolumn.bl) v(xcolumn.blb)
 
-* search state
+* set up the search
+* The search state lives in the const plot, which survives destroy and reset.
 setplot const
 let lower = -0.1
 let upper = 0.1
@@ -91,9 +96,9 @@ while upper - lower > resolution
   echo "offset search step $&step: dv $&probe V, latch margin $&margin V"
 
   * check the drive and the bracket
-  * Leakage through the feed resistors must not move the bitlines by more than
-  * the search resolution near the flip, and the ends of the range must resolve
-  * fully and in the right direction.
+  * Leakage through the feeds must not move the bitlines by more than the
+  * resolution near the flip, and both ends of the range must resolve fully and
+  * in the right direction.
   if settled > resolution + abs(probe)/100
     echo "Error: the bitlines sit $&settled V away from the drive"
     let failed = 1
@@ -114,7 +119,7 @@ while upper - lower > resolution
     end
   end
 
-  * narrow the interval
+  * halve the interval
   if step > 2
     if margin > 0
       let upper = probe
@@ -124,7 +129,7 @@ while upper - lower > resolution
   end
 end
 
-* offset
+* report the flip
 if failed = 0
   let offset_mv = 1000*(lower + upper)/2
   print offset_mv

@@ -112,7 +112,10 @@ class Kit:
     def delvto(self, model, w, l, draw, mult=1):
         """delvto of one device at a draw of the mismatch gaussian, typical corner."""
         params = self.block(model)
-        fixed = {"w": w, "l": l, "mult": mult, "mismatch_factor": 1.0, "mc_mm_switch": 1.0, "gaussian_draw": draw, "square_root": math.sqrt}
+        fixed = {
+            "w": w, "l": l, "mult": mult, "mismatch_factor": 1.0, "mc_mm_switch": 1.0,
+            "gaussian_draw": draw, "square_root": math.sqrt,
+        }
 
         class Names(dict):
             def __missing__(names, key):
@@ -142,7 +145,7 @@ class Kit:
 
 
 def evaluate(expression, names):
-    """Value of a kit expression; names resolves every parameter it uses."""
+    """Value of a kit expression, with names resolving every parameter it uses."""
     text = re.sub(r"(?i)agauss\s*\([^)]*\)", "gaussian_draw", expression)
     text = re.sub(r"(?i)\bsqrt\s*\(", "square_root(", text)
     if not re.fullmatch(r"[\w\s.+\-*/()]*", text):

@@ -26,7 +26,10 @@ def read_raw(path):
         key, _, value = line.partition(":")
         key = key.strip().lower()
         if key == "variables":
-            count = int(header.get("no. variables", "0"))
+            try:
+                count = int(header.get("no. variables", "0"))
+            except ValueError as error:
+                raise WaveError(f"{path}: garbled variable count") from error
             if count < 1:
                 raise WaveError(f"{path}: no variables")
             for _ in range(count):

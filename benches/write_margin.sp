@@ -18,7 +18,7 @@ vsupply vdd_supply 0 dc {supply}
 rsupply vdd_supply vdd 1
 vdrive vdrv 0 dc {supply}
 
-* input drivers
+* drive the inputs
 vclk clk_in 0 pwl(0 0 {edge_at} 0 {edge_at+200p} {supply} {edge_at+period/2} {supply} {edge_at+period/2+200p} 0)
 vce ce_in 0 pwl(0 0 {inputs_at} 0 {inputs_at+200p} {supply})
 vwe we_in 0 pwl(0 0 {inputs_at} 0 {inputs_at+200p} {supply})
@@ -50,9 +50,9 @@ cwire_q q 0 20f
 * benches/variants.py derives from the macro top and its cells.
 xmissing wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n iso sae lat lat_n wden_n 0 missing_columns
 
-* stored data
-* Cell 0 holds q low, the state its shifts make hardest to overwrite, and the write
-* brings q high. The other cells and the output latch start from defined states.
+* set the stored data
+* .ic sets every cell and the output latch before each run. Cell 0 holds q low, the
+* state its shifts make hardest to overwrite, and the write brings q high.
 .ic v(xcolumn.xcell0.q)=0 v(xcolumn.xcell0.qb)={supply}
 .ic v(xcolumn.xcell1.q)={supply} v(xcolumn.xcell1.qb)=0
 .ic v(xcolumn.xcell2.q)={supply} v(xcolumn.xcell2.qb)=0
@@ -75,6 +75,9 @@ xmissing wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 p
 
 .control
 set num_threads=1
+
+* set up the scan
+* A failure at the top step leaves vddmin at 2.00 V, above the scan.
 let corner_value = @vsupply[dc]
 set corner = "$&corner_value"
 set top = 1.98
@@ -100,9 +103,9 @@ echo corner supply $corner V: wordline peak $&wl_peak V and q end $&q_end V
 destroy all
 
 * scan the supply down
-* The scan steps rather than bisects and stops at the first failed write, since a lower
-* step can no longer raise VDDmin. It ends at 1.00 V; a bench that fails no write down to
-* there prints 1.00 V, which bounds VDDmin from above.
+* The scan steps rather than bisects and stops at the first failed write, below which no
+* step can raise VDDmin. It ends at 1.00 V, and a bench that writes every step down to
+* there prints 1.00 V as an upper bound.
 repeat $steps
   let value = $top - $step * $index
   set supply = "$&value"
@@ -132,7 +135,7 @@ repeat $steps
   set index = "$&next"
 end
 
-* report
+* report the scan
 if $lost = 0
   echo no write failed down to the bottom of the scan at $bottom V
 end

@@ -1,0 +1,36 @@
+bigkeep16 wake time
+.include ../build/variants/bigkeep16_read3s.sp
+.include harness.sp
+.include ../build/stimulus/wake.sp
+
+* half-supply reference for the measures, on the driver supply
+rhalf_top vdrv half 100k
+rhalf_bottom half 0 100k
+
+.control
+set num_threads=1
+set filetype=binary
+
+* release SLEEP just after a rising edge
+save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(sleep) v(clk) v(half) v(xdut.inh) v(xdut.sae) v(xdut.vvss) v(xdut.vddp)
+run
+rusage trantime
+write wake_edge.raw v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(sleep) v(clk) v(half) v(xdut.inh) v(xdut.sae) v(xdut.vvss) v(xdut.vddp)
+meas tran sleep_fall when v(sleep)=v(half) fall=1 from=$&t_release_first
+meas tran inhibit_end when v(xdut.inh)=v(half) fall=1 from=$&t_release_first
+let inhibit = inhibit_end - sleep_fall
+let lag = sleep_fall - t_release_first
+echo "t_inhibit_ns = $&inhibit"
+
+* move the release so the inhibit ends just after the next rising edge
+let target = edge_release + ceil((t_release_first + lag + inhibit - edge_release) / period) * period + 0.3e-9
+let moved = target - inhibit - lag
+echo "wake: second release at $&moved"
+alterparam t_release = $&moved
+reset
+save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(sleep) v(clk) v(half) v(xdut.inh) v(xdut.sae) v(xdut.vvss) v(xdut.vddp)
+run
+rusage trantime
+write wake_inhibit.raw v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(sleep) v(clk) v(half) v(xdut.inh) v(xdut.sae) v(xdut.vvss) v(xdut.vddp)
+.endc
+.end

@@ -1,0 +1,105 @@
+"""Wake time of the wake bench"""
+import json
+import os
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import macro_check  # noqa: E402
+import waves  # noqa: E402
+
+BITS = 16
+CHECK_AT = 6e-9  # after the rising edge, the access-time limit
+RUNS = ("edge", "inhibit")  # release after an edge, inhibit ending after an edge
+
+
+class WakeError(Exception):
+    """A wake run that gives no wake time"""
+
+
+def word_at(data, at, vdd):
+    """Q read as a word at one instant, or None if a bit sits between the rails"""
+    word = 0
+    for bit in range(BITS):
+        level = waves.value_at(data["time"], waves.signal(data, f"q{bit}"), at)
+        if level > macro_check.HIGH * vdd:
+            word |= 1 << bit
+        elif level >= macro_check.LOW * vdd:
+            return None
+    return word
+
+
+def falling_edge(data, node, after):
+    half = waves.signal(data, "half")
+    time = data["time"]
+    found = waves.crossing(time, waves.signal(data, node) - half, 0.0, False, after)
+    if found is None:
+        raise WakeError(f"{node} does not fall after {after * 1e9:.1f} ns")
+    return found
+
+
+def valid_time(data, edge, retained, vdd):
+    """Instant the read at edge shows the retained word, or None if it made no access"""
+    time = data["time"]
+    fire = waves.crossing(time, waves.signal(data, "xdut.sae") - waves.signal(data, "half"), 0.0, True, edge, edge + CHECK_AT)
+    if fire is None:
+        return None
+    latest = fire
+    for bit in range(BITS):
+        rising = bool(retained >> bit & 1)
+        wave = waves.signal(data, f"q{bit}") - waves.signal(data, "half")
+        found = waves.crossing(time, wave, 0.0, rising, edge, edge + CHECK_AT)
+        if found is not None:
+            latest = max(latest, found)
+    return latest
+
+
+def wake_time(data, expected, retained, vdd):
+    """SLEEP falling to the first correct read, with every later read correct"""
+    release = expected["parameters_first"]["t_release"] * 1e-9 - 1e-9
+    sleep_fall = falling_edge(data, "sleep", release)
+    inhibit_end = falling_edge(data, "xdut.inh", release)
+    reads = [edge * 1e-9 for edge in expected["reads_ns"] if edge * 1e-9 > sleep_fall - 10e-9]
+    first = None
+    for edge in reads:
+        word = word_at(data, edge + CHECK_AT, vdd)
+        if first is None:
+            if word == retained:
+                valid = valid_time(data, edge, retained, vdd)
+                if valid is not None:
+                    first = valid
+            continue
+        if word != retained:
+            shown = "between the rails" if word is None else f"{word:04x}"
+            raise WakeError(f"read at {edge * 1e9:.1f} ns returns {shown} after a correct read")
+    if first is None:
+        raise WakeError("no read returns the retained word")
+    return first - sleep_fall, inhibit_end - sleep_fall
+
+
+def main():
+    run = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    expected = json.loads(pathlib.Path("build/stimulus/wake.json").read_text())
+    retained = expected["retained"]
+    worst = None
+    for name in RUNS:
+        data = waves.read_raw(run / f"wake_{name}.raw")
+        moving = macro_check.unsettled(data, {f"{name}_{key}": value for key, value in expected["windows"].items()})
+        if moving:
+            for line in moving:
+                print(f"wake_check: rails not settled before wake, {line}")
+            sys.exit(1)
+        try:
+            wake, inhibit = wake_time(data, expected, retained, vdd)
+        except (WakeError, waves.WaveError) as error:
+            print(f"wake_check: {name}: {error}")
+            sys.exit(1)
+        print(f"t_wake_{name}_ns = {wake * 1e9:.4g}")
+        print(f"t_inhibit_{name}_ns = {inhibit * 1e9:.4g}")
+        worst = wake if worst is None else max(worst, wake)
+    print(f"t_wake_ns = {worst * 1e9:.4g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,163 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had only the
+requirements and the plan. A second reading added cases R1 to R5. Each
+finding below has its failing case, its severity, the fix and the run or test
+that covers it. Status is done where the fix is built and a bench runs it, and
+pending where a part is not built yet. Every figure quoted here is from the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 20 6
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - DR1
+     - high
+     - SAE fired on every cycle, so Q took the written data in a write and a
+       random value in a cycle with CE low.
+     - SAE, ISO and the output latch are gated with the latched WE and the
+       access phase. WDEN is gated with WE.
+     - The function bench checks Q after a write and after a CE-low cycle.
+     - done
+   * - DR2
+     - high
+     - A chain timed from CLK raced the wordline at the skewed corners, so the
+       amplifier could fire on its offset at fs_hot.
+     - The chain starts at the far end of a dummy wordline driven by a copy of
+       the enable gate, a row gate and a driver.
+     - The read bench prints dv_sae_mv at every corner; the project row
+       bl_differential_all holds it at 90 mV or more everywhere.
+     - done
+   * - DR3
+     - medium
+     - Isolation and tail shared one net, so the differential read at SAE
+       50 % overstated what the latch resolved from.
+     - ISO is a chain tap two stages ahead of SAE. dv_sae is the smaller of
+       the bitline and latch-node differentials at SAE crossing 25 % of VDD.
+     - The read bench measures at that instant; the tests of the read
+       measure check that it takes the smallest column.
+     - done
+   * - DR4
+     - medium
+     - The wordline fell only after SAE plus the decoder delay, so the low
+       bitline swung far past the sensed differential.
+     - The wordline-off tap is the dummy wordline itself, ahead of ISO and SAE.
+     - The supply bench at tt.
+     - done
+   * - DR5
+     - high
+     - SLEEP rising 0.5 ns into a read turned the footer off under an open
+       wordline.
+     - SLEEP raises the access inhibit at once. The footer and headers turn
+       off only after an always-on delay of 19 to 43 ns, longer than any
+       self-timed wordline pulse. The sequencer part of the fix is not built.
+     - The function bench raises SLEEP 0.5 ns into a read. The sweep of SLEEP
+       over reads and writes at several phases is not built.
+     - pending (sweep, sequencer)
+   * - DR6
+     - high
+     - Q could already show the retained word, and one release phase hid up to
+       one period.
+     - Before sleep the wake bench reads the inverse word, and t_wake runs to
+       the first read that returns the retained word.
+     - The wake bench releases SLEEP just after a rising edge and again so
+       that the inhibit ends just after one (R5). The full phase sweep is not
+       built.
+     - pending (sweep)
+   * - DR7
+     - medium
+     - The ready count came from a model wake time that nothing compared
+       with transistors.
+     - The model takes its wake time from the transistor wake bench.
+     - Model and sequencer are not built.
+     - pending
+   * - DR8
+     - medium
+     - The sleep budget assumed a threefold cut of array leakage and missed
+       the pull-up and header leakage.
+     - Off currents were measured before sizing (README). The cell pull-up
+       is 0.35 um long, the header is high-threshold, and VVSS is held by a
+       small bias and a diode clamp.
+     - The sleep bench at ff_hot.
+     - done
+   * - DR9
+     - high
+     - A long macro bench could take 20 to 40 minutes a corner.
+     - Short macro benches, sleep settled with the clock stopped, and every
+       bench timed at tt (README).
+     - The README lists the CPU time of each bench.
+     - done
+   * - DR10
+     - medium
+     - Planted faults rerun their rows at every corner.
+     - The circuit fault aims at sleep_current, a row of one corner.
+     - The faults check of the sign-off run.
+     - done (one circuit fault), pending (the rest)
+   * - DR11
+     - medium
+     - Sigma from the bare Pelgrom coefficient understates small nfet_01v8
+       devices by two to four times.
+     - Sigma of each cell device from the kit's delvto expression with its
+       size factors. The amplifier pair is nfet_01v8_lvt, 1 um2 a side.
+     - The 3-sigma cell's comments, the sa_offset row.
+     - done
+   * - DR12
+     - medium
+     - The supply budget left out about 60 uA of read swing, enable loads and
+       the write data path.
+     - Read-qualified SAE, an early wordline fall, a half-size dummy path and
+       lighter write gating.
+     - The supply bench at tt.
+     - done
+   * - R1
+     - high
+     - A write took the read's short wordline pulse or, held to CLK fall,
+       collided with precharge while the wordline closed.
+     - A write ends on its own later tap: the wordline falls six loaded stages
+       after the SAE tap, WDEN three stages later, and precharge only at CLK
+       fall.
+     - The write_margin bench uses the product timing block. The project row
+       write_3sigma_corner writes the 3-sigma cell at every corner supply.
+     - done
+   * - R2
+     - high
+     - SLEEP rising during a write cut it short and could leave a mixed word.
+     - The inhibit blocks only the CE latch input, so a latched access runs to
+       its self-timed end. Power goes down only after the entry delay.
+     - The function bench raises SLEEP 0.9 ns into a write of an inverted
+       word and reads it and its neighbours after wake.
+     - done
+   * - R3
+     - high
+     - Wake and function rows could pass at cold corners without the macro
+       ever really sleeping, because VVSS and VDDP moved only a few millivolts
+       in the sleep the bench allowed.
+     - VDDP is pulled to VSS in sleep, and a 70 to 170 nA bias sets VVSS at
+       0.29 to 0.44 V within microseconds at every corner. The function,
+       sleep and wake benches fail a run whose rails still move faster than
+       100 mV per ms at the end of the sleep.
+     - The settle check of the macro benches and its tests.
+     - done
+   * - R4
+     - medium
+     - A ready count of worst wake time plus one cycle can exceed ten cycles.
+     - The sequencer must derive its count from the end of the access
+       inhibit, and its bench must fail unless the host's first read is
+       correct within ten cycles of the wake request.
+     - Sequencer not built.
+     - pending
+   * - R5
+     - medium
+     - Releases just before and after an edge do not bound the wake time.
+     - The wake bench measures when the inhibit ends and reruns with SLEEP
+       timed so that the inhibit ends just after a rising edge, and keeps the
+       worse wake time.
+     - The wake bench at every corner.
+     - done

@@ -1,0 +1,101 @@
+#!/usr/bin/env python3
+"""Offset search known answers"""
+import pathlib
+import re
+import subprocess
+import sys
+import tempfile
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+CONFIG = "signoff/bigkeep16.toml"
+SHIFT_MV = 20.0
+TOLERANCE_MV = 1.0
+FIGURE = re.compile(r"^offset_mv\s*=\s*(\S+)\s*$", re.M)
+
+
+class SearchError(Exception):
+    pass
+
+
+def read_offset(text):
+    """The one offset_mv figure that a run of the bench printed."""
+    found = FIGURE.findall(text)
+    if len(found) != 1:
+        raise SearchError(f"expected one offset_mv line, found {len(found)}")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise SearchError(f"offset_mv is not a number: {found[0]}") from None
+
+
+def simulate(shift, samples):
+    """Offsets by sample number (0 without mismatch) and the exit code of signoff sim."""
+    with tempfile.TemporaryDirectory(prefix="offset_") as out:
+        command = ["signoff", "sim", CONFIG, "sa_offset", "--corner", "tt", "--samples", str(samples),
+                   "--at", f"shift={shift}", "-j", "2", "--out", out]
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        offsets = {}
+        for log in sorted(pathlib.Path(out).glob("spec/sa_offset/*/run.log")):
+            sample = re.search(r"_sample_(\d+)$", log.parent.name)
+            try:
+                offsets[int(sample[1]) if sample else 0] = read_offset(log.read_text())
+            except SearchError as error:
+                offsets[int(sample[1]) if sample else 0] = error
+        return offsets, done.returncode
+
+
+def test_reads_one_figure():
+    assert read_offset((CASES / "offset_log_good.log").read_text()) == 3.955078125
+
+
+def test_refuses_bad_logs():
+    for name in ("offset_log_missing.log", "offset_log_garbled.log", "offset_log_twice.log"):
+        try:
+            read_offset((CASES / name).read_text())
+        except SearchError as error:
+            print(f"  {name} refused: {error}")
+        else:
+            raise AssertionError(f"{name} gave a figure")
+
+
+def test_nominal_is_near_zero():
+    offsets, code = simulate(0, 0)
+    print(f"  no mismatch: offset {offsets.get(0)} mV")
+    assert code == 0 and isinstance(offsets.get(0), float)
+    assert abs(offsets[0]) < 0.5
+
+
+def test_shift_moves_offset():
+    base, _ = simulate(0, 2)
+    assert all(isinstance(value, float) for value in base.values()) and len(base) == 2
+    assert abs(base[1] - base[2]) > 0.5, "the two samples must differ to show mismatch"
+    for sign in (1, -1):
+        moved, _ = simulate(sign * SHIFT_MV / 1000, 2)
+        for sample, offset in sorted(base.items()):
+            new = moved.get(sample)
+            print(f"  sample {sample}, shift {sign * SHIFT_MV:+.0f} mV on BL: offset {offset:.3f} -> {new} mV")
+            assert isinstance(new, float)
+            # A shift on BL is cancelled by an equal dv of the opposite sign.
+            assert abs(new - offset + sign * SHIFT_MV) < TOLERANCE_MV
+
+
+def test_out_of_range_fails():
+    offsets, code = simulate(0.15, 0)
+    print(f"  shift +150 mV: exit code {code}, {offsets.get(0)}")
+    assert code != 0
+    assert isinstance(offsets.get(0), SearchError)
+
+
+if __name__ == "__main__":
+    failures = 0
+    for name, test in list(globals().items()):
+        if name.startswith("test_") and callable(test):
+            print(f"{name} ...", flush=True)
+            try:
+                test()
+                print(f"{name} passed", flush=True)
+            except AssertionError as error:
+                failures += 1
+                print(f"{name} FAILED {error}", flush=True)
+    sys.exit(1 if failures else 0)

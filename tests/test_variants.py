@@ -1,0 +1,91 @@
+"""Bench variant tests"""
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import variants  # noqa: E402
+
+NFET = 8.32 * 0.5 * 0.2 + 0.49 * 0.5
+PFET = 8.16 * 1.0 * 0.15 + 0.13 * 1.0
+INVERTER = 8.32 * 0.5 * 0.15 + 0.49 * 0.5 + 8.16 * 2 * 0.15 + 0.13 * 2
+
+
+# column variants
+
+def test_column_variant_replaces_cell_zero_alone():
+    text = variants.COLUMN.read_text()
+    result = variants.column_variant(text, "column_read3s", "bitcell_read3s")
+    lines = result.splitlines()
+    cells = [line.split() for line in lines if line.startswith("xcell")]
+    print(f"{len(cells)} cells in the variant")
+    assert cells[0][0] == "xcell0" and cells[0][-1] == "bitcell_read3s"
+    assert all(words[-1] == "bitcell" for words in cells[1:])
+    assert len(cells) == 16
+    assert [line for line in lines if line.startswith(".subckt")][0].split()[1] == "column_read3s"
+    assert lines[-1] == ".ends column_read3s"
+    product = [line for line in text.splitlines() if not line.startswith("*")]
+    derived = [line.replace("bitcell_read3s", "bitcell").replace("column_read3s", "column")
+               for line in lines if not line.startswith("*")]
+    assert derived == product
+
+
+@pytest.mark.parametrize("change", [
+    ("xcell0 ", "xcell_zero "),
+    ("xcell1 ", "xcell0 "),
+    ("wl0 vdd vvss vss bitcell", "wl0 vdd vvss vss bitcell_other"),
+    (".ends column", ".ends"),
+])
+def test_column_variant_rejects_other_netlists(change):
+    text = variants.COLUMN.read_text()
+    assert change[0] in text
+    with pytest.raises(variants.VariantError):
+        variants.column_variant(text.replace(change[0], change[1], 1), "column_read3s", "bitcell_read3s")
+
+
+# missing column loads
+
+def test_net_load_known_answers():
+    library = variants.read_library([(CASES / "small_macro.sp").read_text()])
+    assert variants.net_load(library, "column", "wl0") == pytest.approx(NFET + 1.0)
+    assert variants.net_load(library, "column", "pre_n") == pytest.approx(PFET)
+    assert variants.net_load(library, "io", "pre_n") == pytest.approx(INVERTER)
+    assert variants.net_load(library, "inverter", "a", {"wn": 0.5}) == pytest.approx(INVERTER)
+
+
+def test_net_on_a_drain_fails():
+    library = variants.read_library([(CASES / "small_macro.sp").read_text()])
+    with pytest.raises(variants.VariantError, match="drain or source"):
+        variants.net_load(library, "column", "bl")
+
+
+def test_missing_loads_count_only_shared_nets():
+    library = variants.read_library([(CASES / "small_macro.sp").read_text()])
+    loads = variants.missing_loads(library, top="top")
+    print(loads)
+    assert set(loads) == {"wl0", "pre_n"}
+    assert loads["wl0"] == pytest.approx((2 * (NFET + 1.0), 0.0, 2))
+    assert loads["pre_n"] == pytest.approx((2 * (PFET + INVERTER), 5.0, 4))
+
+
+def test_missing_loads_need_the_kept_instances():
+    library = variants.read_library([(CASES / "small_macro.sp").read_text()])
+    with pytest.raises(variants.VariantError, match="no instance"):
+        variants.missing_loads(library, top="top", kept=("xcolumn9", "xio0"))
+
+
+def test_product_loads_cover_fifteen_columns():
+    library = variants.read_library(path.read_text() for path in sorted(variants.CELLS.glob("*.sp")))
+    loads = variants.missing_loads(library)
+    for net, (load, wire, count) in loads.items():
+        print(f"{net}: {count} instances, {load:.1f} fF and {wire:.1f} fF of wire")
+    assert {f"wl{row}" for row in range(16)} | {"pre_n", "iso", "sae", "lat", "lat_n", "wden_n"} == set(loads)
+    assert loads["wl0"][2] == 15
+    assert loads["sae"][2] == 30
+    assert 20.0 < loads["wl0"][0] < 50.0
+    text = variants.missing_columns(loads)
+    assert text.splitlines()[5].split()[1:] == ["missing_columns", *loads, "vss"]
