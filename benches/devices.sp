@@ -77,6 +77,9 @@ vd_f1_015_on ef1 0 {vdd}
 xf1_015_off df1 gn_off 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=w1_ad as=w1_ad pd=w1_pd ps=w1_pd
 xf1_015_on ef1 gn_on 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=w1_ad as=w1_ad pd=w1_pd ps=w1_pd
 
+* keep the off currents clear of the solver floor of gmin times VDD
+.option gmin=1e-15
+
 .control
 set num_threads=1
 op

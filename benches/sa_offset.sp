@@ -25,7 +25,8 @@ cwire_q q 0 20f
 * The column keeps its bitlines inside, so the differential is set on sat and sab
 * and reaches the bitlines through the open isolation devices at the operating
 * point. The lower input sits dv below VDD as after a read. The 200 kohm feeds
-* move the offset by less than the search resolution against 1 Mohm.
+* load the latch a little, moving the offset by 0.2 mV at most against 1 Mohm,
+* but hold leakage errors on the bitlines below the search resolution.
 vbl_level bl_level 0 {vdd - (abs(dv) - dv)/2}
 vblb_level blb_level 0 {vdd - (abs(dv) + dv)/2}
 vshift bl_shifted bl_level {shift}
@@ -35,7 +36,7 @@ rblb_feed blb_level sab 200k
 * isolation and enable
 * ISO and SAE come from taps of one kit chain, so their gap follows the corner as
 * the product chain does. ISO stands at 60 to 65 % of VDD when SAE crosses 25 %,
-* against 66 % in the macro at tt and 73 % at ss_cold.
+* against 61 to 73 % in the macro.
 vstart start_in 0 pwl(0 0 50p 0 250p {vdd})
 xdrive_start start_in 0 0 vdrv vdrv start sky130_fd_sc_hd__buf_2
 xchain1 start 0 0 vdrv vdrv chain1 sky130_fd_sc_hd__inv_1

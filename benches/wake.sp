@@ -20,7 +20,6 @@ meas tran sleep_fall when v(sleep)=v(half) fall=1 from=$&t_release_first
 meas tran inhibit_end when v(xdut.inh)=v(half) fall=1 from=$&t_release_first
 let inhibit = inhibit_end - sleep_fall
 let lag = sleep_fall - t_release_first
-echo "t_inhibit_ns = $&inhibit"
 
 * move the release so the inhibit ends just after the next rising edge
 let target = edge_release + ceil((t_release_first + lag + inhibit - edge_release) / period) * period + 0.3e-9

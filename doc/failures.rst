@@ -1,0 +1,53 @@
+Design failures
+===============
+
+Each failure met while the macro was brought up, with its cause and fix. All
+were seen in schematic simulations.
+
+CE latch stuck at ss_cold
+-------------------------
+
+No access ever started at ss_cold: the CE latch output stayed low with its
+input high. The latch had a ratioed keeper (0.42 by 1 um), which held the
+storage node at 0.56 V against the input gate and the two-high NOR that
+drives it. The fix is a clocked keeper that is off while the latch is
+transparent, used in every latch of the macro.
+
+Sleep delay too long at ss_cold
+-------------------------------
+
+The first always-on delay timed both edges with a long-channel PMOS, and the
+wake path took 87 ns at ss_cold against 38 ns at ff_hot. The delay cell now
+inverts its input, so the wake edge is timed by a long-channel NMOS, whose
+current moves least across the corners. The inhibit now ends 34 to 47 ns
+after SLEEP falls at every corner.
+
+Rails still moving when the bench woke the macro
+------------------------------------------------
+
+With a floating virtual ground, VVSS rose by about 2 mV per microsecond at
+ss_cold and needed milliseconds to settle, and VDDP decayed as slowly. A
+bench that woke the macro after a few microseconds never tested retention at
+the collapsed rails. VDDP is now pulled to VSS in sleep by a small NMOS, and a
+long-channel PMOS bias of 70 to 170 nA sets VVSS within about 10 us at every
+corner. The function, sleep and wake benches fail when a rail still moves
+faster than 100 mV per ms at the end of the sleep.
+
+Array scrambled by a long solver step
+-------------------------------------
+
+A 5 ms sleep simulated with a 10 us step limit left random words in the array
+at tt. In one step of 1.3 us the solver moved VVSS by 0.2 V and flipped
+cells, which a slow leakage current cannot do. With the bias above, the sleep
+needs only 20 us, so the step limit is 50 ns and the array keeps its data.
+
+Supply current over the limit
+-----------------------------
+
+The first cut drew 385 uA at tt against 300 uA. The largest parts were the
+read bitline swing, the latch-node capacitance of a 2 um2 amplifier pair
+charged on every access, the full-size dummy enable path and the write-gating
+NOR gates. The wordline-off tap moved to the dummy wordline, the pair to
+1 um2 a side, the dummy path to half size, the NOR gates and the precharge to
+about half width, and WDEN now ends before precharge starts. The supply
+current is now 284 uA.
