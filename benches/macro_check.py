@@ -81,20 +81,22 @@ def check_function(data, expected, vdd):
     print(f"errors = {len(wrong)}")
 
 
-def check_sleep(data, expected, vdd):
+def require_every_bit(data, expected, vdd, figure):
+    """Stop without a figure when a read or a held Q is wrong"""
     wrong = wrong_bits(data, expected["checks"], vdd)
     if wrong:
-        print(f"macro_check: {len(wrong)} bits lost in sleep, so no sleep current is given")
+        print(f"macro_check: {len(wrong)} wrong bits, so no {figure} is given")
         sys.exit(1)
+
+
+def check_sleep(data, expected, vdd):
+    require_every_bit(data, expected, vdd, "sleep current")
     current = average_current(data, "vsupply", expected["windows"]["measure"])
     print(f"i_sleep_ua = {current * 1e6:.4g}")
 
 
 def check_supply(data, expected, vdd):
-    wrong = wrong_bits(data, expected["checks"], vdd)
-    if wrong:
-        print(f"macro_check: {len(wrong)} wrong bits, so no supply current is given")
-        sys.exit(1)
+    require_every_bit(data, expected, vdd, "supply current")
     window = expected["windows"]["measure"]
     pin = average_current(data, "vsupply", window)
     load = load_current(data, window)

@@ -196,6 +196,15 @@ def read_sequence():
     return sequence
 
 
+def settled_sleep(sequence):
+    """SLEEP rises at a falling edge, then the rails settle with the clock stopped"""
+    sequence.sleep(1, sequence.time - PERIOD / 2)
+    sequence.idle(2, check=False)
+    start = sequence.time - PERIOD / 2
+    sequence.stop_clock(SETTLE)
+    sequence.window("settle", start, sequence.time - PERIOD / 2)
+
+
 def sleep_sequence():
     sequence = Sequence()
     sequence.idle(1, check=False)
@@ -203,11 +212,7 @@ def sleep_sequence():
     sequence.idle(1, check=False)
 
     # settle with the clock stopped, then measure with it running
-    sequence.sleep(1, sequence.time - PERIOD / 2)
-    sequence.idle(2, check=False)
-    start = sequence.time - PERIOD / 2
-    sequence.stop_clock(SETTLE)
-    sequence.window("settle", start, sequence.time - PERIOD / 2)
+    settled_sleep(sequence)
     start = sequence.time - PERIOD / 2
     sequence.idle(MEASURE_CYCLES, check=False)
     sequence.window("measure", start, sequence.time - PERIOD / 2)
@@ -244,11 +249,7 @@ def wake_sequence():
     # Q shows the inverse word before sleep
     sequence.read(1, RETAINED ^ 0xFFFF)
     sequence.idle(1, check=False)
-    sequence.sleep(1, sequence.time - PERIOD / 2)
-    sequence.idle(2, check=False)
-    start = sequence.time - PERIOD / 2
-    sequence.stop_clock(SETTLE)
-    sequence.window("settle", start, sequence.time - PERIOD / 2)
+    settled_sleep(sequence)
     sequence.idle(2, check=False)
 
     # release just after a rising edge, then read the retained word every cycle

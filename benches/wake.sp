@@ -21,8 +21,8 @@ meas tran inhibit_end when v(xdut.inh)=v(half) fall=1 from=$&t_release_first
 let inhibit = inhibit_end - sleep_fall
 let lag = sleep_fall - t_release_first
 
-* move the release so the inhibit ends just after the next rising edge
-let target = edge_release + ceil((t_release_first + lag + inhibit - edge_release) / period) * period + 0.3e-9
+* move the release so the inhibit ends 1 ns after a rising edge, just after the CE latch closes
+let target = edge_release + ceil((t_release_first + lag + inhibit - edge_release) / period) * period + 1e-9
 let moved = target - inhibit - lag
 echo "wake: second release at $&moved"
 alterparam t_release = $&moved

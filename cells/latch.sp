@@ -1,22 +1,27 @@
 * transparent-low D latch
 .subckt latch d q qb clk clk_n vdd vss
 
+* input buffer
+* The pin sees gates only. A pass gate on a pin would forward-bias its drain into
+* the collapsed VDDP well in sleep whenever the host holds the pin high.
+xinput d d_n vdd vss inverter wn=0.42 wp=0.84
+
 * input gate
 * open while clk is low, so inputs pass during precharge and freeze at the rising edge
-xpass_n d clk_n store vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpass_p d clk store vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpass_n d_n clk_n store vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpass_p d_n clk store vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * storage
-xforward store qb vdd vss inverter wn=0.42 wp=0.84
+xforward store q vdd vss inverter wn=0.42 wp=0.84
 
 * clocked keeper
 * Off while the input gate is open, so a weak driver never fights it. A plain
 * ratioed keeper lost that fight at ss_cold.
-xkeep_p1 keep_p qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.72
+xkeep_p1 keep_p q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.72
 xkeep_p2 store clk_n keep_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.122 pd=0.72 ps=1.42
 xkeep_n2 store clk keep_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.063 pd=1.42 ps=0.72
-xkeep_n1 keep_n qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.122 pd=0.72 ps=1.42
+xkeep_n1 keep_n q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.122 pd=0.72 ps=1.42
 
 * output
-xout qb q vdd vss inverter wn=0.42 wp=0.84
+xout q qb vdd vss inverter wn=0.42 wp=0.84
 .ends latch

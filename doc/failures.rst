@@ -51,3 +51,22 @@ NOR gates. The wordline-off tap moved to the dummy wordline, the pair to
 1 um2 a side, the dummy path to half size, the NOR gates and the precharge to
 about half width, and WDEN now ends before precharge starts. The supply
 current is now 284 uA.
+
+Inputs powering the periphery in sleep
+--------------------------------------
+
+The first sleep run at tt drew 1.1 uA, more than at ff_hot, and VDDP sat at
+0.87 V instead of VSS. The address, data and WE pins went straight to latch
+pass gates, whose PMOS drains forward-biased into the VDDP well whenever the
+host held a pin high, so the inputs fed the periphery through those diodes
+against the discharge device. Every latch now has an input inverter, and the
+macro's pins see only gates.
+
+Wake phase that did not miss an edge
+------------------------------------
+
+The wake bench first timed the access inhibit to end 0.3 ns after a rising
+clock edge at the source. At fs_hot the CE latch had not yet closed at that
+instant, so the edge still started an access, and the run gave a shorter
+wake time than the release just after an edge. The inhibit now ends 1 ns
+after the edge, after the clock buffer and the latch clock.
