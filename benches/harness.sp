@@ -1,5 +1,10 @@
 * macro test harness
 
+* solver
+* Gear integration, because trapezoidal steps of about a nanosecond across the
+* sleep-entry edge flipped idle cells at tt with no wordline high.
+.option method=gear
+
 * supplies
 * The macro's VDD pin is fed through 1 ohm so its current alone is measured;
 * drivers and loads sit on vdrv.

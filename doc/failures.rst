@@ -70,3 +70,13 @@ clock edge at the source. At fs_hot the CE latch had not yet closed at that
 instant, so the edge still started an access, and the run gave a shorter
 wake time than the release just after an edge. The inhibit now ends 1 ns
 after the edge, after the clock buffer and the latch clock.
+
+Cells flipped by trapezoidal steps
+----------------------------------
+
+After the input fix, the sleep bench at tt and the function bench at fs_hot
+still lost bits. The cell nodes of idle rows jumped from VDD to VVSS within a
+single 1.3 ns step at the sleep-entry edge, with every wordline at VSS and
+VDD steady, which no circuit path explains. The macro benches now integrate
+with Gear's method, and the same sleep run keeps every bit and settles its
+rails to below 0.2 mV per ms.
