@@ -1,8 +1,8 @@
 * macro test harness
 
 * solver
-* Gear integration, because trapezoidal steps of about a nanosecond across the
-* sleep-entry edge flipped idle cells at tt with no wordline high.
+* Gear integration damps the point-to-point ringing of trapezoidal steps on the
+* floating rails in sleep.
 .option method=gear
 
 * supplies

@@ -13,6 +13,8 @@ SETTLE = 20000.0  # ns of clock-stopped sleep, twice the settling of VVSS at ss_
 RETAINED = 0xAAAA  # word of row 0, so the 3-sigma cell of column 0 keeps q low, its weak side
 RELEASE_AFTER_EDGE = 0.3  # ns after a rising edge at the source
 WAKE_READS = 12  # reads after release, past the 100 ns limit
+GUIDE_STEP = 0.2  # ns between forced time points across the sleep edges
+GUIDE_SPAN = 120.0  # ns after a sleep edge, past the slowest power switching
 MEASURE_CYCLES = 8  # cycles of a current window
 MAX_STEP = 50.0  # ns, lets the solver stride through a sleep with the clock stopped
 CHECK_AT = 6.0  # ns after the rising edge, the limit on access time
@@ -124,8 +126,24 @@ class Sequence:
         values = " ".join(f"{time if isinstance(time, str) else f'{time:.4f}n'} {'{vdd}' if level else '0'}" for time, level in points)
         return f"v{name} {node} 0 pwl({values})"
 
+    def _guide(self):
+        """Breakpoints every GUIDE_STEP across each sleep edge and the power switching after it"""
+        times = []
+        for at, _, parameter in self.sleep_edges[1:]:
+            start = at
+            end = at + GUIDE_SPAN + (PERIOD if parameter else 0.0)
+            count = int(round((end - start) / GUIDE_STEP))
+            times += [start + index * GUIDE_STEP for index in range(count + 1)]
+        points = [(0.0, 0)] + [(time, index % 2) for index, time in enumerate(sorted(set(times)), start=1)]
+        return points
+
     def sources(self):
         lines = [self._pwl("clk", "clk_in", self._clock())]
+        # Hold the solver to short steps where the sleep delays fire in a quiet stretch,
+        # because a long step there let cells jump to their other state. The source
+        # drives only its own resistor.
+        lines.append(self._pwl("guide", "guide", self._guide()).replace("{vdd}", "1m"))
+        lines.append("rguide guide 0 1k")
         lines.append(self._pwl("ce", "ce_in", self._input(lambda c: c[1])))
         lines.append(self._pwl("we", "we_in", self._input(lambda c: c[2])))
         lines.append(self._pwl("sleep", "sleep_in", self._sleep()))

@@ -71,12 +71,15 @@ instant, so the edge still started an access, and the run gave a shorter
 wake time than the release just after an edge. The inhibit now ends 1 ns
 after the edge, after the clock buffer and the latch clock.
 
-Cells flipped by trapezoidal steps
+Cells flipped by long solver steps
 ----------------------------------
 
-After the input fix, the sleep bench at tt and the function bench at fs_hot
-still lost bits. The cell nodes of idle rows jumped from VDD to VVSS within a
-single 1.3 ns step at the sleep-entry edge, with every wordline at VSS and
-VDD steady, which no circuit path explains. The macro benches now integrate
-with Gear's method, and the same sleep run keeps every bit and settles its
-rails to below 0.2 mV per ms.
+After the input fix, the sleep bench at tt, the function bench at fs_hot and
+ss_cold and the wake bench at sf_cold still lost bits. The cell nodes of idle
+rows jumped from VDD to VVSS within a single step of 1 to 3 ns at the instant
+the entry delay fired, with every wordline at VSS and VDD steady, which no
+circuit path explains. The solver had grown its step in the quiet stretch
+after SLEEP rose. Gear integration alone did not cure it. The stimulus now
+adds a source that drives only its own resistor, with a breakpoint every
+0.2 ns for 120 ns after each SLEEP edge, so the power switching is always
+taken in short steps, and the macro benches integrate with Gear's method.
