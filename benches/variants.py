@@ -33,6 +33,15 @@ class VariantError(Exception):
     pass
 
 
+def swap_model(words, instance, expected, replacement):
+    """Line of an instance with its subckt name replaced, or None for any other line"""
+    if not words or words[0] != instance:
+        return None
+    if words[-1] != expected:
+        raise VariantError(f"{instance} is {words[-1]}, not {expected}")
+    return " ".join(words[:-1] + [replacement])
+
+
 def column_variant(text, name, cell):
     """Copy of subckt column renamed to name, with xcell0 made of cell."""
     lines = text.splitlines()
@@ -48,10 +57,7 @@ def column_variant(text, name, cell):
             line = f".ends {name}"
             closed += 1
         elif words and words[0] == "xcell0":
-            if words[-1] != "bitcell":
-                raise VariantError(f"xcell0 is {words[-1]}, not bitcell")
-            words[-1] = cell
-            line = " ".join(words)
+            line = swap_model(words, "xcell0", "bitcell", cell)
             replaced += 1
         result.append(line)
     if (opened, closed, replaced) != (1, 1, 1):
@@ -218,11 +224,9 @@ def top_variant(text, column):
             ]
             included += 1
             continue
-        if words and words[0] == "xcolumn0":
-            if words[-1] != "column":
-                raise VariantError(f"xcolumn0 is {words[-1]}, not column")
-            words[-1] = column
-            line = " ".join(words)
+        swapped = swap_model(words, "xcolumn0", "column", column)
+        if swapped:
+            line = swapped
             replaced += 1
         result.append(line)
     if (replaced, included) != (1, 1):
