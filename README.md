@@ -77,11 +77,19 @@ The cell pull-up is therefore 0.42 by 0.35 um, which leaks 700 times less than a
 
 ## Bench CPU times
 
-CPU time of one run at tt, from the same runs as the results.
+CPU time of one run at tt, as ngspice reports its transient analysis, from the sign-off run of this landing (read, supply, wake, sleep) and from `signoff sim` runs (function, write_margin, sa_offset, read_disturb). The function bench was timed while four other simulations shared the machine. It is the longest run and exceeds the 15 minutes that the plan allows one run, because the breakpoints across the sleep edges add several thousand short steps.
 
 | Bench | What it runs | CPU at tt |
 |---|---|---|
-CPU_TABLE
+| function | 72 cycles, two 20 us sleeps, 624 checks of Q | about 23 min |
+| wake | two runs of 23 cycles and a 20 us sleep | 12.9 min |
+| sleep | 50 cycles and a 20 us sleep (run at ff_hot) | 12.0 min at ff_hot |
+| supply | 13 cycles | 2.7 min |
+| read | 7 cycles | 1.3 min |
+| write_margin | timing, decoder, power and one column, supply scan | about 3.3 min |
+| sa_offset | one sample of 13 short transients, 40 samples a corner | 7.5 s a sample |
+| read_disturb | one column, supply scan | about 0.5 min |
+| devices | operating point | a few seconds |
 
 ## Using it
 
