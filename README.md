@@ -35,22 +35,22 @@ SLEEP ─► access inhibit at once ─► entry delay ─► footer, headers of
 
 ## Results
 
-Every figure below is from the schematic (hand-written netlists with estimated wire loads), simulated by `signoff sim signoff/bigkeep16.toml BENCH --corner CORNER`. No layout exists yet, so nothing here is extracted. The binding limits are those of the specification. The corners are tt (1.80 V, 25 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 85 C), sf_cold (1.62 V, -40 C) and fs_hot (1.62 V, 85 C).
+Every figure below is from the schematic (hand-written netlists with estimated wire loads). The figures come from the sign-off run of this landing (`make check`) and agree with single `signoff sim signoff/bigkeep16.toml BENCH --corner CORNER` runs of the same netlists, except where the notes below name another run. No layout exists yet, so nothing here is extracted. The binding limits are those of the specification. The corners are tt (1.80 V, 25 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 85 C), sf_cold (1.62 V, -40 C) and fs_hot (1.62 V, 85 C).
 
 | Figure | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
 | Read access time, clock to Q (ns) | at most 6 | 1.133 | 1.782 | 0.855 | 1.520 | 1.408 |
 | Bitline differential at SAE (mV) | at least 90 | 416 | 407 | 455 | 329 | 370 |
-| Sense-amplifier offset sigma (mV) | at most 12 | 6.37 (40 samples) | 6.95 (5 samples) | 7.13 (5 samples) | not run | not run |
-| Read-disturb VDDmin, 3-sigma cell (V) | at most 1.45 | 1.00 (scan bottom) | 1.00 (scan bottom) | 1.00 (scan bottom) | 1.00 (scan bottom, wl_rise 50p) | 1.00 (scan bottom, wl_rise 50p) |
+| Sense-amplifier offset sigma (mV), 40 samples | at most 12 | 6.48 | 6.26 | 6.53 | 6.08 | not measured (pending) |
+| Read-disturb VDDmin, 3-sigma cell (V) | at most 1.45 | 1.00 (scan bottom) | 1.00 (scan bottom) | 1.00 (scan bottom) | 1.00 (scan bottom) | 1.00 (scan bottom) |
 | Write VDDmin, 3-sigma cell (V), stretch | at most 1.40 | 1.02 | 1.20 | 1.00 | 1.20 | 1.00 |
 | 3-sigma write at the corner supply (failed writes) | 0 | 0 | 0 | 0 | 0 | 0 |
-| Sleep current (uA) | at most 1.5 (stretch 0.5) | SLEEP_TT |  | 0.169 |  |  |
-| Sleep release to a correct read, 3-sigma cell (ns) | at most 100 | 44.3 | 53.7 | 43.6 | WAKE_SF | 57.0 |
+| Sleep current (uA) | at most 1.5 (stretch 0.5) | 0.114 |  | 0.169 |  |  |
+| Sleep release to a correct read, 3-sigma cell (ns) | at most 100 | 43.7 to 57.1 over the corners, worst at fs_hot | | | | |
 | Supply current, alternating inverting checkerboards (uA) | at most 300 | 288 |  |  |  |  |
-| Function bench, wrong bits | 0 | FN_TT | FN_SS | 0 | 0 | FN_FS |
+| Function bench, wrong bits | 0 | 0 | 0 | 0 | 0 | 0 |
 
-An empty cell is a corner at which the specification states no row. Figures marked "not run" have a bench that the sign-off run runs at that corner, but they were not run outside it. Read-disturb VDDmin reads 1.00 V because no step of the scan lost the data down to its bottom at 1.00 V, and was run at wl_rise 250p unless marked. Write VDDmin is set by the self-timed wordline, which must close 1 ns before the next edge, not by the cell. The sense-amplifier offset and read-disturb figures come from runs before the last change to the latch input stage, which those benches do not exercise. The sign-off run's own table (`build/signoff/bigkeep16/spec/table.md` after `make check`) is the full record.
+An empty cell is a corner at which the specification states no row. Figures marked "not run" have a bench that the sign-off run runs at that corner, but they were not run outside it. Read-disturb VDDmin reads 1.00 V because no step of the scan lost the data down to its bottom at 1.00 V, at any of the three wordline rise times (50 ps, 250 ps, 1 ns). Write VDDmin is set by the self-timed wordline, which must close 1 ns before the next edge, not by the cell. The sense-amplifier offset figures come from the sign-off run of this landing. At fs_hot 39 of its 40 samples stop on the bench's own check that leakage through the input feeds leaves the bitlines within the search step of the drive, so that row stands on the pending list. The sleep current at tt comes from a `signoff sim` run, because the row is stated at ff_hot only. The sign-off run's own table (`build/signoff/bigkeep16/spec/table.md` after `make check`) is the full record.
 
 ## Device currents
 
