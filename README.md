@@ -91,6 +91,8 @@ CPU time of one run at tt, as ngspice reports its transient analysis, from the s
 | read_disturb | one column, supply scan | about 0.5 min |
 | devices | operating point | a few seconds |
 
+The whole sign-off run of this landing took about 52 minutes on 8 cores (38 minutes for the specification rows and 10 for the planted fault), over the 30 minutes that CI aims at.
+
 ## Using it
 
 You need the SKY130 kit under `$PDK_ROOT`, ngspice, GNU make, Python 3 with numpy and pytest, and the sign-off tool `signoff`, which this project does not contain and needs on the PATH. The sign-off run's last line is its verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failure is on the pending list in `signoff/pending`, which `signoff run` prints.
