@@ -11,7 +11,12 @@ sys.path.insert(0, str(HERE))
 import waves  # noqa: E402
 from rawfile import write_raw  # noqa: E402
 
-CASES = HERE / "cases"
+GARBLED = {
+    "raw_garbled.raw": "Title: test\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: two\nNo. Points: 3\n"
+    "Variables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\nValues:\n 0\t0.0\n\t1.0\n",
+    "raw_short.raw": "Title: test\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 2\nNo. Points: 3\n"
+    "Variables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\nValues:\n 0\t0.0\n\t1.0\n 1\t1.0e-9\n\t2.0\n",
+}
 
 
 @pytest.mark.parametrize("binary", [True, False])
@@ -30,10 +35,12 @@ def test_read_raw_missing_file(tmp_path):
         waves.read_raw(tmp_path / "none.raw")
 
 
-@pytest.mark.parametrize("name", ["raw_garbled.raw", "raw_short.raw"])
-def test_read_raw_garbled(name):
+@pytest.mark.parametrize("name", sorted(GARBLED))
+def test_read_raw_garbled(tmp_path, name):
+    path = tmp_path / name
+    path.write_text(GARBLED[name])
     with pytest.raises(waves.WaveError):
-        waves.read_raw(CASES / name)
+        waves.read_raw(path)
 
 
 def test_read_raw_truncated_binary(tmp_path):
