@@ -26,12 +26,12 @@ xinh_n sleep hold inh_n vdd vss always_nor2
 xinh inh_n inh vdd vss always_inverter wn=1 wp=2
 
 * footer
-* Two 25 um halves hold VVSS within about 30 mV of VSS while 16 cells read at ss_cold.
+* Two 25 um halves. VVSS rose about 25 mV during a read at tt in the macro runs.
 xfooter_1 vvss foot_on vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.15 ad=3.63 as=3.63 pd=50.6 ps=50.6
 xfooter_2 vvss foot_on vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.15 ad=3.63 as=3.63 pd=50.6 ps=50.6
 
 * retention bias
-* About 50 nA into VVSS in sleep, far above the array leakage at every corner, so
+* About 70 to 170 nA into VVSS in sleep over the corners, far above the array leakage, so
 * VVSS settles within microseconds at a level the clamp sets rather than drifting
 * for seconds where the leakage is smallest. Five 20 um channels in series.
 xbias_1 bias_1 cut_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -45,11 +45,12 @@ xbias_5 vvss cut_n bias_4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.
 xclamp vvss vvss vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * small header
-* about 1 mA, so VDDP ramps from VSS before the main header closes the gap
+* a fiftieth of the main header, so VDDP ramps from VSS before the main header closes the gap
 xheader_small vddp small_off vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * main header
-* High threshold, 0.15 um, leaks about 13 nA at ff_hot for 200 um. Eight 25 um fingers.
+* High threshold, 0.15 um. The devices bench gives 72 pA per um at ff_hot, so about
+* 15 nA for 200 um. Eight 25 um fingers.
 xheader_1 vddp main_off vdd vdd sky130_fd_pr__pfet_01v8_hvt w=25 l=0.15 ad=3.63 as=3.63 pd=50.6 ps=50.6
 xheader_2 vddp main_off vdd vdd sky130_fd_pr__pfet_01v8_hvt w=25 l=0.15 ad=3.63 as=3.63 pd=50.6 ps=50.6
 xheader_3 vddp main_off vdd vdd sky130_fd_pr__pfet_01v8_hvt w=25 l=0.15 ad=3.63 as=3.63 pd=50.6 ps=50.6
@@ -65,7 +66,7 @@ xheader_8 vddp main_off vdd vdd sky130_fd_pr__pfet_01v8_hvt w=25 l=0.15 ad=3.63 
 xdischarge vddp cut vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * periphery decoupling
-* about 2 pF of gate, which holds VDDP through the precharge edge
+* about 2 pF of gate, an estimate of what the precharge edge needs
 xdecap_1 vss vddp vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xdecap_2 vss vddp vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.6 ps=20.6
 .ends power

@@ -2,7 +2,7 @@
 .subckt precharge bl blb pre_n vddp
 
 * precharge
-* restores a 20 fF bitline from VSS within 1 ns at ss_cold
+* sized by estimate to restore a 20 fF bitline from VSS within 1 ns at ss_cold
 xcharge_t bl pre_n vddp vddp sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xcharge_b blb pre_n vddp vddp sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 

@@ -27,7 +27,7 @@ def netlist():
     lines += [
         "",
         "* row gates and drivers",
-        "* The driver pull-up charges 32 access gates and 8 fF of wire to 90 % in about 0.2 ns at ss_cold.",
+        "* The driver pull-up charges 32 access gates and 8 fF of wire to 90 % in about 0.2 ns at ss_cold, by estimate.",
         "* The clamp is a weak long-channel NMOS on VDD that holds the wordline at VSS while VDDP is off;",
         "* the driver overpowers it with a few microamps of crowbar current during the wordline pulse.",
     ]
