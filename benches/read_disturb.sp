@@ -27,7 +27,9 @@ vprecharge pre_in 0 pwl(0 0 {wl_start-400p} 0 {wl_start-200p} {supply})
 xdrive_pre pre_in 0 0 vdrv vdrv pre_n sky130_fd_sc_hd__buf_2
 
 * row 0 wordline
-vwordline wl0 0 pwl(0 0 {wl_start} 0 {wl_start+wl_rise} {supply} {wl_start+wl_rise+wl_width} {supply} {wl_start+2*wl_rise+wl_width} 0)
+vwordline wordline_source 0 pwl(0 0 {wl_start} 0 {wl_start+wl_rise} {supply} {wl_start+wl_rise+wl_width} {supply} {wl_start+2*wl_rise+wl_width} 0)
+* 100 ohm of driver output resistance, a few picoseconds on the wordline load
+rwordline wordline_source wl0 100
 
 * set the stored data
 * .ic sets every cell before each run. Cell 0 holds q low, the state its shifts weaken,
