@@ -2,8 +2,10 @@
 
 * solver
 * Gear integration damps the point-to-point ringing of trapezoidal steps on the
-* floating rails in sleep.
-.option method=gear
+* floating rails in sleep. KLU factors the macro's matrix faster than the
+* default sparse solver: the read bench at tt ran in 117 s against 176 s with
+* the same figures.
+.option method=gear klu
 
 * supplies
 * The macro's VDD pin is fed through 1 ohm so its current alone is measured;

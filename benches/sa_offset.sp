@@ -25,8 +25,10 @@ cwire_q q 0 20f
 * The column keeps its bitlines inside, so the differential is set on sat and sab
 * and reaches the bitlines through the open isolation devices at the operating
 * point. The lower input sits dv below VDD as after a read. The 200 kohm feeds
-* load the latch a little, moving the offset by 0.2 mV at most against 1 Mohm,
-* but hold leakage errors on the bitlines below the search resolution.
+* load the latch a little, moving the offset by 0.2 mV at most against 1 Mohm.
+* Cell leakage through the feeds moves the bitlines from the drive (0.39 mV at
+* fs_hot in one run), so the search reports the differential that the bitlines
+* held at each bracket end, less the test shift, not the drive.
 vbl_level bl_level 0 {vdd - (abs(dv) - dv)/2}
 vblb_level blb_level 0 {vdd - (abs(dv) + dv)/2}
 vshift bl_shifted bl_level {shift}
@@ -68,6 +70,9 @@ setplot const
 let lower = -0.1
 let upper = 0.1
 let resolution = 1e-4
+let limit_error = 2e-3
+let lower_error = 0
+let upper_error = 0
 let step = 0
 let failed = 0
 
@@ -91,21 +96,23 @@ while upper - lower > resolution
   * read the decision at the end of the run
   let last = length(time) - 1
   let margin = v(sat)[last] - v(sab)[last]
-  let settled = abs(v(xcolumn.bl)[0] - v(xcolumn.blb)[0] - v(bl_shifted)[0] + v(blb_level)[0])
+  * drive differential less the bitline differential, at the operating point
+  let drive_error = v(bl_shifted)[0] - v(blb_level)[0] - v(xcolumn.bl)[0] + v(xcolumn.blb)[0]
   let full = v(vddp)[0]/2
   let step = step + 1
-  echo "offset search step $&step: dv $&probe V, latch margin $&margin V"
+  echo "offset search step $&step: dv $&probe V, latch margin $&margin V, drive error $&drive_error V"
 
   * check the drive and the bracket
-  * Leakage through the feeds must not move the bitlines by more than the
-  * resolution near the flip, and both ends of the range must resolve fully and
-  * in the right direction.
-  if settled > resolution + abs(probe)/100
-    echo "Error: the bitlines sit $&settled V away from the drive"
+  * The feeds must hold the bitlines within 2 mV of the drive, so that the latch
+  * sees the differential of a read and not one that leakage sets, and both ends
+  * of the range must resolve fully and in the right direction.
+  if abs(drive_error) > limit_error
+    echo "Error: the bitlines sit $&drive_error V away from the drive"
     let failed = 1
     break
   end
   if step = 1
+    let lower_error = drive_error
     if margin > -full
       echo "Error: the latch does not resolve low at dv of -100 mV"
       let failed = 1
@@ -113,6 +120,7 @@ while upper - lower > resolution
     end
   end
   if step = 2
+    let upper_error = drive_error
     if margin < full
       echo "Error: the latch does not resolve high at dv of +100 mV"
       let failed = 1
@@ -124,15 +132,20 @@ while upper - lower > resolution
   if step > 2
     if margin > 0
       let upper = probe
+      let upper_error = drive_error
     else
       let lower = probe
+      let lower_error = drive_error
     end
   end
 end
 
 * report the flip
+* Each bracket end counts as dv less its drive error. That is the bitline
+* differential less the test shift, so the figure is referred to the bitlines
+* and a shift on BL still moves it by minus the shift.
 if failed = 0
-  let offset_mv = 1000*(lower + upper)/2
+  let offset_mv = 1000*(lower - lower_error + upper - upper_error)/2
   print offset_mv
 end
 .endc

@@ -83,3 +83,20 @@ after SLEEP rose. Gear integration alone did not cure it. The stimulus now
 adds a source that drives only its own resistor, with a breakpoint every
 0.2 ns for 120 ns after each SLEEP edge, so the power switching is always
 taken in short steps, and the macro benches integrate with Gear's method.
+Those breakpoints made up a third to a half of each macro run, and the
+function bench took about 20 minutes a corner. The breakpoints now come
+every 0.5 ns, which keeps every step there at 0.5 ns or less, and the four runs that had
+lost bits (sleep at tt, function at fs_hot and ss_cold, wake at sf_cold)
+kept every bit with that guide and the KLU solver.
+
+Offset bench stopped at fs_hot
+------------------------------
+
+The sense amplifier offset search drives the bitlines through 200 kOhm
+feeds. At fs_hot, cell leakage through those feeds moved the bitline
+differential 0.39 mV from the drive, and the bench stopped on its own check
+that this error stay below the 0.1 mV search step. So 39 of 40 samples at
+that corner gave no figure. The search now reads the bitline differential at
+each bracket end and reports the flip referred to the bitlines. It stops
+only when the error passes 2 mV, where the feeds would set the differential
+instead of the drive.
