@@ -35,13 +35,13 @@ SLEEP ─► access inhibit at once ─► entry delay ─► footer, headers of
 
 ## Results
 
-Every figure below is from the schematic (hand-written netlists with estimated wire loads). The figures come from the sign-off run of this landing (`make check`) and agree with single `signoff sim signoff/bigkeep16.toml BENCH --corner CORNER` runs of the same netlists, except where the notes below name another run. No layout exists yet, so nothing here is extracted. The binding limits are those of the specification. The corners are tt (1.80 V, 25 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 85 C), sf_cold (1.62 V, -40 C) and fs_hot (1.62 V, 85 C).
+Every figure below is from the schematic (hand-written netlists with estimated wire loads). The figures come from one run of `.ci/run` (which runs `make check`) on a clean clone of commit f096e4c, and agree with single `signoff sim signoff/bigkeep16.toml BENCH --corner CORNER` runs of the same netlists, except where the notes below name another run. No layout exists yet, so nothing here is extracted. The binding limits are those of the specification. The corners are tt (1.80 V, 25 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 85 C), sf_cold (1.62 V, -40 C) and fs_hot (1.62 V, 85 C).
 
 | Figure | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
 | Read access time, clock to Q (ns) | at most 6 | 1.133 | 1.782 | 0.855 | 1.520 | 1.408 |
 | Bitline differential at SAE (mV) | at least 90 | 416 | 407 | 455 | 329 | 370 |
-| Sense-amplifier offset sigma (mV), 40 samples | at most 12 | 6.48 | 6.26 | 6.53 | 6.08 | not measured (pending) |
+| Sense-amplifier offset sigma (mV), 40 samples | at most 12 | 6.48 | 6.26 | 6.46 | 6.08 | 6.58 |
 | Read-disturb VDDmin, 3-sigma cell (V) | at most 1.45 | 1.00 (scan bottom) | 1.00 (scan bottom) | 1.00 (scan bottom) | 1.00 (scan bottom) | 1.00 (scan bottom) |
 | Write VDDmin, 3-sigma cell (V), stretch | at most 1.40 | 1.02 | 1.20 | 1.00 | 1.20 | 1.00 |
 | 3-sigma write at the corner supply (failed writes) | 0 | 0 | 0 | 0 | 0 | 0 |
@@ -50,7 +50,7 @@ Every figure below is from the schematic (hand-written netlists with estimated w
 | Supply current, alternating inverting checkerboards (uA) | at most 300 | 288 |  |  |  |  |
 | Function bench, wrong bits | 0 | 0 | 0 | 0 | 0 | 0 |
 
-An empty cell is a corner at which the specification states no row. Figures marked "not run" have a bench that the sign-off run runs at that corner, but they were not run outside it. Read-disturb VDDmin reads 1.00 V because no step of the scan lost the data down to its bottom at 1.00 V, at any of the three wordline rise times (50 ps, 250 ps, 1 ns). Write VDDmin is set by the self-timed wordline, which must close 1 ns before the next edge, not by the cell. The sense-amplifier offset figures come from the sign-off run of this landing. At fs_hot 39 of its 40 samples stop on the bench's own check that leakage through the input feeds leaves the bitlines within the search step of the drive, so that row stands on the pending list. The sleep current at tt comes from a `signoff sim` run, because the row is stated at ff_hot only. The sign-off run's own table (`build/signoff/bigkeep16/spec/table.md` after `make check`) is the full record.
+An empty cell is a corner at which the specification states no row. Read-disturb VDDmin reads 1.00 V because no step of the scan lost the data down to its bottom at 1.00 V, at any of the three wordline rise times (50 ps, 250 ps, 1 ns). Write VDDmin is set by the self-timed wordline, which must close 1 ns before the next edge, not by the cell. The sign-off run reports the offset row's worst corner (6.58 mV at fs_hot) and its range (6.08 to 6.58 mV); the per-corner offset figures come from `signoff sim signoff/bigkeep16.toml sa_offset --corner CORNER --samples 40` runs of the same commit's bench. The offset is referred to the bitlines: the search reads the bitline differential at each end of its bracket, because cell leakage through the bench's 200 kOhm feeds moves it up to 0.5 mV from the drive at fs_hot. The sleep current at tt comes from a `signoff sim` run, because the row is stated at ff_hot only. The sign-off run's own table (`build/signoff/bigkeep16/spec/table.md` after `make check`) is the full record.
 
 ## Device currents
 
@@ -77,21 +77,21 @@ The cell pull-up is therefore 0.42 by 0.35 um, which leaks 700 times less than a
 
 ## Bench CPU times
 
-CPU time of one run at tt, as ngspice reports its transient analysis, from the sign-off run of this landing (read, supply, wake, sleep) and from `signoff sim` runs (function, write_margin, sa_offset, read_disturb). The function bench was timed while four other simulations shared the machine. It is the longest run and exceeds the 15 minutes that the plan allows one run, because the breakpoints across the sleep edges add several thousand short steps.
+CPU time of one run at tt, from the same `.ci/run` run with eight simulations sharing 8 cores: the transient analysis time that ngspice reports (function, wake, sleep, supply, read), or the run folder's wall time where the deck does not report it (write_margin, sa_offset, read_disturb). The macro benches use the KLU solver, and the breakpoints across the sleep edges come every 0.5 ns. The longest run was the function bench at ss_cold, 13.3 minutes of wall time, under the 15 minutes that the plan allows one run.
 
 | Bench | What it runs | CPU at tt |
 |---|---|---|
-| function | 72 cycles, two 20 us sleeps, 624 checks of Q | about 23 min |
-| wake | two runs of 23 cycles and a 20 us sleep | 12.9 min |
-| sleep | 50 cycles and a 20 us sleep (run at ff_hot) | 12.0 min at ff_hot |
-| supply | 13 cycles | 2.7 min |
-| read | 7 cycles | 1.3 min |
-| write_margin | timing, decoder, power and one column, supply scan | about 3.3 min |
-| sa_offset | one sample of 13 short transients, 40 samples a corner | 7.5 s a sample |
-| read_disturb | one column, supply scan | about 0.5 min |
+| function | 72 cycles, two 20 us sleeps, 624 checks of Q | 10.7 min |
+| wake | two runs of 23 cycles and a 20 us sleep | 7.2 min |
+| sleep | 50 cycles and a 20 us sleep (run at ff_hot) | 7.4 min at ff_hot |
+| supply | 13 cycles | 1.9 min |
+| read | 7 cycles | 0.9 min |
+| write_margin | timing, decoder, power and one column, supply scan | 3.6 min (wall) |
+| sa_offset | one sample of 13 short transients, 40 samples a corner | 8.3 s a sample (wall, mean of 200) |
+| read_disturb | one column, supply scan | 0.5 min (wall) |
 | devices | operating point | a few seconds |
 
-The whole sign-off run of this landing took about 52 minutes on 8 cores (38 minutes for the specification rows and 10 for the planted fault), over the 30 minutes that CI aims at.
+That `.ci/run` run took 36 minutes on 8 cores: 28 minutes for the specification rows, 7 for the planted fault, and the tests. This is over the 30 minutes that CI aims at; on a machine with 2 cores the same work would take about four times as long.
 
 ## Using it
 
