@@ -1,11 +1,13 @@
 bigkeep16 sense amplifier offset
 .include ../cells/column.sp
 
-* differential and test shift
+* differential and test sources
 * dv is the bitline differential, BL minus BLB, that the search sets. shift adds
-* a fixed source in series with the BL input and stays 0 outside the search test.
+* a fixed source in series with the BL input, and leak draws a fixed current
+* from the BL side as cell leakage would. Both stay 0 outside the search tests.
 .param dv=0
 .param shift=0
+.param leak=0
 
 * supplies
 vsupply vddp 0 {vdd}
@@ -34,6 +36,7 @@ vblb_level blb_level 0 {vdd - (abs(dv) + dv)/2}
 vshift bl_shifted bl_level {shift}
 rbl_feed bl_shifted sat 200k
 rblb_feed blb_level sab 200k
+ileak sat 0 {leak}
 
 * isolation and enable
 * ISO and SAE come from taps of one kit chain, so their gap follows the corner as

@@ -12,6 +12,8 @@ CONFIG = "signoff/bigkeep16.toml"
 SHIFT_MV = 20.0
 TOLERANCE_MV = 1.0
 FIGURE = re.compile(r"^offset_mv\s*=\s*(\S+)\s*$", re.M)
+DRIVE_ERROR = re.compile(r"drive error (\S+) V$", re.M)
+LEAK_A = 5e-9  # through the 200 kohm BL feed: 1 mV of drive error
 
 
 class SearchError(Exception):
@@ -29,17 +31,25 @@ def read_offset(text):
         raise SearchError(f"offset_mv is not a number: {found[0]}") from None
 
 
-def simulate(shift, samples):
+def read_drive_errors(text):
+    """Drive errors, in volts, that the search steps of one run printed."""
+    return [float(value) for value in DRIVE_ERROR.findall(text)]
+
+
+def simulate(shift, samples, leak=0.0, logs=None):
     """Offsets by sample number (0 without mismatch) and the exit code of signoff sim."""
     with tempfile.TemporaryDirectory(prefix="offset_") as out:
         command = ["signoff", "sim", CONFIG, "sa_offset", "--corner", "tt", "--samples", str(samples),
-                   "--at", f"shift={shift}", "-j", "2", "--out", out]
+                   "--at", f"shift={shift}", "--at", f"leak={leak}", "-j", "2", "--out", out]
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         offsets = {}
         for log in sorted(pathlib.Path(out).glob("spec/sa_offset/*/run.log")):
             sample = re.search(r"_sample_(\d+)$", log.parent.name)
+            text = log.read_text()
+            if logs is not None:
+                logs[int(sample[1]) if sample else 0] = text
             try:
-                offsets[int(sample[1]) if sample else 0] = read_offset(log.read_text())
+                offsets[int(sample[1]) if sample else 0] = read_offset(text)
             except SearchError as error:
                 offsets[int(sample[1]) if sample else 0] = error
         return offsets, done.returncode
@@ -78,6 +88,28 @@ def test_shift_moves_offset():
             assert isinstance(new, float)
             # A shift on BL is cancelled by an equal dv of the opposite sign.
             assert abs(new - offset + sign * SHIFT_MV) < TOLERANCE_MV
+
+
+def test_leak_is_referred_out():
+    """A leak on BL moves the drive error by 1 mV but not the offset at the bitlines"""
+    base_logs, leak_logs = {}, {}
+    base, _ = simulate(0, 0, logs=base_logs)
+    leaked, code = simulate(0, 0, leak=LEAK_A, logs=leak_logs)
+    errors = read_drive_errors(leak_logs.get(0, ""))
+    moved = errors[-1] - read_drive_errors(base_logs.get(0, ""))[-1] if errors else None
+    print(f"  leak {LEAK_A * 1e9:.0f} nA: drive error moved by {moved} V, offset {base.get(0)} -> {leaked.get(0)} mV")
+    assert code == 0 and isinstance(base.get(0), float) and isinstance(leaked.get(0), float)
+    # The leak must act: 5 nA through 200 kohm is 1 mV on the BL side.
+    assert 0.8e-3 < moved < 1.2e-3
+    # Without the correction the figure would move by +1 mV, with its sign swapped by +2 mV.
+    assert abs(leaked[0] - base[0]) < 0.3
+
+
+def test_large_leak_fails():
+    offsets, code = simulate(0, 0, leak=3 * LEAK_A)
+    print(f"  leak {3 * LEAK_A * 1e9:.0f} nA: exit code {code}, {offsets.get(0)}")
+    assert code != 0
+    assert isinstance(offsets.get(0), SearchError)
 
 
 def test_out_of_range_fails():
