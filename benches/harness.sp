@@ -3,8 +3,8 @@
 * solver
 * Gear integration damps the point-to-point ringing of trapezoidal steps on the
 * floating rails in sleep. KLU factors the macro's matrix faster than the
-* default sparse solver: the read bench at tt ran in 117 s against 176 s with
-* the same figures.
+* default sparse solver: one read bench run at tt took 117 s of wall time
+* against 176 s, both beside other runs, and printed the same figures.
 .option method=gear klu
 
 * supplies

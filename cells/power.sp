@@ -26,7 +26,8 @@ xinh_n sleep hold inh_n vdd vss always_nor2
 xinh inh_n inh vdd vss always_inverter wn=1 wp=2
 
 * footer
-* Two 25 um halves. VVSS rose about 25 mV during a read at tt in the macro runs.
+* Two 25 um halves. In the function bench at tt, VVSS rose to 27 mV during reads and
+* 33 mV during writes (schematic).
 xfooter_1 vvss foot_on vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.15 ad=3.63 as=3.63 pd=50.6 ps=50.6
 xfooter_2 vvss foot_on vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.15 ad=3.63 as=3.63 pd=50.6 ps=50.6
 

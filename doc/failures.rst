@@ -83,8 +83,9 @@ after SLEEP rose. Gear integration alone did not cure it. The stimulus now
 adds a source that drives only its own resistor, with a breakpoint every
 0.2 ns for 120 ns after each SLEEP edge, so the power switching is always
 taken in short steps, and the macro benches integrate with Gear's method.
-Those breakpoints made up a third to a half of each macro run, and the
-function bench took about 20 minutes a corner. The breakpoints now come
+By a count of time points in the tt raw files, those breakpoints added about
+30 % to the function run and about 60 % to the wake runs, and the function
+bench took about 20 minutes a corner. The breakpoints now come
 every 0.5 ns, which keeps every step there at 0.5 ns or less, and the four runs that had
 lost bits (sleep at tt, function at fs_hot and ss_cold, wake at sf_cold)
 kept every bit with that guide and the KLU solver.
