@@ -35,7 +35,7 @@ SLEEP ─► access inhibit at once ─► entry delay ─► footer, headers of
 
 ## Results
 
-Every figure below is from the schematic (hand-written netlists with estimated wire loads). The figures come from one run of `.ci/run` (which runs `make check`) on a clean clone of commit f096e4c; a later `.ci/run` on a clean clone of 2a8331f, whose changes since are comments and bench tests, printed the same row figures. They agree with single `signoff sim signoff/bigkeep16.toml BENCH --corner CORNER` runs of the same netlists, except where the notes below name another run. No layout exists yet, so nothing here is extracted. The binding limits are those of the specification. The corners are tt (1.80 V, 25 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 85 C), sf_cold (1.62 V, -40 C) and fs_hot (1.62 V, 85 C).
+Every figure below is from the schematic (hand-written netlists with estimated wire loads). The figures come from one run of `.ci/run` (which runs `make check`) on a clean clone of commit f096e4c; a later `.ci/run` on a clean clone of 2a8331f, whose changes since f096e4c are comments, the README, a zero-valued test source in the offset bench and its tests, printed the same row figures. They agree with single `signoff sim signoff/bigkeep16.toml BENCH --corner CORNER` runs of the same netlists, except where the notes below name another run. No layout exists yet, so nothing here is extracted. The binding limits are those of the specification. The corners are tt (1.80 V, 25 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 85 C), sf_cold (1.62 V, -40 C) and fs_hot (1.62 V, 85 C).
 
 | Figure | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
