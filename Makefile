@@ -1,7 +1,7 @@
 # bigkeep16 build and checks
 
 PYTHON ?= python3
-BENCHES := function read sleep supply wake
+BENCHES := function read sleep supply wake powerup
 STIMULUS := $(BENCHES:%=build/stimulus/%.sp)
 GENERATED := cells/column.sp cells/row_decoder.sp cells/bigkeep16.sp
 

@@ -9,10 +9,9 @@
 
 * supplies
 * The macro's VDD pin is fed through 1 ohm so its current alone is measured;
-* drivers and loads sit on vdrv.
-vsupply vdd_supply 0 {vdd}
+* drivers and loads sit on vdrv. The stimulus sets both sources, so that the
+* power-up bench can ramp them.
 rsupply vdd_supply vdd 1
-vdrive vdrv 0 {vdd}
 
 * input drivers
 xdrive_clk clk_in 0 0 vdrv vdrv clk sky130_fd_sc_hd__clkbuf_4

@@ -10,6 +10,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import waves  # noqa: E402
 
 BITS = 16
+WORDS = 16
 HIGH = 0.7  # share of VDD that reads as 1
 LOW = 0.3  # share of VDD that reads as 0
 SETTLED_MV_PER_MS = 100.0  # a rail slower than this has stopped moving
@@ -74,7 +75,15 @@ def load_current(data, window):
     return total
 
 
-def check_function(data, expected, vdd):
+def peak(data, nodes, after=0.0):
+    """Highest level that any of the nodes reaches after an instant"""
+    keep = data["time"] >= after
+    if not keep.any():
+        raise waves.WaveError("no time point after the start of the peak window")
+    return max(float(np.max(waves.signal(data, node)[keep])) for node in nodes)
+
+
+def check_function(data, expected, vdd, run=None):
     wrong = wrong_bits(data, expected["checks"], vdd)
     for time, bit, label, level in wrong[:20]:
         print(f"macro_check: q{bit} {level:.3f} V at {time:.1f} ns ({label})")
@@ -89,13 +98,13 @@ def require_every_bit(data, expected, vdd, figure):
         sys.exit(1)
 
 
-def check_sleep(data, expected, vdd):
+def check_sleep(data, expected, vdd, run=None):
     require_every_bit(data, expected, vdd, "sleep current")
     current = average_current(data, "vsupply", expected["windows"]["measure"])
     print(f"i_sleep_ua = {current * 1e6:.4g}")
 
 
-def check_supply(data, expected, vdd):
+def check_supply(data, expected, vdd, run=None):
     require_every_bit(data, expected, vdd, "supply current")
     window = expected["windows"]["measure"]
     pin = average_current(data, "vsupply", window)
@@ -105,7 +114,15 @@ def check_supply(data, expected, vdd):
     print(f"i_supply_ua = {(pin - load) * 1e6:.4g}")
 
 
-CHECKS = {"function": check_function, "sleep": check_sleep, "supply": check_supply}
+def check_powerup(data, expected, vdd, run):
+    """Writes and reads after a ramp with SLEEP low; periphery and wordlines off after one with SLEEP high"""
+    check_function(data, expected, vdd)
+    asleep = waves.read_raw(run / "powerup_asleep.raw")
+    print(f"vddp_peak_v = {peak(asleep, ['xdut.vddp']):.4g}")
+    print(f"wordline_peak_v = {peak(asleep, [f'xdut.wl{row}' for row in range(WORDS)]):.4g}")
+
+
+CHECKS = {"function": check_function, "sleep": check_sleep, "supply": check_supply, "powerup": check_powerup}
 
 
 def main():
@@ -122,7 +139,7 @@ def main():
         for line in moving:
             print(f"macro_check: rails not settled before wake, {line}")
         sys.exit(1)
-    CHECKS[bench](data, expected, vdd)
+    CHECKS[bench](data, expected, vdd, run)
 
 
 if __name__ == "__main__":

@@ -19,7 +19,7 @@ xcolumn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vddp wbl wblb iso sae sat sab vddp vddp 
 
 * io of the same bit
 * The data latch is held open on d low, so write gating keeps wbl and wblb low.
-xio 0 0 vddp vddp sat sab sae wbl wblb q vddp 0 io
+xio 0 0 vddp vddp sat sab sae 0 wbl wblb q vddp 0 io
 xload_q q vdrv 0 0 vdrv vdrv q_out sky130_fd_sc_hd__and2_1
 cwire_q q 0 20f
 
@@ -69,10 +69,12 @@ save v(sat) v(sab) v(vddp) v(bl_shifted) v(blb_level) v(xcolumn.bl) v(xcolumn.bl
 
 * set up the search
 * The search state lives in the const plot, which survives destroy and reset.
+* The bracket spans about eight offset sigmas either way, and 0.2 mV of resolution
+* adds well under 0.1 mV to the sigma, so each sample needs eleven transients.
 setplot const
-let lower = -0.1
-let upper = 0.1
-let resolution = 1e-4
+let lower = -0.05
+let upper = 0.05
+let resolution = 2e-4
 let limit_error = 2e-3
 let lower_error = 0
 let upper_error = 0
@@ -117,7 +119,7 @@ while upper - lower > resolution
   if step = 1
     let lower_error = drive_error
     if margin > -full
-      echo "Error: the latch does not resolve low at dv of -100 mV"
+      echo "Error: the latch does not resolve low at dv of -50 mV"
       let failed = 1
       break
     end
@@ -125,7 +127,7 @@ while upper - lower > resolution
   if step = 2
     let upper_error = drive_error
     if margin < full
-      echo "Error: the latch does not resolve high at dv of +100 mV"
+      echo "Error: the latch does not resolve high at dv of +50 mV"
       let failed = 1
       break
     end

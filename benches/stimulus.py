@@ -8,11 +8,13 @@ PERIOD = 10.0  # ns, 100 MHz
 EDGE = 0.2  # ns, input edges
 FIRST_EDGE = 5.0  # ns, first rising clock edge
 INPUT_DELAY = 1.0  # ns after the falling edge, inputs change while the latches are open
-WAKE_IDLE = 6  # cycles after SLEEP falls, past the access inhibit at every corner
+WAKE_QUIET = 70.0  # ns of stopped clock after SLEEP falls, past the inhibit at every corner
+PROBE_SLEEP = 1000.0  # ns of the short sleep that times the inhibit, past both delay ramps
+POWER_RAMP = 1000.0  # ns for VDD to ramp from 0 V in the power-up bench
 SETTLE = 20000.0  # ns of clock-stopped sleep, twice the settling of VVSS at ss_cold
-RETAINED = 0xAAAA  # word of row 0, so the 3-sigma cell of column 0 keeps q low, its weak side
+RETAINED = 0x5555  # word of row 0; the 3-sigma cell of column 0 is mirrored, so a 1 keeps its weak side low
 RELEASE_AFTER_EDGE = 0.3  # ns after a rising edge at the source
-WAKE_READS = 12  # reads after release, past the 100 ns limit
+WAKE_READS = 11  # reads after release, past the 100 ns limit
 GUIDE_STEP = 0.5  # ns between forced time points across the sleep edges
 GUIDE_SPAN = 120.0  # ns after a sleep edge, past the slowest power switching
 MEASURE_CYCLES = 8  # cycles of a current window
@@ -31,10 +33,12 @@ def checkerboard(address):
 class Sequence:
     """Cycle list with clock stops and sleep events, turned into PWL sources"""
 
-    def __init__(self):
-        self.cycles = []  # (edge_ns, ce, we, address, data)
-        self.clock_stops = []  # (start_ns, end_ns), clock held low
-        self.sleep_edges = [(0.0, 0, None)]  # (time_ns, level, parameter of a movable edge)
+    def __init__(self, launch_at_edge=False, ramp_ns=None, sleep_parameter=None):
+        self.ramp_ns = ramp_ns  # VDD and the driver supply ramp from 0 V over this time
+        self.sleep_parameter = sleep_parameter  # SLEEP held at this share of VDD throughout
+        self.cycles = []  # (edge_ns, ce, we, address, data, high_ns)
+        self.launch_at_edge = launch_at_edge  # inputs change at the rising edge before their cycle, as a host flop launches them
+        self.sleep_edges = [(0.0, 0, None, False)]  # (time_ns, level, parameter of a movable edge, guided)
         self.checks = []  # (time_ns, bit, level, label)
         self.marks = {}
         self.windows = {}
@@ -44,7 +48,7 @@ class Sequence:
         self.last_data = 0
 
     def _cycle(self, ce, we, address, data):
-        self.cycles.append((self.time, ce, we, address, data))
+        self.cycles.append([self.time, ce, we, address, data, PERIOD / 2])
         edge = self.time
         self.time += PERIOD
         return edge
@@ -76,12 +80,18 @@ class Sequence:
         for bit in range(BITS):
             self.checks.append((edge + CHECK_AT, bit, self.last_read >> bit & 1, label))
 
-    def sleep(self, level, at, parameter=None):
-        self.sleep_edges.append((at, level, parameter))
+    def sleep(self, level, at, parameter=None, guided=True):
+        self.sleep_edges.append((at, level, parameter, guided))
 
-    def stop_clock(self, duration):
-        self.clock_stops.append((self.time - PERIOD / 2, self.time - PERIOD / 2 + duration))
+    def stop_clock(self, duration, high=False):
+        """Clock held low after the last cycle, or held high from its rising edge"""
+        if high:
+            self.cycles[-1][5] += duration
         self.time += duration
+
+    def check_low(self, at, label):
+        for bit in range(BITS):
+            self.checks.append((at, bit, 0, label))
 
     def mark(self, name, value):
         self.marks[name] = value
@@ -99,22 +109,24 @@ class Sequence:
 
     def _clock(self):
         points = [(0.0, 0)]
-        for edge, *_ in self.cycles:
-            points += [(edge, 0), (edge + EDGE, 1), (edge + PERIOD / 2, 1), (edge + PERIOD / 2 + EDGE, 0)]
+        for edge, *_, high in self.cycles:
+            points += [(edge, 0), (edge + EDGE, 1), (edge + high, 1), (edge + high + EDGE, 0)]
         return points
 
     def _input(self, pick):
         points = [(0.0, pick(self.cycles[0]) if self.cycles else 0)]
         for cycle in self.cycles:
-            start = cycle[0] - PERIOD / 2 + INPUT_DELAY
+            start = cycle[0] - (PERIOD if self.launch_at_edge else PERIOD / 2 - INPUT_DELAY)
             level = pick(cycle)
             if start > points[-1][0] + EDGE:
                 points += [(start, points[-1][1]), (start + EDGE, level)]
         return points
 
     def _sleep(self):
+        if self.sleep_parameter:
+            return None
         points = [(0.0, 0)]
-        for at, level, parameter in self.sleep_edges[1:]:
+        for at, level, parameter, _ in self.sleep_edges[1:]:
             if parameter:
                 points += [(f"{{{parameter}}}", points[-1][1]), (f"{{{parameter}+{EDGE}e-9}}", level)]
             else:
@@ -127,9 +139,11 @@ class Sequence:
         return f"v{name} {node} 0 pwl({values})"
 
     def _guide(self):
-        """Breakpoints every GUIDE_STEP across each sleep edge and the power switching after it"""
+        """Breakpoints every GUIDE_STEP across each sleep entry and the power switching after it"""
         times = []
-        for at, _, parameter in self.sleep_edges[1:]:
+        for at, level, parameter, guided in self.sleep_edges[1:]:
+            if not guided or not level:
+                continue
             start = at
             end = at + GUIDE_SPAN + (PERIOD if parameter else 0.0)
             count = int(round((end - start) / GUIDE_STEP))
@@ -137,8 +151,15 @@ class Sequence:
         points = [(0.0, 0)] + [(time, index % 2) for index, time in enumerate(sorted(set(times)), start=1)]
         return points
 
+    def _supplies(self):
+        if self.ramp_ns is None:
+            return ["vsupply vdd_supply 0 {vdd}", "vdrive vdrv 0 {vdd}"]
+        ramp = f"pwl(0 0 {self.ramp_ns:.4f}n {{vdd}})"
+        return [f"vsupply vdd_supply 0 {ramp}", f"vdrive vdrv 0 {ramp}"]
+
     def sources(self):
-        lines = [self._pwl("clk", "clk_in", self._clock())]
+        lines = self._supplies()
+        lines.append(self._pwl("clk", "clk_in", self._clock()))
         # Hold the solver to short steps where the sleep delays fire in a quiet stretch,
         # because a long step there let cells jump to their other state. The source
         # drives only its own resistor.
@@ -146,7 +167,10 @@ class Sequence:
         lines.append("rguide guide 0 1k")
         lines.append(self._pwl("ce", "ce_in", self._input(lambda c: c[1])))
         lines.append(self._pwl("we", "we_in", self._input(lambda c: c[2])))
-        lines.append(self._pwl("sleep", "sleep_in", self._sleep()))
+        if self.sleep_parameter:
+            lines.append(f"vsleep sleep_in 0 {{vdd*{self.sleep_parameter}}}")
+        else:
+            lines.append(self._pwl("sleep", "sleep_in", self._sleep()))
         for bit in range(4):
             lines.append(self._pwl(f"a{bit}", f"a{bit}_in", self._input(lambda c, b=bit: c[3] >> b & 1)))
         for bit in range(BITS):
@@ -164,38 +188,55 @@ def read_all(sequence):
         sequence.read(address, checkerboard(address))
 
 
-def sleep_and_wake(sequence, entry_edge, entry_offset, settle_ns, name):
-    """SLEEP rises inside an access, the rails settle with the clock stopped, SLEEP falls"""
-    sequence.sleep(1, entry_edge + entry_offset)
-    sequence.idle(2, check=False)
+def enter_sleep(sequence, edge, offset, name):
+    """SLEEP rises inside the access at edge, then the rails settle with the clock stopped low"""
+    sequence.sleep(1, edge + offset)
     start = sequence.time - PERIOD / 2
-    sequence.stop_clock(settle_ns)
-    release = sequence.time - PERIOD / 2
-    sequence.sleep(0, release)
-    sequence.window(name, start, release)
-    sequence.idle(WAKE_IDLE, check=False)
+    sequence.stop_clock(SETTLE)
+
+    # end the window before the next cycle's inputs move, which nudges VDDP by a millivolt
+    sequence.window(name, start, sequence.time - 1.5 * PERIOD)
+
+
+def check_cleared(sequence, release, end, label):
+    """Q low every 10 ns from the release until end"""
+    at = release + PERIOD
+    while at < end:
+        sequence.check_low(at, label)
+        at += PERIOD
 
 
 def function_sequence(settle_ns):
-    sequence = Sequence()
+    sequence = Sequence(launch_at_edge=True)
     sequence.idle(1, check=False)
     write_all(sequence)
-    read_all(sequence)
+
+    # sleep rising 0.5 ns into a read, wake with the clock held low
+    edge = sequence.read(3, checkerboard(3))
+    enter_sleep(sequence, edge, 0.5, "sleep_1")
+    release = sequence.time - PERIOD / 2
+    sequence.sleep(0, release)
+    sequence.stop_clock(WAKE_QUIET)
+    edge = sequence.idle(1, check=False) - PERIOD
+    check_cleared(sequence, release, edge + CHECK_AT + 0.1, "Q low after wake")
 
     # Q holds through a write and an idle cycle
+    sequence.read(3, checkerboard(3))
     sequence.write(0, checkerboard(0))
     sequence.idle(1)
-
-    # sleep rising 0.5 ns into a read, then every word read back
-    edge = sequence.read(3, checkerboard(3))
-    sleep_and_wake(sequence, edge, 0.5, settle_ns, "sleep_1")
-    read_all(sequence)
 
     # sleep rising inside the wordline pulse of a write, which must complete
     new_word = checkerboard(5) ^ 0xFFFF
     edge = sequence.write(5, new_word)
-    sleep_and_wake(sequence, edge, 0.9, settle_ns, "sleep_2")
-    for address in (4, 5, 6):
+    enter_sleep(sequence, edge, 0.9, "sleep_2")
+
+    # wake with the clock held high across the end of the inhibit
+    edge = sequence.idle(1, check=False) - PERIOD
+    release = edge + 1.0
+    sequence.sleep(0, release)
+    sequence.stop_clock(WAKE_QUIET, high=True)
+    check_cleared(sequence, release, sequence.time - PERIOD / 2, "Q low after wake, clock high")
+    for address in range(WORDS):
         sequence.read(address, new_word if address == 5 else checkerboard(address))
     return sequence
 
@@ -216,9 +257,8 @@ def read_sequence():
 
 def settled_sleep(sequence):
     """SLEEP rises at a falling edge, then the rails settle with the clock stopped"""
-    sequence.sleep(1, sequence.time - PERIOD / 2)
-    sequence.idle(2, check=False)
     start = sequence.time - PERIOD / 2
+    sequence.sleep(1, start)
     sequence.stop_clock(SETTLE)
     sequence.window("settle", start, sequence.time - PERIOD / 2)
 
@@ -234,8 +274,11 @@ def sleep_sequence():
     start = sequence.time - PERIOD / 2
     sequence.idle(MEASURE_CYCLES, check=False)
     sequence.window("measure", start, sequence.time - PERIOD / 2)
-    sequence.sleep(0, sequence.time - PERIOD / 2)
-    sequence.idle(WAKE_IDLE, check=False)
+    release = sequence.time - PERIOD / 2
+    sequence.sleep(0, release)
+    sequence.stop_clock(WAKE_QUIET)
+    edge = sequence.idle(1, check=False) - PERIOD
+    check_cleared(sequence, release, edge + CHECK_AT + 0.1, "Q low after wake")
     read_all(sequence)
     return sequence
 
@@ -261,6 +304,17 @@ def supply_sequence():
 def wake_sequence():
     sequence = Sequence()
     sequence.idle(1, check=False)
+
+    # short sleep that times the inhibit in a run of its own
+    # The array holds no data yet, so its edges need no solver guide.
+    probe = sequence.time - PERIOD / 2
+    sequence.sleep(1, probe, guided=False)
+    sequence.stop_clock(PROBE_SLEEP)
+    sequence.sleep(0, sequence.time - PERIOD / 2, guided=False)
+    sequence.mark("probe_release", sequence.time - PERIOD / 2)
+    sequence.stop_clock(WAKE_QUIET)
+    sequence.mark("probe_end", sequence.time - PERIOD / 2)
+    sequence.idle(1, check=False)
     sequence.write(0, RETAINED)
     sequence.write(1, RETAINED ^ 0xFFFF)
 
@@ -270,7 +324,7 @@ def wake_sequence():
     settled_sleep(sequence)
     sequence.idle(2, check=False)
 
-    # release just after a rising edge, then read the retained word every cycle
+    # release so the inhibit ends just after a rising edge, then read the retained word every cycle
     edge = sequence.idle(1, check=False) - PERIOD
     release = edge + RELEASE_AFTER_EDGE
     sequence.sleep(0, release, parameter="t_release")
@@ -280,6 +334,19 @@ def wake_sequence():
     for _ in range(WAKE_READS):
         sequence.read(0, RETAINED)
     sequence.idle(1, check=False)
+    return sequence
+
+
+def powerup_sequence():
+    """VDD ramps from 0 V with the clock held high, then two writes and their reads"""
+    sequence = Sequence(ramp_ns=POWER_RAMP, sleep_parameter="asleep")
+    sequence.idle(1, check=False)
+    sequence.stop_clock(POWER_RAMP + WAKE_QUIET, high=True)
+    sequence.write(5, checkerboard(5))
+    sequence.write(10, checkerboard(10))
+    sequence.read(5, checkerboard(5))
+    sequence.read(10, checkerboard(10))
+    sequence.idle(1)
     return sequence
 
 
@@ -300,6 +367,7 @@ SEQUENCES = {
     "sleep": sleep_sequence,
     "supply": supply_sequence,
     "wake": wake_sequence,
+    "powerup": powerup_sequence,
     "function": lambda: function_sequence(settle_ns=SETTLE),
 }
 
@@ -315,6 +383,8 @@ def main():
     lines = [f"* {arguments.bench} stimulus", "* Generated by benches/stimulus.py; do not edit.", ""]
     lines += sequence.sources()
     lines.append(f".tran 20p {sequence.end():.4f}n 0 {MAX_STEP}n")
+    if sequence.sleep_parameter:
+        lines.append(f".param {sequence.sleep_parameter}=0")
     for name, value in sequence.parameters.items():
         lines.append(f".param {name}={value:.4f}n")
         lines.append(f".csparam {name}_first={value * 1e-9:.6e}")

@@ -12,9 +12,13 @@ COLUMN = CELLS / "column.sp"
 TOP = CELLS / "bigkeep16.sp"
 OUTPUT = ROOT / "build" / "variants"
 
+# name: (cell 0, mirrored)
+# The macro variant mirrors its 3-sigma cell, so a stored 1 holds the weak side
+# low. Q is low after wake, so only a 1 in that bit times the first correct read.
 COLUMN_VARIANTS = {
-    "column_read3s": "bitcell_read3s",
-    "column_write3s": "bitcell_write3s",
+    "column_read3s": ("bitcell_read3s", False),
+    "column_read3s_mirrored": ("bitcell_read3s", True),
+    "column_write3s": ("bitcell_write3s", False),
 }
 
 # gate capacitance, fF per um2 of channel and fF per um of width for both edges
@@ -42,8 +46,8 @@ def swap_model(words, instance, expected, replacement):
     return " ".join(words[:-1] + [replacement])
 
 
-def column_variant(text, name, cell):
-    """Copy of subckt column renamed to name, with xcell0 made of cell."""
+def column_variant(text, name, cell, mirrored=False):
+    """Copy of subckt column renamed to name, with xcell0 made of cell, its bitlines swapped if mirrored."""
     lines = text.splitlines()
     opened = closed = replaced = 0
     result = []
@@ -57,6 +61,8 @@ def column_variant(text, name, cell):
             line = f".ends {name}"
             closed += 1
         elif words and words[0] == "xcell0":
+            if mirrored:
+                words[1], words[2] = words[2], words[1]
             line = swap_model(words, "xcell0", "bitcell", cell)
             replaced += 1
         result.append(line)
@@ -243,11 +249,11 @@ def main():
     OUTPUT.mkdir(parents=True, exist_ok=True)
     try:
         text = COLUMN.read_text()
-        for name, cell in COLUMN_VARIANTS.items():
-            (OUTPUT / f"{name}.sp").write_text(column_variant(text, name, cell))
+        for name, (cell, mirrored) in COLUMN_VARIANTS.items():
+            (OUTPUT / f"{name}.sp").write_text(column_variant(text, name, cell, mirrored))
             print(f"wrote build/variants/{name}.sp")
         top = (CELLS / "bigkeep16.sp").read_text()
-        (OUTPUT / "bigkeep16_read3s.sp").write_text(top_variant(top, "column_read3s"))
+        (OUTPUT / "bigkeep16_read3s.sp").write_text(top_variant(top, "column_read3s_mirrored"))
         print("wrote build/variants/bigkeep16_read3s.sp")
         ports, devices = three_sigma.parse_cell()
         (OUTPUT / "bitcell_probe.sp").write_text(probe_cell(ports, devices))

@@ -11,20 +11,24 @@ rhalf_bottom half 0 100k
 set num_threads=1
 set filetype=binary
 
-* release SLEEP just after a rising edge
-save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(sleep) v(clk) v(half) v(xdut.inh) v(xdut.sae) v(xdut.vvss) v(xdut.vddp)
-run
+* time the inhibit on the short sleep at the start of the stimulus
+* The always-on delays alone set it, and their ramps are settled after 1 us of
+* sleep as after 20 us, so a run of about one microsecond with the clock stopped
+* stands in for the full first run.
+save v(sleep) v(half) v(xdut.inh)
+let stop = probe_end
+tran 20p $&stop 0 50n
 rusage trantime
-write wake_edge.raw v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(sleep) v(clk) v(half) v(xdut.inh) v(xdut.sae) v(xdut.vvss) v(xdut.vddp)
-meas tran sleep_fall when v(sleep)=v(half) fall=1 from=$&t_release_first
-meas tran inhibit_end when v(xdut.inh)=v(half) fall=1 from=$&t_release_first
+write wake_probe.raw v(sleep) v(half) v(xdut.inh)
+meas tran sleep_fall when v(sleep)=v(half) fall=1 from=$&probe_release
+meas tran inhibit_end when v(xdut.inh)=v(half) fall=1 from=$&probe_release
 let inhibit = inhibit_end - sleep_fall
-let lag = sleep_fall - t_release_first
+let lag = sleep_fall - probe_release
 
-* move the release so the inhibit ends 1 ns after a rising edge, just after the CE latch closes
+* release so that the inhibit ends 1 ns after a rising edge, just after the CE latch closes
 let target = edge_release + ceil((t_release_first + lag + inhibit - edge_release) / period) * period + 1e-9
 let moved = target - inhibit - lag
-echo "wake: second release at $&moved"
+echo "wake: release at $&moved"
 alterparam t_release = $&moved
 reset
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(sleep) v(clk) v(half) v(xdut.inh) v(xdut.sae) v(xdut.vvss) v(xdut.vddp)

@@ -10,7 +10,8 @@ import waves  # noqa: E402
 
 BITS = 16
 CHECK_AT = 6e-9  # after the rising edge, the access-time limit
-RUNS = ("edge", "inhibit")  # release after an edge, inhibit ending after an edge
+TIMED_BIT = 0  # Q bit of the 3-sigma cell, which must change at the first correct read
+PROBE_TOLERANCE = 0.5e-9  # largest gap between the inhibit of the short sleep and of the timed one
 
 
 class WakeError(Exception):
@@ -51,7 +52,21 @@ def valid_time(data, edge, retained, vdd):
         found = waves.crossing(time, wave, 0.0, rising, edge, edge + CHECK_AT)
         if found is not None:
             latest = max(latest, found)
+        elif bit == TIMED_BIT:
+            raise WakeError(f"q{bit} of the 3-sigma cell does not change at the first correct read")
     return latest
+
+
+def probe_inhibit(data, release):
+    """SLEEP falling to the end of the inhibit in the short sleep"""
+    sleep_fall = falling_edge(data, "sleep", release - 1e-9)
+    return falling_edge(data, "xdut.inh", release - 1e-9) - sleep_fall
+
+
+def check_probe(probe, timed):
+    """The timed release rests on the probe's inhibit, so both must agree"""
+    if abs(probe - timed) > PROBE_TOLERANCE:
+        raise WakeError(f"the inhibit lasts {timed * 1e9:.2f} ns after the timed release but {probe * 1e9:.2f} ns after the short sleep")
 
 
 def wake_time(data, expected, retained, vdd):
@@ -82,23 +97,22 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     expected = json.loads(pathlib.Path("build/stimulus/wake.json").read_text())
     retained = expected["retained"]
-    worst = None
-    for name in RUNS:
-        data = waves.read_raw(run / f"wake_{name}.raw")
-        moving = macro_check.unsettled(data, {f"{name}_{key}": value for key, value in expected["windows"].items()})
+    try:
+        probe = probe_inhibit(waves.read_raw(run / "wake_probe.raw"), expected["marks"]["probe_release"] * 1e-9)
+        data = waves.read_raw(run / "wake_inhibit.raw")
+        moving = macro_check.unsettled(data, expected["windows"])
         if moving:
             for line in moving:
                 print(f"wake_check: rails not settled before wake, {line}")
             sys.exit(1)
-        try:
-            wake, inhibit = wake_time(data, expected, retained, vdd)
-        except (WakeError, waves.WaveError) as error:
-            print(f"wake_check: {name}: {error}")
-            sys.exit(1)
-        print(f"t_wake_{name}_ns = {wake * 1e9:.4g}")
-        print(f"t_inhibit_{name}_ns = {inhibit * 1e9:.4g}")
-        worst = wake if worst is None else max(worst, wake)
-    print(f"t_wake_ns = {worst * 1e9:.4g}")
+        wake, inhibit = wake_time(data, expected, retained, vdd)
+        check_probe(probe, inhibit)
+    except (WakeError, waves.WaveError) as error:
+        print(f"wake_check: {error}")
+        sys.exit(1)
+    print(f"t_inhibit_probe_ns = {probe * 1e9:.4g}")
+    print(f"t_inhibit_ns = {inhibit * 1e9:.4g}")
+    print(f"t_wake_ns = {wake * 1e9:.4g}")
 
 
 if __name__ == "__main__":

@@ -39,7 +39,7 @@ xpower sleep vdd vddp vvss 0 inh hold power
 xtiming clk ce we inh hold lat lat_n pre_n wlen wden_n iso sae vddp vdd 0 timing
 xdecoder a0 a1 a2 a3 lat lat_n wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vddp vdd 0 row_decoder
 xcolumn wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wbl wblb iso sae sat sab vddp vdd vvss 0 column_write3s
-xio d lat lat_n wden_n sat sab sae wbl wblb q vddp 0 io
+xio d lat lat_n wden_n sat sab sae hold wbl wblb q vddp 0 io
 
 * output load
 xload_q q vdrv 0 0 vdrv vdrv q_isolated sky130_fd_sc_hd__and2_1
@@ -48,7 +48,7 @@ cwire_q q 0 20f
 * loads of the 15 missing columns
 * Lumped gate and wire capacitance of the columns and data bits left out, which
 * benches/variants.py derives from the macro top and its cells.
-xmissing wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n iso sae lat lat_n wden_n 0 missing_columns
+xmissing wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n iso sae lat lat_n wden_n hold 0 missing_columns
 
 * set the stored data
 * .ic sets every cell and the output latch before each run. Cell 0 holds q low, the

@@ -42,7 +42,7 @@ def netlist():
     lines += ["", "* data path"]
     for bit in range(BITS):
         lines.append(
-            f"xio{bit} d{bit} lat lat_n wden_n sat{bit} sab{bit} sae wbl{bit} wblb{bit} q{bit} vddp vss io"
+            f"xio{bit} d{bit} lat lat_n wden_n sat{bit} sab{bit} sae hold wbl{bit} wblb{bit} q{bit} vddp vss io"
         )
     lines += ["", "* wire loads"]
     for net in CONTROL_NETS:

@@ -1,8 +1,8 @@
 * data input and read output of one bit
-.subckt io d lat lat_n wden_n sat sab sae wbl wblb q vddp vss
+.subckt io d lat lat_n wden_n sat sab sae hold wbl wblb q vddp vss
 
 * data latch
-xdata_latch d dl dl_n lat lat_n vddp vss latch
+xdata_latch d dl dl_n lat lat_n vddp vddp vss latch
 
 * write gating
 * wbl pulls BL low to write a 0, wblb pulls BLB low to write a 1
@@ -22,6 +22,11 @@ xset_sae data_n sae set_mid vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.17
 xset_in set_mid fell_b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.09 as=0.174 pd=0.9 ps=1.78
 xhold_t data data_n vddp vss inverter wn=0.42 wp=0.42
 xhold_b data_n data vddp vss inverter wn=0.42 wp=0.42
+
+* output clear
+* hold comes from the always-on supply, so Q stays low while VDDP ramps on wake
+* and until the first read, whatever state the latch powers up in
+xclear data hold vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * output driver
 * drives one and2_1 input and 20 fF of wire in about 0.1 ns

@@ -103,8 +103,12 @@ xdown_b y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1
 xinput a a_b vdd vss always_inverter
 xslow_up ramp a_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=4 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xslow_down ramp a_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcap_n vss ramp vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xcap_p vdd ramp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+
+* ramp capacitance
+* All of it is gate to VDD, so that while VDD ramps from 0 V the ramp follows it
+* and the macro powers up in the sleep state. With SLEEP high the periphery then
+* never turns on, and with SLEEP low the wake delay runs as after a sleep.
+xcap vdd ramp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xrestore_1 ramp ramp_b vdd vss always_inverter
 xrestore_2 ramp_b y vdd vss always_inverter
 .ends sleep_delay

@@ -16,7 +16,7 @@ def netlist():
         "* address latches",
     ]
     for bit in range(4):
-        lines.append(f"xlatch{bit} a{bit} al{bit} al{bit}_n lat lat_n vddp vss latch")
+        lines.append(f"xlatch{bit} a{bit} al{bit} al{bit}_n lat lat_n vddp vddp vss latch")
     lines += ["", "* predecode"]
     for group, (low, high) in (("a", (0, 1)), ("b", (2, 3))):
         for index in range(4):

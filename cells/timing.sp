@@ -9,14 +9,16 @@ xclock_lat_n lat lat_n vddp vss inverter wn=2 wp=4
 
 * access latches
 * inh blocks a new access at the latch input only, so an access already latched
-* when sleep rises runs to its self-timed end
+* when sleep rises runs to its self-timed end. hold clears the CE latch, because
+* every VDDP latch powers up at random and a clock held high through the wake
+* keeps it closed. An access then needs a clock low phase after the inhibit.
+xhold_n hold hold_n vddp vss inverter
 xce_n ce ce_n vddp vss inverter
 xce_ok ce_n inh ce_ok vddp vss nor2
-xce_latch ce_ok cel cel_n lat lat_n vddp vss latch
-xwe_latch we wel wel_n lat lat_n vddp vss latch
+xce_latch ce_ok cel cel_n lat lat_n hold_n vddp vss latch
+xwe_latch we wel wel_n lat lat_n vddp vddp vss latch
 
 * access phase
-xhold_n hold hold_n vddp vss inverter
 xact_n cel hold_n lat act_n vddp vss nand3
 xact act_n act vddp vss inverter wn=0.84 wp=1.68
 
@@ -51,10 +53,12 @@ xchain3 chain2 chain3 vddp vss inverter
 xchain4 chain3 chain4 vddp vss inverter
 
 * read taps
-* The wordline starts to fall as soon as the dummy wordline is up, so the bitlines
-* develop for the five gates of the kill path only. Isolation follows at chain2 and
-* the tail at chain4. act also gates sae, so the tail turns off before isolation reopens.
-xread_kill_n dummy_wl wel_n read_kill_n vddp vss nand2
+* The read wordline starts to fall as soon as the dummy enable is up, two gates
+* before the dummy wordline, because a cell swings a 16-row bitline at about
+* 3 V/ns and a longer pulse swings every pair almost rail to rail. Isolation
+* follows at chain2 and the tail at chain4. act also gates sae, so the tail
+* turns off before isolation reopens.
+xread_kill_n dummy_en wel_n read_kill_n vddp vss nand2
 xiso_n chain2 wel_n iso_n vddp vss nand2
 xiso iso_n iso vddp vss inverter wn=2 wp=4
 xsae_n chain4 wel_n act sae_n vddp vss nand3
@@ -62,8 +66,9 @@ xsae sae_n sae vddp vss inverter wn=3 wp=6
 
 * write end
 * A write keeps its wordline for six more loaded stages, then ends before
-* precharge, which starts only when clk falls.
-xwchain1 chain4 wchain1 vddp vss inverter
+* precharge, which starts only when clk falls. wel gates the first stage, so
+* a read leaves the loaded chain still.
+xwchain1 chain4 wel wchain1 vddp vss nand2
 cwchain1 wchain1 vss 10f
 xwchain2 wchain1 wchain2 vddp vss inverter
 cwchain2 wchain2 vss 10f

@@ -116,8 +116,8 @@ def test_sense_differential_without_sae_fails():
         read_check.sense_differential(data, clock, VDD)
 
 
-def wake_waves(valid_at, later_word=0xAAAA):
-    """SLEEP falls at 10 ns, reads at 20, 30 and 40 ns, Q turns to 0xAAAA at valid_at"""
+def wake_waves(valid_at, later_word=0xAAAA, before_word=0x5555):
+    """SLEEP falls at 10 ns, reads at 20, 30 and 40 ns, Q turns from before_word to 0xAAAA at valid_at"""
     time = np.linspace(0, 50e-9, 50001)
     data = {"time": time, "v(half)": np.full_like(time, VDD / 2)}
     data["v(sleep)"] = step(time, 10e-9, VDD, 0)
@@ -126,7 +126,7 @@ def wake_waves(valid_at, later_word=0xAAAA):
     for bit in range(BITS):
         level = VDD * (0xAAAA >> bit & 1)
         later = VDD * (later_word >> bit & 1)
-        wave = step(time, valid_at, VDD - level, level)
+        wave = step(time, valid_at, VDD * (before_word >> bit & 1), level)
         data[f"v(q{bit})"] = np.where(time > 40e-9, later, wave)
     return data
 
@@ -149,3 +149,58 @@ def test_wake_wrong_later_read_fails():
 def test_wake_without_correct_read_fails():
     with pytest.raises(wake_check.WakeError):
         wake_check.wake_time(wake_waves(60e-9, later_word=0x5555), EXPECTED, 0xAAAA, VDD)
+
+
+def test_wake_timed_bit_must_change():
+    with pytest.raises(wake_check.WakeError):
+        wake_check.wake_time(wake_waves(21.2e-9, before_word=0x5554), EXPECTED, 0xAAAA, VDD)
+
+
+def test_wake_other_bits_may_hold():
+    wake, _ = wake_check.wake_time(wake_waves(21.2e-9, before_word=0x0001), EXPECTED, 0xAAAA, VDD)
+    assert wake == pytest.approx(21.25e-9 - 10.05e-9, abs=2e-12)
+
+
+def test_probe_inhibit_known_answer():
+    assert wake_check.probe_inhibit(wake_waves(21.2e-9), 10e-9) == pytest.approx(5e-9, abs=2e-12)
+
+
+def test_probe_inhibit_without_fall_fails():
+    data = wake_waves(21.2e-9)
+    data["v(xdut.inh)"] = np.full_like(data["time"], VDD)
+    with pytest.raises(wake_check.WakeError):
+        wake_check.probe_inhibit(data, 10e-9)
+
+
+@pytest.mark.parametrize("probe, timed", [(40e-9, 40.4e-9), (40.4e-9, 40e-9)])
+def test_probe_close_enough(probe, timed):
+    wake_check.check_probe(probe, timed)
+
+
+@pytest.mark.parametrize("probe, timed", [(40e-9, 40.6e-9), (40.6e-9, 40e-9)])
+def test_probe_too_far_fails_either_way(probe, timed):
+    with pytest.raises(wake_check.WakeError):
+        wake_check.check_probe(probe, timed)
+
+
+@pytest.mark.parametrize("high, low", [("v(a)", "v(b)"), ("v(b)", "v(a)")])
+def test_peak_takes_the_highest_node_either_way(high, low):
+    time = np.linspace(0, 10e-9, 1001)
+    data = {"time": time, high: step(time, 5e-9, 0, 0.4), low: np.full_like(time, 0.2)}
+    assert macro_check.peak(data, ["a", "b"]) == pytest.approx(0.4)
+    assert macro_check.peak(data, ["a", "b"], after=2e-9) == pytest.approx(0.4)
+
+
+def test_peak_ignores_what_comes_before_the_window():
+    time = np.linspace(0, 10e-9, 1001)
+    data = {"time": time, "v(a)": step(time, 2e-9, 0.9, 0.1)}
+    assert macro_check.peak(data, ["a"], after=5e-9) == pytest.approx(0.1)
+
+
+def test_peak_missing_node_or_empty_window_fails():
+    time = np.linspace(0, 10e-9, 11)
+    data = {"time": time, "v(a)": np.zeros_like(time)}
+    with pytest.raises(waves.WaveError):
+        macro_check.peak(data, ["a", "b"])
+    with pytest.raises(waves.WaveError):
+        macro_check.peak(data, ["a"], after=20e-9)

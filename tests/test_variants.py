@@ -83,9 +83,18 @@ def test_product_loads_cover_fifteen_columns():
     loads = variants.missing_loads(library)
     for net, (load, wire, count) in loads.items():
         print(f"{net}: {count} instances, {load:.1f} fF and {wire:.1f} fF of wire")
-    assert {f"wl{row}" for row in range(16)} | {"pre_n", "iso", "sae", "lat", "lat_n", "wden_n"} == set(loads)
+    assert {f"wl{row}" for row in range(16)} | {"pre_n", "iso", "sae", "lat", "lat_n", "wden_n", "hold"} == set(loads)
     assert loads["wl0"][2] == 15
     assert loads["sae"][2] == 30
     assert 20.0 < loads["wl0"][0] < 50.0
     text = variants.missing_columns(loads)
     assert text.splitlines()[5].split()[1:] == ["missing_columns", *loads, "vss"]
+
+
+def test_mirrored_variant_swaps_cell_zero_bitlines_alone():
+    text = variants.COLUMN.read_text()
+    result = variants.column_variant(text, "column_read3s_mirrored", "bitcell_read3s", mirrored=True)
+    cells = [line.split() for line in result.splitlines() if line.startswith("xcell")]
+    assert cells[0][:3] == ["xcell0", "blb", "bl"]
+    assert cells[0][-1] == "bitcell_read3s"
+    assert all(words[1:3] == ["bl", "blb"] and words[-1] == "bitcell" for words in cells[1:])
