@@ -344,7 +344,7 @@ def powerup_sequence():
     sequence.stop_clock(POWER_RAMP + WAKE_QUIET, high=True)
     sequence.write(5, checkerboard(5))
     sequence.write(10, checkerboard(10))
-    check_cleared(sequence, POWER_RAMP, sequence.time + CHECK_AT + 0.1, "Q low after power-up")
+    check_cleared(sequence, POWER_RAMP, sequence.time, "Q low after power-up")
     sequence.read(5, checkerboard(5))
     sequence.read(10, checkerboard(10))
     sequence.idle(1)
