@@ -2,11 +2,12 @@ Design review
 =============
 
 The plan was reviewed before design work by readers who had only the
-requirements and the plan. A second reading added cases R1 to R5. Each
-finding below has its failing case, its severity, the fix and the run or test
-that covers it. Status is done where the fix is built and a bench runs it, and
-pending where a part is not built yet. Every figure quoted here is from the
-schematic.
+requirements and the plan. A second reading added cases R1 to R5, and a
+review of the built schematic added R6 to R14. Each finding below has its
+failing case, its severity, the fix and the run or test that covers it. Status
+is done where the fix is built and a bench runs it, and pending where a part
+is not built yet. Every figure quoted here is from the schematic unless it
+says extracted.
 
 .. list-table::
    :header-rows: 1
@@ -161,3 +162,90 @@ schematic.
        worse wake time.
      - The wake bench at every corner.
      - done
+   * - R6
+     - medium
+     - Every read swung all sixteen bitline pairs almost rail to rail (BLB of
+       column 0 fell from 1.62 V to 0.08 V at ss_cold), because the wordline
+       stayed up for the five gates of a kill path that started at the dummy
+       wordline. The supply current at tt was 288 uA against 300 uA.
+     - The read kill starts at the dummy enable, two gates earlier, and a
+       read leaves the loaded write-end chain still. The wordline pulse fell
+       from 0.59 to 0.35 ns at ss_cold and the swing from 1.54 to 0.80 V.
+     - The read bench at every corner (bl_differential_all), the supply bench
+       at tt.
+     - RESULT_R6
+   * - R7
+     - low
+     - The read-disturb scan stopped at 1.00 V with the data kept, so its
+       figure was a bound.
+     - The scan goes on down until the 3-sigma cell loses its data, or to a
+       stated floor.
+     - read_disturb at every corner.
+     - RESULT_R7
+   * - R8
+     - medium
+     - No bench brought the macro up from VDD at 0 V. With SLEEP high during
+       a 1 us ramp, VDDP rose to 1.14 V at tt, because the entry delay's ramp
+       node, half of whose capacitance went to VSS, lagged VDD and left the
+       headers on.
+     - All of the delay capacitance goes to VDD, so the delays power up in
+       the sleep state and the macro starts inhibited.
+     - The power-up bench at every corner (powerup_function,
+       powerup_periphery_off, powerup_wordlines_off).
+     - RESULT_R8
+   * - R9
+     - medium
+     - Cells flipped at the sleep-entry delay and the flips were put down to
+       long solver steps without a run that showed it.
+     - A case that flipped, rerun without the solver guide at reltol 1e-4
+       with a step limit.
+     - RESULT_R9
+     - RESULT_R9_STATUS
+   * - R10
+     - high
+     - With CLK held high through the wake, the CE latch powered up closed in
+       a random state and nothing cleared it, so an access could start with
+       no clock edge.
+     - hold clears the CE latch through a PMOS on its storage node, so an
+       access needs a clock low phase after the inhibit.
+     - The function bench wakes its second sleep with CLK held high from 1 ns
+       before the release to 74 ns after it, then reads all sixteen words.
+     - RESULT_R10
+   * - R11
+     - medium
+     - Q showed the output latch's power-up state after wake.
+     - hold pulls the output latch low, so Q is low from sleep until the first
+       read. The wake bench's 3-sigma cell is mirrored, so its weak state
+       stores a 1 and its bit changes at the first correct read.
+     - The function, sleep and power-up benches check Q low every 10 ns from
+       the release to the first read. The wake bench fails if the 3-sigma
+       cell's bit does not change at the first correct read.
+     - RESULT_R11
+   * - R12
+     - medium
+     - The wake delays were never run slow and hot.
+     - ss and sf at 1.62 V and 85 C join the wake crossings.
+     - The crossing runs.
+     - RESULT_R12
+   * - R13
+     - medium
+     - The ready count and the model's write window were tied to the whole
+       wake time rather than to the end of the inhibit.
+     - N is counted from the sequencer's own SLEEP fall, and the model's wake
+       window ends where the inhibit ends.
+     - The logic bench and the model's wake row. Sequencer and model are not
+       built.
+     - pending
+   * - R14
+     - high
+     - With every input changing at the rising edge at its source, reads
+       returned the next cycle's word at fs_hot and sf_cold, because each
+       input latch closes three inverters and 60 fF after CLK while its data
+       passed one inverter.
+     - Two current-starved inverters in each latch's input path hold new data
+       back until the latch has closed. In a bench of the clock buffer and one
+       latch, data that rose 0.1 ns before the edge at the source was already
+       ignored at every corner.
+     - Every input of the function bench changes at the rising edge at its
+       source. The set-up and hold table in the README.
+     - RESULT_R14

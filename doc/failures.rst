@@ -101,3 +101,24 @@ that corner gave no figure. The search now reads the bitline differential at
 each bracket end and reports the flip referred to the bitlines. It stops
 only when the error passes 2 mV, where the feeds would set the differential
 instead of the drive.
+
+Periphery powered up with SLEEP high
+------------------------------------
+
+The first run of the power-up bench at tt ramped VDD from 0 V in 1 us with
+SLEEP high, and VDDP rose to 1.14 V about 600 ns into the ramp. The entry
+delay's ramp node had half of its capacitance to VSS and charged only through
+its long-channel PMOS, so it lagged VDD by about 0.5 V and left the headers on
+until it caught up. All of the delay capacitance is now gate to VDD, so the
+ramp node follows VDD and the delays power up in the sleep state. The same
+run then gave a VDDP peak of 0.13 V.
+
+Input edges read as a moving rail
+---------------------------------
+
+Once the function bench launched its inputs at the rising edge, the settle
+check at fs_hot failed the second sleep with VDDP moving at 477 mV/ms. The
+inputs of the first cycle after the sleep changed 5 ns before the end of the
+check window and coupled about 1 mV into the collapsed VDDP, which the rate
+over the window's tail took for drift. The window now ends 15 ns before the
+next clock edge, before any input moves, and the same run reads 0.01 mV/ms.
