@@ -39,3 +39,20 @@ function-tt: all
 
 clean:
 	rm -rf build
+
+# Records outside CI
+# Each target reruns its simulations and writes its figures, failures too, into doc/.
+RECORDS := corners/records.toml
+CROSSINGS := corners/crossings.toml
+CORES ?= 2
+COMMIT = $(shell git describe --always --dirty)
+VTH_SAMPLES ?= 200
+VTH_COMMAND = signoff sim $(RECORDS) vth_mismatch --corner tt --samples $(VTH_SAMPLES)
+
+.PHONY: mismatch-vth
+
+# threshold sigma of the bit-cell devices against the kit's delvto
+mismatch-vth: all
+	-$(VTH_COMMAND) -j $(CORES)
+	$(PYTHON) benches/vth_spread.py build/signoff/records.sim.vth_mismatch/spec/vth_mismatch \
+		--samples $(VTH_SAMPLES) --command "$(VTH_COMMAND)" --commit $(COMMIT) --out doc/mismatch_vth.rst
