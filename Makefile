@@ -56,3 +56,61 @@ mismatch-vth: all
 	-$(VTH_COMMAND) -j $(CORES)
 	$(PYTHON) benches/vth_spread.py build/signoff/records.sim.vth_mismatch/spec/vth_mismatch \
 		--samples $(VTH_SAMPLES) --command "$(VTH_COMMAND)" --commit $(COMMIT) --out doc/mismatch_vth.rst
+
+# corner crossings, each block's shortest bench once
+CROSSING_BENCHES ?= read sa_offset read_disturb write_margin sleep
+CROSSING_CORNERS ?= ss_cold_hv,ff_hot_lv,ss_cold_rclow,ff_hot_rchigh
+WAKE_CROSSINGS ?= $(CROSSING_CORNERS),ss_hot,sf_hot
+CROSSINGS_BLOCKS = signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out build/signoff/crossings.blocks
+CROSSINGS_WAKE = signoff sim $(CROSSINGS) wake --corner $(WAKE_CROSSINGS) --out build/signoff/crossings.wake
+
+# read path with mismatch at the corner of the smallest bitline differential
+READ_CORNER ?= sf_cold
+READ_SAMPLES ?= 20
+OFFSET_SAMPLES ?= 40
+READ_MISMATCH = signoff sim signoff/bigkeep16.toml read --corner $(READ_CORNER) --samples $(READ_SAMPLES) --out build/signoff/records.read
+OFFSET_MISMATCH = signoff sim signoff/bigkeep16.toml sa_offset --corner $(READ_CORNER) --samples $(OFFSET_SAMPLES) --out build/signoff/records.offset
+
+# SLEEP phase sweeps, each at its worst corner
+WAKE_PHASES ?= 10
+SLEEP_PHASES ?= 6
+WAKE_SWEEP = signoff sim $(RECORDS) wake_sweep --corner fs_hot --at phase_count=$(WAKE_PHASES) --out build/signoff/records.wake_sweep
+SLEEP_READ = signoff sim $(RECORDS) sleep_read --corner fs_hot --at phase_count=$(SLEEP_PHASES) --out build/signoff/records.sleep_read
+SLEEP_WRITE = signoff sim $(RECORDS) sleep_write --corner sf_cold --at phase_count=$(SLEEP_PHASES) --out build/signoff/records.sleep_write
+
+# Save a signoff sim log under its command line, and go on when runs fail, so that failures are recorded too.
+define logged
+	mkdir -p build/records
+	echo '$$ $(1)' > $(2)
+	-$(1) -j $(3) >> $(2) 2>&1
+endef
+
+.PHONY: crossings read-mismatch wake-phase sleep-phase
+
+crossings: all
+	$(call logged,$(CROSSINGS_BLOCKS),build/records/crossings_blocks.log,$(CORES))
+	$(if $(WAKE_CROSSINGS),$(call logged,$(CROSSINGS_WAKE),build/records/crossings_wake.log,$(CORES)))
+	$(PYTHON) benches/sim_record.py crossings build/records/crossings_blocks.log \
+		$(if $(WAKE_CROSSINGS),build/records/crossings_wake.log) --commit $(COMMIT) --out doc/crossings.rst
+
+read-mismatch: all
+	$(call logged,$(READ_MISMATCH),build/records/read_mismatch.log,$(CORES))
+	$(call logged,$(OFFSET_MISMATCH),build/records/offset_mismatch.log,$(CORES))
+	$(PYTHON) benches/sim_record.py read-mismatch build/records/read_mismatch.log build/records/offset_mismatch.log \
+		--commit $(COMMIT) --out doc/read_mismatch.rst
+
+wake-phase: all
+	$(call logged,$(WAKE_SWEEP),build/records/wake_phase.log,1)
+	$(PYTHON) benches/sim_record.py wake-phase build/records/wake_phase.log \
+		--posts build/signoff/records.wake_sweep wake_sweep --commit $(COMMIT) --out doc/wake_phase.rst
+
+# The read and write sweeps run side by side, one core each.
+sleep-phase: all build/stimulus/sleep_read.sp build/stimulus/sleep_write.sp
+	mkdir -p build/records
+	echo '$$ $(SLEEP_READ)' > build/records/sleep_read.log
+	echo '$$ $(SLEEP_WRITE)' > build/records/sleep_write.log
+	-$(SLEEP_READ) -j 1 >> build/records/sleep_read.log 2>&1 & \
+	$(SLEEP_WRITE) -j 1 >> build/records/sleep_write.log 2>&1; wait
+	$(PYTHON) benches/sim_record.py sleep-phase build/records/sleep_read.log build/records/sleep_write.log \
+		--posts build/signoff/records.sleep_read sleep_read --posts build/signoff/records.sleep_write sleep_write \
+		--commit $(COMMIT) --out doc/sleep_phase.rst

@@ -283,6 +283,41 @@ def wake_sequence():
     return sequence
 
 
+INTERRUPTED = {"read": 3, "write": 5}  # address of the access that SLEEP interrupts
+INTERRUPT_AFTER_EDGE = 0.2  # ns, first SLEEP phase of the phase sweeps
+
+
+def interrupted_sequence(access):
+    """SLEEP rises at a movable phase of one read or write, then every word is read back"""
+    sequence = Sequence()
+    sequence.idle(1, check=False)
+    write_all(sequence)
+    address = INTERRUPTED[access]
+    if access == "write":
+        edge = sequence.write(address, checkerboard(address) ^ 0xFFFF)
+    else:
+        edge = sequence.read(address)
+    sequence.sleep(1, edge + INTERRUPT_AFTER_EDGE, parameter="t_sleep")
+    sequence.parameter("t_sleep", edge + INTERRUPT_AFTER_EDGE)
+    sequence.mark("edge_sleep", edge)
+    sequence.idle(2, check=False)
+
+    # settle with the clock stopped, wake, and read back every word
+    start = sequence.time - PERIOD / 2
+    sequence.stop_clock(SETTLE)
+    release = sequence.time - PERIOD / 2
+    sequence.sleep(0, release)
+    sequence.window("sleep", start, release)
+    sequence.idle(WAKE_IDLE, check=False)
+    for word in range(WORDS):
+        kept = access == "read" or word != address
+        edge = sequence.read(word, checkerboard(word) if kept else None)
+        if not kept:
+            sequence.mark("edge_interrupted", edge)
+    sequence.idle(1, check=False)
+    return sequence
+
+
 def smoke_sequence():
     sequence = Sequence()
     sequence.idle(1, check=False)
@@ -301,6 +336,8 @@ SEQUENCES = {
     "supply": supply_sequence,
     "wake": wake_sequence,
     "function": lambda: function_sequence(settle_ns=SETTLE),
+    "sleep_read": lambda: interrupted_sequence("read"),
+    "sleep_write": lambda: interrupted_sequence("write"),
 }
 
 

@@ -1,0 +1,31 @@
+bigkeep16 sleep into a read
+.include ../build/variants/bigkeep16_read3s.sp
+.include harness.sp
+.include ../build/stimulus/sleep_read.sp
+
+* phases of SLEEP after the rising edge, in ns
+.param phase_count=6
+.csparam phase_count={phase_count}
+
+.control
+set num_threads=1
+set filetype=binary
+let done = 0
+foreach phase 0.2 0.5 0.9 2 4 6
+  if done >= phase_count
+    break
+  end
+
+  * move SLEEP to this phase of the read and run the whole sequence
+  let moved = edge_sleep + $phase * 1e-9
+  echo "sleep_read: SLEEP at $phase ns after the edge"
+  alterparam t_sleep = $&moved
+  reset
+  save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(sleep) v(xdut.vvss) v(xdut.vddp)
+  run
+  rusage trantime
+  write sleep_read_$phase.raw v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(sleep) v(xdut.vvss) v(xdut.vddp)
+  let done = done + 1
+end
+.endc
+.end

@@ -1,0 +1,30 @@
+bigkeep16 wake release phase sweep
+.include ../build/variants/bigkeep16_read3s.sp
+.include harness.sp
+.include ../build/stimulus/wake.sp
+
+* half-supply reference for the measures, on the driver supply
+rhalf_top vdrv half 100k
+rhalf_bottom half 0 100k
+
+* releases after the rising edge, 1 ns apart from the CI release
+.param phase_count=10
+.csparam phase_count={phase_count}
+
+.control
+set num_threads=1
+set filetype=binary
+let phase = 0
+while phase < phase_count
+  let moved = t_release_first + phase * 1e-9
+  echo "wake_sweep: release $&phase ns after the CI release"
+  alterparam t_release = $&moved
+  reset
+  save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(sleep) v(clk) v(half) v(xdut.inh) v(xdut.sae) v(xdut.vvss) v(xdut.vddp)
+  run
+  rusage trantime
+  write wake_phase$&phase.raw v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(sleep) v(clk) v(half) v(xdut.inh) v(xdut.sae) v(xdut.vvss) v(xdut.vddp)
+  let phase = phase + 1
+end
+.endc
+.end
