@@ -1,0 +1,69 @@
+Records outside CI
+==================
+
+Some checks take too long for CI. Each one is a make target that reruns its
+simulations with ``signoff sim`` and writes its figures into doc/, failures
+too, with the commit and the commands that made them. A target goes on when a
+run fails, so that the failure is written down, and exits non-zero at the end.
+You can set ``CORES`` (2 by default) for the targets that run samples or
+several corners. The CPU times below are estimates from the bench CPU times
+in the README, except where a run is named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - What it runs
+     - Record
+     - CPU time in full
+   * - ``make mismatch-vth``
+     - The six bit-cell devices in one testbench, 200 mismatch samples at tt
+     - mismatch_vth.rst
+     - 1.3 min (measured)
+   * - ``make crossings``
+     - read, sa_offset (40 samples), read_disturb, write_margin and sleep at
+       four crossing corners, wake at six
+     - crossings.rst
+     - about 120 min
+   * - ``make read-mismatch``
+     - read with 20 samples and sa_offset with 40 samples at sf_cold
+     - read_mismatch.rst
+     - about 30 min
+   * - ``make wake-phase``
+     - wake with the SLEEP release at ten phases, 1 ns apart, at fs_hot
+     - wake_phase.rst
+     - about 40 min
+   * - ``make sleep-phase``
+     - SLEEP at six phases of a read (fs_hot) and of a write (sf_cold), each
+       with a 20 us sleep and all 16 words read back
+     - sleep_phase.rst
+     - about 60 min
+
+The crossing corners are defined in corners/crossings.toml, which includes the
+main configuration, so every row of a bench holds at those corners as it does
+at the main ones. The records configuration (corners/records.toml) adds the
+threshold bench and the phase sweeps to the main configuration. CI runs only
+the configurations in signoff/, so neither of these is part of it.
+
+Corner choices
+--------------
+
+The bitline differential is smallest at sf_cold (329 mV against at least
+407 mV at the other main corners in the README's run), so the read path with
+mismatch runs there. The wake delays are timed by a long-channel NMOS, and
+the wake is slowest at fs_hot, so the release sweep runs there. SLEEP into a
+write runs at sf_cold, where the slow NMOS write pair and access devices work
+against fast PMOS pull-ups, so the cell flips last. SLEEP into a read runs at
+fs_hot, where the fast access device pulls the low node towards the
+precharged bitline while the slow pull-up restores the high node. Note that
+the write corner was chosen by this argument alone, and no run compared the
+write time at sf_cold with the one at ss_cold.
+
+Short trials
+------------
+
+You can run any target on fewer corners, samples or phases, for example
+``make crossings CROSSING_BENCHES=read CROSSING_CORNERS=ff_hot_lv
+WAKE_CROSSINGS=``, ``make read-mismatch READ_SAMPLES=2 OFFSET_SAMPLES=2``,
+``make wake-phase WAKE_PHASES=2`` or ``make sleep-phase SLEEP_PHASES=1``.
+A trial overwrites the record, so do not commit it as the full record.
