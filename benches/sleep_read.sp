@@ -24,7 +24,7 @@ foreach phase 0.2 0.5 0.9 2 4 6
   save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(sleep) v(xdut.vvss) v(xdut.vddp)
   run
   rusage trantime
-  write sleep_read_$phase.raw v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(sleep) v(xdut.vvss) v(xdut.vddp)
+  write sleep_read_{$phase}.raw v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(sleep) v(xdut.vvss) v(xdut.vddp)
   let done = done + 1
 end
 .endc
