@@ -94,7 +94,7 @@ def check_interrupted(files, expected, vdd, access):
     total = 0
     for phase, path in files.items():
         data = waves.read_raw(path)
-        moving = macro_check.unsettled(data, {f"{label(phase)}_{key}": value for key, value in expected["windows"].items()})
+        moving = macro_check.unsettled(data, {f"phase{label(phase)}_{key}": value for key, value in expected["windows"].items()})
         if moving:
             print(f"phase_check: SLEEP at {phase:g} ns: rails not settled before wake")
             failed.append(phase)

@@ -32,12 +32,13 @@ in the README, except where a run is named.
    * - ``make wake-phase``
      - wake with the SLEEP release at ten phases, 1 ns apart, at fs_hot
      - wake_phase.rst
-     - about 40 min
+     - about 50 min (one phase took 5 min at fs_hot)
    * - ``make sleep-phase``
      - SLEEP at six phases of a read (fs_hot) and of a write (sf_cold), each
        with a 20 us sleep and all 16 words read back
      - sleep_phase.rst
-     - about 60 min
+     - about 100 min, 55 min on two cores (one write phase took 9 min at
+       sf_cold)
 
 The crossing corners are defined in corners/crossings.toml, which includes the
 main configuration, so every row of a bench holds at those corners as it does
