@@ -139,10 +139,10 @@ class Sequence:
         return f"v{name} {node} 0 pwl({values})"
 
     def _guide(self):
-        """Breakpoints every GUIDE_STEP across each sleep entry and the power switching after it"""
+        """Breakpoints every GUIDE_STEP across each sleep edge and the power switching after it"""
         times = []
-        for at, level, parameter, guided in self.sleep_edges[1:]:
-            if not guided or not level:
+        for at, _, parameter, guided in self.sleep_edges[1:]:
+            if not guided:
                 continue
             start = at
             end = at + GUIDE_SPAN + (PERIOD if parameter else 0.0)
