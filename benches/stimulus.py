@@ -38,7 +38,7 @@ class Sequence:
         self.sleep_parameter = sleep_parameter  # SLEEP held at this share of VDD throughout
         self.cycles = []  # (edge_ns, ce, we, address, data, high_ns)
         self.launch_at_edge = launch_at_edge  # inputs change at the rising edge before their cycle, as a host flop launches them
-        self.sleep_edges = [(0.0, 0, None, False)]  # (time_ns, level, parameter of a movable edge, guided)
+        self.sleep_edges = [(0.0, 0, None)]  # (time_ns, level, parameter of a movable edge)
         self.checks = []  # (time_ns, bit, level, label)
         self.marks = {}
         self.windows = {}
@@ -80,8 +80,8 @@ class Sequence:
         for bit in range(BITS):
             self.checks.append((edge + CHECK_AT, bit, self.last_read >> bit & 1, label))
 
-    def sleep(self, level, at, parameter=None, guided=True):
-        self.sleep_edges.append((at, level, parameter, guided))
+    def sleep(self, level, at, parameter=None):
+        self.sleep_edges.append((at, level, parameter))
 
     def stop_clock(self, duration, high=False):
         """Clock held low after the last cycle, or held high from its rising edge"""
@@ -126,7 +126,7 @@ class Sequence:
         if self.sleep_parameter:
             return None
         points = [(0.0, 0)]
-        for at, level, parameter, _ in self.sleep_edges[1:]:
+        for at, level, parameter in self.sleep_edges[1:]:
             if parameter:
                 points += [(f"{{{parameter}}}", points[-1][1]), (f"{{{parameter}+{EDGE}e-9}}", level)]
             else:
@@ -141,9 +141,7 @@ class Sequence:
     def _guide(self):
         """Breakpoints every GUIDE_STEP across each sleep edge and the power switching after it"""
         times = []
-        for at, _, parameter, guided in self.sleep_edges[1:]:
-            if not guided:
-                continue
+        for at, _, parameter in self.sleep_edges[1:]:
             start = at
             end = at + GUIDE_SPAN + (PERIOD if parameter else 0.0)
             count = int(round((end - start) / GUIDE_STEP))
@@ -306,11 +304,10 @@ def wake_sequence():
     sequence.idle(1, check=False)
 
     # short sleep that times the inhibit in a run of its own
-    # The array holds no data yet, so its edges need no solver guide.
     probe = sequence.time - PERIOD / 2
-    sequence.sleep(1, probe, guided=False)
+    sequence.sleep(1, probe)
     sequence.stop_clock(PROBE_SLEEP)
-    sequence.sleep(0, sequence.time - PERIOD / 2, guided=False)
+    sequence.sleep(0, sequence.time - PERIOD / 2)
     sequence.mark("probe_release", sequence.time - PERIOD / 2)
     sequence.stop_clock(WAKE_QUIET)
     sequence.mark("probe_end", sequence.time - PERIOD / 2)
