@@ -122,3 +122,14 @@ inputs of the first cycle after the sleep changed 5 ns before the end of the
 check window and coupled about 1 mV into the collapsed VDDP, which the rate
 over the window's tail took for drift. The window now ends 15 ns before the
 next clock edge, before any input moves, and the same run reads 0.01 mV/ms.
+
+Wake bench stalled without the solver guide
+-------------------------------------------
+
+The short sleep that times the inhibit in the wake bench was first left
+without the guide, because the array holds no data yet at that point. At
+ss_cold, sf_cold and ff_hot that first run had not finished after more than
+20 minutes, where the guided run at tt took 73 s. The function bench with
+unguided releases lost 109 bits at ss_cold after the second wake. With the
+guide across every SLEEP edge again, both cases are rerun; the guide keeps
+the solver out of trouble as well as keeping the cells.
