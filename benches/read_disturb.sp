@@ -8,7 +8,8 @@ bigkeep16 read disturb of the 3-sigma cell
 * wordline pulse
 * The pulse stays high 5 ns, the high phase of the 100 MHz clock. act and so WLEN
 * need lat, so no read wordline outlasts that phase even if its self-timed end were lost.
-.param wl_start=1n
+.param lead=2n
+.param wl_start={lead+300p}
 .param wl_width=5n
 .param settle=2n
 
@@ -22,8 +23,12 @@ vdrive vdrv 0 dc {supply}
 xcolumn wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_n 0 0 0 0 sat sab vdd vdd 0 0 column_read3s
 
 * precharge release
-* PRE_N leads the wordline by a decode delay in the product, so it is fully high as the wordline starts.
-vprecharge pre_in 0 pwl(0 0 {wl_start-400p} 0 {wl_start-200p} {supply})
+* PRE_N leads the wordline by a decode delay in the product, so it must be fully high as the
+* wordline starts. The kit buffer slows down as the scan lowers its supply, so its input
+* switches 2 ns ahead of the wordline, and the scan stops where even that lead is too short.
+* At 80 % of the supply the precharge devices keep at most a fifth of the supply as gate
+* drive, under their threshold at the supplies where the scans meet the floor.
+vprecharge pre_in 0 pwl(0 0 {wl_start-lead-200p} 0 {wl_start-lead} {supply})
 xdrive_pre pre_in 0 0 vdrv vdrv pre_n sky130_fd_sc_hd__buf_2
 
 * row 0 wordline
@@ -51,45 +56,58 @@ rwordline wordline_source wl0 100
 .ic v(xcolumn.xcell14.q)={supply} v(xcolumn.xcell14.qb)=0
 .ic v(xcolumn.xcell15.q)={supply} v(xcolumn.xcell15.qb)=0
 
-.tran 10p {wl_start+2*wl_rise+wl_width+settle}
+* A 50 ps step limit in place of 10 ps halves the CPU time of the scan. The peak of q moved
+* by at most 0.4 mV at wl_rise 50p and 250p and 2.9 mV at 1n (tt, 1.30 to 1.98 V).
+.tran 10p {wl_start+2*wl_rise+wl_width+settle} 0 50p
 
 .control
 set num_threads=1
 
 * set up the scan
-* A loss at the top step leaves vddmin at 2.00 V, above the scan.
+* A loss at the top step leaves vddmin at 2.00 V, above the scan. The bottom at 0.60 V
+* only bounds the run time, and lies under the floor at every corner (0.66 to 1.04 V).
 set top = 1.98
-set bottom = 1.0
+set bottom = 0.6
 set step = 0.02
 let steps = 1 + floor(($top - $bottom) / $step + 0.5)
 set steps = "$&steps"
 set vddmin = 2.0
-set lost = 0
+set ended = 0
 set index = 0
 
 * scan the supply down
 * Read stability is not monotonic in the supply, so the scan steps rather than bisects.
-* It stops at the first lost bit, below which no step can raise VDDmin. It ends at
-* 1.00 V, well under the 1.45 V limit, and a bench that keeps the data down to there
-* prints 1.00 V as an upper bound.
+* It stops at the first lost bit, below which no step can raise VDDmin, or at the floor,
+* the first step whose PRE_N is under 80 % of the supply as the wordline starts. Below
+* the floor the kit buffer is too slow to release the precharge, so the cell would open
+* against bitlines still held high, which is not the read that the row describes. A scan
+* that ends at the floor prints the step above it as a bound.
 repeat $steps
   let value = $top - $step * $index
   set supply = "$&value"
   alterparam supply = $supply
   reset
-  save v(xcolumn.xcell0.q) v(xcolumn.xcell0.qb)
+  save v(xcolumn.xcell0.q) v(xcolumn.xcell0.qb) v(pre_n) v(wl0)
   run
   let last = length(time) - 1
   let q_end = v(xcolumn.xcell0.q)[last]
   let qb_end = v(xcolumn.xcell0.qb)[last]
   let q_peak = vecmax(v(xcolumn.xcell0.q))
   let kept = (q_end lt $supply / 2) * (qb_end gt $supply / 2)
+  let wl_level = 0.1 * $supply
+  meas tran pre_start find v(pre_n) when v(wl0)=$&wl_level rise=1
+  let ready = pre_start ge 0.8 * $supply
+  if ready = 0
+    echo step $supply V: floor with PRE_N at $&pre_start V as the wordline starts
+    set ended = 1
+    break
+  end
   if kept
     echo step $supply V: kept with q peak $&q_peak V and q end $&q_end V
     set vddmin = $supply
   else
     echo step $supply V: lost with q peak $&q_peak V and q end $&q_end V
-    set lost = 1
+    set ended = 2
     break
   end
   destroy all
@@ -98,8 +116,11 @@ repeat $steps
 end
 
 * report the scan
-if $lost = 0
+if $ended = 0
   echo no step lost the data down to the bottom of the scan at $bottom V
+end
+if $ended = 1
+  echo no step lost the data down to the floor so the last step at $vddmin V is a bound
 end
 echo vddmin_v = $vddmin
 .endc
