@@ -56,8 +56,9 @@ rwordline wordline_source wl0 100
 .ic v(xcolumn.xcell14.q)={supply} v(xcolumn.xcell14.qb)=0
 .ic v(xcolumn.xcell15.q)={supply} v(xcolumn.xcell15.qb)=0
 
-* A 50 ps step limit in place of 10 ps halves the CPU time of the scan. The peak of q moved
-* by at most 0.4 mV at wl_rise 50p and 250p and 2.9 mV at 1n (tt, 1.30 to 1.98 V).
+* A 50 ps step limit in place of 10 ps halves the CPU time of the scan. Against the earlier
+* scan (10 ps limit, 200 ps PRE_N lead) the peak of q moved by at most 0.4 mV at wl_rise 50p
+* and 250p and 2.9 mV at 1n (tt, 1.30 to 1.98 V).
 .tran 10p {wl_start+2*wl_rise+wl_width+settle} 0 50p
 
 .control
