@@ -5,9 +5,9 @@ BENCHES := function read sleep supply wake
 STIMULUS := $(BENCHES:%=build/stimulus/%.sp)
 GENERATED := cells/column.sp cells/row_decoder.sp cells/bigkeep16.sp
 
-.PHONY: all netlists stimulus variants test signoff check function-tt clean
+.PHONY: all netlists stimulus variants layout test signoff check function-tt clean
 
-all: netlists stimulus variants
+all: netlists stimulus variants layout
 
 # regenerate the regular netlists from their scripts
 netlists:
@@ -22,6 +22,17 @@ build/stimulus/%.sp: benches/stimulus.py
 
 variants:
 	$(PYTHON) benches/variants.py
+
+# draw the column from its Magic script
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/column.gds
+
+build/layout/column.gds: layout/column.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/column.tcl > build/layout/column.log 2>&1 || (tail -20 build/layout/column.log; exit 1)
+	@test -s $@ || (echo "magic wrote no $@"; tail -20 build/layout/column.log; exit 1)
+	@echo "wrote $@"
 
 test: all
 	$(PYTHON) -m pytest -q tests
