@@ -4,10 +4,6 @@ import pathlib
 
 ROWS = 16
 
-# estimated wire loads
-BITLINE_FF = 12.0  # 45 um of met1 along 16 cells
-WORDLINE_FF = 0.5  # one 2 um cell width of the wordline
-
 
 def netlist():
     wordlines = " ".join(f"wl{row}" for row in range(ROWS))
@@ -27,16 +23,9 @@ def netlist():
         "xprecharge bl blb pre_n vddp precharge",
         "xwrite bl blb wbl wblb vss write_driver",
         "xsense bl blb iso sae sat sab vddp vss sense_amp",
+        ".ends column",
         "",
-        "* wire loads",
-        f"cbl_top bl vss {BITLINE_FF / 2}f",
-        f"cbl_bottom bl vss {BITLINE_FF / 2}f",
-        f"cblb_top blb vss {BITLINE_FF / 2}f",
-        f"cblb_bottom blb vss {BITLINE_FF / 2}f",
     ]
-    for row in range(ROWS):
-        lines.append(f"cwl{row} wl{row} vss {WORDLINE_FF}f")
-    lines += [".ends column", ""]
     return "\n".join(lines)
 
 

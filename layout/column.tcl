@@ -54,11 +54,13 @@ pair_device $access 0.79 1.365
 pair_device $up 2.3 0.32
 
 # join each inverter's gates and run them to the opposite storage node
+# The two gate contacts sit 0.28 um apart in y, so Magic does not bridge their
+# NPC across the drain contact between them.
 pair poly 1.5 0.145 2.0 0.295
-pair poly 2.6 0.325 2.72 0.495
-pair poly 2.695 0.325 2.965 0.655
-pair polycont 2.745 0.405 2.915 0.575
-pair li 2.745 0.325 2.915 1.045
+pair poly 2.6 0.285 2.72 0.495
+pair poly 2.695 0.285 2.965 0.615
+pair polycont 2.745 0.365 2.915 0.535
+pair li 2.745 0.285 2.915 1.045
 
 # tie each storage node together
 pair li 0.62 0.355 0.79 1.215
