@@ -28,10 +28,23 @@ def test_column_variant_replaces_cell_zero_alone():
     assert len(cells) == 16
     assert [line for line in lines if line.startswith(".subckt")][0].split()[1] == "column_read3s"
     assert lines[-1] == ".ends column_read3s"
-    product = [line for line in text.splitlines() if not line.startswith("*")]
+    product = [line for line in text.splitlines() if line and not line.startswith("*")]
     derived = [line.replace("bitcell_read3s", "bitcell").replace("column_read3s", "column")
-               for line in lines if not line.startswith("*")]
+               for line in lines if line and not line.startswith(("*", ".include", "cwiring_"))]
     assert derived == product
+
+
+def test_column_variant_carries_the_drawn_wiring():
+    text = variants.COLUMN.read_text()
+    lines = variants.column_variant(text, "column_read3s", "bitcell_read3s").splitlines()
+    wiring = {line.split()[1]: line.split()[3] for line in lines if line.startswith("cwiring_")}
+    print(f"wiring on {sorted(wiring)}")
+    assert wiring["bl"] == f"{variants.COLUMN_WIRING_FF['bl']}f"
+    assert wiring["blb"] == f"{variants.COLUMN_WIRING_FF['blb']}f"
+    assert all(wiring[f"wl{row}"] == f"{variants.COLUMN_WIRING_FF['wl']}f" for row in range(16))
+    includes = [line.split()[1] for line in lines if line.startswith(".include")]
+    assert includes == [f"../../cells/{leaf}.sp" for leaf in variants.LEAF_CELLS]
+    assert all((variants.OUTPUT / path).resolve().exists() for path in includes)
 
 
 @pytest.mark.parametrize("change", [
