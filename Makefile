@@ -5,7 +5,9 @@ BENCHES := function read sleep supply wake
 STIMULUS := $(BENCHES:%=build/stimulus/%.sp)
 GENERATED := cells/column.sp cells/row_decoder.sp cells/bigkeep16.sp
 
-.PHONY: all netlists stimulus variants layout test signoff check function-tt clean
+PYTHON_KLAYOUT ?= $(PYTHON_EXE)
+
+.PHONY: all netlists stimulus variants layout picture test signoff check function-tt clean
 
 all: netlists stimulus variants layout
 
@@ -33,6 +35,10 @@ build/layout/column.gds: layout/column.tcl
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/column.tcl > build/layout/column.log 2>&1 || (tail -20 build/layout/column.log; exit 1)
 	@test -s $@ || (echo "magic wrote no $@"; tail -20 build/layout/column.log; exit 1)
 	@echo "wrote $@"
+
+# picture of the column for the documents
+picture: build/layout/column.gds
+	$(PYTHON_KLAYOUT) layout/picture.py
 
 test: all
 	$(PYTHON) -m pytest -q tests
