@@ -44,10 +44,12 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
+	signoff run signoff/column.toml
 	signoff run signoff/bigkeep16.toml
 
 # own tests first, then the whole sign-off
 check: test
+	signoff run signoff/column.toml
 	signoff run signoff/bigkeep16.toml
 
 # function bench at the typical corner alone
