@@ -11,9 +11,10 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 # generate one device cell and return its name
-proc device {model w l} {
+proc device {model w l args} {
     global options
-    return [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $l nf 1 {*}$options]
+    set parameters [dict merge $options $args]
+    return [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $l nf 1 {*}$parameters]
 }
 
 # place a cell with its origin at x, y
@@ -22,7 +23,7 @@ proc place {cell x y {orient 0}} {
     getcell $cell $orient child 0 0
 }
 
-# bit cell
+# draw the bit cell
 # The right half is the left half turned by 180 degrees about the cell centre,
 # so the two inverters need no crossing wire. Rows are mirrored in y, so each
 # boundary shares its source, tap and bitline contacts with the next cell.
@@ -44,10 +45,10 @@ proc pair_device {cell x y} {
     place $cell [expr {$cell_width - $x}] [expr {$cell_height - $y}] 90
 }
 
+# generate and place the cell's six devices
 set access [device nfet_01v8 0.42 0.18]
 set down [device nfet_01v8 0.84 0.15]
 set up [device pfet_01v8 0.42 0.35]
-
 load bitcell
 pair_device $down 1.0 0.22
 pair_device $access 0.79 1.365
@@ -91,7 +92,7 @@ foreach x [list 1.21 2.3 [expr {$cell_width - 2.3}]] {
 }
 pair mcon 0.705 [expr {$cell_height - 0.085}] 0.875 [expr {$cell_height + 0.085}]
 
-# column
+# build the column
 # Rows stack upwards from y = 0, odd rows mirrored. The periphery hangs below
 # the array and is mirror-symmetric about the column centre wherever the
 # circuit is, so the sense amplifier sees equal loads on both sides.
@@ -134,7 +135,7 @@ for {set row 0} {$row < $rows} {incr row} {
     pin wl$row metal2 $middle $wordline
 }
 
-# tie the substrate above the array
+# paint a row of substrate ties
 proc tap_row {y x1 x2 contacts} {
     rect psubdiff $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
     rect li [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$x2 - 0.04}] [expr {$y + 0.085}]
@@ -142,6 +143,7 @@ proc tap_row {y x1 x2 contacts} {
         cut psubdiffcont $x $y
     }
 }
+# tie the substrate above the array
 set tie_top [expr {$top + 0.65}]
 tap_row $tie_top 0.3 4.99 {0.6 1.755 2.645 3.535 4.69}
 foreach x {1.755 3.535} {
@@ -162,7 +164,7 @@ rect metal2 1.01 [expr {$strap_vvss - 0.16}] 4.28 [expr {$strap_vvss + 0.16}]
 pin vdd metal2 $middle $strap_vdd
 pin vvss metal2 $middle $strap_vvss
 
-# write driver
+# add the write driver
 # The pull-downs hang off the bitlines just below the array, inside the
 # 1.27 um gap that keeps the cell well (vdd) apart from the periphery well (vddp).
 set write_y -1.1
@@ -192,7 +194,7 @@ foreach x {1.755 3.535} {
     cut mcon $x $tie_write
 }
 
-# precharge and equalize
+# add the precharge and equalizer
 set precharge_y -3.15
 set charge [device pfet_01v8 0.6 0.15]
 set equal [device pfet_01v8 0.42 0.15]
@@ -228,7 +230,7 @@ proc gate_line {name y} {
 }
 gate_line pre_n $precharge_y
 
-# isolation pair
+# add the isolation pair
 set iso_y [expr {$precharge_y - 1.0}]
 set iso [device pfet_01v8 1 0.15]
 place $iso 1.0 $iso_y 90
@@ -241,7 +243,7 @@ sym mcon 0.705 [expr {$iso_y - 0.305}] 0.875 [expr {$iso_y - 0.135}]
 # run the bitlines from the write driver to the isolation pair
 sym metal1 0.675 [expr {$iso_y + 0.075}] 0.905 [expr {$write_y + 0.4}]
 
-# cross-coupled pull-ups
+# add the cross-coupled pull-ups
 set up_y [expr {$iso_y - 1.075}]
 set load [device pfet_01v8 1 0.3]
 place $load 1.0 $up_y 90
@@ -255,20 +257,36 @@ sym polycont 1.74 [expr {$up_y - 0.085}] 1.91 [expr {$up_y + 0.085}]
 sym li 1.74 [expr {$up_y - 0.165}] 1.91 [expr {$up_y + 0.165}]
 sym mcon 1.74 [expr {$up_y - 0.085}] 1.91 [expr {$up_y + 0.085}]
 
-# cross the gates over in metal2
-# The left gate takes sab above the row and the right gate takes sat below it.
+# cross the gates over with a twist
+# Each gate net runs half its length on the track above the row and half on the
+# track below it, so sat and sab see the same coupling to iso and to the well
+# tap. One straight crossing put 0.29 fF of iso on sab against 0.12 fF on sat,
+# which moved the extracted offset by 27 mV. Only the short bridge where the
+# two nets cross is in metal3.
 set cross_high [expr {$up_y + 0.4}]
 set cross_low [expr {$up_y - 0.4}]
-rect metal1 1.665 [expr {$up_y - 0.145}] 1.985 [expr {$cross_high + 0.16}]
-cut via1 1.825 $cross_high
-rect metal2 1.665 [expr {$cross_high - 0.16}] [expr {$width - 0.63}] [expr {$cross_high + 0.16}]
-rect metal1 [expr {$width - 0.95}] [expr {$cross_high - 0.16}] [expr {$width - 0.63}] [expr {$cross_high + 0.16}]
-cut via1 [expr {$width - 0.79}] $cross_high
-rect metal1 [expr {$width - 1.985}] [expr {$cross_low - 0.16}] [expr {$width - 1.665}] [expr {$up_y + 0.145}]
-cut via1 [expr {$width - 1.825}] $cross_low
-rect metal2 0.63 [expr {$cross_low - 0.16}] [expr {$width - 1.665}] [expr {$cross_low + 0.16}]
+set drop 2.395
+sym metal1 1.665 [expr {$up_y - 0.145}] 1.985 [expr {$cross_high + 0.16}]
+sym via1 1.695 [expr {$cross_high - 0.13}] 1.955 [expr {$cross_high + 0.13}]
+
+# run sat from the right gate over the left drop to the sat line
+rect metal2 [expr {$drop - 0.14}] [expr {$cross_high - 0.16}] [expr {$width - 1.665}] [expr {$cross_high + 0.16}]
+rect metal2 [expr {$drop - 0.14}] [expr {$cross_low - 0.16}] [expr {$drop + 0.14}] [expr {$cross_high + 0.16}]
+rect metal2 0.63 [expr {$cross_low - 0.16}] [expr {$drop + 0.14}] [expr {$cross_low + 0.16}]
 rect metal1 0.63 [expr {$cross_low - 0.16}] 0.95 [expr {$cross_low + 0.16}]
 cut via1 0.79 $cross_low
+
+# run sab from the left gate over the bridge and the right drop to the sab line
+set bridge [expr {$width - $drop}]
+rect metal2 1.665 [expr {$cross_high - 0.16}] 2.095 [expr {$cross_high + 0.16}]
+rect via2 1.77 [expr {$cross_high - 0.14}] 2.05 [expr {$cross_high + 0.14}]
+rect metal3 1.725 [expr {$cross_high - 0.205}] [expr {$bridge + 0.205}] [expr {$cross_high + 0.205}]
+rect metal3 [expr {$bridge - 0.205}] [expr {$up_y - 0.305}] [expr {$bridge + 0.205}] [expr {$cross_high + 0.205}]
+rect via2 [expr {$bridge - 0.14}] [expr {$up_y - 0.24}] [expr {$bridge + 0.14}] [expr {$up_y + 0.04}]
+rect metal2 [expr {$bridge - 0.14}] [expr {$cross_low - 0.16}] [expr {$bridge + 0.14}] [expr {$up_y + 0.085}]
+rect metal2 [expr {$bridge - 0.14}] [expr {$cross_low - 0.16}] [expr {$width - 0.63}] [expr {$cross_low + 0.16}]
+rect metal1 [expr {$width - 0.95}] [expr {$cross_low - 0.16}] [expr {$width - 0.63}] [expr {$cross_low + 0.16}]
+cut via1 [expr {$width - 0.79}] $cross_low
 
 # tap the well below the pull-ups and feed their sources
 set load_tap [expr {$up_y - 0.855}]
@@ -285,15 +303,14 @@ rect metal1 [expr {$middle - 0.115}] [expr {$load_tap - 0.145}] [expr {$middle +
 cut mcon $middle $load_tap
 pin vddp metal1 $middle $iso_y
 
-# input pair
+# add the input pair
 # Common centroid ABBA: the outer fingers are xpair_t (gate sab, drain sat), the
 # inner ones xpair_b. A fingers take their gate contact above the row, B
-# fingers below it, so each gate row is one straight strip.
+# fingers below it, so each gate row is one straight strip. No dummies are
+# drawn at the ends yet.
 set pair_y [expr {$load_tap - 1.2}]
-set finger_a [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w 1 l 0.5 nf 1 \
-    guard 0 topc 1 botc 0 full_metal 0 viasrc 0 viadrn 0 viagate 0]
-set finger_b [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w 1 l 0.5 nf 1 \
-    guard 0 topc 0 botc 1 full_metal 0 viasrc 0 viadrn 0 viagate 0]
+set finger_a [device nfet_01v8_lvt 1 0.5 topc 1]
+set finger_b [device nfet_01v8_lvt 1 0.5 botc 1]
 place $finger_a 0.62 [expr {$pair_y + 0.155}]
 place $finger_b 1.97 [expr {$pair_y - 0.155}]
 place $finger_b [expr {$width - 1.97}] [expr {$pair_y - 0.155}]
@@ -323,7 +340,7 @@ pin sab metal1 [expr {$width - 0.79}] [expr {$iso_y - 0.6}]
 rect metal1 1.15 [expr {$pair_y - 0.345}] [expr {$width - 1.15}] [expr {$pair_y - 0.055}]
 sym mcon 1.21 [expr {$pair_y - 0.285}] 1.38 [expr {$pair_y - 0.115}]
 
-# tail
+# add the tail
 set tail_y [expr {$pair_y - 1.45}]
 set tail [device nfet_01v8_lvt 1.5 0.15]
 place $tail $middle $tail_y 90
