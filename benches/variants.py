@@ -25,7 +25,7 @@ LEAF_CELLS = ["bitcell", "precharge", "write_driver", "sense_amp"]
 # wiring of the drawn column, fF
 # Each figure is the total capacitance of the net, to every other net, in
 # build/extracted/column.spice as `signoff extract signoff/column.toml column` wrote
-# it from the layout/column.tcl of commit 665cbde. The wordline figure is the
+# it from the layout/column.tcl of commit 7f32f84. The wordline figure is the
 # largest of the sixteen (1.42 to 1.50 fF). The product column simulates its own
 # extraction, so only the variants, which start from the schematic, add these.
 COLUMN_WIRING_FF = {"bl": 7.75, "blb": 7.87, "wl": 1.50}
