@@ -5,9 +5,11 @@ BENCHES := function read sleep supply wake powerup
 STIMULUS := $(BENCHES:%=build/stimulus/%.sp)
 GENERATED := cells/column.sp cells/row_decoder.sp cells/bigkeep16.sp
 
-.PHONY: all netlists stimulus variants test signoff check function-tt clean
+PYTHON_KLAYOUT ?= $(PYTHON_EXE)
 
-all: netlists stimulus variants
+.PHONY: all netlists stimulus variants layout picture test signoff check function-tt clean
+
+all: netlists stimulus variants layout
 
 # regenerate the regular netlists from their scripts
 netlists:
@@ -23,14 +25,31 @@ build/stimulus/%.sp: benches/stimulus.py
 variants:
 	$(PYTHON) benches/variants.py
 
+# draw the column from its Magic script
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/column.gds
+
+build/layout/column.gds: layout/column.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/column.tcl > build/layout/column.log 2>&1 || (tail -20 build/layout/column.log; exit 1)
+	@test -s $@ || (echo "magic wrote no $@"; tail -20 build/layout/column.log; exit 1)
+	@echo "wrote $@"
+
+# picture of the column for the documents
+picture: build/layout/column.gds
+	$(PYTHON_KLAYOUT) layout/picture.py
+
 test: all
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
+	signoff run signoff/column.toml
 	signoff run signoff/bigkeep16.toml
 
 # own tests first, then the whole sign-off
 check: test
+	signoff run signoff/column.toml
 	signoff run signoff/bigkeep16.toml
 
 # function bench at the typical corner alone
