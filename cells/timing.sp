@@ -44,7 +44,8 @@ xdummy_row vddp vddp dummy_en dummy_wl_n vddp vss nand3 wn=0.63 wp=0.42
 xdummy_drive dummy_wl_n dummy_wl vddp vss inverter wn=0.5 wp=1.5
 xdummy_access dummy_wl vss vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.18 ad=0.97 as=0.97 pd=11.4 ps=11.4
 xdummy_clamp dummy_wl vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-cdummy_wire dummy_wl vss 4f
+* Half of the 24 fF of wordline wire that the extracted columns show (1.5 fF a column).
+cdummy_wire dummy_wl vss 12f
 
 * sense chain
 xchain1 dummy_wl chain1 vddp vss inverter
