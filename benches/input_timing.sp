@@ -14,7 +14,7 @@ vhalf half 0 {vdd/2}
 * drive the inputs
 * Kit buffers with 200 ps edges at their inputs, as in the macro harness. The search
 * rewrites the input sources before every run.
-vclk clk_in 0 pwl(0 0 1.2n 0 1.4n {vdd})
+vclk clk_in 0 pwl(0 0 1.7n 0 1.9n {vdd})
 vce ce_in 0 pwl(0 0)
 vwe we_in 0 pwl(0 0)
 va a_in 0 pwl(0 0)
@@ -61,16 +61,16 @@ save v(clk) v(half) v(ce) v(we) v(a0) v(d) v(xtiming.cel) v(xtiming.wel) v(xdeco
 
 * set up the searches
 * Offsets are from the rising clock edge, at the sources while searching and at the
-* pins in the figures. Every class starts from a bracket of 1.0 ns either side of the
+* pins in the figures. Every class starts from a bracket of 1.5 ns either side of the
 * edge, which the first two runs of each direction check. The four classes are
 * searched side by side, each input at its own probe. A run ends 2.5 ns after the
 * clock edge, well after the latest probe has settled in its latch. The search state
 * lives in the const plot, which survives destroy.
 setplot const
 let supply = @vsupply[dc]
-let clock_at = 1.2e-9
+let clock_at = 1.7e-9
 let edge = 200e-12
-let range = 1.0e-9
+let range = 1.5e-9
 let halvings = ceil(log(2 * range / 20e-12) / log(2))
 let passes = 2 + 2 * halvings
 let failed = 0
@@ -117,7 +117,7 @@ foreach direction 1 0
       let position = position + 1
     end
     destroy all
-    tran 10p 3.7n 0 20p
+    tran 10p 4.2n 0 20p
 
     * read the pins and the latches
     * taken: the latch ends on the new value. clean: it never crossed half supply,
@@ -151,7 +151,7 @@ foreach direction 1 0
     if pass = 0
       let setup_pin = pin_offset
       if mean(taken) < 1
-        echo Error: an input that changes 1.0 ns ahead of the clock edge is not taken
+        echo Error: an input that changes 1.5 ns ahead of the clock edge is not taken
         let failed = 1
         break
       end
@@ -159,7 +159,7 @@ foreach direction 1 0
     if pass = 1
       let hold_pin = pin_offset
       if mean(clean) < 1
-        echo Error: an input that changes 1.0 ns after the clock edge reaches its latch output
+        echo Error: an input that changes 1.5 ns after the clock edge reaches its latch output
         let failed = 1
         break
       end

@@ -11,7 +11,7 @@ INPUT_DELAY = 1.0  # ns after the falling edge, inputs change while the latches 
 WAKE_QUIET = 70.0  # ns of stopped clock after SLEEP falls, past the inhibit at every corner
 PROBE_SLEEP = 1000.0  # ns of the short sleep that times the inhibit, past both delay ramps
 POWER_RAMP = 1000.0  # ns for VDD to ramp from 0 V in the power-up bench
-SETTLE = 20000.0  # ns of clock-stopped sleep, twice the settling of VVSS at ss_cold
+SETTLE = 40000.0  # ns of clock-stopped sleep, twice the settling of VVSS at ss_cold with the drawn column
 RETAINED = 0x5555  # word of row 0; the 3-sigma cell of column 0 is mirrored, so a 1 keeps its weak side low
 RELEASE_AFTER_EDGE = 0.3  # ns after a rising edge at the source
 WAKE_READS = 11  # reads after release, past the 100 ns limit
@@ -302,18 +302,21 @@ def supply_sequence():
 def wake_sequence():
     sequence = Sequence()
     sequence.idle(1, check=False)
+    sequence.write(0, RETAINED)
+    sequence.write(1, RETAINED ^ 0xFFFF)
+    sequence.read(1, RETAINED ^ 0xFFFF)
+    sequence.idle(1, check=False)
 
     # short sleep that times the inhibit in a run of its own
-    probe = sequence.time - PERIOD / 2
-    sequence.sleep(1, probe)
+    # It comes after the writes and a read, because from the operating point the
+    # solver crawled through it at every corner.
+    sequence.sleep(1, sequence.time - PERIOD / 2)
     sequence.stop_clock(PROBE_SLEEP)
     sequence.sleep(0, sequence.time - PERIOD / 2)
     sequence.mark("probe_release", sequence.time - PERIOD / 2)
     sequence.stop_clock(WAKE_QUIET)
     sequence.mark("probe_end", sequence.time - PERIOD / 2)
     sequence.idle(1, check=False)
-    sequence.write(0, RETAINED)
-    sequence.write(1, RETAINED ^ 0xFFFF)
 
     # Q shows the inverse word before sleep
     sequence.read(1, RETAINED ^ 0xFFFF)

@@ -1,7 +1,18 @@
 bigkeep16 wake time
 .include ../build/variants/bigkeep16_read3s.sp
 .include harness.sp
+
+* solver
+* The gate sources of the 3-sigma cell slowed KLU down about threefold in this
+* macro (a read bench on the same netlist at tt took 224 s with KLU and 100 s
+* with the sparse solver), so the benches on it use the sparse solver.
+.option sparse
 .include ../build/stimulus/wake.sp
+
+* start every cell from a stored state
+* The bench writes only two words, so without this the other cells would sit
+* balanced from the operating point through both sleeps.
+.include ../build/variants/cells_cleared.sp
 
 * half-supply reference for the measures, on the driver supply
 rhalf_top vdrv half 100k

@@ -178,10 +178,14 @@ says extracted.
      - low
      - The read-disturb scan stopped at 1.00 V with the data kept, so its
        figure was a bound.
-     - The scan goes on down until the 3-sigma cell loses its data, or to a
-       stated floor.
+     - PRE_N leads the wordline by 2 ns, because below about 1.2 V the
+       bench's kit buffer had not released the precharge when the wordline
+       rose. The scan goes on down until the 3-sigma cell loses its data or
+       PRE_N is under 80 % of the supply as the wordline starts. No step lost
+       the data, and the scans ended at that floor, 0.68 V (ff_hot) to
+       1.08 V (sf_cold), so the figures are still bounds.
      - read_disturb at every corner.
-     - RESULT_R7
+     - done
    * - R8
      - medium
      - No bench brought the macro up from VDD at 0 V. With SLEEP high during
@@ -197,10 +201,14 @@ says extracted.
      - medium
      - Cells flipped at the sleep-entry delay and the flips were put down to
        long solver steps without a run that showed it.
-     - A case that flipped, rerun without the solver guide at reltol 1e-4
-       with a step limit.
-     - RESULT_R9
-     - RESULT_R9_STATUS
+     - Reruns without the guide: wake at sf_cold with reltol 1e-4 and a
+       0.5 ns step limit, with the default options and with the sparse
+       solver, sleep at tt and function at fs_hot with the default options.
+       No cell flipped in any of them (failure notes). Without the guide the
+       short sleep of the wake bench later stalled the solver, so the guide
+       stays.
+     - Those runs. No rerun has been made with the extracted column.
+     - done (schematic), pending (extracted column)
    * - R10
      - high
      - With CLK held high through the wake, the CE latch powered up closed in
@@ -225,8 +233,9 @@ says extracted.
      - medium
      - The wake delays were never run slow and hot.
      - ss and sf at 1.62 V and 85 C join the wake crossings.
-     - The crossing runs.
-     - RESULT_R12
+     - The crossing runs (make crossings). The target is built and has run
+       one bench at one crossing; the full run is not made.
+     - pending
    * - R13
      - medium
      - The ready count and the model's write window were tied to the whole
@@ -243,9 +252,9 @@ says extracted.
        input latch closes three inverters and 60 fF after CLK while its data
        passed one inverter.
      - Two current-starved inverters in each latch's input path hold new data
-       back until the latch has closed. In a bench of the clock buffer and one
-       latch, data that rose 0.1 ns before the edge at the source was already
-       ignored at every corner.
+       back until the latch has closed, spending set-up time.
      - Every input of the function bench changes at the rising edge at its
-       source. The set-up and hold table in the README.
+       source. The input_timing bench measures set-up and hold of CE, WE, A
+       and D at the pins at every corner, and the rows hold_ce, hold_we,
+       hold_a and hold_d hold each hold time at 0 ps or less.
      - RESULT_R14

@@ -90,6 +90,21 @@ every 0.5 ns, which keeps every step there at 0.5 ns or less, and the four runs 
 lost bits (sleep at tt, function at fs_hot and ss_cold, wake at sf_cold)
 kept every bit with that guide and the KLU solver.
 
+The wake bench at sf_cold was later rerun on the schematic of that time with
+the guide removed, in three ways: reltol 1e-4 with a 0.5 ns step limit over
+the whole run, the default options (KLU, Gear, reltol 1e-3, 50 ns step
+limit), and the default options with the sparse solver in place of KLU. Each
+run covered the first release of the bench. The q node of all 256 cells was
+compared with its state before SLEEP rose, at 200 ns and 1 us after the
+entry, at the end of the sleep and at the end of the run. No cell changed
+state in any run, although without the step limit the solver took steps of
+6.2 ns (KLU) and 5.1 ns (sparse) across the instant the entry delay fired.
+The sleep bench at tt and the function bench at fs_hot, rerun without the
+guide at the default options, also kept every bit. The earlier flips were
+not reproduced, so their cause is not known, and none of these runs shows a
+circuit path that flips a cell at sleep entry. The guide stays in the
+stimulus, and no such rerun has been made with the extracted column.
+
 Offset bench stopped at fs_hot
 ------------------------------
 
@@ -133,3 +148,59 @@ ss_cold, sf_cold and ff_hot that first run had not finished after more than
 unguided releases lost 109 bits at ss_cold after the second wake. With the
 guide across every SLEEP edge again, both cases are rerun; the guide keeps
 the solver out of trouble as well as keeping the cells.
+
+Read-disturb scan ran with the precharge on
+-------------------------------------------
+
+The read-disturb bench released PRE_N through a kit buffer only 200 ps before
+the wordline. Below about 1.1 to 1.3 V that buffer was too slow, and at
+1.00 V PRE_N was still near 0 V when the wordline rose, so the lowest steps
+of the old scan read with the precharge still on. PRE_N now leads the
+wordline by 2 ns, and the scan stops at the first step where PRE_N is under
+80 % of the supply as the wordline starts.
+
+Offset built into the drawn amplifier
+-------------------------------------
+
+The first drawn column passed DRC and LVS but its sense amplifier had a
+29 mV offset at tt with no mismatch. The wire crossing that cross-couples the
+PMOS loads ran sab beside the iso line, which switches just before sensing,
+so sab saw 0.29 fF to iso against 0.12 fF on sat. Evening out one coupling
+capacitor at a time in a copy of the extracted netlist put 27 mV on iso
+alone. The crossing is now twisted, each net running half above and half
+below the pull-ups with a short metal3 bridge, and the offset without
+mismatch is 0.34 mV.
+
+NPC of two gate contacts merged over a drain contact
+----------------------------------------------------
+
+KLayout's deck found 32 licon.4_a errors in the bit cell while Magic was
+clean. Magic joins the nitride poly-cut areas of two poly contacts closer
+than 0.27 um, and the cell's two gate contacts were 0.24 um apart, so the
+joined area covered the drain contact between them. They are now 0.28 um
+apart.
+
+Pull-up diffusions too close
+----------------------------
+
+The two pull-up diffusions of the bit cell were 0.23 um apart on the
+diagonal, under the 0.27 um rule. The cell grew from 5.25 to 5.29 um wide.
+
+Phase-sweep raw files named as vectors
+--------------------------------------
+
+The first wake and write phase sweeps failed when they wrote their raw
+files. ngspice read the index in a name such as wake_phase$&phase.raw as a
+vector called phase.raw, so every write stopped with no such variable and
+the run was void. The index now goes in braces.
+
+Supply current over the margin with the extracted column
+--------------------------------------------------------
+
+The supply current at tt was 288 uA on the schematic, 4 % under the 300 uA
+limit, and the goal is 10 % under it with the drawn column. Two attempts so
+far: the read wordline now falls from the dummy enable, two gates earlier,
+which cut the read swing at tt from 1.55 to 0.66 V, and a read leaves the
+loaded write-end chain still. The schematic then drew 272 uA, but the
+extracted column, whose wordlines carry three times the estimated wire,
+brought it back to 284 uA. The row supply_current_margin stays pending.
