@@ -204,3 +204,31 @@ which cut the read swing at tt from 1.55 to 0.66 V, and a read leaves the
 loaded write-end chain still. The schematic then drew 272 uA, but the
 extracted column, whose wordlines carry three times the estimated wire,
 brought it back to 284 uA. The row supply_current_margin stays pending.
+
+Wake bench slowed by the 3-sigma cell
+-------------------------------------
+
+Once the column was drawn, the wake bench ran past its 45-minute time-out at
+three corners, where the function bench still took about 10 minutes. The
+wake bench is the one macro bench built on the bench-only variant with the
+3-sigma cell, whose threshold shifts are voltage sources in series with the
+gates. A read bench on that variant at tt took 224 s of transient analysis,
+213 s with every source set to 0 V, 54 s with a plain cell in its place and
+100 s with the sparse solver instead of KLU. The sources alone slowed KLU
+down, so the benches on the macro variant use the sparse solver.
+
+Two more causes were found on the way. At the operating point some cells of
+the fourteen words that the bench never writes sat balanced with q and qb at
+0.72 V, and the short sleep that times the inhibit came right after the
+operating point. Every cell now starts from a stored state, and the short
+sleep follows the writes and a read.
+
+VVSS slower to settle with the drawn column
+-------------------------------------------
+
+With the extracted column the function bench failed its settle check at
+ss_cold (VVSS still rising at 1.2 V/ms after 20 us of sleep) and at sf_cold
+(119 mV/ms). VVSS dipped to -90 mV at the footer cut instead of -20 mV and
+then climbed about 30 mV/us instead of 50 mV/us, so it reached its clamp
+level near 19 us instead of 10 us at ss_cold. The benches now sleep for
+40 us, twice that settling time.

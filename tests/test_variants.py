@@ -113,8 +113,9 @@ def test_mirrored_variant_swaps_cell_zero_bitlines_alone():
     assert all(words[1:3] == ["bl", "blb"] and words[-1] == "bitcell" for words in cells[1:])
 
 
-def test_cleared_cells_name_every_cell_both_ways():
+def test_cleared_cells_name_the_schematic_and_the_drawn_cells():
     lines = [line for line in variants.cleared_cells().splitlines() if line.startswith(".ic")]
     assert len(lines) == 256
-    assert lines[-1] == ".ic v(xdut.xcolumn15.xcell15.q)=0 v(xdut.xcolumn15.xcell15_q)=0"
-    assert lines[0] == ".ic v(xdut.xcolumn0.xcell0.q)=0 v(xdut.xcolumn0.xcell0_q)=0"
+    assert lines[0] == ".ic v(xdut.xcolumn0.xcell0.q)=0"
+    assert lines[16] == ".ic v(xdut.xcolumn1.xcell0_q)=0"
+    assert lines[-1] == ".ic v(xdut.xcolumn15.xcell15_q)=0"
