@@ -57,21 +57,23 @@ says extracted.
      - SLEEP rising 0.5 ns into a read turned the footer off under an open
        wordline.
      - SLEEP raises the access inhibit at once. The footer and headers turn
-       off only after an always-on delay of 19 to 43 ns, longer than any
-       self-timed wordline pulse. The sequencer part of the fix is not built.
-     - The function bench raises SLEEP 0.5 ns into a read. The sweep of SLEEP
-       over reads and writes at several phases is not built.
-     - pending (sweep, sequencer)
+       off only after an always-on delay longer than any self-timed wordline
+       pulse. The sequencer part of the fix is not built.
+     - The function bench raises SLEEP 0.5 ns into a read and 0.9 ns into a
+       write. make sleep-phase sweeps SLEEP over reads and writes at six
+       phases; it is built and ran one write phase, and its full run is not
+       made.
+     - pending (sweep run, sequencer)
    * - DR6
      - high
      - Q could already show the retained word, and one release phase hid up to
        one period.
      - Before sleep the wake bench reads the inverse word, and t_wake runs to
        the first read that returns the retained word.
-     - The wake bench releases SLEEP just after a rising edge and again so
-       that the inhibit ends just after one (R5). The full phase sweep is not
-       built.
-     - pending (sweep)
+     - The wake bench times the release whose inhibit ends 1 ns after a
+       rising edge (R5). make wake-phase sweeps the release over a period;
+       it is built but its full run is not made.
+     - pending (sweep run)
    * - DR7
      - medium
      - The ready count came from a model wake time that nothing compared
@@ -157,9 +159,10 @@ says extracted.
    * - R5
      - medium
      - Releases just before and after an edge do not bound the wake time.
-     - The wake bench measures when the inhibit ends and reruns with SLEEP
-       timed so that the inhibit ends just after a rising edge, and keeps the
-       worse wake time.
+     - The wake bench times the inhibit on a short sleep of 1 us in a run of
+       its own, then times the wake of a settled sleep released so that the
+       inhibit ends 1 ns after a rising edge. It fails if the two inhibits
+       differ by more than 0.5 ns.
      - The wake bench at every corner.
      - done
    * - R6

@@ -19,7 +19,7 @@ Sleep delay too long at ss_cold
 The first always-on delay timed both edges with a long-channel PMOS, and the
 wake path took 87 ns at ss_cold against 38 ns at ff_hot. The delay cell now
 inverts its input, so the wake edge is timed by a long-channel NMOS, whose
-current moves least across the corners. The inhibit now ends 34 to 47 ns
+current moves least across the corners. The inhibit then ended 34 to 47 ns
 after SLEEP falls at every corner.
 
 Rails still moving when the bench woke the macro

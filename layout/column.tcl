@@ -216,15 +216,15 @@ cut nsubdiffcont $middle $well_tap
 rect li [expr {$middle - 0.165}] [expr {$well_tap - 0.085}] [expr {$middle + 0.165}] [expr {$precharge_y - 0.135}]
 cut mcon $middle [expr {$precharge_y - 0.22}]
 
-# bring a gate row out to a horizontal metal2 line
-proc gate_line {name y} {
+# bring a gate row out to a horizontal metal2 line, its contact x to the right of the left edge
+proc gate_line {name y {x 0}} {
     global width middle
-    rect poly 0.04 [expr {$y - 0.165}] 0.31 [expr {$y + 0.165}]
-    rect polycont 0.09 [expr {$y - 0.085}] 0.26 [expr {$y + 0.085}]
-    rect li 0.09 [expr {$y - 0.165}] 0.26 [expr {$y + 0.165}]
-    cut mcon 0.175 $y
-    rect metal1 0.015 [expr {$y - 0.19}] 0.335 [expr {$y + 0.19}]
-    cut via1 0.175 $y
+    rect poly [expr {$x + 0.04}] [expr {$y - 0.165}] [expr {$x + 0.31}] [expr {$y + 0.165}]
+    rect polycont [expr {$x + 0.09}] [expr {$y - 0.085}] [expr {$x + 0.26}] [expr {$y + 0.085}]
+    rect li [expr {$x + 0.09}] [expr {$y - 0.165}] [expr {$x + 0.26}] [expr {$y + 0.165}]
+    cut mcon [expr {$x + 0.175}] $y
+    rect metal1 [expr {$x + 0.015}] [expr {$y - 0.19}] [expr {$x + 0.335}] [expr {$y + 0.19}]
+    cut via1 [expr {$x + 0.175}] $y
     rect metal2 0 [expr {$y - 0.16}] $width [expr {$y + 0.16}]
     pin $name metal2 $middle $y
 }
@@ -349,14 +349,7 @@ rect metal1 [expr {$middle - 0.115}] [expr {$tail_y + 0.075}] [expr {$middle + 0
 
 # bring sae out beside the tail
 rect poly 1.7 [expr {$tail_y - 0.075}] 1.8 [expr {$tail_y + 0.075}]
-rect poly 1.48 [expr {$tail_y - 0.165}] 1.75 [expr {$tail_y + 0.165}]
-rect polycont 1.53 [expr {$tail_y - 0.085}] 1.70 [expr {$tail_y + 0.085}]
-rect li 1.53 [expr {$tail_y - 0.165}] 1.70 [expr {$tail_y + 0.165}]
-cut mcon 1.615 $tail_y
-rect metal1 1.455 [expr {$tail_y - 0.19}] 1.775 [expr {$tail_y + 0.19}]
-cut via1 1.615 $tail_y
-rect metal2 0 [expr {$tail_y - 0.16}] $width [expr {$tail_y + 0.16}]
-pin sae metal2 $middle $tail_y
+gate_line sae $tail_y 1.44
 
 # tie the substrate below the tail and reach its source
 set tie_bottom [expr {$tail_y - 0.8}]
