@@ -176,7 +176,9 @@ says extracted.
        from 0.59 to 0.35 ns at ss_cold and the swing from 1.54 to 0.80 V.
      - The read bench at every corner (bl_differential_all), the supply bench
        at tt.
-     - RESULT_R6
+     - done (pulse); pending (the clean-clone run of a81d0ca gives 284 uA
+       at tt with the extracted column, over the 270 uA goal; row
+       supply_current_margin)
    * - R7
      - low
      - The read-disturb scan stopped at 1.00 V with the data kept, so its
@@ -199,7 +201,8 @@ says extracted.
        the sleep state and the macro starts inhibited.
      - The power-up bench at every corner (powerup_function,
        powerup_periphery_off, powerup_wordlines_off).
-     - RESULT_R8
+     - done (clean-clone run of a81d0ca: no wrong bit, VDDP at most
+       0.124 V and wordlines at most 0.081 V at every corner)
    * - R9
      - medium
      - Cells flipped at the sleep-entry delay and the flips were put down to
@@ -221,7 +224,7 @@ says extracted.
        access needs a clock low phase after the inhibit.
      - The function bench wakes its second sleep with CLK held high from 1 ns
        before the release to 74 ns after it, then reads all sixteen words.
-     - RESULT_R10
+     - done (clean-clone run of a81d0ca: no wrong bit at any corner)
    * - R11
      - medium
      - Q showed the output latch's power-up state after wake.
@@ -231,7 +234,7 @@ says extracted.
      - The function, sleep and power-up benches check Q low every 10 ns from
        the release to the first read. The wake bench fails if the 3-sigma
        cell's bit does not change at the first correct read.
-     - RESULT_R11
+     - done (clean-clone run of a81d0ca)
    * - R12
      - medium
      - The wake delays were never run slow and hot.
@@ -260,4 +263,5 @@ says extracted.
        source. The input_timing bench measures set-up and hold of CE, WE, A
        and D at the pins at every corner, and the rows hold_ce, hold_we,
        hold_a and hold_d hold each hold time at 0 ps or less.
-     - RESULT_R14
+     - done (clean-clone run of a81d0ca: hold -135 to -460 ps, set-up 306
+       to 1064 ps over the classes and corners)

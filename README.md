@@ -2,24 +2,25 @@
 
 bigkeep16 is a 16-word by 16-bit synchronous SRAM hard macro for SKY130 with a retention sleep mode. It stores per-lane equalizer settings in an optical-link transceiver whose lanes idle for long stretches. In sleep the array ground floats up to a biased and clamped virtual ground (VVSS) and the periphery supply (VDDP) is cut and pulled to VSS, so every bit is kept at a fraction of a microampere. On wake the first correct read comes within ten clock cycles at 100 MHz.
 
-The whole macro is hand-written SPICE on the kit's 1.8 V devices: a 16 by 16 array of 6T cells, a three-PMOS precharge and equalize and an NMOS write pair on each column, a static NAND decoder with inverter wordline drivers and always-on wordline clamps, a latch sense amplifier with PMOS isolation on each column, self-timing from a dummy wordline, and the sleep sequencing with footer, retention bias, diode clamp and two-step header.
+The macro is hand-written SPICE on the kit's 1.8 V devices: a 16 by 16 array of 6T cells, a three-PMOS precharge and equalize and an NMOS write pair on each column, a static NAND decoder with inverter wordline drivers and always-on wordline clamps, a latch sense amplifier with PMOS isolation on each column, self-timing from a dummy wordline, and the sleep sequencing with footer, retention bias, diode clamp and two-step header. One column (sixteen cells, precharge, write pair and sense amplifier) is drawn in Magic from the kit's device generators, and every macro bench simulates its extraction in place of the schematic column.
 
 ## Block diagram
 
 ```
-VDD ──┬─ always-on: cell pull-ups, sleep delays, access inhibit, wordline clamps, VVSS bias
+VDD ──┬─ always-on: cell pull-ups, sleep delays, access inhibit, hold, wordline clamps, VVSS bias
       ├─ small header ─┐
       └─ main header ──┴─ VDDP: latches, timing, decoder, drivers, precharge, SA, I/O
 
-CLK ─► clock buffer ─► access phase ─► dummy enable, row gate, driver ─► dummy wordline
-                                                                          │
-           WLOFF (dummy wordline) ◄─┬───── inverter chain ◄───────────────┘
-           ISO (chain2), SAE (chain4) ◄─┘   write end (six more stages), WDEN off (three more)
+CLK ─► clock buffer ─► access phase ─► dummy enable ─► row gate, driver ─► dummy wordline
+                                            │                                  │
+           WLOFF (read kill) ◄──────────────┘   ISO (chain2), SAE (chain4) ◄───┘ inverter chain
+                                                write end (six more stages, writes only), WDEN off
 A[3:0] ─► address latch ─► predecode ─► 16 NAND3 ─► 16 drivers ─► WL[15:0] (clamp on each)
 D[15:0] ─► data latch ─► write gating ─► WBL/WBLB
-           16 columns: 16 cells, precharge, write pair, latch SA ─► output latch ─► Q[15:0]
+           16 columns (drawn): 16 cells, precharge, write pair, latch SA ─► output latch ─► Q[15:0]
 array VVSS ─► footer (nfet_01v8, 50 um) ∥ diode clamp ─► VSS, bias from VDD in sleep
 SLEEP ─► access inhibit at once ─► entry delay ─► footer, headers off, hold
+hold ─► clears the CE latch and the output latch
 ```
 
 | Port | Direction | Function |
@@ -29,28 +30,62 @@ SLEEP ─► access inhibit at once ─► entry delay ─► footer, headers of
 | WE | input | 1 writes D, 0 reads |
 | A[3:0] | input | Word address |
 | D[15:0] | input | Write data |
-| Q[15:0] | output | Read data. Writes and idle cycles leave Q unchanged. Q is low in sleep |
+| Q[15:0] | output | Read data, valid at most 6 ns after the rising edge of a read. Writes and idle cycles leave Q unchanged. Q is low in sleep and stays low after wake and after power-up until the first read |
 | SLEEP | input | 1 enters retention sleep, asynchronous to CLK |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
+CE, WE, A and D may change at the rising edge at the pins, because each input latch delays its data past the latch clock. Their set-up and hold times are in the table below. An access needs a clock low phase after the inhibit ends, so a clock held high through a wake starts no access.
+
 ## Results
 
-Every figure below is from the schematic (hand-written netlists with estimated wire loads). The figures come from one run of `.ci/run` (which runs `make check`) on a clean clone of commit f096e4c; a later `.ci/run` on a clean clone of 2a8331f, whose changes since f096e4c are comments, the README, a zero-valued test source in the offset bench and its tests, printed the same row figures. They agree with single `signoff sim signoff/bigkeep16.toml BENCH --corner CORNER` runs of the same netlists, except where the notes below name another run. No layout exists yet, so nothing here is extracted. The binding limits are those of the specification. The corners are tt (1.80 V, 25 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 85 C), sf_cold (1.62 V, -40 C) and fs_hot (1.62 V, 85 C).
+The figures below come from one run of `.ci/run` (which runs `make check`) on a clean clone of commit a81d0ca. The only later change to a source is a refactor of the column's Magic script, whose extracted netlist is identical line for line. Every macro bench simulates the extracted column in place of the column schematic, while the other blocks (timing, decoder, io, power) are schematic with estimated wire loads. The sign-off tool therefore labels these rows schematic, since not every block of the macro is drawn. The rows marked schematic column come from `signoff sim signoff/bigkeep16.toml read --corner CORNER` runs on the netlists of commit eb77a90, before the column was drawn, and the schematic offsets from the previous landing's run (commit f096e4c), whose amplifier is the same. The binding limits are those of the specification. The corners are tt (1.80 V, 25 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 85 C), sf_cold (1.62 V, -40 C) and fs_hot (1.62 V, 85 C).
 
 | Figure | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| Read access time, clock to Q (ns) | at most 6 | 1.133 | 1.782 | 0.855 | 1.520 | 1.408 |
-| Bitline differential at SAE (mV) | at least 90 | 416 | 407 | 455 | 329 | 370 |
-| Sense-amplifier offset sigma (mV), 40 samples | at most 12 | 6.48 | 6.26 | 6.46 | 6.08 | 6.58 |
-| Read-disturb VDDmin, 3-sigma cell (V) | at most 1.45 | 1.00 (scan bottom) | 1.00 (scan bottom) | 1.00 (scan bottom) | 1.00 (scan bottom) | 1.00 (scan bottom) |
-| Write VDDmin, 3-sigma cell (V), stretch | at most 1.40 | 1.02 | 1.20 | 1.00 | 1.20 | 1.00 |
+| Read access time, clock to Q (ns), extracted column | at most 6 | 1.211 | 1.906 | 0.920 | 1.637 | 1.504 |
+| Read access time (ns), schematic column |  | 1.144 | 1.780 | 0.867 | 1.529 | 1.425 |
+| Bitline differential at SAE (mV), extracted column | at least 90 | 332 | 328 | 260 | 179 | 279 |
+| Bitline differential at SAE (mV), schematic column |  | 409 | 404 | 396 | 325 | 361 |
+| Offset sigma (mV), 40 samples, extracted column | at most 12 | 6.58 (6.56 alone) | 6.48 | 6.47 | 6.31 | 6.62 |
+| Offset sigma (mV), 40 samples, schematic column |  | 6.48 | 6.26 | 6.46 | 6.08 | 6.58 |
+| Read-disturb VDDmin, 3-sigma cell (V) | at most 1.45 | 0.86 (floor) | 1.06 (floor) | 0.68 (floor) | 1.08 (floor) | 0.84 (floor) |
+| Write VDDmin, 3-sigma cell (V), stretch | at most 1.40 | 1.18 | 1.30 | 1.06 | 1.30 | 1.14 |
 | 3-sigma write at the corner supply (failed writes) | 0 | 0 | 0 | 0 | 0 | 0 |
-| Sleep current (uA) | at most 1.5 (stretch 0.5) | 0.114 |  | 0.169 |  |  |
-| Sleep release to a correct read, 3-sigma cell (ns) | at most 100 | 43.7 to 57.1 over the corners, worst at fs_hot | | | | |
-| Supply current, alternating inverting checkerboards (uA) | at most 300 | 288 |  |  |  |  |
+| Sleep current (uA) | at most 1.5 (stretch 0.5) |  |  | 0.170 |  |  |
+| Sleep release to a correct read, 3-sigma cell (ns) | at most 100 | 32.2 | 38.5 | 33.0 | 34.4 | 39.5 |
+| End of the access inhibit after SLEEP falls (ns) |  | 21.85 | 27.52 | 23.02 | 23.73 | 28.88 |
+| Supply current, alternating inverting checkerboards (uA) | at most 300 (project: 270) | 284.0 |  |  |  |  |
 | Function bench, wrong bits | 0 | 0 | 0 | 0 | 0 | 0 |
+| Power-up with SLEEP low, wrong bits | 0 | 0 | 0 | 0 | 0 | 0 |
+| Power-up with SLEEP high, highest VDDP (V) | at most 0.3 | 0.116 | 0.115 | 0.084 | 0.124 | 0.061 |
+| Power-up with SLEEP high, highest wordline (V) | at most 0.3 | 0.072 | 0.079 | 0.057 | 0.081 | 0.062 |
 
-An empty cell is a corner at which the specification states no row. Read-disturb VDDmin reads 1.00 V because no step of the scan lost the data down to its bottom at 1.00 V, at any of the three wordline rise times (50 ps, 250 ps, 1 ns). Write VDDmin is set by the self-timed wordline, which must close 1 ns before the next edge, not by the cell. The sign-off run reports the offset row's worst corner (6.58 mV at fs_hot) and its range (6.08 to 6.58 mV); the per-corner offset figures come from `signoff sim signoff/bigkeep16.toml sa_offset --corner CORNER --samples 40` runs of the same commit's bench. The offset is referred to the bitlines: the search reads the bitline differential at each end of its bracket, because cell leakage through the bench's 200 kOhm feeds moves it up to 0.5 mV from the drive at fs_hot. The sleep current at tt comes from a `signoff sim` run, because the row is stated at ff_hot only. The sign-off run's own table (`build/signoff/bigkeep16/spec/table.md` after `make check`) is the full record.
+An empty cell is a corner at which the specification states no row. The column's own configuration gives 6.56 mV at tt on the same extracted column (alone). Read-disturb VDDmin is a bound: no step of the scan lost the data at any corner or wordline rise time (50 ps, 250 ps, 1 ns), and every scan ended at its floor, the first step at which the bench's kit buffer no longer raises PRE_N to 80 % of the supply as the wordline starts. Write VDDmin is set by the self-timed wordline, not by the cell. The wake time runs from SLEEP falling to the first read that returns the retained word. The bench times the release whose inhibit ends 1 ns after a rising edge, and the inhibit end is timed on a short sleep in a run of its own. The supply current of 284 uA meets the specification's 300 uA but misses the project's goal of 270 uA, which stays on the pending list. The sign-off run's own table (`build/signoff/bigkeep16/spec/table.md` after `make check`) is the full record.
+
+## Input timing
+
+The input_timing bench drives a slice of the macro (power, timing, decoder, one column and one data bit, with the lumped loads of the rest) through the harness's kit buffers and bisects, for each input class in both directions, the latest change before the clock edge that is still taken (set-up) and the earliest change after it that is still ignored (hold), to 20 ps. The figures are at the pins, from the same clean-clone run. A negative hold time means that an input may change that long before the edge and still be ignored, so a host may change every input at the rising edge. The rows hold_ce, hold_we, hold_a and hold_d hold each hold time at 0 ps or less at every corner.
+
+| Input | Time (ps) | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|
+| CE | set-up | 543 | 1064 | 388 | 844 | 724 |
+| CE | hold | -277 | -460 | -206 | -358 | -446 |
+| WE | set-up | 485 | 971 | 329 | 774 | 642 |
+| WE | hold | -219 | -367 | -159 | -277 | -375 |
+| A | set-up | 485 | 971 | 329 | 774 | 631 |
+| A | hold | -207 | -367 | -159 | -277 | -375 |
+| D | set-up | 449 | 935 | 306 | 727 | 607 |
+| D | hold | -196 | -343 | -135 | -267 | -352 |
+
+## The drawn column
+
+`layout/column.tcl` draws the column in Magic from the kit's device generators: one bit cell under logic rules, placed sixteen times and mirrored so that neighbours share contacts and wells, then the precharge, the write pair and the sense amplifier. The nfet_01v8_lvt input pair is common-centroid (ABBA, two fingers a side), and the PMOS cross-coupled pair and the isolation pair are symmetric. The wires that cross-couple the PMOS loads are twisted, so that sat and sab see the same coupling to iso. `make layout` writes the GDS into `build/layout/`, and `signoff/column.toml` signs the column off on its own: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and the offset row on the extracted column.
+
+The column is 5.38 um by 37.32 um (200.75 um2), with a bit cell of 5.29 um by 1.60 um. Magic's capacitance-only extraction gives 7.75 fF on BL, 7.87 fF on BLB (the schematic estimated 12 fF), 1.42 to 1.50 fF of wordline wire a column (estimated 0.5 fF) and 3.2 fF on each amplifier node. The bench-only 3-sigma variants, which start from the column schematic, carry these bitline and wordline loads. `make picture` draws `doc/column_layout.png`.
+
+![Column layout](doc/column_layout.png)
+
+Not yet drawn: dummy fingers at the ends of the input pair, and substrate ties inside the array (they sit above the array, below the write pair and at the bottom). The io block is not drawn, so wbl, wblb, sat and sab end inside the column.
 
 ## Device currents
 
@@ -77,25 +112,39 @@ The cell pull-up is therefore 0.42 by 0.35 um, which leaks 700 times less than a
 
 ## Bench CPU times
 
-CPU time of one run at tt, from the same `.ci/run` run with eight simulations sharing 8 cores: the transient analysis time that ngspice reports (function, wake, sleep, supply, read), or the run folder's wall time where the deck does not report it (write_margin, sa_offset, read_disturb). The macro benches use the KLU solver, and the breakpoints across the sleep edges come every 0.5 ns. The longest run was the function bench at ss_cold, 13.3 minutes of wall time, under the 15 minutes that the plan allows one run.
+CPU time (user and system) of each ngspice run of the same clean-clone run, sampled once a second from /proc, in minutes. The macro benches with the 3-sigma cell (wake) use the sparse solver, and the others KLU. The whole `.ci/run` took 44.5 minutes on 8 cores and 232 CPU-minutes (230.1 user, 1.9 system), which misses the budget of 30 minutes and 140 CPU-minutes and is over the 180 CPU-minutes that CI allows in all. On a machine with 2 cores it would take about two hours, against the 120 minutes after which CI stops. The wake bench at sf_cold spent 19 of its 28 minutes outside the transient analysis, in its operating points.
 
-| Bench | What it runs | CPU at tt |
+| Bench | tt | ss_cold | ff_hot | sf_cold | fs_hot | All corners |
+|---|---|---|---|---|---|---|
+| function | 10.5 | 10.9 | 9.8 | 11.0 | 9.4 | 51.5 |
+| wake | 12.4 | 15.5 | 11.9 | 28.2 | 11.7 | 79.7 |
+| sa_offset | 4.4 | 3.9 | 3.8 | 4.2 | 3.9 | 20.2 |
+| write_margin | 3.3 | 3.0 | 3.3 | 6.3 | 4.2 | 20.1 |
+| powerup | 2.1 | 2.4 | 2.2 | 2.6 | 1.5 | 10.9 |
+| read | 1.8 | 1.9 | 1.8 | 2.2 | 1.8 | 9.5 |
+| input_timing | 1.2 | 1.5 | 0.9 | 4.2 | 1.0 | 8.8 |
+| sleep |  |  | 8.5 |  |  | 8.5 |
+| read_disturb | 0.7 | 0.6 | 0.8 | 0.6 | 0.7 | 3.3 |
+| supply | 2.7 |  |  |  |  | 2.7 |
+| fault small_header_phase (sleep) |  |  | 7.1 |  |  | 7.1 |
+| column configuration, sa_offset | 5.1 | | | | | 5.1 |
+| all ngspice runs | | | | | | 227.5 |
+
+## Records outside CI
+
+Some checks take too long for CI. Each is a make target that reruns its simulations with `signoff sim` and writes its figures into `doc/`, failures too, with the commit and commands that made them (see `doc/records.rst`). `corners/records.toml` and `corners/crossings.toml` hold their benches and corners outside `signoff/`, so CI does not run them.
+
+| Target | What it runs | Status |
 |---|---|---|
-| function | 72 cycles, two 20 us sleeps, 624 checks of Q | 10.7 min |
-| wake | two runs of 23 cycles and a 20 us sleep | 7.2 min |
-| sleep | 50 cycles and a 20 us sleep (run at ff_hot) | 7.4 min at ff_hot |
-| supply | 13 cycles | 1.9 min |
-| read | 7 cycles | 0.9 min |
-| write_margin | timing, decoder, power and one column, supply scan | 3.6 min (wall) |
-| sa_offset | one sample of 13 short transients, 40 samples a corner | 8.3 s a sample (wall, mean of 200) |
-| read_disturb | one column, supply scan | 0.5 min (wall) |
-| devices | operating point | a few seconds |
-
-That `.ci/run` run took 36 minutes on 8 cores: 28 minutes for the specification rows, 7 for the planted fault, and the tests. This is over the 30 minutes that CI aims at; on a machine with 2 cores the same work would take about four times as long.
+| `make mismatch-vth` | threshold spread of the six bit-cell devices, 200 samples at tt, against the sigma that `benches/three_sigma.py` derives | run, `doc/mismatch_vth.rst`: within 4.1 % for every device |
+| `make crossings` | each block's shortest bench at ss 1.98 V -40 C, ff 1.62 V 85 C, ss with low R and C, ff with high R and C; the wake bench also at ss and sf, 1.62 V, 85 C | built, one trial bench run; not run in full |
+| `make read-mismatch` | the read bench with 20 samples and the offset with 40 at sf_cold | built, two-sample trial; not run in full |
+| `make wake-phase` | the wake bench with the release in 1 ns steps over a period at fs_hot | built, one-phase trial; not run in full |
+| `make sleep-phase` | SLEEP at six phases of a read (fs_hot) and of a write (sf_cold), every word read back | built, one write phase run; not run in full |
 
 ## Using it
 
-You need the SKY130 kit under `$PDK_ROOT`, ngspice, GNU make, Python 3 with numpy and pytest, and the sign-off tool `signoff`, which this project does not contain and needs on the PATH. The sign-off run's last line is its verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failure is on the pending list in `signoff/pending`, which `signoff run` prints.
+You need the SKY130 kit under `$PDK_ROOT`, ngspice, Magic, GNU make, Python 3 with numpy and pytest, KLayout's Python module for the layout picture, and the sign-off tool `signoff`, which this project does not contain and needs on the PATH. A sign-off run's last line is its verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failure is on the pending list in `signoff/pending`, which `signoff run` prints.
 
 To run the function bench at the typical corner on a fresh machine:
 
@@ -103,20 +152,22 @@ To run the function bench at the typical corner on a fresh machine:
 make function-tt
 ```
 
-To run the tests (the project's own tests, then the whole sign-off run):
+To run the tests (the project's own tests, then the whole sign-off of the column and of the macro):
 
 ```
 make check
 ```
 
-`make all` regenerates the regular netlists from their scripts (`cells/column.py`, `cells/row_decoder.py`, `cells/bigkeep16.py`, whose outputs are committed), the bench stimulus (`benches/stimulus.py`) and the bench-only 3-sigma variants (`benches/variants.py`) in `build/`.
+`make all` regenerates the regular netlists from their scripts (`cells/column.py`, `cells/row_decoder.py`, `cells/bigkeep16.py`, whose outputs are committed), draws the column into `build/layout/`, and writes the bench stimulus (`benches/stimulus.py`) and the bench-only 3-sigma variants (`benches/variants.py`) into `build/`.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | cells/ | One block a file: bitcell, precharge, write_driver, sense_amp, column, row_decoder, timing, io, power, the gates and latch, and the top bigkeep16 |
-| benches/ | ngspice decks, one a bench, the stimulus generator, the post-run measures, the 3-sigma cell and its generator |
-| signoff/ | The sign-off configuration, the copy of the locked limits, and the pending list |
-| doc/ | Design review table, design failures |
-| tests/ | Tests of the measures and generators, with their inputs in tests/cases/ and the planted fault in tests/faults/ |
+| layout/ | The Magic script of the column and the script of its picture |
+| benches/ | ngspice decks, one a bench, the stimulus generator, the post-run measures, the 3-sigma cell and its generator, and the record scripts |
+| signoff/ | The configurations of the macro and of the drawn column, the copies of the locked limits, and the pending list |
+| corners/ | The configurations of the records outside CI |
+| doc/ | Design review table, design failures, records, the layout picture |
+| tests/ | Tests of the measures and generators, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
