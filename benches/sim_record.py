@@ -255,7 +255,7 @@ def sleep_phase(logs, commit):
         "SLEEP into an access", "====================", "",
         "SLEEP may rise during an access. These sweeps raise it at several phases after",
         "the rising edge of a read (address 3) and of a write (address 5, inverted",
-        "word), let the rails settle for 20 us with the clock stopped, wake the macro",
+        "word), let the rails settle for 40 us with the clock stopped, wake the macro",
         "and read back all 16 words. Every word must be kept, and the interrupted",
         "write must either complete or leave its word unchanged. The macro carries the",
         "read 3-sigma cell in word 0.", "",

@@ -308,8 +308,8 @@ def wake_sequence():
     sequence.idle(1, check=False)
 
     # short sleep that times the inhibit in a run of its own
-    # It comes after the writes and a read, because from the operating point the
-    # solver crawled through it at every corner.
+    # It follows the writes and a read, so that the words the bench reads and the
+    # output latch hold defined states when it starts.
     sequence.sleep(1, sequence.time - PERIOD / 2)
     sequence.stop_clock(PROBE_SLEEP)
     sequence.sleep(0, sequence.time - PERIOD / 2)

@@ -22,10 +22,10 @@ rhalf_bottom half 0 100k
 set num_threads=1
 set filetype=binary
 
-* time the inhibit on the short sleep at the start of the stimulus
+* time the inhibit on the short sleep after the first writes
 * The always-on delays alone set it, and their ramps are settled after 1 us of
-* sleep as after 20 us, so a run of about one microsecond with the clock stopped
-* stands in for the full first run.
+* sleep as after the full sleep, so a run that stops after the short sleep stands
+* in for a full first run. wake_check fails if the two inhibits differ.
 save v(sleep) v(half) v(xdut.inh)
 let stop = probe_end
 tran 20p $&stop 0 50n

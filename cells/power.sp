@@ -105,9 +105,9 @@ xslow_up ramp a_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=4 ad=0.244 as=0.244 p
 xslow_down ramp a_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ramp capacitance
-* All of it is gate to VDD, so that while VDD ramps from 0 V the ramp follows it
-* and the macro powers up in the sleep state. With SLEEP high the periphery then
-* never turns on, and with SLEEP low the wake delay runs as after a sleep.
+* All of it is gate to VDD, so that while VDD ramps from 0 V with SLEEP high the
+* ramp follows it and the periphery never turns on. Half of it to VSS let VDDP
+* rise to 1.1 V during a 1 us ramp at tt.
 xcap vdd ramp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xrestore_1 ramp ramp_b vdd vss always_inverter
 xrestore_2 ramp_b y vdd vss always_inverter

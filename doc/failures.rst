@@ -217,11 +217,13 @@ gates. A read bench on that variant at tt took 224 s of transient analysis,
 100 s with the sparse solver instead of KLU. The sources alone slowed KLU
 down, so the benches on the macro variant use the sparse solver.
 
-Two more causes were found on the way. At the operating point some cells of
-the fourteen words that the bench never writes sat balanced with q and qb at
-0.72 V, and the short sleep that times the inhibit came right after the
-operating point. Every cell now starts from a stored state, and the short
-sleep follows the writes and a read.
+Two more changes were made on the way, and their share of the cure was not
+measured apart. At the operating point some cells of the fourteen words that
+the bench never writes sat balanced with q and qb at 0.72 V, so every cell
+now starts from a stored state. The short sleep that times the inhibit came
+right after the operating point, and it now follows the writes and a read.
+With all three changes the wake bench took 12 to 28 CPU-minutes a corner in
+the clean-clone run, still the largest share of CI.
 
 VVSS slower to settle with the drawn column
 -------------------------------------------

@@ -35,7 +35,7 @@ in the README, except where a run is named.
      - about 50 min (one phase took 5 min at fs_hot)
    * - ``make sleep-phase``
      - SLEEP at six phases of a read (fs_hot) and of a write (sf_cold), each
-       with a 20 us sleep and all 16 words read back
+       with a 40 us sleep and all 16 words read back
      - sleep_phase.rst
      - about 100 min, 55 min on two cores (one write phase took 9 min at
        sf_cold)
