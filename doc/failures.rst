@@ -144,10 +144,11 @@ Wake bench stalled without the solver guide
 The short sleep that times the inhibit in the wake bench was first left
 without the guide, because the array holds no data yet at that point. At
 ss_cold, sf_cold and ff_hot that first run had not finished after more than
-20 minutes, where the guided run at tt took 73 s. The function bench with
-unguided releases lost 109 bits at ss_cold after the second wake. With the
-guide across every SLEEP edge again, both cases are rerun; the guide keeps
-the solver out of trouble as well as keeping the cells.
+20 minutes, where the guided run at tt had taken 73 s. The function bench
+with unguided releases lost 109 bits at ss_cold after the second wake. The
+guide is back across every SLEEP edge, and in the clean-clone run the
+function bench kept every bit at every corner. That run also had the 40 us
+sleep below, so which change cured the loss was not separated.
 
 Read-disturb scan ran with the precharge on
 -------------------------------------------
