@@ -239,9 +239,10 @@ says extracted.
      - medium
      - The wake delays were never run slow and hot.
      - ss and sf at 1.62 V and 85 C join the wake crossings.
-     - The crossing runs (make crossings). The target is built and has run
-       one bench at one crossing; the full run is not made.
-     - pending
+     - The crossing runs (make crossings). At commit f48c392 the inhibit
+       ended 33.3 ns and the first correct read came 44.2 ns after SLEEP fell
+       at ss_hot, the latest of all runs, against 28.9 and 39.5 ns at fs_hot.
+     - done
    * - R13
      - medium
      - The ready count and the model's write window were tied to the whole

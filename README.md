@@ -137,8 +137,8 @@ Some checks take too long for CI. Each is a make target that reruns its simulati
 | Target | What it runs | Status |
 |---|---|---|
 | `make mismatch-vth` | threshold spread of the six bit-cell devices, 200 samples at tt, against the sigma that `benches/three_sigma.py` derives | run, `doc/mismatch_vth.rst`: within 4.1 % for every device |
-| `make crossings` | each block's shortest bench at ss 1.98 V -40 C, ff 1.62 V 85 C, ss with low R and C, ff with high R and C; the wake bench also at ss and sf, 1.62 V, 85 C | built, one trial bench run; not run in full |
-| `make read-mismatch` | the read bench with 20 samples and the offset with 40 at sf_cold | built, two-sample trial; not run in full |
+| `make crossings` | each block's shortest bench at ss 1.98 V -40 C, ff 1.62 V 85 C, ss with low R and C, ff with high R and C; the wake bench also at ss and sf, 1.62 V, 85 C | run at commit f48c392, `doc/crossings.rst`: every row met; the longest wake is 44.2 ns and the latest inhibit end 33.3 ns, both at ss_hot |
+| `make read-mismatch` | the read bench with 20 samples and the offset with 40 at sf_cold | run at commit f48c392, `doc/read_mismatch.rst`: least dv_sae 52.9 mV, longest access 1.71 ns, offset sigma 6.31 mV |
 | `make wake-phase` | the wake bench with the release in 1 ns steps over a period at fs_hot | built, one-phase trial; not run in full |
 | `make sleep-phase` | SLEEP at six phases of a read (fs_hot) and of a write (sf_cold), every word read back | built, one write phase run; not run in full |
 
