@@ -66,7 +66,7 @@ set num_threads=1
 
 * set up the scan
 * A loss at the top step leaves vddmin at 2.00 V, above the scan. The bottom at 0.60 V
-* only bounds the run time, and lies under the floor at every corner (0.66 to 1.04 V).
+* only bounds the run time, and lies under the floor at every corner (0.66 to 1.06 V).
 set top = 1.98
 set bottom = 0.6
 set step = 0.02
@@ -88,7 +88,7 @@ repeat $steps
   set supply = "$&value"
   alterparam supply = $supply
   reset
-  save v(xcolumn.xcell0.q) v(xcolumn.xcell0.qb) v(pre_n) v(wl0)
+  save v(xcolumn.xcell0.q) v(xcolumn.xcell0.qb) v(pre_n) v(wl0) v(xcolumn.bl)
   run
   let last = length(time) - 1
   let q_end = v(xcolumn.xcell0.q)[last]
@@ -96,8 +96,22 @@ repeat $steps
   let q_peak = vecmax(v(xcolumn.xcell0.q))
   let kept = (q_end lt $supply / 2) * (qb_end gt $supply / 2)
   let wl_level = 0.1 * $supply
+  let pre_start = -1
   meas tran pre_start find v(pre_n) when v(wl0)=$&wl_level rise=1
   let ready = pre_start ge 0.8 * $supply
+
+  * check that a read took place
+  * The cell's low side must pull BL down while the wordline is open, or an open
+  * access device would keep the data and pass every step.
+  let bl_drop = $supply - vecmin(v(xcolumn.bl))
+  echo step $supply V: BL fell by $&bl_drop V
+  if bl_drop lt 0.05 * $supply
+    if ready
+      echo Error: BL fell by only $&bl_drop V at $supply V, so no read took place
+      set ended = 3
+      break
+    end
+  end
   if ready = 0
     echo step $supply V: floor with PRE_N at $&pre_start V as the wordline starts
     set ended = 1
@@ -123,6 +137,8 @@ end
 if $ended = 1
   echo no step lost the data down to the floor so the last step at $vddmin V is a bound
 end
-echo vddmin_v = $vddmin
+if $ended lt 3
+  echo vddmin_v = $vddmin
+end
 .endc
 .end

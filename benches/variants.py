@@ -273,7 +273,7 @@ def cleared_cells(columns=16, rows=16):
 
     Column 0 of the variant is a schematic copy, whose cell node is xcell3.q.
     The product column is drawn, so the benches simulate its extraction, whose
-    node is xcell3_q. ngspice voids a run on an .ic of a node that does not
+    node is xcell3_q. signoff voids a run whose .ic names a node that does not
     exist, so a run with the schematic column fails on these names.
     """
     lines = [
