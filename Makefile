@@ -97,6 +97,12 @@ WAKE_SWEEP = signoff sim $(RECORDS) wake_sweep --corner fs_hot --at phase_count=
 SLEEP_READ = signoff sim $(RECORDS) sleep_read --corner fs_hot --at phase_count=$(SLEEP_PHASES) --out build/signoff/records.sleep_read
 SLEEP_WRITE = signoff sim $(RECORDS) sleep_write --corner sf_cold --at phase_count=$(SLEEP_PHASES) --out build/signoff/records.sleep_write
 
+# the wake bench without the solver guide, every cell compared across both sleeps
+# FLIP_MODE 0 keeps the bench's solver settings, 1 limits the step to 0.1 ns and 2 sets reltol 1e-4.
+FLIP_CORNER ?= sf_cold
+FLIP_MODE ?= 0
+FLIP_RERUN = signoff sim $(RECORDS) flip_rerun --corner $(FLIP_CORNER) --at flip_mode=$(FLIP_MODE) --out build/signoff/records.flip_rerun_$(FLIP_MODE)
+
 # Save a signoff sim log under its command line, and go on when runs fail, so that failures are recorded too.
 define logged
 	mkdir -p build/records
@@ -104,7 +110,7 @@ define logged
 	-$(1) -j $(3) >> $(2) 2>&1
 endef
 
-.PHONY: crossings read-mismatch wake-phase sleep-phase
+.PHONY: crossings read-mismatch wake-phase sleep-phase flip-rerun
 
 crossings: all
 	$(call logged,$(CROSSINGS_BLOCKS),build/records/crossings_blocks.log,$(CORES))
@@ -133,3 +139,8 @@ sleep-phase: all build/stimulus/sleep_read.sp build/stimulus/sleep_write.sp
 	$(PYTHON) benches/sim_record.py sleep-phase build/records/sleep_read.log build/records/sleep_write.log \
 		--posts build/signoff/records.sleep_read sleep_read --posts build/signoff/records.sleep_write sleep_write \
 		--commit $(COMMIT) --out doc/sleep_phase.rst
+
+# The log keeps the count of changed cells at each instant of comparison.
+flip-rerun: all
+	$(call logged,$(FLIP_RERUN),build/records/flip_rerun_$(FLIP_MODE).log,1)
+	@grep -h "flip_check\|flipped_cells" build/records/flip_rerun_$(FLIP_MODE).log || true

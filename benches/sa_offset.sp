@@ -69,12 +69,13 @@ save v(sat) v(sab) v(vddp) v(bl_shifted) v(blb_level) v(xcolumn.bl) v(xcolumn.bl
 
 * set up the search
 * The search state lives in the const plot, which survives destroy and reset.
-* The bracket spans about eight offset sigmas either way, and 0.2 mV of resolution
-* adds well under 0.1 mV to the sigma, so each sample needs eleven transients.
+* The bracket spans about eight offset sigmas either way. The search stops once the
+* bracket is under 1 mV, which leaves each figure within 0.4 mV of the flip and adds
+* under 0.01 mV to a 6 mV sigma in quadrature, so each sample needs nine transients.
 setplot const
 let lower = -0.05
 let upper = 0.05
-let resolution = 2e-4
+let resolution = 1e-3
 let limit_error = 2e-3
 let lower_error = 0
 let upper_error = 0

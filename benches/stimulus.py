@@ -2,6 +2,7 @@
 """Macro bench stimulus"""
 import argparse
 import json
+import math
 import pathlib
 
 PERIOD = 10.0  # ns, 100 MHz
@@ -15,8 +16,9 @@ SETTLE = 40000.0  # ns of clock-stopped sleep, twice the settling of VVSS at ss_
 RETAINED = 0x5555  # word of row 0; the 3-sigma cell of column 0 is mirrored, so a 1 keeps its weak side low
 RELEASE_AFTER_EDGE = 0.3  # ns after a rising edge at the source
 WAKE_READS = 11  # reads after release, past the 100 ns limit
-GUIDE_STEP = 0.5  # ns between forced time points across the sleep edges
+GUIDE_FREQUENCY = 300e6  # Hz, a sine whose truncation error holds every solver step to 0.5 ns or less
 GUIDE_SPAN = 120.0  # ns after a sleep edge, past the slowest power switching
+GUIDE_RAMP = 1.0  # ns for the guide to fade in and out
 MEASURE_CYCLES = 8  # cycles of a current window
 MAX_STEP = 50.0  # ns, lets the solver stride through a sleep with the clock stopped
 CHECK_AT = 6.0  # ns after the rising edge, the limit on access time
@@ -43,6 +45,7 @@ class Sequence:
         self.marks = {}
         self.windows = {}
         self.parameters = {}
+        self.parameters_index = {}
         self.time = FIRST_EDGE
         self.last_read = None
         self.last_data = 0
@@ -128,6 +131,8 @@ class Sequence:
         points = [(0.0, 0)]
         for at, level, parameter in self.sleep_edges[1:]:
             if parameter:
+                # index of the edge's first time in the source's point vector, for a bench that moves it in place
+                self.parameters_index[parameter] = 2 * len(points)
                 points += [(f"{{{parameter}}}", points[-1][1]), (f"{{{parameter}+{EDGE}e-9}}", level)]
             else:
                 points += [(at, points[-1][1]), (at + EDGE, level)]
@@ -139,14 +144,18 @@ class Sequence:
         return f"v{name} {node} 0 pwl({values})"
 
     def _guide(self):
-        """Breakpoints every GUIDE_STEP across each sleep edge and the power switching after it"""
-        times = []
+        """Window that is 1 from each sleep edge until GUIDE_SPAN after it, and 0 elsewhere"""
+        spans = []
         for at, _, parameter in self.sleep_edges[1:]:
-            start = at
             end = at + GUIDE_SPAN + (PERIOD if parameter else 0.0)
-            count = int(round((end - start) / GUIDE_STEP))
-            times += [start + index * GUIDE_STEP for index in range(count + 1)]
-        points = [(0.0, 0)] + [(time, index % 2) for index, time in enumerate(sorted(set(times)), start=1)]
+            if spans and at <= spans[-1][1] + 2 * GUIDE_RAMP:
+                spans[-1][1] = max(spans[-1][1], end)
+            else:
+                spans.append([at, end])
+        points = [(0.0, 0)]
+        for start, end in spans:
+            start = max(start - GUIDE_RAMP, points[-1][0] + GUIDE_RAMP)
+            points += [(start, 0), (start + GUIDE_RAMP, 1), (end, 1), (end + GUIDE_RAMP, 0)]
         return points
 
     def _supplies(self):
@@ -159,10 +168,13 @@ class Sequence:
         lines = self._supplies()
         lines.append(self._pwl("clk", "clk_in", self._clock()))
         # Hold the solver to short steps where the sleep delays fire in a quiet stretch,
-        # because a long step there let cells jump to their other state. The source
-        # drives only its own resistor.
-        lines.append(self._pwl("guide", "guide", self._guide()).replace("{vdd}", "1m"))
-        lines.append("rguide guide 0 1k")
+        # because a long step there let cells jump to their other state. A 1 V sine on
+        # its own 1 pF capacitor, switched on by a window across every sleep edge, keeps
+        # each step there at 0.5 ns or less through the truncation error of its charge,
+        # at about three time points a nanosecond.
+        lines.append(self._pwl("guide_window", "guide_window", self._guide()).replace("{vdd}", "1"))
+        lines.append(f"bguide guide 0 v = v(guide_window) * sin({2 * math.pi * GUIDE_FREQUENCY:.6e} * time)")
+        lines.append("cguide guide 0 1p")
         lines.append(self._pwl("ce", "ce_in", self._input(lambda c: c[1])))
         lines.append(self._pwl("we", "we_in", self._input(lambda c: c[2])))
         if self.sleep_parameter:
@@ -262,10 +274,9 @@ def settled_sleep(sequence):
 
 
 def sleep_sequence():
+    """Checkerboard words stored by initial condition, a settled sleep, wake and read-back"""
     sequence = Sequence()
-    sequence.idle(1, check=False)
-    write_all(sequence)
-    sequence.idle(1, check=False)
+    sequence.idle(2, check=False)
 
     # settle with the clock stopped, then measure with it running
     settled_sleep(sequence)
@@ -307,7 +318,7 @@ def wake_sequence():
     sequence.read(1, RETAINED ^ 0xFFFF)
     sequence.idle(1, check=False)
 
-    # short sleep that times the inhibit in a run of its own
+    # short sleep that times the inhibit
     # It follows the writes and a read, so that the words the bench reads and the
     # output latch hold defined states when it starts.
     sequence.sleep(1, sequence.time - PERIOD / 2)
@@ -426,9 +437,11 @@ def main():
         lines.append(f".param {sequence.sleep_parameter}=0")
     for name, value in sequence.parameters.items():
         lines.append(f".param {name}={value:.4f}n")
-        lines.append(f".csparam {name}_first={value * 1e-9:.6e}")
+        lines.append(f".csparam {name}_first={value * 1e-9:.10e}")
+    for name, index in sequence.parameters_index.items():
+        lines.append(f".csparam {name}_index={index}")
     for name, value in sequence.marks.items():
-        lines.append(f".csparam {name}={value * 1e-9:.6e}")
+        lines.append(f".csparam {name}={value * 1e-9:.10e}")
     (out / f"{arguments.bench}.sp").write_text("\n".join(lines) + "\n")
     expected = {
         "checks": [{"time_ns": time, "bit": bit, "level": level, "label": label} for time, bit, level, label in sequence.checks],

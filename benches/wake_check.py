@@ -98,8 +98,8 @@ def main():
     expected = json.loads(pathlib.Path("build/stimulus/wake.json").read_text())
     retained = expected["retained"]
     try:
-        probe = probe_inhibit(waves.read_raw(run / "wake_probe.raw"), expected["marks"]["probe_release"] * 1e-9)
         data = waves.read_raw(run / "wake_inhibit.raw")
+        probe = probe_inhibit(data, expected["marks"]["probe_release"] * 1e-9)
         moving = macro_check.unsettled(data, expected["windows"])
         if moving:
             for line in moving:

@@ -83,11 +83,9 @@ set corner = "$&corner_value"
 set top = 1.98
 set bottom = 1.0
 set step = 0.02
-let steps = 1 + floor(($top - $bottom) / $step + 0.5)
-set steps = "$&steps"
+set coarse = 0.1
 set vddmin = 2.0
 set lost = 0
-set index = 0
 
 * write at the corner supply
 save v(xcolumn.xcell0.q) v(xcolumn.xcell0.qb) v(wl0)
@@ -103,11 +101,17 @@ echo corner supply $corner V: wordline peak $&wl_peak V and q end $&q_end V
 destroy all
 
 * scan the supply down
-* The scan steps rather than bisects and stops at the first failed write, below which no
-* step can raise VDDmin. It ends at 1.00 V, and a bench that writes every step down to
-* there prints 1.00 V as an upper bound.
-repeat $steps
-  let value = $top - $step * $index
+* The scan steps down 100 mV at a time to the first failed write, then goes back to
+* the last written step and steps down 20 mV at a time to the step above that
+* failure, so VDDmin has 20 mV resolution at about a third of the runs of a scan in
+* 20 mV steps. Every step is a full write, and the scan never goes below a failed
+* step. It ends at 1.00 V, and a bench that writes every step down to there prints
+* 1.00 V as an upper bound.
+let value = $top
+let stride = $coarse
+let floor_value = $bottom
+let coarse_failed = 0
+while 1 > 0
   set supply = "$&value"
   alterparam supply = $supply
   reset
@@ -121,18 +125,38 @@ repeat $steps
   if written * closed
     echo step $supply V: written with wordline peak $&wl_peak V and q end $&q_end V
     set vddmin = $supply
+    if stride > $step
+      if value - stride < floor_value - $step / 2
+        let stride = $step
+      end
+    end
+    let value = value - stride
+    if value < floor_value - $step / 2
+      if coarse_failed > 0
+        set lost = 1
+      end
+      break
+    end
   else
     if closed
       echo step $supply V: failed as the cell kept q at $&q_end V with wordline peak $&wl_peak V
     else
       echo step $supply V: failed as the wordline was still open 1 ns before the next edge
     end
+    if stride > $step
+      if value < $top - $step / 2
+        let coarse_failed = 1
+        let floor_value = value + $step
+        let stride = $step
+        let value = $vddmin - $step
+        destroy all
+        continue
+      end
+    end
     set lost = 1
     break
   end
   destroy all
-  let next = $index + 1
-  set index = "$&next"
 end
 
 * report the scan

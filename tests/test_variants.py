@@ -119,3 +119,13 @@ def test_cleared_cells_name_the_schematic_and_the_drawn_cells():
     assert lines[0] == ".ic v(xdut.xcolumn0.xcell0.q)=0"
     assert lines[16] == ".ic v(xdut.xcolumn1.xcell0_q)=0"
     assert lines[-1] == ".ic v(xdut.xcolumn15.xcell15_q)=0"
+
+
+def test_stored_cells_set_both_nodes_of_every_drawn_cell():
+    lines = [line for line in variants.stored_cells([0x0001, 0x8000]).splitlines() if line.startswith(".ic")]
+    assert len(lines) == 32
+    assert lines[0] == ".ic v(xdut.xcolumn0.xcell0_q)={vdd} v(xdut.xcolumn0.xcell0_qb)=0"
+    assert lines[1] == ".ic v(xdut.xcolumn1.xcell0_qb)={vdd} v(xdut.xcolumn1.xcell0_q)=0"
+    assert lines[16] == ".ic v(xdut.xcolumn0.xcell1_qb)={vdd} v(xdut.xcolumn0.xcell1_q)=0"
+    assert lines[31] == ".ic v(xdut.xcolumn15.xcell1_q)={vdd} v(xdut.xcolumn15.xcell1_qb)=0"
+

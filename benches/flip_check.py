@@ -1,0 +1,79 @@
+"""Cells that changed state across the sleeps of the flip rerun"""
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import variants  # noqa: E402
+import waves  # noqa: E402
+
+AFTER_ENTRY = (200e-9, 1e-6)  # s after each SLEEP rise at which every cell is compared
+BEFORE = 1e-9  # s before the first SLEEP rise, where the reference states are read
+
+
+def sleep_edges(data):
+    """Rising and falling SLEEP crossings of half supply, in order"""
+    time = data["time"]
+    wave = waves.signal(data, "sleep") - waves.signal(data, "half")
+    rises, falls = [], []
+    after = 0.0
+    while True:
+        rise = waves.crossing(time, wave, 0.0, True, after)
+        if rise is None:
+            break
+        rises.append(rise)
+        fall = waves.crossing(time, wave, 0.0, False, rise)
+        if fall is None:
+            break
+        falls.append(fall)
+        after = fall
+    if not rises:
+        raise waves.WaveError("SLEEP never rises")
+    return rises, falls
+
+
+def sample_times(data):
+    """Instants of comparison: after each entry, before each release and at the end"""
+    time = data["time"]
+    rises, falls = sleep_edges(data)
+    times = []
+    for rise in rises:
+        times += [(f"{delay * 1e9:.0f} ns after the entry at {rise * 1e9:.1f} ns", rise + delay) for delay in AFTER_ENTRY]
+    times += [(f"1 ns before the release at {fall * 1e9:.1f} ns", fall - 1e-9) for fall in falls]
+    times.append(("at the end of the run", float(time[-1])))
+    return rises[0] - BEFORE, [(label, at) for label, at in times if at <= time[-1]]
+
+
+def flipped(data, nodes):
+    """Largest count of cells whose q sits on the other side of half supply than before the first sleep"""
+    time = data["time"]
+    start, samples = sample_times(data)
+    half = waves.signal(data, "half")
+    reference = {}
+    for node in nodes:
+        wave = waves.signal(data, node) - half
+        level = waves.value_at(time, wave, start)
+        reference[node] = level > 0
+    worst = 0
+    for label, at in samples:
+        changed = [node for node in nodes if (waves.value_at(time, waves.signal(data, node) - half, at) > 0) != reference[node]]
+        print(f"flip_check: {len(changed)} cells changed {label}" + (f", first {changed[0]}" if changed else ""))
+        worst = max(worst, len(changed))
+    return worst
+
+
+def main():
+    run = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        data = waves.read_raw(run / "flip_rerun.raw")
+        count = flipped(data, variants.cell_nodes())
+    except waves.WaveError as error:
+        print(f"flip_check: {error}")
+        sys.exit(1)
+    print(f"flipped_cells = {count}")
+
+
+if __name__ == "__main__":
+    main()

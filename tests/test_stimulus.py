@@ -1,0 +1,51 @@
+"""Stimulus: the solver guide window and the movable SLEEP points"""
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+import stimulus  # noqa: E402
+
+
+def level_at(points, at):
+    """Level of a PWL point list at one instant"""
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= at <= t1:
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (at - t0) / (t1 - t0)
+    return points[-1][1]
+
+
+def test_guide_window_covers_each_sleep_edge_alone():
+    sequence = stimulus.Sequence()
+    sequence.idle(1, check=False)
+    sequence.sleep(1, 100.0)
+    sequence.stop_clock(1000.0)
+    sequence.sleep(0, 900.0)
+    points = sequence._guide()
+    assert [time for time, _ in points] == sorted(time for time, _ in points)
+    for edge in (100.0, 900.0):
+        assert level_at(points, edge) == 1
+        assert level_at(points, edge + stimulus.GUIDE_SPAN) == 1
+        assert level_at(points, edge - 2 * stimulus.GUIDE_RAMP) == 0
+        assert level_at(points, edge + stimulus.GUIDE_SPAN + 2 * stimulus.GUIDE_RAMP) == 0
+    assert level_at(points, 500.0) == 0
+
+
+def test_guide_window_merges_close_edges_and_widens_a_movable_one():
+    sequence = stimulus.Sequence()
+    sequence.sleep(1, 100.0)
+    sequence.sleep(0, 150.0, parameter="t_release")
+    points = sequence._guide()
+    assert len(points) == 5
+    assert level_at(points, 200.0) == 1
+    assert level_at(points, 150.0 + stimulus.GUIDE_SPAN + stimulus.PERIOD - 0.1) == 1
+    assert level_at(points, 150.0 + stimulus.GUIDE_SPAN + stimulus.PERIOD + 2 * stimulus.GUIDE_RAMP) == 0
+
+
+def test_movable_edge_index_points_at_its_parameter():
+    sequence = stimulus.wake_sequence()
+    lines = sequence.sources()
+    sleep = next(line for line in lines if line.startswith("vsleep "))
+    values = sleep[sleep.index("pwl(") + 4:-1].split()
+    index = sequence.parameters_index["t_release"]
+    assert values[index] == "{t_release}"
+    assert values[index + 2] == f"{{t_release+{stimulus.EDGE}e-9}}"
