@@ -91,9 +91,10 @@ READ_MISMATCH = signoff sim signoff/bigkeep16.toml read --corner $(READ_CORNER) 
 OFFSET_MISMATCH = signoff sim signoff/bigkeep16.toml sa_offset --corner $(READ_CORNER) --samples $(OFFSET_SAMPLES) --out build/signoff/records.offset
 
 # SLEEP phase sweeps, each at its worst corner
-WAKE_PHASES ?= 10
 SLEEP_PHASES ?= 6
-WAKE_SWEEP = signoff sim $(RECORDS) wake_sweep --corner fs_hot --at phase_count=$(WAKE_PHASES) --out build/signoff/records.wake_sweep
+# The wake sweep runs in parts side by side, each a first phase and a count.
+WAKE_PARTS ?= 0:4 4:3 7:3
+WAKE_SWEEP = signoff sim $(RECORDS) wake_sweep --corner fs_hot --at phase_first=$(1) --at phase_count=$(2) --out build/signoff/records.wake_sweep_$(1)
 SLEEP_READ = signoff sim $(RECORDS) sleep_read --corner fs_hot --at phase_count=$(SLEEP_PHASES) --out build/signoff/records.sleep_read
 SLEEP_WRITE = signoff sim $(RECORDS) sleep_write --corner sf_cold --at phase_count=$(SLEEP_PHASES) --out build/signoff/records.sleep_write
 
@@ -125,9 +126,12 @@ read-mismatch: all
 		--commit $(COMMIT) --out doc/read_mismatch.rst
 
 wake-phase: all
-	$(call logged,$(WAKE_SWEEP),build/records/wake_phase.log,1)
-	$(PYTHON) benches/sim_record.py wake-phase build/records/wake_phase.log \
-		--posts build/signoff/records.wake_sweep wake_sweep --commit $(COMMIT) --out doc/wake_phase.rst
+	mkdir -p build/records
+	$(foreach part,$(WAKE_PARTS),echo '$$ $(call WAKE_SWEEP,$(word 1,$(subst :, ,$(part))),$(word 2,$(subst :, ,$(part))))' > build/records/wake_phase_$(word 1,$(subst :, ,$(part))).log;)
+	$(foreach part,$(WAKE_PARTS),($(call WAKE_SWEEP,$(word 1,$(subst :, ,$(part))),$(word 2,$(subst :, ,$(part)))) -j 1 >> build/records/wake_phase_$(word 1,$(subst :, ,$(part))).log 2>&1 || true) &) wait
+	$(PYTHON) benches/sim_record.py wake-phase $(foreach part,$(WAKE_PARTS),build/records/wake_phase_$(word 1,$(subst :, ,$(part))).log) \
+		$(foreach part,$(WAKE_PARTS),--posts build/signoff/records.wake_sweep_$(word 1,$(subst :, ,$(part))) wake_sweep) \
+		--commit $(COMMIT) --out doc/wake_phase.rst
 
 # The read and write sweeps run side by side, one core each.
 sleep-phase: all build/stimulus/sleep_read.sp build/stimulus/sleep_write.sp

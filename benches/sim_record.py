@@ -233,18 +233,23 @@ def wake_phase(logs, commit):
         "at fs_hot, where the wake is slowest today, because the wake delays are timed",
         "by a long-channel NMOS.", "",
     ]
+    # the sweep may run in parts, each over its own releases, so their figures merge by release
     sweeps = [run for log in logs for run in log["runs"] if run["bench"] == "wake_sweep" and run["figures"]]
-    for run in sweeps:
-        releases = by_label(run, "release_")
-        wakes = by_label(run, "t_wake_")
-        inhibits = by_label(run, "t_inhibit_")
+    for corner in dict.fromkeys(run["corner"] for run in sweeps):
+        releases, wakes, inhibits = {}, {}, {}
+        for run in (run for run in sweeps if run["corner"] == corner):
+            releases.update(by_label(run, "release_"))
+            wakes.update(by_label(run, "t_wake_"))
+            inhibits.update(by_label(run, "t_inhibit_"))
+        keys = sorted(releases, key=lambda key: releases[key])
         lines += table(["Release after the edge (ns)", "t_inhibit (ns)", "t_wake (ns)"],
-                       [[shown(releases[key]), shown(inhibits.get(key)), shown(wakes.get(key))] for key in releases])
-        worst = figure(run, "worst_release_ns")
-        if worst is not None:
-            ends = inhibit_phase(worst, figure(run, f"t_inhibit_{label_of(releases, worst)}_ns"))
-            lines += [f"At {run['corner']} the longest wake, {shown(figure(run, 't_wake_ns'))} ns, follows a release"
-                      f" {shown(worst)} ns after the rising edge, whose inhibit ends {shown(ends)} ns after"
+                       [[shown(releases[key]), shown(inhibits.get(key)), shown(wakes.get(key))] for key in keys])
+        timed = [key for key in keys if wakes.get(key) is not None]
+        if timed:
+            worst = max(timed, key=lambda key: wakes[key])
+            ends = inhibit_phase(releases[worst], inhibits.get(worst))
+            lines += [f"At {corner} the longest wake, {shown(wakes[worst])} ns, follows a release"
+                      f" {shown(releases[worst])} ns after the rising edge, whose inhibit ends {shown(ends)} ns after"
                       " a rising edge at the source. CI must time that release.", ""]
     lines += ["Results", "-------", ""] + run_lines(logs)
     return lines + run_section(logs, commit, "wake-phase")
@@ -299,7 +304,9 @@ def main(argv=None):
             print(f"reading {path}")
             logs.append(read_log(path))
         for folder, bench in args.posts:
-            for log in logs:
+            # a folder completes the log whose command wrote it, or every log if none names it
+            named = [log for log in logs if f"--out {folder}" in log["command"]]
+            for log in named or logs:
                 add_posts(log, folder, bench)
         if not any(log["runs"] for log in logs):
             raise RecordError("no log holds a run")

@@ -15,8 +15,11 @@ rhalf_top vdrv half 100k
 rhalf_bottom half 0 100k
 
 * releases after the rising edge, 1 ns apart from the CI release
+* A run covers phase_count releases from phase_first on, so the sweep can run in parts.
 .param phase_count=10
+.param phase_first=0
 .csparam phase_count={phase_count}
+.csparam phase_first={phase_first}
 
 .control
 set num_threads=1
@@ -32,8 +35,8 @@ if abs(sleep_points[t_release_index] - t_release_first) > 1e-12
   quit 1
 end
 let second = t_release_index + 2
-let phase = 0
-while phase < phase_count
+let phase = phase_first
+while phase < phase_first + phase_count
   setplot const
   let moved = t_release_first + phase * 1e-9
   echo "wake_sweep: release $&phase ns after the CI release"

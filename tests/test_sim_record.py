@@ -89,6 +89,36 @@ def test_post_logs_complete_a_shortened_summary(tmp_path):
     assert "follows a release 1.3 ns after the rising edge" in text
 
 
+def test_sweep_parts_merge_into_one_table_with_the_overall_worst(tmp_path):
+    parts = []
+    for index, (posts, figure) in enumerate([
+        ("release_0_ns = 0.3\nt_wake_0_ns = 48\nt_inhibit_0_ns = 40\nt_wake_ns = 48\nworst_release_ns = 0.3\n", "48"),
+        ("release_1_ns = 1.3\nt_wake_1_ns = 51\nt_inhibit_1_ns = 41\nt_wake_ns = 51\nworst_release_ns = 1.3\n", "51"),
+    ]):
+        folder = tmp_path / f"out{index}"
+        log = tmp_path / f"sim{index}.log"
+        log.write_text(f"$ signoff sim x wake_sweep --corner fs_hot --out {folder}\n"
+                       f"wake_sweep fs_hot phase_count=1 phase_first={index}: t_wake_ns={figure} and 3 more\nNot a sign-off.\n")
+        post = folder / "spec" / "wake_sweep" / f"fs_hot_part{index}"
+        post.mkdir(parents=True)
+        (post / "post.log").write_text(posts)
+        parts.append((log, folder))
+    out = tmp_path / "record.rst"
+    arguments = ["wake-phase", *(str(log) for log, _ in parts)]
+    for _, folder in parts:
+        arguments += ["--posts", str(folder), "wake_sweep"]
+    assert sim_record.main([*arguments, "--commit", "abc", "--out", str(out)]) == 0
+    text = out.read_text()
+    assert text.count(".. list-table::") == 2
+    assert "   * - 0.3\n     - 40\n     - 48\n   * - 1.3\n     - 41\n     - 51" in text
+    assert "longest wake, 51 ns, follows a release 1.3 ns" in text
+    # the parts in the other order give the same worst
+    arguments = ["wake-phase", str(parts[1][0]), str(parts[0][0]), "--posts", str(parts[1][1]), "wake_sweep",
+                 "--posts", str(parts[0][1]), "wake_sweep"]
+    assert sim_record.main([*arguments, "--commit", "abc", "--out", str(out)]) == 0
+    assert "longest wake, 51 ns, follows a release 1.3 ns" in out.read_text()
+
+
 def test_inhibit_phase_wraps_the_period():
     assert sim_record.inhibit_phase(0.3, 40.1) == pytest.approx(0.4)
     assert sim_record.inhibit_phase(9.3, 40.1) == pytest.approx(9.4)
