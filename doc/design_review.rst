@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by readers who had only the
 requirements and the plan. A second reading added cases R1 to R5, and a
-review of the built schematic added R6 to R14. Each finding below has its
+review of the built schematic added R6 to R14, and the mismatch record added
+R15. Each finding below has its
 failing case, its severity, the fix and the run or test that covers it. Status
 is done where the fix is built and a bench runs it, and pending where a part
 is not built yet. Every figure quoted here is from the schematic unless it
@@ -159,10 +160,10 @@ says extracted.
    * - R5
      - medium
      - Releases just before and after an edge do not bound the wake time.
-     - The wake bench times the inhibit on a short sleep of 1 us in a run of
-       its own, then times the wake of a settled sleep released so that the
-       inhibit ends 1 ns after a rising edge. It fails if the two inhibits
-       differ by more than 0.5 ns.
+     - The wake bench times the inhibit on a short sleep of 1 us, pauses
+       there, and moves the release of the settled sleep that follows so
+       that its inhibit ends 1 ns after a rising edge. It fails if the two
+       inhibits differ by more than 0.5 ns.
      - The wake bench at every corner.
      - done
    * - R6
@@ -212,9 +213,13 @@ says extracted.
        solver, sleep at tt and function at fs_hot with the default options.
        No cell flipped in any of them (failure notes). Without the guide the
        short sleep of the wake bench later stalled the solver, so the guide
-       stays.
-     - Those runs. No rerun has been made with the extracted column.
-     - done (schematic), pending (extracted column)
+       stays. With the extracted column and without device bypass, the wake
+       bench without the guide lost 160 cells at sf_cold after 166 changed
+       state in one 0.72 ns step after the short sleep's release, and kept them all with a 0.1 ns step
+       limit or reltol 1e-4. With bypass it kept every cell at all three
+       settings.
+     - make flip-rerun (FLIP_MODE 0, 1 and 2) at commit 90d3de1.
+     - done
    * - R10
      - high
      - With CLK held high through the wake, the CE latch powered up closed in
@@ -242,6 +247,12 @@ says extracted.
      - The crossing runs (make crossings). At commit f48c392 the inhibit
        ended 33.3 ns and the first correct read came 44.2 ns after SLEEP fell
        at ss_hot, the latest of all runs, against 28.9 and 39.5 ns at fs_hot.
+       The crossings with the passives against the transistors
+       (ss_cold_rclow, ff_hot_rchigh) printed the same figures as ss_cold and
+       ff_hot. The res and cap corner sets only the kit's resistor and
+       capacitor devices, of which the macro has none. Its wire capacitance,
+       estimated in the schematic and extracted by Magic in the column, has no
+       corner in the kit, so these crossings cover the transistors alone.
      - done
    * - R13
      - medium
@@ -266,3 +277,20 @@ says extracted.
        hold_a and hold_d hold each hold time at 0 ps or less.
      - done (clean-clone run of a81d0ca: hold -135 to -460 ps, set-up 306
        to 1064 ps over the classes and corners)
+   * - R15
+     - medium
+     - In the read bench at sf_cold with 20 mismatch samples (make
+       read-mismatch at commit f48c392, extracted column), the least
+       differential at SAE over the 16 columns and three reads of each sample
+       was 52.9 mV, against 178.8 mV without mismatch. Read from the raw files
+       of that run, the bitline differentials of one read differed by up to
+       4.4 times over the columns, the mean of a read over the columns moved
+       from 102 to 534 mV between rows and samples, the least bitline
+       differential was 57.9 mV, and SAE fired 1.06 to 1.12 ns after CLK in
+       every sample. The spread therefore comes from the
+       cells and from the wordline of each row, not from the sense timing.
+     - None built. The least figure is 8.4 offset sigmas (6.31 mV at
+       sf_cold), and no read of that run failed, but 20 samples of two rows
+       do not measure the tail of a macro's 256 cells.
+     - make read-mismatch.
+     - pending (read_mismatch_dv)

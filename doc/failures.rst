@@ -102,8 +102,24 @@ state in any run, although without the step limit the solver took steps of
 The sleep bench at tt and the function bench at fs_hot, rerun without the
 guide at the default options, also kept every bit. The earlier flips were
 not reproduced, so their cause is not known, and none of these runs shows a
-circuit path that flips a cell at sleep entry. The guide stays in the
-stimulus, and no such rerun has been made with the extracted column.
+circuit path that flips a cell at sleep entry.
+
+With the extracted column, ``make flip-rerun`` runs the wake bench without the
+guide and compares the q node of all 256 cells with its state before the
+first sleep, 200 ns and 1 us after each entry, before each release and at the
+end. On the benches of commit 90d3de1 without its device bypass, that run at
+sf_cold counted 160 changed cells at every instant from 200 ns after the
+second entry to the end. 166 cells had changed state in one step of 0.72 ns
+that ended 11 ns after the release of the short sleep.
+Two copies of that deck run by hand to 1.4 us, one with a 0.1 ns step limit
+and one with reltol 1e-4, kept every cell. At commit 90d3de1, with device
+bypass, ``make flip-rerun`` at sf_cold kept every cell with the bench's own
+settings (FLIP_MODE=0, steps of up to 13 ns across the power switching), with
+a 0.1 ns step limit (FLIP_MODE=1) and with reltol 1e-4 (FLIP_MODE=2). The
+flips therefore come from the solver, not from the circuit, and whether a run
+shows them depends on its settings in a way that no rule here predicts. The
+guide stays, and the function and sleep benches read every word back after
+each sleep, so a flip in CI fails the run instead of passing unseen.
 
 Offset bench stopped at fs_hot
 ------------------------------
@@ -206,6 +222,19 @@ loaded write-end chain still. The schematic then drew 272 uA, but the
 extracted column, whose wordlines carry three times the estimated wire,
 brought it back to 284 uA. The row supply_current_margin stays pending.
 
+To aim a third attempt, the supply bench of the a81d0ca run was rerun at tt
+with a 0 V source in each block's supply pins. Over the measured window the
+macro drew 305 uA with the Q loads, all but 1.6 uA of it through the headers
+onto VDDP: 111.5 uA into the sixteen io cells (which drive Q), 107.5 uA into
+the timing block, 67.0 uA into the columns and 18.5 uA into the decoder. No
+single net dominates. A count over the flattened schematic, of gate
+capacitance from the kit's oxide and of junctions at a rough 1 fF/um2 and
+0.1 fF/um, made by a script that is not kept, puts the largest nets that switch in an access at 100 fF for the
+latch clocks, 93 fF for the write enable of the 32 write gates, 92 fF for
+SAE, 65 fF for the wordline enable, 58 fF for ISO, 53 fF for a wordline, 52 fF
+for PRE_N and 16 fF for each of the 32 amplifier nodes, so 14 uA (5 %) needs
+several of them resized together, each with its timing rerun.
+
 Wake bench slowed by the 3-sigma cell
 -------------------------------------
 
@@ -235,3 +264,47 @@ ss_cold (VVSS still rising at 1.2 V/ms after 20 us of sleep) and at sf_cold
 then climbed about 30 mV/us instead of 50 mV/us, so it reached its clamp
 level near 19 us instead of 10 us at ss_cold. The benches now sleep for
 40 us, twice that settling time.
+
+CI over its budget
+------------------
+
+The clean-clone run of a81d0ca took 232 CPU-minutes against 140, and the
+function and wake benches took 131 of them. Runs of one bench at a time on
+this machine found where the time went. The solver guide put a breakpoint
+every 0.5 ns for 120 ns after each SLEEP edge, and after each breakpoint the
+solver restarts with a short step, so each guided nanosecond cost about nine
+time points. The wake bench loaded the macro twice and simulated its short
+sleep twice, the power-up bench loaded the macro twice, the write-margin scan
+took 41 runs at tt in 20 mV steps, and the sleep bench wrote all sixteen words
+through the pins.
+
+The guide is now a 1 V sine at 300 MHz on its own 1 pF capacitor, switched on
+by a window across each SLEEP edge, whose truncation error holds every step
+there to 0.5 ns or less at about three points a nanosecond. The wake bench
+pauses after its short sleep, moves the timed release in place and goes on.
+The power-up and phase-sweep benches alter their SLEEP source in place. The
+write-margin scan steps 100 mV to the first failure and then 20 mV from the
+last written step. The sleep bench stores its words by initial condition. The
+offset search stops at a 1 mV bracket, which adds under 0.01 mV to the sigma.
+The macro harness enables device bypass.
+
+Run alone at tt, the function bench fell from 551 to 499 s (9971 to 7263 time
+points) and the wake bench from 634 to 491 s (9083 to 4052 points). The
+function bench still read every word back, and the wake time moved from 32.19
+to 32.08 ns. Each guided point costs
+more than a point after a breakpoint, so the time fell less than the count.
+The write-margin scan at tt took 51 s instead of 231 s and printed the same
+1.18 V. The sleep bench at ff_hot kept 3825 of its 7226 points and printed
+the same 0.1695 uA. Device bypass shortened the read bench's transient at tt
+from 51 to 46 s with the same access time.
+
+A copy of the power block beside the macro, taking the short sleep while the
+macro wrote and settled, was tried and dropped. It saved 11 % of the wake run
+at tt, but its inhibit ended 0.42 ns before the macro's (21.44 against
+21.86 ns), close to the bench's 0.5 ns tolerance, and the cause was not
+separated.
+
+With the deck of the a81d0ca run, a 40 ps transient at sf_cold took 709 s of
+operating point with the sparse solver and 238 s with KLU. The present wake
+bench took 578 s in all at sf_cold, so that cost is gone, and which change
+removed it was not separated.
