@@ -91,12 +91,12 @@ READ_MISMATCH = signoff sim signoff/bigkeep16.toml read --corner $(READ_CORNER) 
 OFFSET_MISMATCH = signoff sim signoff/bigkeep16.toml sa_offset --corner $(READ_CORNER) --samples $(OFFSET_SAMPLES) --out build/signoff/records.offset
 
 # SLEEP phase sweeps, each at its worst corner
-SLEEP_PHASES ?= 6
+# Each sleep sweep runs in parts side by side, each a first entry of its phase list and a count.
+SLEEP_PARTS ?= 0:2 2:2 4:2
 # The wake sweep runs in parts side by side, each a first phase and a count.
 WAKE_PARTS ?= 0:4 4:3 7:3
 WAKE_SWEEP = signoff sim $(RECORDS) wake_sweep --corner fs_hot --at phase_first=$(1) --at phase_count=$(2) --out build/signoff/records.wake_sweep_$(1)
-SLEEP_READ = signoff sim $(RECORDS) sleep_read --corner fs_hot --at phase_count=$(SLEEP_PHASES) --out build/signoff/records.sleep_read
-SLEEP_WRITE = signoff sim $(RECORDS) sleep_write --corner sf_cold --at phase_count=$(SLEEP_PHASES) --out build/signoff/records.sleep_write
+SLEEP_SWEEP = signoff sim $(RECORDS) sleep_$(1) --corner $(2) --at phase_first=$(3) --at phase_count=$(4) --out build/signoff/records.sleep_$(1)_$(3)
 
 # the wake bench without the solver guide, every cell compared across both sleeps
 # FLIP_MODE 0 keeps the bench's solver settings, 1 limits the step to 0.1 ns and 2 sets reltol 1e-4.
@@ -133,15 +133,18 @@ wake-phase: all
 		$(foreach part,$(WAKE_PARTS),--posts build/signoff/records.wake_sweep_$(word 1,$(subst :, ,$(part))) wake_sweep) \
 		--commit $(COMMIT) --out doc/wake_phase.rst
 
-# The read and write sweeps run side by side, one core each.
+# The read sweep runs at fs_hot and the write sweep at sf_cold, every part on its own core.
+SLEEP_RUNS = $(foreach part,$(SLEEP_PARTS),read:fs_hot:$(part) write:sf_cold:$(part))
+sleep_field = $(word $(2),$(subst :, ,$(1)))
+sleep_command = $(call SLEEP_SWEEP,$(call sleep_field,$(1),1),$(call sleep_field,$(1),2),$(call sleep_field,$(1),3),$(call sleep_field,$(1),4))
+sleep_log = build/records/sleep_$(call sleep_field,$(1),1)_$(call sleep_field,$(1),3).log
+
 sleep-phase: all build/stimulus/sleep_read.sp build/stimulus/sleep_write.sp
 	mkdir -p build/records
-	echo '$$ $(SLEEP_READ)' > build/records/sleep_read.log
-	echo '$$ $(SLEEP_WRITE)' > build/records/sleep_write.log
-	-$(SLEEP_READ) -j 1 >> build/records/sleep_read.log 2>&1 & \
-	$(SLEEP_WRITE) -j 1 >> build/records/sleep_write.log 2>&1; wait
-	$(PYTHON) benches/sim_record.py sleep-phase build/records/sleep_read.log build/records/sleep_write.log \
-		--posts build/signoff/records.sleep_read sleep_read --posts build/signoff/records.sleep_write sleep_write \
+	$(foreach run,$(SLEEP_RUNS),echo '$$ $(call sleep_command,$(run))' > $(call sleep_log,$(run));)
+	$(foreach run,$(SLEEP_RUNS),($(call sleep_command,$(run)) -j 1 >> $(call sleep_log,$(run)) 2>&1 || true) &) wait
+	$(PYTHON) benches/sim_record.py sleep-phase $(foreach run,$(SLEEP_RUNS),$(call sleep_log,$(run))) \
+		$(foreach run,$(SLEEP_RUNS),--posts build/signoff/records.sleep_$(call sleep_field,$(run),1)_$(call sleep_field,$(run),3) sleep_$(call sleep_field,$(run),1)) \
 		--commit $(COMMIT) --out doc/sleep_phase.rst
 
 # The log keeps the count of changed cells at each instant of comparison.

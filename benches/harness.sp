@@ -7,12 +7,6 @@
 * against 176 s, both beside other runs, and printed the same figures.
 .option method=gear klu
 
-* Device bypass reuses a transistor's last evaluation while its terminal voltages
-* move less than the solver's tolerances. The read bench at tt printed the same
-* access time (1.211 ns) and a differential 0.1 mV apart (332.3 and 332.2 mV) with
-* and without it, and its transient took 46 s instead of 51 s.
-.option bypass=1
-
 * supplies
 * The macro's VDD pin is fed through 1 ohm so its current alone is measured;
 * drivers and loads sit on vdrv. The stimulus sets both sources, so that the

@@ -1,11 +1,20 @@
 bigkeep16 sleep into a write
 .include ../build/variants/bigkeep16_read3s.sp
 .include harness.sp
+
+* solver
+* The gate sources of the 3-sigma cell slow KLU down, as in the wake bench, so this
+* bench on the same macro variant uses the sparse solver.
+.option sparse
 .include ../build/stimulus/sleep_write.sp
 
 * phases of SLEEP after the rising edge, in ns
+* A run covers phase_count phases of the list from entry phase_first on, so the
+* sweep can run in parts.
 .param phase_count=6
+.param phase_first=0
 .csparam phase_count={phase_count}
+.csparam phase_first={phase_first}
 
 .control
 set num_threads=1
@@ -22,8 +31,13 @@ if abs(sleep_points[t_sleep_index] - t_sleep_first) > 1e-12
 end
 let second = t_sleep_index + 2
 let done = 0
+let skipped = 0
 foreach phase 0.2 0.5 0.9 2 4 6
   setplot const
+  if skipped < phase_first
+    let skipped = skipped + 1
+    continue
+  end
   if done >= phase_count
     break
   end

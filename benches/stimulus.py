@@ -20,6 +20,7 @@ GUIDE_FREQUENCY = 300e6  # Hz, a sine whose truncation error holds every solver 
 GUIDE_SPAN = 120.0  # ns after a sleep edge, past the slowest power switching
 GUIDE_RAMP = 1.0  # ns for the guide to fade in and out
 MEASURE_CYCLES = 8  # cycles of a current window
+STARTUP_CYCLES = 4  # idle cycles before the first access, past the inhibit that a bench's start can leave
 MAX_STEP = 50.0  # ns, lets the solver stride through a sleep with the clock stopped
 CHECK_AT = 6.0  # ns after the rising edge, the limit on access time
 BITS = 16
@@ -69,6 +70,17 @@ class Sequence:
                 self.checks.append((edge + CHECK_AT, bit, expect >> bit & 1, f"read {address}"))
             self.last_read = expect
         return edge
+
+    def start(self):
+        """Idle cycles before the first access.
+
+        At sf_cold the operating point that ngspice finds for the macro benches is
+        not the steady state with SLEEP low (VDD sits at 1.32 V behind its 1 ohm
+        feed and HOLD at 0.65 V), so HOLD and the access inhibit start high and
+        fall about 15 ns into the run, at the second rising edge. The first access
+        comes after STARTUP_CYCLES idle cycles.
+        """
+        return self.idle(STARTUP_CYCLES, check=False)
 
     def idle(self, count=1, check=True):
         for _ in range(count):
@@ -218,7 +230,7 @@ def check_cleared(sequence, release, end, label):
 
 def function_sequence(settle_ns):
     sequence = Sequence(launch_at_edge=True)
-    sequence.idle(1, check=False)
+    sequence.start()
     write_all(sequence)
 
     # sleep rising 0.5 ns into a read, wake with the clock held low
@@ -253,7 +265,7 @@ def function_sequence(settle_ns):
 
 def read_sequence():
     sequence = Sequence()
-    sequence.idle(1, check=False)
+    sequence.start()
     sequence.write(0, 0x5555)
     sequence.write(WORDS - 1, 0xAAAA)
     sequence.read(0, 0x5555)
@@ -276,7 +288,7 @@ def settled_sleep(sequence):
 def sleep_sequence():
     """Checkerboard words stored by initial condition, a settled sleep, wake and read-back"""
     sequence = Sequence()
-    sequence.idle(2, check=False)
+    sequence.start()
 
     # settle with the clock stopped, then measure with it running
     settled_sleep(sequence)
@@ -294,7 +306,7 @@ def sleep_sequence():
 
 def supply_sequence():
     sequence = Sequence()
-    sequence.idle(1, check=False)
+    sequence.start()
     sequence.write(0, 0x5555)
     sequence.write(1, 0xAAAA)
     sequence.read(0, 0x5555)
@@ -312,7 +324,7 @@ def supply_sequence():
 
 def wake_sequence():
     sequence = Sequence()
-    sequence.idle(1, check=False)
+    sequence.start()
     sequence.write(0, RETAINED)
     sequence.write(1, RETAINED ^ 0xFFFF)
     sequence.read(1, RETAINED ^ 0xFFFF)
@@ -369,7 +381,7 @@ INTERRUPT_AFTER_EDGE = 0.2  # ns, first SLEEP phase of the phase sweeps
 def interrupted_sequence(access):
     """SLEEP rises at a movable phase of one read or write, then every word is read back"""
     sequence = Sequence()
-    sequence.idle(1, check=False)
+    sequence.start()
     write_all(sequence)
     address = INTERRUPTED[access]
     if access == "write":
@@ -400,7 +412,7 @@ def interrupted_sequence(access):
 
 def smoke_sequence():
     sequence = Sequence()
-    sequence.idle(1, check=False)
+    sequence.start()
     sequence.write(1, checkerboard(1))
     sequence.write(2, checkerboard(2))
     sequence.read(1, checkerboard(1))
