@@ -229,7 +229,7 @@ def wake_phase(logs, commit):
         "SLEEP is asynchronous to CLK, so the wake time depends on where in the clock",
         "period SLEEP falls. The sweep moves the release in 1 ns steps from 0.3 ns",
         "after a rising edge across one period. CI times the release whose inhibit",
-        "ends 1 ns after a rising edge, so the sweep shows whether that is the worst. It runs",
+        "ends just after a rising edge, so the sweep shows whether that is the worst. It runs",
         "at fs_hot, where the wake is slowest today, because the wake delays are timed",
         "by a long-channel NMOS.", "",
     ]

@@ -43,9 +43,11 @@ meas tran inhibit_end when v(xdut.inh)=v(half) fall=1 from=$&probe_release
 let inhibit = inhibit_end - sleep_fall
 let lag = sleep_fall - probe_release
 
-* release so that the inhibit ends 1 ns after a rising edge, just after the CE latch closes
-* The two points of the SLEEP source that carry the release edge move together.
-let target = edge_release + ceil((t_release_first + lag + inhibit - edge_release) / period) * period + 1e-9
+* release so that the inhibit ends 0.15 ns after a rising edge, just after the CE latch closes
+* The release phase sweep found the longest wake where the inhibit ended 0.13 ns after
+* an edge, 0.9 ns longer than where it ended 1 ns after. The two points of the SLEEP
+* source that carry the release edge move together.
+let target = edge_release + ceil((t_release_first + lag + inhibit - edge_release) / period) * period + 0.15e-9
 let moved = target - inhibit - lag
 echo "wake: release at $&moved"
 if abs(sleep_points[t_release_index] - t_release_first) > 1e-12

@@ -69,6 +69,24 @@ def check_probe(probe, timed):
         raise WakeError(f"the inhibit lasts {timed * 1e9:.2f} ns after the timed release but {probe * 1e9:.2f} ns after the short sleep")
 
 
+def check_worst_phase(data, expected, inhibit_end):
+    """The read at the last rising edge before the inhibit ends must make no access.
+
+    The bench moves the release so that the inhibit ends just after a rising edge,
+    the worst phase, where the CE latch has closed before the inhibit lifts. If
+    that edge still starts an access, the release is not the worst phase.
+    """
+    time = data["time"]
+    edges = [edge * 1e-9 for edge in expected["reads_ns"] if edge * 1e-9 <= inhibit_end]
+    if not edges:
+        raise WakeError("no read edge comes before the end of the inhibit")
+    edge = edges[-1]
+    fire = waves.crossing(time, waves.signal(data, "xdut.sae") - waves.signal(data, "half"), 0.0, True, edge, edge + CHECK_AT)
+    if fire is not None:
+        raise WakeError(f"the read at {edge * 1e9:.1f} ns, {(inhibit_end - edge) * 1e9:.2f} ns before the inhibit ends, made an access, so the release is not the worst phase")
+    return inhibit_end - edge
+
+
 def wake_time(data, expected, retained, vdd):
     """SLEEP falling to the first correct read, with every later read correct"""
     release = expected["parameters_first"]["t_release"] * 1e-9 - 1e-9
@@ -107,11 +125,13 @@ def main():
             sys.exit(1)
         wake, inhibit = wake_time(data, expected, retained, vdd)
         check_probe(probe, inhibit)
+        after_edge = check_worst_phase(data, expected, falling_edge(data, "xdut.inh", expected["parameters_first"]["t_release"] * 1e-9 - 1e-9))
     except (WakeError, waves.WaveError) as error:
         print(f"wake_check: {error}")
         sys.exit(1)
     print(f"t_inhibit_probe_ns = {probe * 1e9:.4g}")
     print(f"t_inhibit_ns = {inhibit * 1e9:.4g}")
+    print(f"t_inhibit_after_edge_ns = {after_edge * 1e9:.4g}")
     print(f"t_wake_ns = {wake * 1e9:.4g}")
 
 

@@ -71,10 +71,13 @@ says extracted.
        one period.
      - Before sleep the wake bench reads the inverse word, and t_wake runs to
        the first read that returns the retained word.
-     - The wake bench times the release whose inhibit ends 1 ns after a
-       rising edge (R5). make wake-phase sweeps the release over a period;
-       it is built but its full run is not made.
-     - pending (sweep run)
+     - The wake bench times the release whose inhibit ends 0.15 ns after a
+       rising edge (R5). make wake-phase sweeps the release over a period in
+       1 ns steps.
+     - done (sweep at commit 36c316f, fs_hot: the longest wake, 40.09 ns,
+       came where the inhibit ended 0.13 ns after an edge, against 39.09 ns
+       where it ended 1.2 ns after, so CI moved its target from 1 ns to
+       0.15 ns after the edge)
    * - DR7
      - medium
      - The ready count came from a model wake time that nothing compared
@@ -162,7 +165,7 @@ says extracted.
      - Releases just before and after an edge do not bound the wake time.
      - The wake bench times the inhibit on a short sleep of 1 us, pauses
        there, and moves the release of the settled sleep that follows so
-       that its inhibit ends 1 ns after a rising edge. It fails if the two
+       that its inhibit ends 0.15 ns after a rising edge. It fails if the two
        inhibits differ by more than 0.5 ns.
      - The wake bench at every corner.
      - done

@@ -161,6 +161,26 @@ def test_wake_other_bits_may_hold():
     assert wake == pytest.approx(21.25e-9 - 10.05e-9, abs=2e-12)
 
 
+def test_worst_phase_known_answer():
+    # the inhibit ends at 15 ns, 5 ns after the read edge at 10 ns, which fires no SAE
+    expected = {"reads_ns": [10.0, 20.0, 30.0, 40.0]}
+    after = wake_check.check_worst_phase(wake_waves(21.2e-9), expected, 15e-9)
+    assert after == pytest.approx(5e-9, abs=1e-15)
+
+
+def test_worst_phase_fails_when_the_edge_before_the_end_makes_an_access():
+    data = wake_waves(21.2e-9)
+    expected = {"reads_ns": [10.0, 20.0, 30.0, 40.0]}
+    # the inhibit ends at 20.5 ns, after the read at 20 ns whose SAE fires
+    with pytest.raises(wake_check.WakeError, match="not the worst phase"):
+        wake_check.check_worst_phase(data, expected, 20.5e-9)
+
+
+def test_worst_phase_without_an_earlier_read_fails():
+    with pytest.raises(wake_check.WakeError, match="no read edge"):
+        wake_check.check_worst_phase(wake_waves(21.2e-9), EXPECTED, 15e-9)
+
+
 def test_probe_inhibit_known_answer():
     assert wake_check.probe_inhibit(wake_waves(21.2e-9), 10e-9) == pytest.approx(5e-9, abs=2e-12)
 

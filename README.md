@@ -60,7 +60,7 @@ The figures below come from one run of `.ci/run` (which runs `make check`) on a 
 | Power-up with SLEEP high, highest VDDP (V) | at most 0.3 | 0.116 | 0.115 | 0.084 | 0.124 | 0.061 |
 | Power-up with SLEEP high, highest wordline (V) | at most 0.3 | 0.072 | 0.079 | 0.057 | 0.081 | 0.062 |
 
-An empty cell is a corner at which the specification states no row. The column's own configuration gives 6.56 mV at tt on the same extracted column (alone). Read-disturb VDDmin is a bound: no step of the scan lost the data at any corner or wordline rise time (50 ps, 250 ps, 1 ns), and every scan ended at its floor, the first step at which the bench's kit buffer no longer raises PRE_N to 80 % of the supply as the wordline starts. Write VDDmin is set by the self-timed wordline, not by the cell. The wake time runs from SLEEP falling to the first read that returns the retained word. The bench times the release whose inhibit ends 1 ns after a rising edge, and the inhibit end is timed on a short sleep in a run of its own. The supply current of 284 uA meets the specification's 300 uA but misses the project's goal of 270 uA, which stays on the pending list. The sign-off run's own table (`build/signoff/bigkeep16/spec/table.md` after `make check`) is the full record.
+An empty cell is a corner at which the specification states no row. The column's own configuration gives 6.56 mV at tt on the same extracted column (alone). Read-disturb VDDmin is a bound: no step of the scan lost the data at any corner or wordline rise time (50 ps, 250 ps, 1 ns), and every scan ended at its floor, the first step at which the bench's kit buffer no longer raises PRE_N to 80 % of the supply as the wordline starts. Write VDDmin is set by the self-timed wordline, not by the cell. The wake time runs from SLEEP falling to the first read that returns the retained word. The bench times the release whose inhibit ends 0.15 ns after a rising edge, the worst phase that `make wake-phase` found. The inhibit end is timed on a short sleep earlier in the same run, which pauses there to move the release. The supply current of 284 uA meets the specification's 300 uA but misses the project's goal of 270 uA, which stays on the pending list. The sign-off run's own table (`build/signoff/bigkeep16/spec/table.md` after `make check`) is the full record.
 
 ## Input timing
 
@@ -139,8 +139,9 @@ Some checks take too long for CI. Each is a make target that reruns its simulati
 | `make mismatch-vth` | threshold spread of the six bit-cell devices, 200 samples at tt, against the sigma that `benches/three_sigma.py` derives | run, `doc/mismatch_vth.rst`: within 4.1 % for every device |
 | `make crossings` | each block's shortest bench at ss 1.98 V -40 C, ff 1.62 V 85 C, ss with low R and C, ff with high R and C; the wake bench also at ss and sf, 1.62 V, 85 C | run at commit f48c392, `doc/crossings.rst`: every row met; the longest wake is 44.2 ns and the latest inhibit end 33.3 ns, both at ss_hot |
 | `make read-mismatch` | the read bench with 20 samples and the offset with 40 at sf_cold | run at commit f48c392, `doc/read_mismatch.rst`: least dv_sae 52.9 mV, longest access 1.71 ns, offset sigma 6.31 mV |
-| `make wake-phase` | the wake bench with the release in 1 ns steps over a period at fs_hot | built, one-phase trial; not run in full |
-| `make sleep-phase` | SLEEP at six phases of a read (fs_hot) and of a write (sf_cold), every word read back | built, one write phase run; not run in full |
+| `make wake-phase` | the wake bench with the release in 1 ns steps over a period at fs_hot, in three parts side by side | WAKE_RESULT |
+| `make sleep-phase` | SLEEP at six phases of a read (fs_hot) and of a write (sf_cold), every word read back, in three parts each | SLEEP_RESULT |
+| `make flip-rerun` | the wake bench at sf_cold without the solver guide, with its own settings (FLIP_MODE=0), a 0.1 ns step limit (1) or reltol 1e-4 (2), every cell compared across both sleeps | run at commit 90d3de1 in all three modes: no cell changed state (see `doc/failures.rst`, which also gives a run without device bypass that lost 160 cells) |
 
 ## Using it
 
