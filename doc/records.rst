@@ -30,15 +30,25 @@ in the README, except where a run is named.
      - read_mismatch.rst
      - about 30 min
    * - ``make wake-phase``
-     - wake with the SLEEP release at ten phases, 1 ns apart, at fs_hot
+     - wake with the SLEEP release at ten phases, 1 ns apart, at fs_hot, in
+       three parts side by side (WAKE_PARTS)
      - wake_phase.rst
-     - about 50 min (one phase took 5 min at fs_hot)
+     - 68 min, 27 min of wall time on three cores (measured at commit
+       36c316f)
    * - ``make sleep-phase``
      - SLEEP at six phases of a read (fs_hot) and of a write (sf_cold), each
-       with a 40 us sleep and all 16 words read back
+       with a 40 us sleep and all 16 words read back, in three parts each
+       (SLEEP_PARTS)
      - sleep_phase.rst
-     - about 100 min, 55 min on two cores (one write phase took 9 min at
-       sf_cold)
+     - about 150 min; the read sweep took 77 min, 27 min of wall time on
+       three cores beside the write sweep and two other runs (commit d3b89d0)
+   * - ``make flip-rerun``
+     - wake at sf_cold without the solver guide, every cell's state compared
+       across both sleeps, with the bench's settings (FLIP_MODE=0), a 0.1 ns
+       step limit (1) or reltol 1e-4 (2)
+     - doc/failures.rst (cells flipped by long solver steps), by hand
+     - 8 min (mode 0), 14 min (mode 1), 7 min (mode 2) of wall time,
+       measured at commit 90d3de1
 
 The crossing corners are defined in corners/crossings.toml, which includes the
 main configuration, so every row of a bench holds at those corners as it does
