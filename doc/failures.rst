@@ -308,3 +308,26 @@ With the deck of the a81d0ca run, a 40 ps transient at sf_cold took 709 s of
 operating point with the sparse solver and 238 s with KLU. The present wake
 bench took 578 s in all at sf_cold, so that cost is gone, and which change
 removed it was not separated.
+
+The clean-clone run of 6e464bb, with all of these but device bypass (see the
+next note), took 28.4 minutes and 165.5 CPU-minutes, against 44.5 and 232
+before. That meets the wall-time budget and the 180 CPU-minutes of CI, but
+not the 140 CPU-minutes, so the budget stays pending. The wake and function
+benches still take 92 of them.
+
+Device bypass changed a marginal start
+--------------------------------------
+
+With device bypass enabled, the read bench at sf_cold with two mismatch
+samples failed sample 1: its first write, at the second rising edge, made no
+access, so word 0 read back wrong. Without bypass the same sample wrote and
+read correctly, with the figures of the earlier record. At sf_cold the
+operating point of the macro benches is not the steady state with SLEEP low:
+VDD sits at 1.32 V behind its 1 ohm feed and HOLD at 0.65 V, so HOLD and the
+access inhibit start high and fall about 15 ns into the run. In the nominal
+run the CE latch input rose 0.2 ns before the latch closed at that edge, and
+in sample 1 with bypass it rose after. Bypass is dropped, and every macro
+bench now starts with four idle cycles, so the first access comes 30 ns after
+the inhibit lifts. The flip reruns (commit 90d3de1) and the wake-phase record
+(36c316f) ran with bypass and one idle cycle, and the sleep-phase record
+(d3b89d0) without bypass and with four.

@@ -38,7 +38,7 @@ CE, WE, A and D may change at the rising edge at the pins, because each input la
 
 ## Results
 
-The figures below come from one run of `.ci/run` (which runs `make check`) on a clean clone of commit a81d0ca. The only later change to a source is a refactor of the column's Magic script, whose extracted netlist is identical line for line. Every macro bench simulates the extracted column in place of the column schematic, while the other blocks (timing, decoder, io, power) are schematic with estimated wire loads. The sign-off tool therefore labels these rows schematic, since not every block of the macro is drawn. The rows marked schematic column come from `signoff sim signoff/bigkeep16.toml read --corner CORNER` runs on the netlists of commit eb77a90, before the column was drawn, and the schematic offsets from the previous landing's run (commit f096e4c), whose amplifier is the same. The binding limits are those of the specification. The corners are tt (1.80 V, 25 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 85 C), sf_cold (1.62 V, -40 C) and fs_hot (1.62 V, 85 C).
+The figures below come from one run of `.ci/run` (which runs `make check`) on a clean clone of commit 6e464bb. Every macro bench simulates the extracted column in place of the column schematic, while the other blocks (timing, decoder, io, power) are schematic with estimated wire loads. The sign-off tool therefore labels these rows schematic, since not every block of the macro is drawn. The rows marked schematic column come from `signoff sim signoff/bigkeep16.toml read --corner CORNER` runs on the netlists of commit eb77a90, before the column was drawn, and the schematic offsets from the previous landing's run (commit f096e4c), whose amplifier is the same. The binding limits are those of the specification. The corners are tt (1.80 V, 25 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 85 C), sf_cold (1.62 V, -40 C) and fs_hot (1.62 V, 85 C).
 
 | Figure | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
@@ -46,21 +46,21 @@ The figures below come from one run of `.ci/run` (which runs `make check`) on a 
 | Read access time (ns), schematic column |  | 1.144 | 1.780 | 0.867 | 1.529 | 1.425 |
 | Bitline differential at SAE (mV), extracted column | at least 90 | 332 | 328 | 260 | 179 | 279 |
 | Bitline differential at SAE (mV), schematic column |  | 409 | 404 | 396 | 325 | 361 |
-| Offset sigma (mV), 40 samples, extracted column | at most 12 | 6.58 (6.56 alone) | 6.48 | 6.47 | 6.31 | 6.62 |
+| Offset sigma (mV), 40 samples, extracted column | at most 12 | 6.60 (6.62 alone) | 6.45 | 6.47 | 6.30 | 6.69 |
 | Offset sigma (mV), 40 samples, schematic column |  | 6.48 | 6.26 | 6.46 | 6.08 | 6.58 |
 | Read-disturb VDDmin, 3-sigma cell (V) | at most 1.45 | 0.86 (floor) | 1.06 (floor) | 0.68 (floor) | 1.08 (floor) | 0.84 (floor) |
 | Write VDDmin, 3-sigma cell (V), stretch | at most 1.40 | 1.18 | 1.30 | 1.06 | 1.30 | 1.14 |
 | 3-sigma write at the corner supply (failed writes) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Sleep current (uA) | at most 1.5 (stretch 0.5) |  |  | 0.170 |  |  |
-| Sleep release to a correct read, 3-sigma cell (ns) | at most 100 | 32.2 | 38.5 | 33.0 | 34.4 | 39.5 |
-| End of the access inhibit after SLEEP falls (ns) |  | 21.85 | 27.52 | 23.02 | 23.73 | 28.88 |
+| Sleep release to a correct read, 3-sigma cell (ns) | at most 100 | 32.9 | 39.3 | 33.9 | 35.1 | 40.3 |
+| End of the access inhibit after SLEEP falls (ns) |  | 21.73 | 27.46 | 22.96 | 23.73 | 28.80 |
 | Supply current, alternating inverting checkerboards (uA) | at most 300 (project: 270) | 284.0 |  |  |  |  |
 | Function bench, wrong bits | 0 | 0 | 0 | 0 | 0 | 0 |
 | Power-up with SLEEP low, wrong bits | 0 | 0 | 0 | 0 | 0 | 0 |
 | Power-up with SLEEP high, highest VDDP (V) | at most 0.3 | 0.116 | 0.115 | 0.084 | 0.124 | 0.061 |
 | Power-up with SLEEP high, highest wordline (V) | at most 0.3 | 0.072 | 0.079 | 0.057 | 0.081 | 0.062 |
 
-An empty cell is a corner at which the specification states no row. The column's own configuration gives 6.56 mV at tt on the same extracted column (alone). Read-disturb VDDmin is a bound: no step of the scan lost the data at any corner or wordline rise time (50 ps, 250 ps, 1 ns), and every scan ended at its floor, the first step at which the bench's kit buffer no longer raises PRE_N to 80 % of the supply as the wordline starts. Write VDDmin is set by the self-timed wordline, not by the cell. The wake time runs from SLEEP falling to the first read that returns the retained word. The bench times the release whose inhibit ends 0.15 ns after a rising edge, the worst phase that `make wake-phase` found. The inhibit end is timed on a short sleep earlier in the same run, which pauses there to move the release. The supply current of 284 uA meets the specification's 300 uA but misses the project's goal of 270 uA, which stays on the pending list. The sign-off run's own table (`build/signoff/bigkeep16/spec/table.md` after `make check`) is the full record.
+An empty cell is a corner at which the specification states no row. The column's own configuration gives 6.62 mV at tt on the same extracted column (alone). The offset search stops at a 1 mV bracket, so these sigmas differ from the earlier 0.2 mV search by up to 0.07 mV. Read-disturb VDDmin is a bound: no step of the scan lost the data at any corner or wordline rise time (50 ps, 250 ps, 1 ns), and every scan ended at its floor, the first step at which the bench's kit buffer no longer raises PRE_N to 80 % of the supply as the wordline starts. Write VDDmin is set by the self-timed wordline, not by the cell. The wake time runs from SLEEP falling to the first read that returns the retained word. The bench times the release whose inhibit ends 0.15 ns after a rising edge, the worst phase that `make wake-phase` found. The inhibit end is timed on a short sleep earlier in the same run, which pauses there to move the release. The supply current of 284 uA meets the specification's 300 uA but misses the project's goal of 270 uA, which stays on the pending list. The sign-off run's own table (`build/signoff/bigkeep16/spec/table.md` after `make check`) is the full record.
 
 ## Input timing
 
@@ -112,23 +112,25 @@ The cell pull-up is therefore 0.42 by 0.35 um, which leaks 700 times less than a
 
 ## Bench CPU times
 
-CPU time (user and system) of each ngspice run of the same clean-clone run, sampled once a second from /proc, in minutes. The macro benches with the 3-sigma cell (wake) use the sparse solver, and the others KLU. The whole `.ci/run` took 44.5 minutes on 8 cores and 232 CPU-minutes (230.1 user, 1.9 system), which misses the budget of 30 minutes and 140 CPU-minutes and is over the 180 CPU-minutes that CI allows in all. On a machine with 2 cores it would take about two hours, against the 120 minutes after which CI stops. The wake bench at sf_cold spent 19 of its 28 minutes outside the transient analysis, in its operating points.
+CPU time (user and system) of each ngspice run of the same clean-clone run, sampled once a second from /proc, in minutes, so each run's last second is missing. The whole `.ci/run` took 28.4 minutes on 8 cores and 165.5 CPU-minutes (163.6 user, 1.9 system). That meets the 30 minutes and stays under the 180 CPU-minutes that CI allows, but misses the 140 CPU-minutes that leave room for the model and the flow, so it stays on the pending list. On a machine with 2 cores the run would take about 85 minutes. The wake bench at ss_cold took twice as long as at the other corners, and the cause was not separated.
 
 | Bench | tt | ss_cold | ff_hot | sf_cold | fs_hot | All corners |
 |---|---|---|---|---|---|---|
-| function | 10.5 | 10.9 | 9.8 | 11.0 | 9.4 | 51.5 |
-| wake | 12.4 | 15.5 | 11.9 | 28.2 | 11.7 | 79.7 |
-| sa_offset | 4.4 | 3.9 | 3.8 | 4.2 | 3.9 | 20.2 |
-| write_margin | 3.3 | 3.0 | 3.3 | 6.3 | 4.2 | 20.1 |
-| powerup | 2.1 | 2.4 | 2.2 | 2.6 | 1.5 | 10.9 |
-| read | 1.8 | 1.9 | 1.8 | 2.2 | 1.8 | 9.5 |
-| input_timing | 1.2 | 1.5 | 0.9 | 4.2 | 1.0 | 8.8 |
-| sleep |  |  | 8.5 |  |  | 8.5 |
-| read_disturb | 0.7 | 0.6 | 0.8 | 0.6 | 0.7 | 3.3 |
-| supply | 2.7 |  |  |  |  | 2.7 |
-| fault small_header_phase (sleep) |  |  | 7.1 |  |  | 7.1 |
-| column configuration, sa_offset | 5.1 | | | | | 5.1 |
-| all ngspice runs | | | | | | 227.5 |
+| wake | 8.2 | 16.0 | 7.7 | 8.6 | 7.5 | 48.0 |
+| function | 8.0 | 9.7 | 8.3 | 10.0 | 8.5 | 44.4 |
+| sa_offset | 3.3 | 3.1 | 3.0 | 3.4 | 3.2 | 15.9 |
+| powerup | 2.1 | 2.4 | 1.8 | 2.8 | 1.6 | 10.7 |
+| input_timing | 1.1 | 1.5 | 0.9 | 4.1 | 1.0 | 8.6 |
+| read | 1.5 | 1.7 | 1.6 | 2.0 | 1.6 | 8.4 |
+| fault small_header_phase (sleep) |  |  | 5.7 |  |  | 5.7 |
+| write_margin | 0.9 | 1.1 | 0.8 | 1.7 | 0.9 | 5.3 |
+| sleep |  |  | 4.9 |  |  | 4.9 |
+| column configuration, sa_offset | 3.5 |  |  |  |  | 3.5 |
+| read_disturb | 0.7 | 0.5 | 0.8 | 0.6 | 0.7 | 3.3 |
+| supply | 2.4 |  |  |  |  | 2.4 |
+| all ngspice runs |  |  |  |  |  | 161.8 |
+
+The clean-clone run of a81d0ca took 232 CPU-minutes. The savings came from a solver guide with fewer time points, one load of the macro in the wake and power-up benches, a coarse-then-fine write-margin scan, stored words in the sleep bench and a 1 mV offset bracket (`doc/failures.rst`, CI over its budget).
 
 ## Records outside CI
 
