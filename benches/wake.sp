@@ -45,8 +45,8 @@ let lag = sleep_fall - probe_release
 
 * release so that the inhibit ends 0.15 ns after a rising edge, just after the CE latch closes
 * The release phase sweep at fs_hot found the longest wake where the inhibit ended
-* 0.13 ns after an edge, 1.0 ns longer than where it ended 1.2 ns after. The two points of the SLEEP
-* source that carry the release edge move together.
+* 0.13 ns after an edge, 1.0 ns longer than where it ended 1.2 ns after. The two
+* points of the SLEEP source that carry the release edge move together.
 let target = edge_release + ceil((t_release_first + lag + inhibit - edge_release) / period) * period + 0.15e-9
 let moved = target - inhibit - lag
 echo "wake: release at $&moved"
