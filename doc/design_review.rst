@@ -292,6 +292,13 @@ says extracted.
        differential was 57.9 mV, and SAE fired 1.06 to 1.12 ns after CLK in
        every sample. The spread therefore comes from the
        cells and from the wordline of each row, not from the sense timing.
+       A rerun of the nominal run and two samples by hand, on a copy of
+       commit 5f92f8d (with device bypass) whose read bench also saved WL0
+       and WL15, showed a runt read wordline at sf_cold: a
+       peak of 1.03 to 1.09 V against 1.62 V, about 0.13 ns wide at half
+       supply, and in sample 2 a WL0 peak of 0.92 V with a third of the
+       nominal differential. The short read pulse of R6 leaves the
+       differential steep in the wordline driver's mismatch.
      - None built. The least figure is 8.4 offset sigmas (6.31 mV at
        sf_cold), and no read of that run failed, but 20 samples of two rows
        do not measure the tail of a macro's 256 cells.
