@@ -62,9 +62,9 @@ says extracted.
        pulse. The sequencer part of the fix is not built.
      - The function bench raises SLEEP 0.5 ns into a read and 0.9 ns into a
        write. make sleep-phase sweeps SLEEP over reads and writes at six
-       phases; it is built and ran one write phase, and its full run is not
-       made.
-     - pending (sweep run, sequencer)
+       phases; no phase lost a bit, and every interrupted write completed
+       (doc/sleep_phase.rst).
+     - done (sweep), pending (sequencer)
    * - DR6
      - high
      - Q could already show the retained word, and one release phase hid up to

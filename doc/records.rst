@@ -41,7 +41,9 @@ in the README, except where a run is named.
        (SLEEP_PARTS)
      - sleep_phase.rst
      - about 150 min; the read sweep took 77 min, 27 min of wall time on
-       three cores beside the write sweep and two other runs (commit d3b89d0)
+       three cores beside the write sweep and two other runs (commit
+       d3b89d0), and the write sweep 107 min, 18 min of wall time on six cores, one
+       phase each (commit b10eace)
    * - ``make flip-rerun``
      - wake at sf_cold without the solver guide, every cell's state compared
        across both sleeps, with the bench's settings (FLIP_MODE=0), a 0.1 ns

@@ -52,6 +52,36 @@ as the virtual ground rises.
      - 6
      - 0
      - 
+   * - write
+     - sf_cold
+     - 0.2
+     - 0
+     - completed
+   * - write
+     - sf_cold
+     - 0.5
+     - 0
+     - completed
+   * - write
+     - sf_cold
+     - 0.9
+     - 0
+     - completed
+   * - write
+     - sf_cold
+     - 2
+     - 0
+     - completed
+   * - write
+     - sf_cold
+     - 4
+     - 0
+     - completed
+   * - write
+     - sf_cold
+     - 6
+     - 0
+     - completed
 
 Results
 -------
@@ -71,14 +101,44 @@ Results
    * - sleep_read
      - fs_hot phase_count=2.0 phase_first=4.0
      - phase4_sleep_vvss_mv_per_ms 3.55e-05, phase4_sleep_vddp_mv_per_ms 0.001058, wrong_bits_4 0, phase6_sleep_vvss_mv_per_ms 0.0003611, phase6_sleep_vddp_mv_per_ms 0.0009843, wrong_bits_6 0, wrong_bits 0
+   * - sleep_write
+     - sf_cold phase_count=1.0 phase_first=0.0
+     - phase0p2_sleep_vvss_mv_per_ms 2.029, phase0p2_sleep_vddp_mv_per_ms 0.04087, write_completed_0p2 1, wrong_bits_0p2 0, wrong_bits 0
+   * - sleep_write
+     - sf_cold phase_count=1.0 phase_first=1.0
+     - phase0p5_sleep_vvss_mv_per_ms 2.034, phase0p5_sleep_vddp_mv_per_ms 0.04093, write_completed_0p5 1, wrong_bits_0p5 0, wrong_bits 0
+   * - sleep_write
+     - sf_cold phase_count=1.0 phase_first=2.0
+     - phase0p9_sleep_vvss_mv_per_ms 2.034, phase0p9_sleep_vddp_mv_per_ms 0.04093, write_completed_0p9 1, wrong_bits_0p9 0, wrong_bits 0
+   * - sleep_write
+     - sf_cold phase_count=1.0 phase_first=3.0
+     - phase2_sleep_vvss_mv_per_ms 2.032, phase2_sleep_vddp_mv_per_ms 0.04091, write_completed_2 1, wrong_bits_2 0, wrong_bits 0
+   * - sleep_write
+     - sf_cold phase_count=1.0 phase_first=4.0
+     - phase4_sleep_vvss_mv_per_ms 2.026, phase4_sleep_vddp_mv_per_ms 0.04081, write_completed_4 1, wrong_bits_4 0, wrong_bits 0
+   * - sleep_write
+     - sf_cold phase_count=1.0 phase_first=5.0
+     - phase6_sleep_vvss_mv_per_ms 2.036, phase6_sleep_vddp_mv_per_ms 0.04097, write_completed_6 1, wrong_bits_6 0, wrong_bits 0
 
 Run
 ---
 
-Made at commit d3b89d0 by ``make sleep-phase``, which ran:
+Made at commit b10eace by ``make sleep-phase``, which ran:
 
 * ``signoff sim corners/records.toml sleep_read --corner fs_hot --at phase_first=0 --at phase_count=2 --out build/signoff/records.sleep_read_0``
 * ``signoff sim corners/records.toml sleep_read --corner fs_hot --at phase_first=2 --at phase_count=2 --out build/signoff/records.sleep_read_2``
 * ``signoff sim corners/records.toml sleep_read --corner fs_hot --at phase_first=4 --at phase_count=2 --out build/signoff/records.sleep_read_4``
+* ``signoff sim corners/records.toml sleep_write --corner sf_cold --at phase_first=0 --at phase_count=1 --out build/signoff/records.sleep_write_0``
+* ``signoff sim corners/records.toml sleep_write --corner sf_cold --at phase_first=1 --at phase_count=1 --out build/signoff/records.sleep_write_1``
+* ``signoff sim corners/records.toml sleep_write --corner sf_cold --at phase_first=2 --at phase_count=1 --out build/signoff/records.sleep_write_2``
+* ``signoff sim corners/records.toml sleep_write --corner sf_cold --at phase_first=3 --at phase_count=1 --out build/signoff/records.sleep_write_3``
+* ``signoff sim corners/records.toml sleep_write --corner sf_cold --at phase_first=4 --at phase_count=1 --out build/signoff/records.sleep_write_4``
+* ``signoff sim corners/records.toml sleep_write --corner sf_cold --at phase_first=5 --at phase_count=1 --out build/signoff/records.sleep_write_5``
 
 Every figure is from the schematic (the configured netlists).
+
+The read parts ran at commit d3b89d0 through ``make sleep-phase``. That run's
+write parts were stopped to leave the cores to CI, and the six write commands
+above were then started by hand at commit b10eace, one phase each. The sleep
+benches, their stimulus, the harness and the cells are the same at both
+commits.

@@ -142,7 +142,7 @@ Some checks take too long for CI. Each is a make target that reruns its simulati
 | `make crossings` | each block's shortest bench at ss 1.98 V -40 C, ff 1.62 V 85 C, ss with low R and C, ff with high R and C; the wake bench also at ss and sf, 1.62 V, 85 C | run at commit f48c392, `doc/crossings.rst`: every row met; the longest wake is 44.2 ns and the latest inhibit end 33.3 ns, both at ss_hot |
 | `make read-mismatch` | the read bench with 20 samples and the offset with 40 at sf_cold | run at commit f48c392, `doc/read_mismatch.rst`: least dv_sae 52.9 mV, longest access 1.71 ns, offset sigma 6.31 mV |
 | `make wake-phase` | the wake bench with the release in 1 ns steps over a period at fs_hot, in three parts side by side | run at commit 36c316f, `doc/wake_phase.rst`: the longest wake, 40.09 ns, came where the inhibit ended 0.13 ns after an edge, so CI now times that phase |
-| `make sleep-phase` | SLEEP at six phases of a read (fs_hot) and of a write (sf_cold), every word read back, in three parts each | run at commit d3b89d0: the read sweep at all six phases with no wrong bit (`doc/sleep_phase.rst`); the write sweep stopped after three of its six phases, each write completed with no wrong bit; pending |
+| `make sleep-phase` | SLEEP at six phases of a read (fs_hot) and of a write (sf_cold), every word read back, in three parts each | run at commits d3b89d0 (read) and b10eace (write), `doc/sleep_phase.rst`: no wrong bit at any of the twelve phases, and every interrupted write completed |
 | `make flip-rerun` | the wake bench at sf_cold without the solver guide, with its own settings (FLIP_MODE=0), a 0.1 ns step limit (1) or reltol 1e-4 (2), every cell compared across both sleeps | run at commit 90d3de1 in all three modes: no cell changed state (see `doc/failures.rst`, which also gives a run without device bypass that lost 160 cells) |
 
 ## Using it
