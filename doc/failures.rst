@@ -331,3 +331,26 @@ bench now starts with four idle cycles, so the first access comes 30 ns after
 the inhibit lifts. The flip reruns (commit 90d3de1) and the wake-phase record
 (36c316f) ran with bypass and one idle cycle, and the sleep-phase record
 (d3b89d0) without bypass and with four.
+
+Wake bench timed a release that was not the worst
+-------------------------------------------------
+
+The wake bench released SLEEP so that the inhibit ended 1 ns after a rising
+edge, taken as the worst phase. ``make wake-phase`` at commit 36c316f found
+the longest wake at fs_hot, 40.09 ns, where the inhibit ended 0.13 ns after
+the edge, 1.0 ns longer than where it ended 1.2 ns after, because the wake
+time falls by 1 ns for each nanosecond that the inhibit ends later after the
+edge that it misses. The bench now targets 0.15 ns after the edge and fails
+if that edge still starts an access. In the clean-clone run of 6e464bb the
+inhibit ended 0.11 to 0.34 ns after the edge at the five corners.
+
+Read differential spread under mismatch
+---------------------------------------
+
+With mismatch at sf_cold the bitline differential at SAE fell to a third of
+its nominal value in some rows, because the read wordline is a runt pulse
+(about 1.05 V of 1.62 V and 0.13 ns wide at half supply) since the read kill
+moved to the dummy enable, and its height follows the mismatch of each row's
+driver. The least figure, 52.9 mV, is still 8.4 offset sigmas, and no read
+failed, but no fix is built: a longer or stronger read pulse costs supply
+current, which is already over its margin. See the design review, R15.
