@@ -3,7 +3,6 @@ import os
 import pathlib
 import sys
 
-
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import variants  # noqa: E402
 import waves  # noqa: E402
