@@ -27,13 +27,14 @@ module sequencer #(
 
     logic                  draining;
     logic                  waking;
+    logic                  q_enable;
     logic [COUNT_BITS-1:0] count;
 
     // sleep and wake sequence
-    // ready and SLEEP are flops of their own, so neither can glitch. Reset
-    // leaves the macro asleep, so the first ready always follows a full wake
-    // count, whatever state the macro powered up in. A request withdrawn
-    // while CE drains returns to ready without a sleep.
+    // ready, SLEEP and the Q enable are flops of their own, so none can
+    // glitch. Reset leaves the macro asleep, so the first ready always follows
+    // a full wake count, whatever state the macro powered up in. A request
+    // withdrawn while CE drains returns to ready without a sleep.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             ready     <= 1'b0;
@@ -41,6 +42,7 @@ module sequencer #(
             mem_sleep <= 1'b1;
             waking    <= 1'b0;
             count     <= '0;
+            q_enable  <= 1'b0;
         end else if (ready) begin
             if (sleep_req) begin
                 ready    <= 1'b0;
@@ -50,6 +52,7 @@ module sequencer #(
             draining  <= 1'b0;
             mem_sleep <= sleep_req;
             ready     <= !sleep_req;
+            q_enable  <= !sleep_req;
         end else if (mem_sleep) begin
             if (!sleep_req) begin
                 mem_sleep <= 1'b0;
@@ -58,8 +61,9 @@ module sequencer #(
             end
         end else if (waking) begin
             if (count == COUNT_BITS'(WAKE_CYCLES - 1)) begin
-                waking <= 1'b0;
-                ready  <= 1'b1;
+                waking   <= 1'b0;
+                ready    <= 1'b1;
+                q_enable <= 1'b1;
             end else begin
                 count <= count + 1'b1;
             end
@@ -75,7 +79,9 @@ module sequencer #(
     assign mem_d  = host_d;
 
     // output isolation
-    // Q floats while VDDP is off, so the gates hold the host side low.
-    assign host_q = mem_q & {16{ready}};
+    // Q floats while VDDP is off, so the gates hold the host side low. They
+    // stay open through the drain cycle, because a read taken at the edge where
+    // ready falls returns its word in that cycle, and close as SLEEP rises.
+    assign host_q = mem_q & {16{q_enable}};
 
 endmodule
