@@ -1,0 +1,277 @@
+// bigkeep16 timed model
+
+`timescale 1ns / 1ps
+
+module bigkeep16 (
+    input  logic        CLK,
+    input  logic        CE,
+    input  logic        WE,
+    input  logic        SLEEP,
+    input  logic [3:0]  A,
+    input  logic [15:0] D,
+    output logic [15:0] Q
+);
+
+    // block figures
+    // The defaults are the typical corner. A characterisation run replaces
+    // them through +bigkeep16_params=FILE, one "name value" line a figure.
+    real vdd_v              = 1.8;
+    real temp_c             = 25.0;
+    real t_wordline_ns      = 0.55;
+    real t_wordline_off_ns  = 0.75;
+    real wordline_peak_v    = 1.2;
+    real t_isolate_ns       = 0.85;
+    real t_sense_ns         = 0.95;
+    real i_cell_ua          = 45.0;
+    real c_bitline_ff       = 28.0;
+    real amp_delay_ns       = 0.12;
+    real amp_tau_ns         = 0.05;
+    real amp_dv_ref_mv      = 100.0;
+    real t_output_ns        = 0.15;
+    real offset_sigma_mv    = 6.7;
+    real offset_sigmas      = 6.0;
+    real t_inhibit_ns       = 21.7;
+    real t_entry_ns         = 12.0;
+    real setup_ce_ns        = 0.5;
+    real hold_ce_ns         = -0.1;
+    real setup_we_ns        = 0.5;
+    real hold_we_ns         = -0.1;
+    real setup_a_ns         = 0.5;
+    real hold_a_ns          = -0.1;
+    real setup_d_ns         = 0.5;
+    real hold_d_ns          = -0.1;
+    real i_idle_ua          = 20.0;
+    real e_read_pj          = 2.6;
+    real e_write_pj         = 2.6;
+    real i_sleep_ua         = 0.05;
+    real sleep_doubling_c   = 10.0;
+
+    // load the corner's figures
+    initial begin : load
+        reg [8*256-1:0] path;
+        reg [8*64-1:0]  name;
+        real            value;
+        integer         file;
+        integer         count;
+
+        if ($value$plusargs("bigkeep16_params=%s", path)) begin
+            file = $fopen(path, "r");
+            if (file == 0) $fatal(1, "bigkeep16: cannot open %0s", path);
+            while (!$feof(file)) begin
+                count = $fscanf(file, "%s %f\n", name, value);
+                if (count == 2) set_figure(name, value);
+                else if (count > 0) $fatal(1, "bigkeep16: unreadable line in %0s", path);
+            end
+            $fclose(file);
+        end
+    end
+
+    task automatic set_figure(input reg [8*64-1:0] name, input real value);
+        case (name)
+            "vdd_v":             vdd_v = value;
+            "temp_c":            temp_c = value;
+            "t_wordline_ns":     t_wordline_ns = value;
+            "t_wordline_off_ns": t_wordline_off_ns = value;
+            "wordline_peak_v":   wordline_peak_v = value;
+            "t_isolate_ns":      t_isolate_ns = value;
+            "t_sense_ns":        t_sense_ns = value;
+            "i_cell_ua":         i_cell_ua = value;
+            "c_bitline_ff":      c_bitline_ff = value;
+            "amp_delay_ns":      amp_delay_ns = value;
+            "amp_tau_ns":        amp_tau_ns = value;
+            "amp_dv_ref_mv":     amp_dv_ref_mv = value;
+            "t_output_ns":       t_output_ns = value;
+            "offset_sigma_mv":   offset_sigma_mv = value;
+            "offset_sigmas":     offset_sigmas = value;
+            "t_inhibit_ns":      t_inhibit_ns = value;
+            "t_entry_ns":        t_entry_ns = value;
+            "setup_ce_ns":       setup_ce_ns = value;
+            "hold_ce_ns":        hold_ce_ns = value;
+            "setup_we_ns":       setup_we_ns = value;
+            "hold_we_ns":        hold_we_ns = value;
+            "setup_a_ns":        setup_a_ns = value;
+            "hold_a_ns":         hold_a_ns = value;
+            "setup_d_ns":        setup_d_ns = value;
+            "hold_d_ns":         hold_d_ns = value;
+            "i_idle_ua":         i_idle_ua = value;
+            "e_read_pj":         e_read_pj = value;
+            "e_write_pj":        e_write_pj = value;
+            "i_sleep_ua":        i_sleep_ua = value;
+            "sleep_doubling_c":  sleep_doubling_c = value;
+            "bitline_slope_v_per_ns", "t_access_transistor_ns", "t_wake_transistor_ns": ;
+            default:             $fatal(1, "bigkeep16: unknown figure %0s", name);
+        endcase
+    endtask
+
+    // read path
+    // The cell discharges its bitline while the wordline is above half the
+    // supply and before isolation, so that window sets the differential. The
+    // latch then regenerates from it with one time constant.
+    function automatic real bitline_slope_v_per_ns();
+        return i_cell_ua / c_bitline_ff;
+    endfunction
+
+    function automatic real differential_mv();
+        real window;
+        window = ((t_wordline_off_ns < t_isolate_ns) ? t_wordline_off_ns : t_isolate_ns) - t_wordline_ns;
+        return (window > 0.0) ? 1000.0 * bitline_slope_v_per_ns() * window : 0.0;
+    endfunction
+
+    function automatic real offset_margin_mv();
+        return offset_sigmas * offset_sigma_mv;
+    endfunction
+
+    // A differential under the margin gives X, so its delay is that of the margin.
+    function automatic real access_ns();
+        real differential;
+        differential = differential_mv();
+        if (differential < offset_margin_mv()) differential = offset_margin_mv();
+        return t_sense_ns + amp_delay_ns + amp_tau_ns * $ln(amp_dv_ref_mv / differential) + t_output_ns;
+    endfunction
+
+    // currents
+    function automatic real sleep_ua(input real temperature_c);
+        return i_sleep_ua * 2.0 ** ((temperature_c - temp_c) / sleep_doubling_c);
+    endfunction
+
+    function automatic real supply_ua(input real reads_per_ns, input real writes_per_ns);
+        return i_idle_ua + 1000.0 * (e_read_pj * reads_per_ns + e_write_pj * writes_per_ns) / vdd_v;
+    endfunction
+
+    // input history
+    // Each input keeps the time of its last two changes and its value before
+    // the last one, so a latch that closes before a change at the edge
+    // (negative hold) takes the value before it.
+    real         ce_changed = -1.0e9, ce_changed_before = -1.0e9;
+    real         we_changed = -1.0e9, we_changed_before = -1.0e9;
+    real         a_changed = -1.0e9, a_changed_before = -1.0e9;
+    real         d_changed = -1.0e9, d_changed_before = -1.0e9;
+    logic        ce_last = 1'bx, ce_before = 1'bx;
+    logic        we_last = 1'bx, we_before = 1'bx;
+    logic [3:0]  a_last = 'x, a_before = 'x;
+    logic [15:0] d_last = 'x, d_before = 'x;
+
+    always @(CE) begin
+        ce_changed_before = ce_changed;
+        ce_changed = $realtime;
+        ce_before = ce_last;
+        ce_last = CE;
+    end
+
+    always @(WE) begin
+        we_changed_before = we_changed;
+        we_changed = $realtime;
+        we_before = we_last;
+        we_last = WE;
+    end
+
+    always @(A) begin
+        a_changed_before = a_changed;
+        a_changed = $realtime;
+        a_before = a_last;
+        a_last = A;
+    end
+
+    always @(D) begin
+        d_changed_before = d_changed;
+        d_changed = $realtime;
+        d_before = d_last;
+        d_last = D;
+    end
+
+    // Returns {violation, value} for an input whose stable window is
+    // [edge - setup, edge + hold].
+    function automatic logic [16:0] capture(
+        input logic [15:0] now_value, before_value,
+        input real changed, changed_before, setup, hold, edge_time
+    );
+        if (changed > edge_time + hold)
+            return {changed_before > edge_time - setup, before_value};
+        return {changed > edge_time - setup, now_value};
+    endfunction
+
+    // sleep state
+    logic [15:0] memory [0:15];
+    real         sleep_fell = -1.0e9;
+    real         charge_pc = 0.0;
+    real         charge_at = 0.0;
+    logic        asleep = 1'b0;
+
+    initial begin
+        for (int word = 0; word < 16; word++) memory[word] = 'x;
+        Q = '0;
+    end
+
+    // Adds the static current since the last event to the supply charge.
+    task automatic account(input real extra_pc);
+        real now;
+        now = $realtime;
+        charge_pc = charge_pc + (asleep ? sleep_ua(temp_c) : i_idle_ua) * (now - charge_at) * 1.0e-3 + extra_pc;
+        charge_at = now;
+    endtask
+
+    always @(posedge SLEEP) begin
+        account(0.0);
+        asleep = 1'b1;
+        #(t_entry_ns);
+        if (SLEEP) Q = '0;
+    end
+
+    always @(negedge SLEEP) begin
+        account(0.0);
+        asleep = 1'b0;
+        sleep_fell = $realtime;
+    end
+
+    // The inhibit blocks CE at its latch input, so an edge takes an access
+    // only once the inhibit has ended a CE set-up time before it.
+    function automatic logic inhibited(input real edge_time);
+        return SLEEP === 1'b1 || SLEEP === 1'bx || edge_time < sleep_fell + t_inhibit_ns + setup_ce_ns;
+    endfunction
+
+    // accesses
+    always @(posedge CLK) begin : access
+        real         edge_time;
+        logic [16:0] ce_taken, we_taken, a_taken, d_taken;
+        logic        ce, we, violation;
+        logic [3:0]  address;
+        logic [15:0] data;
+
+        edge_time = $realtime;
+        ce_taken = capture({15'b0, CE}, {15'b0, ce_before}, ce_changed, ce_changed_before, setup_ce_ns, hold_ce_ns, edge_time);
+        we_taken = capture({15'b0, WE}, {15'b0, we_before}, we_changed, we_changed_before, setup_we_ns, hold_we_ns, edge_time);
+        a_taken = capture({12'b0, A}, {12'b0, a_before}, a_changed, a_changed_before, setup_a_ns, hold_a_ns, edge_time);
+        d_taken = capture(D, d_before, d_changed, d_changed_before, setup_d_ns, hold_d_ns, edge_time);
+
+        ce = ce_taken[16] ? 1'bx : ce_taken[0];
+        we = we_taken[16] ? 1'bx : we_taken[0];
+        address = a_taken[16] ? 4'bx : a_taken[3:0];
+        data = d_taken[16] ? 16'bx : d_taken[15:0];
+        violation = ce_taken[16] | we_taken[16] | a_taken[16] | d_taken[16];
+        if (violation)
+            $display("%t bigkeep16: set-up or hold violated at this edge", $realtime);
+
+        if (ce !== 1'b0) begin
+            if (inhibited(edge_time)) begin
+                // dropped: an early read returns X, an early write is lost
+                if (we !== 1'b1) Q <= #(access_ns()) 'x;
+            end else if (we === 1'b0) begin
+                account(e_read_pj / vdd_v);
+                if (ce !== 1'b1 || $isunknown(address) || differential_mv() < offset_margin_mv())
+                    Q <= #(access_ns()) 'x;
+                else
+                    Q <= #(access_ns()) memory[address];
+            end else begin
+                account(e_write_pj / vdd_v);
+                if (we !== 1'b1 || ce !== 1'b1)
+                    Q <= #(access_ns()) 'x;
+                if ($isunknown(address)) begin
+                    for (int word = 0; word < 16; word++) memory[word] = 'x;
+                end else begin
+                    memory[address] = (we === 1'b1 && ce === 1'b1) ? data : 'x;
+                end
+            end
+        end
+    end
+
+endmodule
