@@ -235,6 +235,18 @@ SAE, 65 fF for the wordline enable, 58 fF for ISO, 53 fF for a wordline, 52 fF
 for PRE_N and 16 fF for each of the 32 amplifier nodes, so 14 uA (5 %) needs
 several of them resized together, each with its timing rerun.
 
+The third attempt took the two loads of the timing block that carry no signal
+of their own. In a scratch copy of b1bf207, `signoff sim signoff/bigkeep16.toml
+supply --corner tt` printed 277.9 uA with the six 10 fF capacitors of the
+write-end chain removed, which bounds what a write end timed without switched
+charge can save. With the gate loads of the dummy enable removed, 72 bits read
+wrong, because the dummy path then no longer tracks a real wordline. Neither
+load can go further, and the remaining nets of the count above already time
+an access, so 270 uA needs a change of architecture, such as a lower-swing
+write or fewer bitline pairs switched in each access. The macro keeps its
+design, and supply_current_margin stays pending as unmet after three
+attempts, at 284.0 uA.
+
 Wake bench slowed by the 3-sigma cell
 -------------------------------------
 
@@ -314,6 +326,27 @@ next note), took 28.4 minutes and 165.5 CPU-minutes, against 44.5 and 232
 before. That meets the wall-time budget and the 180 CPU-minutes of CI, but
 not the 140 CPU-minutes, so the budget stays pending. The wake and function
 benches still take 92 of them.
+
+The third attempt went after the wake bench at ss_cold, which took 16
+CPU-minutes against 8 at the other corners. Its transient took 484 s, as
+elsewhere, and the rest was the operating point: 62 s of plain Newton steps,
+then 482 s of gmin stepping with the sparse solver, against 8 s for an
+operating point without the initial conditions. The bench started every cell
+with only q set low. With qb set high too, the operating point of that deck
+took 119 s in a copy run alone, and `signoff sim signoff/bigkeep16.toml wake
+--corner ss_cold` then took 560 s in all instead of 964 s, with the same wake
+time (39.33 ns) and settle slopes. Neither skipping the plain Newton steps
+(noopiter) nor KLU shortened it further. The same change made the operating
+point of the input-timing slice slower, so that bench keeps its one-sided
+initial conditions.
+
+The sleeps with the clock stopped now let the solver take steps of up to
+400 ns instead of 50 ns. Run alone at tt from the decks of the 6e464bb run,
+the function bench fell from 457 to 425 s of transient (7411 to 6030 points)
+and the wake bench from 408 to 376 s (4224 to 3483 points), with the same
+wrong-bit count, wake time (32.93 ns) and settle slopes within 1 %. The
+points saved lie in the sleeps, which cost about a quarter of an access-cycle
+point each, so the time fell less than the count.
 
 Device bypass changed a marginal start
 --------------------------------------
