@@ -11,6 +11,7 @@ module sequencer_tb;
     localparam int SEED = 16;
     localparam int RANDOM_STEPS = 400;
     localparam int MESSAGE_LIMIT = 30;
+    localparam int ACCESS_LIMIT = 100;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b1;
@@ -150,11 +151,18 @@ module sequencer_tb;
 
     // hold one access until an edge takes it
     task automatic access(input logic write, input logic [3:0] address, input logic [15:0] data);
+        int waited;
         host_ce = 1'b1;
         host_we = write;
         host_a = address;
         host_d = data;
-        do step(); while (!taken);
+        waited = 0;
+        do begin
+            step();
+            waited++;
+        end while (!taken && waited < ACCESS_LIMIT);
+        if (!taken)
+            fail($sformatf("access to word %0d not taken within %0d edges", address, ACCESS_LIMIT));
         host_ce = 1'b0;
         host_we = $random(seed);
         host_a = $random(seed);
@@ -191,7 +199,7 @@ module sequencer_tb;
                            cycles, capture_ok ? "correct" : "wrong"));
     endtask
 
-    // wait until SLEEP has risen, within a few edges
+    // check that SLEEP is high
     task automatic expect_sleep();
         checks++;
         if (mem_sleep !== 1'b1)
