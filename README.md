@@ -145,9 +145,37 @@ Some checks take too long for CI. Each is a make target that reruns its simulati
 | `make sleep-phase` | SLEEP at six phases of a read (fs_hot) and of a write (sf_cold), every word read back, in three parts each | run at commits d3b89d0 (read) and b10eace (write), `doc/sleep_phase.rst`: no wrong bit at any of the twelve phases, and every interrupted write completed |
 | `make flip-rerun` | the wake bench at sf_cold without the solver guide, with its own settings (FLIP_MODE=0), a 0.1 ns step limit (1) or reltol 1e-4 (2), every cell compared across both sleeps | run at commit 90d3de1 in all three modes: no cell changed state (see `doc/failures.rst`, which also gives a run without device bypass that lost 160 cells) |
 
+## Sleep sequencer
+
+The sequencer (`rtl/sequencer.sv`) sits between the host and the macro. It gates CE with ready, passes WE, A and D straight through, and isolates Q with AND gates. Reset leaves the macro asleep with ready low.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk, rst_n | input | Host clock, 100 MHz, and reset (asynchronous, active low) |
+| sleep_req | input | 1 asks for retention sleep, 0 asks for wake |
+| host_ce, host_we, host_a, host_d | input | Host access, taken at a rising edge where ready is high |
+| host_q | output | Read data, 0 while the macro is asleep or waking |
+| ready | output | 1 while the host may access the macro |
+| mem_ce, mem_we, mem_a, mem_d, mem_sleep | output | Macro CE, WE, A, D and SLEEP |
+| mem_q | input | Macro Q |
+
+On a sleep request, ready falls at the next edge and CE stays low for the edge at which SLEEP rises. A request withdrawn in that drain cycle returns to ready without a sleep. A read taken at the edge where ready falls still returns its word, because the Q gates close only as SLEEP rises. When the request falls, SLEEP falls at the next edge and ready rises WAKE_CYCLES (3) edges later, so the earliest access reaches the macro 40 ns after SLEEP falls. That covers the latest end of the access inhibit over every corner and crossing (33.33 ns at ss, 1.62 V, 85 C) plus the CE set-up time.
+
+`make logic` runs the testbench `tb/sequencer_tb.sv` around the model and the reset test `tb/reset_tb.sv` in Icarus, through `tb/run_logic.py`. The testbench sets the model's t_inhibit_ns to 33.4 ns, drives the host from its own flops with a fixed seed, and keeps a scoreboard of the 16 words. It sends sleep requests in the cycle of a read, of a write and of an idle cycle and right after an access, withdraws them in the drain cycle and one to three cycles after SLEEP rose, holds a read from before ready, and mixes random traffic with sleeps. It fails a first read after a wake request that is wrong or later than ten cycles. The reset test fails on any X or Z output of the sequencer during and after reset.
+
+The figures below come from the RTL with the timed model (`model/bigkeep16.sv`, typical figures apart from t_inhibit_ns), run by `signoff sim signoff/bigkeep16.toml logic --corner tt`.
+
+| Figure | Limit | Result |
+|---|---|---|
+| Testbench, failed checks (logic.failures) | 0 | 0 |
+| Reset test, unknown output bits (logic.unknown_outputs) | 0 | 0 |
+| First read after a wake request (cycles) | at most 10 | 6 (3 for a request withdrawn in the drain cycle) |
+
+The planted fault `tests/faults/wake_count_short.patch` sets WAKE_CYCLES to 2, which covers the inhibit at tt but not at the worst crossing, and the testbench fails with it.
+
 ## Using it
 
-You need the SKY130 kit under `$PDK_ROOT`, ngspice, Magic, GNU make, Python 3 with numpy and pytest, KLayout's Python module for the layout picture, and the sign-off tool `signoff`, which this project does not contain and needs on the PATH. A sign-off run's last line is its verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failure is on the pending list in `signoff/pending`, which `signoff run` prints.
+You need the SKY130 kit under `$PDK_ROOT`, ngspice, Magic, Icarus Verilog (iverilog and vvp) for the sequencer, GNU make, Python 3 with numpy and pytest, KLayout's Python module for the layout picture, and the sign-off tool `signoff`, which this project does not contain and needs on the PATH. A sign-off run's last line is its verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failure is on the pending list in `signoff/pending`, which `signoff run` prints.
 
 To run the function bench at the typical corner on a fresh machine:
 
@@ -172,5 +200,7 @@ make check
 | benches/ | ngspice decks, one a bench, the stimulus generator, the post-run measures, the 3-sigma cell and its generator, and the record scripts |
 | signoff/ | The configurations of the macro and of the drawn column, the copies of the locked limits, and the pending list |
 | corners/ | The configurations of the records outside CI |
+| rtl/ | The sleep sequencer |
+| tb/ | The sequencer's testbench and reset test, and the script that runs them |
 | doc/ | Design review table, design failures, records, the layout picture |
 | tests/ | Tests of the measures and generators, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
