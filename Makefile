@@ -7,7 +7,7 @@ GENERATED := cells/column.sp cells/row_decoder.sp cells/bigkeep16.sp
 
 PYTHON_KLAYOUT ?= $(PYTHON_EXE)
 
-.PHONY: all netlists stimulus variants layout picture test signoff check function-tt clean
+.PHONY: all netlists stimulus variants layout picture plots test signoff check function-tt clean
 
 all: netlists stimulus variants layout
 
@@ -39,6 +39,12 @@ build/layout/column.gds: layout/column.tcl
 # picture of the column for the documents
 picture: build/layout/column.gds
 	$(PYTHON_KLAYOUT) layout/picture.py
+
+# datasheet plots from a sign-off run folder, named in PLOT_LABEL
+PLOT_RUN ?= build/signoff/bigkeep16/spec
+PLOT_LABEL ?= $(error name the run that made the figures in PLOT_LABEL)
+plots:
+	$(PYTHON) doc/plots.py $(PLOT_RUN) --label "$(PLOT_LABEL)"
 
 test: all
 	$(PYTHON) -m pytest -q tests
