@@ -1,7 +1,7 @@
 // bigkeep16 sleep sequencer
 
 module sequencer #(
-    // rising edges from the SLEEP fall to ready; see the datasheet, Wake
+    // rising edges from the SLEEP fall to ready; see the datasheet, Sleep sequencer
     parameter int WAKE_CYCLES = 3
 ) (
     input  logic        clk,
