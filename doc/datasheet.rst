@@ -1,0 +1,242 @@
+bigkeep16 datasheet
+===================
+
+bigkeep16 is a 16-word by 16-bit synchronous SRAM hard macro for SKY130 with a
+retention sleep mode. It holds per-lane equalizer coefficients and lane
+settings in an optical-link transceiver, where a lane may sit idle for long
+stretches. In sleep the periphery supply is cut and the array ground floats up
+to a clamped virtual ground, so every bit is kept at a fraction of a
+microampere. After wake, the first read is correct within ten clock cycles at
+100 MHz when you drive the macro through the sleep sequencer.
+
+The macro is built from the kit's 1.8 V devices. The array is 16 by 16 6T
+cells. Each column has a three-PMOS precharge and equalize, an NMOS write
+pair and a latch sense amplifier with PMOS bitline isolation. A static NAND
+decoder drives inverter wordline drivers, and an always-on clamp holds each
+wordline low in sleep. A dummy wordline times the sense amplifier. The
+always-on power block sequences the footer, the retention bias and the
+two-step header.
+
+Block diagram
+-------------
+
+::
+
+   VDD --+-- always-on: cell pull-ups, sleep delays, access inhibit, hold,
+         |              wordline clamps, VVSS bias
+         +-- small header --+
+         +-- main header ---+-- VDDP: latches, timing, decoder, drivers,
+                                      precharge, sense amplifiers, I/O
+
+   CLK --> clock buffer --> access phase --> dummy enable --> dummy wordline
+                                                 |                 |
+                         read wordline end <-----+     ISO, SAE <--+ inverter chain
+   A[3:0] --> address latch --> predecode --> 16 NAND3 --> 16 drivers --> WL[15:0]
+   D[15:0] --> data latch --> write gating --> write pair of each column
+   16 columns: 16 cells, precharge, write pair, sense amplifier --> output latch --> Q[15:0]
+   VVSS --> footer and diode clamp --> VSS, retention bias from VDD in sleep
+   SLEEP --> access inhibit at once --> entry delay --> footer and headers off, hold
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 60
+
+   * - Pin
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - Clock, 100 MHz. Every access starts at its rising edge.
+   * - CE
+     - input
+     - Access enable, taken at the rising edge.
+   * - WE
+     - input
+     - 1 writes D, 0 reads.
+   * - A[3:0]
+     - input
+     - Word address.
+   * - D[15:0]
+     - input
+     - Write data.
+   * - Q[15:0]
+     - output
+     - Read data, valid at most 6 ns after the rising edge of a read. Writes
+       and idle cycles leave Q unchanged. Q is low in sleep, and after wake
+       and power-up it stays low until the first read.
+   * - SLEEP
+     - input
+     - 1 enters retention sleep. It may change at any time against CLK.
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V, -40 to 85 C.
+
+Every input may change at the rising edge at the pins, because each input
+latch delays its data past the latch clock. The set-up and hold times are
+given under Input timing.
+
+Operation
+---------
+
+Read
+~~~~
+
+While CLK is low the bitlines are precharged and the input latches are
+transparent. At the rising edge the latches close, the precharge is released
+and the addressed wordline rises. The same edge starts a dummy decoder and
+driver, whose dummy wordline is loaded like a real one. An inverter chain from
+the far end of the dummy wordline ends the wordline pulse, isolates the
+bitlines from the amplifiers and then fires them. The output latch takes the
+amplifier's result only in a read, and Q changes once, from the previous read
+data to the new word. When CLK falls, the amplifiers are disabled and the
+precharge starts again.
+
+::
+
+   CLK   ____/‾‾‾‾‾‾‾‾‾‾\__________/‾‾‾‾‾‾‾‾‾‾\____
+   CE    ==X  1          X===========================
+   WE    ==X  0          X===========================
+   A     ==X  addr       X===========================
+   Q     ========== old ==X  mem[addr]  ==============
+             |<- access ->|
+
+Write
+~~~~~
+
+WE high at the rising edge writes D into the addressed word. The write pair
+pulls one bitline of each column low while the wordline is high, and the
+wordline is held for six more loaded stages than in a read before it ends.
+The amplifiers and the output latch stay idle, so Q keeps the last read data.
+A cycle with CE low does nothing and also leaves Q unchanged.
+
+Sleep entry
+~~~~~~~~~~~
+
+Lower CE for the rising edge before you raise SLEEP (the sequencer does
+this). SLEEP first raises the access inhibit, which blocks a new access at the
+CE latch, while an access that is already latched runs to its self-timed end.
+After an always-on entry delay the footer and both headers turn off, VDDP is
+pulled to VSS, the retention bias sets VVSS at the clamp's level within
+microseconds, and Q is cleared. The bitlines float, and each wordline is held
+low by its clamp. A running clock costs nothing in sleep, because no always-on
+gate is clocked.
+
+Wake
+~~~~
+
+Lower SLEEP. The footer pulls VVSS back to VSS, the small header turns on,
+and the main header follows after an always-on delay, which limits the inrush
+current. The access inhibit ends after a second always-on delay, 21.7 ns after
+SLEEP falls at tt and at most 33.3 ns in every corner and crossing run. The CE
+latch and the output latch are cleared while the inhibit holds, whatever level
+CLK has, so an access needs a clock low phase after the inhibit ends, and Q
+stays low until the first read. A read taken while the inhibit holds is
+dropped and leaves Q low, and a write is dropped.
+
+::
+
+   SLEEP  ‾‾‾‾‾\________________________________________________
+   inhibit ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________________________
+   VDDP   _______/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+   CLK    _/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_
+   Q      ____________________________________________X data ===
+                                 first edge after the ^ access
+
+Power-up
+~~~~~~~~
+
+You may ramp VDD from 0 V with SLEEP low or high. The always-on delays start
+the macro with the inhibit raised, so the first access after the inhibit ends
+is correct. With SLEEP high the periphery stays off and no wordline rises,
+even if accesses are issued during the ramp.
+
+Sleep sequencer
+---------------
+
+The sequencer (rtl/sequencer.sv) sits between your logic and the macro. It
+passes A, D and WE straight through, gates CE with ready, isolates Q with AND
+gates, and drives SLEEP, ready and the gates' enable from flops of their own.
+The enable is low in sleep and during the wake count, and stays high through
+the cycle in which CE drains, so a read taken at the edge where ready falls
+still returns its word.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 60
+
+   * - Port
+     - Direction
+     - Function
+   * - clk, rst_n
+     - input
+     - Clock of the macro, and an asynchronous reset (low) that leaves the
+       macro asleep.
+   * - sleep_req
+     - input
+     - 1 requests sleep, 0 requests wake.
+   * - host_ce, host_we, host_a, host_d
+     - input
+     - Access inputs from your logic.
+   * - host_q
+     - output
+     - Q of the macro, 0 from the edge where SLEEP rises until ready.
+   * - ready
+     - output
+     - 1 while accesses reach the macro.
+   * - mem_ce, mem_we, mem_a, mem_d, mem_sleep
+     - output
+     - To CE, WE, A, D and SLEEP of the macro.
+   * - mem_q
+     - input
+     - From Q of the macro.
+
+When sleep_req rises, ready falls at the next rising edge, so CE is low for
+the following edge, and SLEEP rises at that edge. If sleep_req falls again in
+that cycle, ready returns without a sleep. When sleep_req falls during sleep,
+SLEEP falls at the next rising edge and ready rises three rising edges later
+(WAKE_CYCLES = 3), so the first access reaches the macro at the fourth edge,
+40 ns after SLEEP fell. That edge must come after the latest end of the
+inhibit plus the CE set-up time, counted from the sequencer's own SLEEP edge:
+a clock-to-pin delay of at most 1 ns, the inhibit's latest end of 33.3 ns and
+a CE set-up of at most 1.1 ns give 35.4 ns, which the fourth edge covers and
+the third (30 ns) does not. In the sequencer's testbench around the model, the
+first read after a wake request returned its word six cycles after the
+request, against the ten that the specification allows.
+
+Using the model
+---------------
+
+model/bigkeep16.sv has the macro's pins and runs in any SystemVerilog
+simulator (it is checked with Icarus Verilog 13, ``iverilog -g2012``). Its
+access time is built from block figures: the wordline window sets the bitline
+differential from the cell current and the bitline load, the amplifier
+regenerates from it, and the output stage adds its delay. A read whose
+differential is below the stated offset margin (six offset sigmas) returns X.
+A read inside the wake window or while SLEEP is high returns X, and a write
+there is dropped. The wake window ends a CE set-up time after the inhibit
+ends. Set-up and hold of CE, WE, A and D are checked at every rising edge, and
+a violation makes that access X. The model also keeps the supply charge of
+its accesses and of its idle or sleep current.
+
+The built-in figures are the typical corner. To simulate another corner, pass
+the parameter file that the model bench writes at that corner::
+
+   vvp sim.vvp +bigkeep16_params=build/signoff/bigkeep16/spec/model/ss_cold/params.txt
+
+Each line of that file is a figure name and its value, and an unknown name
+stops the simulation.
+
+Layout
+------
+
+The column (sixteen cells, precharge, write pair and sense amplifier) is drawn
+in Magic from the kit's device generators. It measures 5.38 um by 37.32 um
+(200.75 um2), with a bit cell of 5.29 um by 1.60 um. The input pair of the
+amplifier is common-centroid, and the PMOS pair and the isolation pair are
+symmetric. The extraction gives 7.75 fF on BL and 7.87 fF on BLB.
+
+.. image:: column_layout.png
+   :alt: Layout of the drawn column
