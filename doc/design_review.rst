@@ -155,11 +155,20 @@ says extracted.
    * - R4
      - medium
      - A ready count of worst wake time plus one cycle can exceed ten cycles.
-     - The sequencer must derive its count from the end of the access
-       inhibit, and its bench must fail unless the host's first read is
-       correct within ten cycles of the wake request.
-     - Sequencer not built.
-     - pending
+     - The sequencer counts N = 3 rising edges from its own SLEEP fall to
+       ready, so the first access reaches the macro at the fourth edge, 40 ns
+       after SLEEP falls. The latest end of the inhibit over every corner and
+       crossing run is 33.3 ns (ss, 1.62 V, 85 C, commit f48c392). With at
+       most 1 ns from the sequencer's clock edge to the SLEEP pin and a CE
+       set-up of at most 1.1 ns (1.06 ns at ss_cold), the first edge that can
+       take an access comes 35.4 ns after the sequencer's edge, which the
+       fourth edge covers and the third (30 ns) does not. The model's wake
+       window ends a CE set-up time after the inhibit ends at that corner.
+     - The sequencer testbench in Icarus around the model, with the model's
+       inhibit set to 33.4 ns, fails unless every first read after a wake
+       request is correct within ten cycles (six measured). The planted fault
+       with a count of two is caught by it.
+     - done
    * - R5
      - medium
      - Releases just before and after an edge do not bound the wake time.
