@@ -7,7 +7,7 @@ GENERATED := cells/column.sp cells/row_decoder.sp cells/bigkeep16.sp
 
 PYTHON_KLAYOUT ?= $(PYTHON_EXE)
 
-.PHONY: all netlists stimulus variants layout picture test signoff check function-tt clean
+.PHONY: all netlists stimulus variants layout picture test signoff check function-tt flow clean
 
 all: netlists stimulus variants layout
 
@@ -55,6 +55,10 @@ check: test
 # function bench at the typical corner alone
 function-tt: all
 	signoff sim signoff/bigkeep16.toml function --corner tt
+
+# sequencer through the OpenROAD flow, alone
+flow:
+	$(PYTHON) flow/sequencer_flow.py
 
 clean:
 	rm -rf build
