@@ -130,6 +130,7 @@ def run_flow(work):
     for corner in variables["CORNERS"]:
         liberty = libraries[f"{corner.upper()}_LIB_FILES"]
         report = work / f"slack_{corner}.rpt"
+        report.unlink(missing_ok=True)
         print(f"flow: timing the final database at the {corner} corner", flush=True)
         environment = dict(os.environ, CORNER_LIBERTY=" ".join(liberty), RESULTS_DIR=results,
                            SEQUENCER_SDC=variables["SEQUENCER_SDC"][0], SLACK_REPORT=str(report))
