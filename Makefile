@@ -7,7 +7,7 @@ GENERATED := cells/column.sp cells/row_decoder.sp cells/bigkeep16.sp
 
 PYTHON_KLAYOUT ?= $(PYTHON_EXE)
 
-.PHONY: all netlists stimulus variants layout picture plots test signoff check function-tt logic clean
+.PHONY: all netlists stimulus variants layout picture plots test signoff check function-tt logic flow clean
 
 all: netlists stimulus variants layout
 
@@ -65,6 +65,10 @@ function-tt: all
 # sequencer testbench and reset test in Icarus
 logic:
 	$(PYTHON) tb/run_logic.py
+
+# sequencer through the OpenROAD flow, alone
+flow:
+	$(PYTHON) flow/sequencer_flow.py
 
 clean:
 	rm -rf build
