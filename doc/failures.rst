@@ -387,3 +387,14 @@ moved to the dummy enable, and its height follows the mismatch of each row's
 driver. The least figure, 52.9 mV, is still 8.4 offset sigmas, and no read
 failed, but no fix is built: a longer or stronger read pulse costs supply
 current, which is already over its margin. See the design review, R15.
+
+Sequencer closed Q on a read it had taken
+-----------------------------------------
+
+The first sequencer gated Q with ready. A read that the host issued in the
+cycle of its sleep request is taken at the edge where ready falls, and its word
+arrives in the drain cycle that follows, when the gates were already shut, so
+the host read 0. The sequencer testbench around the model caught it (27 failed
+checks, for example a read of word 5 that gave 0000 instead of f096). The Q
+gates now have an enable flop of their own, which stays high through the drain
+cycle and falls as SLEEP rises.
