@@ -175,7 +175,7 @@ The planted fault `tests/faults/wake_count_short.patch` sets WAKE_CYCLES to 2, w
 
 ## Using it
 
-You need the SKY130 kit under `$PDK_ROOT`, ngspice, Magic, Icarus Verilog (iverilog and vvp) for the sequencer, GNU make, Python 3 with numpy and pytest, KLayout's Python module for the layout picture, and the sign-off tool `signoff`, which this project does not contain and needs on the PATH. A sign-off run's last line is its verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failure is on the pending list in `signoff/pending`, which `signoff run` prints.
+You need the SKY130 kit under `$PDK_ROOT`, ngspice, Magic, Icarus Verilog (iverilog and vvp) for the sequencer and the model, OpenROAD-flow-scripts in `$FLOW_HOME` with OpenROAD, Yosys and KLayout for the sequencer's flow, GNU make, Python 3 with numpy, matplotlib and pytest, KLayout's Python module for the layout picture, and the sign-off tool `signoff`, which this project does not contain and needs on the PATH. A sign-off run's last line is its verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failure is on the pending list in `signoff/pending`, which `signoff run` prints.
 
 To run the function bench at the typical corner on a fresh machine:
 
@@ -202,5 +202,7 @@ make check
 | corners/ | The configurations of the records outside CI |
 | rtl/ | The sleep sequencer |
 | tb/ | The sequencer's testbench and reset test, and the script that runs them |
-| doc/ | Design review table, design failures, records, the layout picture |
+| model/ | The timed SystemVerilog model of the macro |
+| flow/ | The sequencer's OpenROAD configuration, constraints and flow script |
+| doc/ | Datasheet and its plot script, design review table, design failures, records, the layout picture and plots |
 | tests/ | Tests of the measures and generators, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
