@@ -176,6 +176,23 @@ class Sequence:
         ramp = f"pwl(0 0 {self.ramp_ns:.4f}n {{vdd}})"
         return [f"vsupply vdd_supply 0 {ramp}", f"vdrive vdrv 0 {ramp}"]
 
+    def events(self):
+        """Pin changes at the middle of each source edge, in time order, for a logic replay"""
+        found = [(0.0, "clk", 0), (0.0, "sleep", 0)]
+        pins = [("clk", self._clock()), ("sleep", self._sleep())]
+        pins += [("ce", self._input(lambda c: c[1])), ("we", self._input(lambda c: c[2]))]
+        pins += [(f"a{bit}", self._input(lambda c, b=bit: c[3] >> b & 1)) for bit in range(4)]
+        pins += [(f"d{bit}", self._input(lambda c, b=bit: c[4] >> b & 1)) for bit in range(BITS)]
+        for pin, points in pins:
+            if points is None or any(isinstance(time, str) for time, _ in points):
+                raise ValueError(f"{pin} has no fixed edges to replay")
+            if pin not in ("clk", "sleep"):
+                found.append((0.0, pin, points[0][1]))
+            for (start, old), (end, new) in zip(points, points[1:]):
+                if new != old:
+                    found.append(((start + end) / 2, pin, new))
+        return sorted(found, key=lambda event: event[0])
+
     def sources(self):
         lines = self._supplies()
         lines.append(self._pwl("clk", "clk_in", self._clock()))
@@ -421,6 +438,63 @@ def smoke_sequence():
     return sequence
 
 
+MODEL_SLEEP = 400.0  # ns of the model bench's sleep, past the settling of the always-on delays
+MODEL_INHIBIT = 22.0  # ns, a typical end of the access inhibit, for the stored stimulus only
+MODEL_TIMED_WORD = 0xAAAA  # word of the last row, read with every Q bit toggling
+MODEL_WAKE_WORD = 0x5555  # word of row 0, read after the wake
+MODEL_WAKE_READS = 3  # reads from the first one that the inhibit lets through
+
+
+def slice_sequence(sleep_ns=PROBE_SLEEP):
+    """Writes and a read on the slice rows, every input rising and falling in a low phase, then a sleep"""
+    sequence = Sequence()
+    sequence.start()
+    sequence.write(1, 0xFFFF)
+    sequence.mark("read", sequence.read(1))
+    sequence.write(0, 0x0000)
+    sequence.idle(1, check=False)
+
+    # sleep from a falling edge with the clock stopped
+    sequence.mark("entry", sequence.time - PERIOD / 2)
+    sequence.sleep(1, sequence.time - PERIOD / 2)
+    sequence.stop_clock(sleep_ns)
+    sequence.mark("release", sequence.time - PERIOD / 2)
+    sequence.sleep(0, sequence.time - PERIOD / 2)
+    sequence.stop_clock(WAKE_QUIET)
+    sequence.idle(1, check=False)
+    return sequence
+
+
+def model_sequence(inhibit_ns=MODEL_INHIBIT, sleep_ns=MODEL_SLEEP):
+    """Timed read, a short sleep, and reads from the release on until the retained word shows"""
+    sequence = Sequence()
+    sequence.start()
+    sequence.write(0, MODEL_WAKE_WORD)
+    sequence.write(WORDS - 1, MODEL_TIMED_WORD)
+    sequence.read(0, MODEL_WAKE_WORD)
+    sequence.mark("access", sequence.read(WORDS - 1, MODEL_TIMED_WORD))
+    sequence.idle(1, check=False)
+
+    # sleep from a falling edge with the clock stopped
+    sequence.mark("entry", sequence.time - PERIOD / 2)
+    sequence.sleep(1, sequence.time - PERIOD / 2)
+    sequence.stop_clock(sleep_ns)
+
+    # release so that the inhibit ends in the middle of a clock low phase
+    # The reads before that phase must make no access, and the next edge starts the first one.
+    first_edge = sequence.time
+    earliest = first_edge - PERIOD / 2
+    blocked = math.ceil((earliest + inhibit_ns - first_edge - 0.75 * PERIOD) / PERIOD)
+    release = first_edge + blocked * PERIOD + 0.75 * PERIOD - inhibit_ns
+    sequence.sleep(0, release)
+    sequence.mark("release", release)
+    sequence.mark("first_access", first_edge + (blocked + 1) * PERIOD)
+    for _ in range(blocked + 1 + MODEL_WAKE_READS):
+        sequence.read(0, MODEL_WAKE_WORD)
+    sequence.idle(1, check=False)
+    return sequence
+
+
 SEQUENCES = {
     "smoke": smoke_sequence,
     "read": read_sequence,
@@ -431,6 +505,8 @@ SEQUENCES = {
     "function": lambda: function_sequence(settle_ns=SETTLE),
     "sleep_read": lambda: interrupted_sequence("read"),
     "sleep_write": lambda: interrupted_sequence("write"),
+    "slice": slice_sequence,
+    "model": model_sequence,
 }
 
 
