@@ -1,0 +1,239 @@
+#!/usr/bin/env python3
+"""Model bench: block figures, timed model and transistor macro"""
+import concurrent.futures
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+import time
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import model_check  # noqa: E402
+import stimulus  # noqa: E402
+import waves  # noqa: E402
+
+SIMULATION_LIMIT_S = 1800
+AMP_WIDE_MV = 100
+AMP_NARROW_MV = 25
+KIT_CELLS = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_6", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_6", "sky130_fd_sc_hd__and2_1"]
+BLOCKS = ["column", "power", "timing", "row_decoder", "io"]
+SPICE_INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set ngbehavior=hsa"]
+ERROR_LINE = re.compile(r"^\s*(error|fatal)|simulation\(s\) aborted|timestep too small|singular matrix|non-existent node", re.IGNORECASE)
+
+
+class BenchError(Exception):
+    """A simulation that failed or a file that is missing"""
+
+
+def log(text):
+    print(f"model: {text}", flush=True)
+
+
+def environment():
+    """Corner and files that signoff hands to a command bench"""
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set")
+    corner = {name: os.environ[name] for name in names}
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not pathlib.Path(corner[name]).is_file():
+            raise BenchError(f"{name} names no file: {corner[name]}")
+    return corner
+
+
+def check_netlist(path):
+    """Every block the decks place must be in the netlist signoff wrote"""
+    text = pathlib.Path(path).read_text()
+    defined = set(re.findall(r"^\.subckt\s+(\S+)", text, re.MULTILINE | re.IGNORECASE))
+    missing = [cell for cell in BLOCKS + KIT_CELLS if cell not in defined]
+    if missing:
+        raise BenchError(f"the netlist lacks {', '.join(missing)}")
+    extracted = re.search(r"^\* column, extracted", text, re.MULTILINE) is not None
+    log(f"column netlist: {'extracted' if extracted else 'schematic'}")
+
+
+def top_netlist(run):
+    """The product macro top without its own include of the column schematic"""
+    lines = [line for line in (ROOT / "cells" / "bigkeep16.sp").read_text().splitlines() if not line.lower().startswith(".include")]
+    path = run / "bigkeep16_top.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def stored_state(run, vdd):
+    """Initial conditions of every cell (the checkerboard words) and of every output latch (low)"""
+    lines = ["* macro state at 0 s"]
+    for row in range(stimulus.WORDS):
+        word = stimulus.checkerboard(row)
+        for column in range(stimulus.BITS):
+            high = word >> column & 1
+            lines.append(f".ic v(xdut.xcolumn{column}.xcell{row}_q)={vdd * high:g} v(xdut.xcolumn{column}.xcell{row}_qb)={vdd * (1 - high):g}")
+    for bit in range(stimulus.BITS):
+        lines.append(f".ic v(xdut.xio{bit}.data)=0 v(xdut.xio{bit}.data_n)={vdd:g}")
+    path = run / "stored_state.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def write_stimulus(run, name, sequence, start=""):
+    lines = [f"* {name} stimulus", ""] + sequence.sources()
+    lines.append(f".tran 20p {sequence.end():.4f}n 0 {stimulus.MAX_STEP}n {start}".rstrip())
+    path = run / f"{name}_stimulus.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def write_deck(run, name, includes):
+    deck = run / f"{name}.sp"
+    deck.write_text("\n".join([f"bigkeep16 model bench, {name}"] + [f".include {path}" for path in includes] + [".end", ""]))
+    return deck
+
+
+def simulate(run, name, includes, raws):
+    """Run one deck in ngspice and return its raw files, or BenchError"""
+    deck = write_deck(run, name, includes)
+    for raw in raws:
+        (run / raw).unlink(missing_ok=True)
+    started = time.monotonic()
+    log(f"ngspice {deck.name}")
+    try:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=run, capture_output=True, text=True, timeout=SIMULATION_LIMIT_S)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise BenchError(f"{name}: ngspice did not finish: {error}") from error
+    output = result.stdout + result.stderr
+    (run / f"{name}.log").write_text(output)
+    errors = [line.strip() for line in output.splitlines() if ERROR_LINE.search(line)]
+    if result.returncode != 0 or errors:
+        for line in errors[:10]:
+            log(f"{name}: {line}")
+        raise BenchError(f"{name}: ngspice failed with exit code {result.returncode}, see {name}.log")
+    missing = [raw for raw in raws if not (run / raw).is_file()]
+    if missing:
+        raise BenchError(f"{name}: ngspice wrote no {', '.join(missing)}")
+    log(f"{name} done in {time.monotonic() - started:.0f} s")
+    return [waves.read_raw(run / raw) for raw in raws]
+
+
+def characterise(corner, run, vdd):
+    """Block figures from the slice, cell and amplifier decks, run side by side"""
+    header, netlist = corner["SIGNOFF_HEADER"], corner["SIGNOFF_NETLIST"]
+    benches = ROOT / "benches"
+    slice_sequence = stimulus.slice_sequence()
+    jobs = {
+        "slice": ([header, netlist, ROOT / "build" / "variants" / "missing_columns.sp", benches / "model_slice.sp", write_stimulus(run, "slice", slice_sequence)], ["slice.raw"]),
+        "cell": ([header, netlist, benches / "model_cell.sp"], ["cell_dc.raw", "cell_slope.raw"]),
+        "amp": ([header, netlist, benches / "model_amp.sp"], ["amp.raw"]),
+    }
+    if not (ROOT / "build" / "variants" / "missing_columns.sp").is_file():
+        raise BenchError("build/variants/missing_columns.sp is missing; run make all")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = {name: pool.submit(simulate, run, name, includes, raws) for name, (includes, raws) in jobs.items()}
+        results = {name: future.result() for name, future in futures.items()}
+
+    # measure the blocks
+    figures = {"vdd_v": vdd, "temp_c": float(corner["SIGNOFF_TEMP"])}
+    (slice_data,) = results["slice"]
+    marks = {name: value * 1e-9 for name, value in slice_sequence.marks.items()}
+    figures.update(model_check.read_path(slice_data, marks["read"], vdd))
+    figures.update(model_check.sleep_path(slice_data, marks["entry"], marks["release"], vdd))
+    for name in model_check.INPUT_LATCHES:
+        figures.update(model_check.latch_timing(slice_data, name, vdd, marks["entry"]))
+    dc, slope = results["cell"]
+    figures["i_cell_ua"] = model_check.cell_current(dc, vdd)
+    figures["bitline_slope_v_per_ns"] = model_check.bitline_slope(slope, vdd)
+    figures["c_bitline_ff"] = figures["i_cell_ua"] / figures["bitline_slope_v_per_ns"]
+    (amp,) = results["amp"]
+    figures.update(model_check.amplifier(amp, vdd, AMP_WIDE_MV, AMP_NARROW_MV))
+    return figures
+
+
+def transistor_macro(corner, run, vdd, sequence):
+    """The full-macro transient on the model sequence, as a trace"""
+    benches = ROOT / "benches"
+    includes = [
+        corner["SIGNOFF_HEADER"], corner["SIGNOFF_NETLIST"], top_netlist(run), benches / "harness.sp",
+        write_stimulus(run, "macro", sequence, "uic"), stored_state(run, vdd), benches / "model_macro.sp",
+    ]
+    (data,) = simulate(run, "macro", includes, ["macro.raw"])
+    inhibit = model_check.inhibit(data, sequence.marks["release"] * 1e-9, vdd, "xdut.inh")
+    return model_check.macro_trace(data, vdd), inhibit
+
+
+def model_replay(run, sequence):
+    """The timed model in Icarus on the same pin states, as a trace"""
+    (run / "replay.txt").write_text("\n".join(model_check.replay_states(sequence.events())) + "\n")
+    image = run / "replay.vvp"
+    image.unlink(missing_ok=True)
+    sources = [ROOT / "model" / "replay_tb.sv", ROOT / "model" / "bigkeep16.sv"]
+    missing = [str(source) for source in sources if not source.is_file()]
+    if missing:
+        raise BenchError(f"missing {', '.join(missing)}")
+    commands = [
+        ["iverilog", "-g2012", "-o", str(image), "-s", "replay_tb"] + [str(source) for source in sources],
+        ["vvp", "-n", str(image), f"+bigkeep16_params={run / 'params.txt'}", f"+replay={run / 'replay.txt'}"],
+    ]
+    for command in commands:
+        log(" ".join(command))
+        try:
+            result = subprocess.run(command, cwd=run, capture_output=True, text=True, timeout=SIMULATION_LIMIT_S)
+        except (OSError, subprocess.TimeoutExpired) as error:
+            raise BenchError(f"{command[0]} did not finish: {error}") from error
+        if result.returncode != 0 or result.stderr.strip():
+            for line in (result.stdout + result.stderr).splitlines()[-10:]:
+                log(f"{command[0]}: {line}")
+            raise BenchError(f"{command[0]} failed with exit code {result.returncode}")
+    (run / "replay.log").write_text(result.stdout)
+    return model_check.model_trace(result.stdout)
+
+
+def report(name, value):
+    if value is None:
+        raise BenchError(f"no figure for {name}")
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def main():
+    started = time.monotonic()
+    try:
+        corner = environment()
+        run = pathlib.Path(corner["SIGNOFF_DIR"])
+        vdd = float(corner["SIGNOFF_VDD"])
+        log(f"corner {corner['SIGNOFF_CORNER']}, {vdd} V, {corner['SIGNOFF_TEMP']} C")
+        check_netlist(corner["SIGNOFF_NETLIST"])
+        (run / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
+
+        # characterise the blocks and write the model's parameters
+        figures = characterise(corner, run, vdd)
+        lines = model_check.parameter_lines(figures)
+        (run / "params.txt").write_text("\n".join(lines) + "\n")
+        for name in model_check.PARAMETERS:
+            report(name, figures[name])
+
+        # place the release by the block inhibit, then run both on the same pins
+        sequence = stimulus.model_sequence(figures["t_inhibit_ns"])
+        trace, inhibit = transistor_macro(corner, run, vdd, sequence)
+        reads = [cycle[0] for cycle in sequence.cycles if cycle[1] and not cycle[2]]
+        access, wake = model_check.comparison(trace, sequence.marks, reads, stimulus.MODEL_TIMED_WORD, stimulus.MODEL_WAKE_WORD)
+        model_access, model_wake = model_check.comparison(model_replay(run, sequence), sequence.marks, reads, stimulus.MODEL_TIMED_WORD, stimulus.MODEL_WAKE_WORD)
+
+        # compare
+        report("t_inhibit_macro_ns", inhibit)
+        report("t_access_transistor_ns", access)
+        report("t_access_model_ns", model_access)
+        report("access_error_pct", model_check.error_pct(model_access, access))
+        report("t_wake_transistor_ns", wake)
+        report("t_wake_model_ns", model_wake)
+        report("wake_error_pct", model_check.error_pct(model_wake, wake))
+    except (BenchError, model_check.MeasureError, waves.WaveError) as error:
+        log(f"failed: {error}")
+        sys.exit(1)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log(f"{usage.ru_utime + usage.ru_stime:.0f} CPU-s in simulations, {time.monotonic() - started:.0f} s of wall time")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,335 @@
+"""Model bench measures"""
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent / "benches"))
+import model_check  # noqa: E402
+import stimulus  # noqa: E402
+import waves  # noqa: E402
+
+CASES = HERE / "cases"
+VDD = 1.8
+STEP = 1e-12
+END = 30e-9
+
+
+def time_axis():
+    return np.arange(0.0, END, STEP)
+
+
+def ramp(time, points):
+    """A piecewise-linear wave through (time_ns, volts) points"""
+    times, levels = zip(*points)
+    return np.interp(time, np.array(times) * 1e-9, levels)
+
+
+def edge_at(time, at_ns, rising, width_ns=0.1, start=None):
+    """A full swing whose 50 % crossing is at at_ns"""
+    low, high = (0.0, VDD) if rising else (VDD, 0.0)
+    return ramp(time, [(0, low), (at_ns - width_ns / 2, low), (at_ns + width_ns / 2, high), (END * 1e9, high)])
+
+
+def read_slice(output_from="sab"):
+    """A slice read with the clock at 5 ns and every node at a known time after it"""
+    time = time_axis()
+    other = "sat" if output_from == "sab" else "sab"
+    return {
+        "time": time,
+        "v(clk)": edge_at(time, 5.0, True),
+        "v(wl1)": ramp(time, [(0, 0), (5.5, 0), (5.6, 0.9), (5.7, 1.3), (5.75, 1.3), (5.8, 0.9), (5.9, 0), (30, 0)]),
+        "v(iso)": edge_at(time, 5.85, True),
+        "v(sae)": ramp(time, [(0, 0), (5.8, 0), (6.0, VDD), (30, VDD)]),
+        f"v({output_from})": ramp(time, [(0, VDD), (6.05, VDD), (6.15, 0), (30, 0)]),
+        f"v({other})": np.full(len(time), VDD),
+        "v(q)": edge_at(time, 6.3, True),
+    }
+
+
+def test_read_path_known_answer():
+    print("read path: clock at 5 ns, wordline 0.6 to 0.8 ns, SAE 25 % at 0.85 ns")
+    figures = model_check.read_path(read_slice(), 5e-9, VDD)
+    assert figures["t_wordline_ns"] == pytest.approx(0.6, abs=2e-3)
+    assert figures["t_wordline_off_ns"] == pytest.approx(0.8, abs=2e-3)
+    assert figures["wordline_peak_v"] == pytest.approx(1.3, abs=1e-3)
+    assert figures["t_isolate_ns"] == pytest.approx(0.85, abs=2e-3)
+    assert figures["t_sense_ns"] == pytest.approx(0.85, abs=2e-3)
+    assert figures["t_output_ns"] == pytest.approx(0.2, abs=2e-3)
+
+
+def test_read_path_takes_whichever_latch_node_falls():
+    figures = model_check.read_path(read_slice("sat"), 5e-9, VDD)
+    assert figures["t_output_ns"] == pytest.approx(0.2, abs=2e-3)
+
+
+def test_read_path_without_a_falling_node_fails():
+    data = read_slice()
+    data["v(sab)"] = np.full(len(data["time"]), VDD)
+    with pytest.raises(model_check.MeasureError):
+        model_check.read_path(data, 5e-9, VDD)
+
+
+def test_read_path_without_the_clock_edge_fails():
+    with pytest.raises(model_check.MeasureError):
+        model_check.read_path(read_slice(), 12e-9, VDD)
+
+
+def sleep_slice():
+    time = time_axis()
+    return {
+        "time": time,
+        "v(sleep)": ramp(time, [(0, 0), (1.9, 0), (2.1, VDD), (11.9, VDD), (12.1, 0), (30, 0)]),
+        "v(hold)": edge_at(time, 6.0, True),
+        "v(inh)": ramp(time, [(0, 0), (2.0, 0), (2.1, VDD), (19.95, VDD), (20.05, 0), (30, 0)]),
+    }
+
+
+def test_sleep_path_known_answer():
+    figures = model_check.sleep_path(sleep_slice(), 2e-9, 12e-9, VDD)
+    assert figures["t_entry_ns"] == pytest.approx(4.0, abs=2e-3)
+    assert figures["t_inhibit_ns"] == pytest.approx(8.0, abs=2e-3)
+
+
+def input_slice(first_rising, delays):
+    """CE changes at 1 ns and 11 ns, the clock rises at 5 and 15 ns, lat 0.1 ns later.
+
+    delays maps a pin direction (True for rising) to its (d_n, store) delays in ns.
+    """
+    time = time_axis()
+    pin = [(0, 0 if first_rising else VDD)]
+    inner = [(0, VDD if first_rising else 0)]
+    stored = list(inner)
+    for at, rising in ((1.0, first_rising), (11.0, not first_rising)):
+        old, new = (0, VDD) if rising else (VDD, 0)
+        to_d_n, to_store = delays[rising]
+        pin += [(at - 0.05, old), (at + 0.05, new)]
+        inner += [(at + to_d_n - 0.05, VDD if rising else 0), (at + to_d_n + 0.05, 0 if rising else VDD)]
+        stored += [(at + to_store - 0.05, VDD if rising else 0), (at + to_store + 0.05, 0 if rising else VDD)]
+    for points in (pin, inner, stored):
+        points.append((30, points[-1][1]))
+    return {
+        "time": time,
+        "v(ce)": ramp(time, pin),
+        "v(xtiming.xce_latch.d_n)": ramp(time, inner),
+        "v(xtiming.xce_latch.store)": ramp(time, stored),
+        "v(clk)": ramp(time, [(0, 0), (4.95, 0), (5.05, VDD), (9.95, VDD), (10.05, 0), (14.95, 0), (15.05, VDD), (30, VDD)]),
+        "v(lat)": ramp(time, [(0, 0), (5.05, 0), (5.15, VDD), (10.05, VDD), (10.15, 0), (15.05, 0), (15.15, VDD), (30, VDD)]),
+    }
+
+
+@pytest.mark.parametrize("first_rising", [True, False])
+def test_latch_timing_takes_the_worse_direction_of_each(first_rising):
+    print(f"latch timing: CE {'rises' if first_rising else 'falls'} first")
+    # rising is worse for set-up (0.6 ns) and falling for hold (-0.4 ns)
+    data = input_slice(first_rising, {True: (0.6, 0.7), False: (0.5, 0.55)})
+    figures = model_check.latch_timing(data, "ce", VDD, 20e-9)
+    assert figures["setup_ce_ns"] == pytest.approx(0.6, abs=2e-3)
+    assert figures["hold_ce_ns"] == pytest.approx(-0.4, abs=2e-3)
+
+    # and the other way round
+    data = input_slice(first_rising, {True: (0.5, 0.55), False: (0.6, 0.7)})
+    figures = model_check.latch_timing(data, "ce", VDD, 20e-9)
+    assert figures["setup_ce_ns"] == pytest.approx(0.6, abs=2e-3)
+    assert figures["hold_ce_ns"] == pytest.approx(-0.4, abs=2e-3)
+
+
+def test_latch_timing_needs_both_directions():
+    data = input_slice(True, {True: (0.6, 0.7), False: (0.5, 0.55)})
+    with pytest.raises(model_check.MeasureError):
+        model_check.latch_timing(data, "ce", VDD, 8e-9)
+
+
+def test_latch_timing_fails_when_d_n_follows_the_pin():
+    data = input_slice(True, {True: (0.6, 0.7), False: (0.5, 0.55)})
+    data["v(xtiming.xce_latch.d_n)"] = VDD - data["v(xtiming.xce_latch.d_n)"]
+    with pytest.raises(model_check.MeasureError):
+        model_check.latch_timing(data, "ce", VDD, 20e-9)
+
+
+def cell_point(reading=-120e-6, other=-40e-12, stored=0.13):
+    return {"i(vsat_held)": np.array([reading]), "i(vsab_held)": np.array([other]), "v(xcolumn_held.xcell1_q)": np.array([stored])}
+
+
+def test_cell_current_known_answer():
+    assert model_check.cell_current(cell_point(), VDD) == pytest.approx(120.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("point", [cell_point(reading=-40e-12, other=-120e-6), cell_point(stored=1.7)])
+def test_cell_current_from_the_wrong_side_or_a_flipped_cell_fails(point):
+    with pytest.raises(model_check.MeasureError):
+        model_check.cell_current(point, VDD)
+
+
+def released_bitline(wordline_up_ns):
+    time = time_axis()
+    return {
+        "time": time,
+        "v(xcolumn_free.bl)": ramp(time, [(0, VDD), (1.0, VDD), (1.3, 0), (30, 0)]),
+        "v(wl_free)": ramp(time, [(0, 0), (wordline_up_ns - 0.05, 0), (wordline_up_ns, VDD), (30, VDD)]),
+    }
+
+
+def test_bitline_slope_known_answer():
+    assert model_check.bitline_slope(released_bitline(0.9), VDD) == pytest.approx(6.0, rel=1e-3)
+
+
+def test_bitline_slope_with_the_wordline_still_rising_fails():
+    with pytest.raises(model_check.MeasureError):
+        model_check.bitline_slope(released_bitline(1.2), VDD)
+
+
+def amplifier_run(wide_ns, narrow_ns, wide_falls="sab"):
+    time = time_axis()
+    data = {"time": time}
+    for suffix, delay, falls in (("wide", wide_ns, wide_falls), ("narrow", narrow_ns, "sab")):
+        data[f"v(sae_{suffix})"] = ramp(time, [(0, 0), (0.5, 0), (0.7, VDD), (30, VDD)])
+        stays = "sat" if falls == "sab" else "sab"
+        data[f"v({falls}_{suffix})"] = edge_at(time, 0.55 + delay, False, width_ns=0.02)
+        data[f"v({stays}_{suffix})"] = np.full(len(time), VDD)
+    return data
+
+
+def test_amplifier_known_answer():
+    figures = model_check.amplifier(amplifier_run(0.12, 0.12 + 0.02 * math.log(4)), VDD, 100, 25)
+    assert figures["amp_delay_ns"] == pytest.approx(0.12, abs=2e-3)
+    assert figures["amp_tau_ns"] == pytest.approx(0.02, abs=2e-3)
+    assert figures["amp_dv_ref_mv"] == 100
+
+
+@pytest.mark.parametrize("run", [amplifier_run(0.12, 0.10), amplifier_run(0.12, 0.15, wide_falls="sat")])
+def test_amplifier_with_a_shorter_small_signal_or_the_wrong_node_fails(run):
+    with pytest.raises(model_check.MeasureError):
+        model_check.amplifier(run, VDD, 100, 25)
+
+
+def test_trace_from_wave_known_crossings():
+    time = time_axis()
+    wave = ramp(time, [(0, 0), (2.0, 0), (2.2, VDD), (5.0, VDD), (5.4, 0), (30, 0)])
+    changes = model_check.trace_from_wave(time, wave, VDD)
+    assert [level for _, level in changes] == [0, 1, 0]
+    assert changes[1][0] == pytest.approx(2.1e-9, abs=2e-12)
+    assert changes[2][0] == pytest.approx(5.2e-9, abs=2e-12)
+
+
+REPLAY_MARKS = {"access": 15.0, "release": 100.5}
+REPLAY_READS = [5.0, 15.0, 105.0, 115.0, 125.0]
+
+
+def test_model_log_known_access_and_wake():
+    print("model log: access 1.2 ns, wake 15.7 ns")
+    trace = model_check.model_trace((CASES / "model_replay.log").read_text())
+    access, wake = model_check.comparison(trace, REPLAY_MARKS, REPLAY_READS, 0xAAAA, 0x5555)
+    assert access == pytest.approx(1.2, abs=1e-6)
+    assert wake == pytest.approx(15.7, abs=1e-6)
+
+
+@pytest.mark.parametrize("name", ["model_replay_garbled.log", "model_replay_unfinished.log", "model_replay_violation.log"])
+def test_model_log_garbled_or_unfinished_fails(name):
+    with pytest.raises(model_check.MeasureError):
+        model_check.model_trace((CASES / name).read_text())
+
+
+def test_model_log_losing_the_word_after_the_wake_fails():
+    trace = model_check.model_trace((CASES / "model_replay_lost.log").read_text())
+    with pytest.raises(model_check.MeasureError):
+        model_check.comparison(trace, REPLAY_MARKS, REPLAY_READS, 0xAAAA, 0x5555)
+
+
+def bit_trace(late_bit, late_ns):
+    """Q moves from 0x5555 to 0xAAAA 1.0 ns after a clock at 10 ns, one bit later"""
+    trace = {"clk": [(0.0, 0), (10e-9, 1)], "sleep": [(0.0, 0)]}
+    for bit in range(16):
+        at = (10.0 + (late_ns if bit == late_bit else 1.0)) * 1e-9
+        start = 1 - bit % 2
+        trace[f"q{bit}"] = [(0.0, start), (at, 1 - start)]
+    return trace
+
+
+@pytest.mark.parametrize("late_bit", [0, 15])
+def test_access_takes_the_latest_bit(late_bit):
+    assert model_check.access_time(bit_trace(late_bit, 1.4), 10e-9, 0xAAAA) == pytest.approx(1.4e-9)
+
+
+def test_access_with_a_bit_that_stays_fails():
+    trace = bit_trace(0, 1.0)
+    trace["q3"] = [(0.0, 0)]
+    with pytest.raises(model_check.MeasureError):
+        model_check.access_time(trace, 10e-9, 0xAAAA)
+
+
+def test_wake_never_correct_fails():
+    trace = bit_trace(0, 1.0)
+    with pytest.raises(model_check.MeasureError):
+        model_check.wake_time(trace, 1e-9, [10e-9], 0x1234)
+
+
+@pytest.mark.parametrize("model, transistor", [(11.0, 10.0), (9.0, 10.0)])
+def test_error_pct_both_signs(model, transistor):
+    assert model_check.error_pct(model, transistor) == pytest.approx(10.0)
+
+
+def test_error_pct_without_a_transistor_figure_fails():
+    with pytest.raises(model_check.MeasureError):
+        model_check.error_pct(1.0, 0.0)
+
+
+def test_replay_states_known_lines():
+    events = [(0.0, "clk", 0), (0.0, "a1", 0), (5.1, "clk", 1), (6.0, "a1", 1), (6.0, "d15", 1), (6.0, "ce", 1)]
+    assert model_check.replay_states(events) == [
+        "0.0000 0 0 0 0 0 0000",
+        "5.1000 1 0 0 0 0 0000",
+        "6.0000 1 1 0 0 2 8000",
+    ]
+
+
+@pytest.mark.parametrize("events", [[(0.0, "clock", 1)], [(5.0, "clk", 1), (4.0, "clk", 0)]])
+def test_replay_states_unknown_pin_or_disorder_fails(events):
+    with pytest.raises(model_check.MeasureError):
+        model_check.replay_states(events)
+
+
+def test_parameter_lines_need_every_figure():
+    figures = {name: 1.0 for name in model_check.PARAMETERS}
+    assert len(model_check.parameter_lines(figures)) == len(model_check.PARAMETERS)
+    del figures["t_sense_ns"]
+    with pytest.raises(model_check.MeasureError):
+        model_check.parameter_lines(figures)
+    figures["t_sense_ns"] = float("nan")
+    with pytest.raises(model_check.MeasureError):
+        model_check.parameter_lines(figures)
+
+
+def test_model_sequence_ends_the_inhibit_in_a_low_phase():
+    for inhibit in (21.7, 28.8, 33.0):
+        sequence = stimulus.model_sequence(inhibit)
+        end = sequence.marks["release"] + inhibit
+        print(f"model sequence: inhibit {inhibit} ns ends {sequence.marks['first_access'] - end:.2f} ns before the first access")
+        assert sequence.marks["first_access"] - end == pytest.approx(0.25 * stimulus.PERIOD)
+        reads = [cycle[0] for cycle in sequence.cycles if cycle[1] and not cycle[2]]
+        assert sequence.marks["first_access"] in reads
+        assert reads[-1] == sequence.marks["first_access"] + (stimulus.MODEL_WAKE_READS - 1) * stimulus.PERIOD
+
+
+def test_sequence_events_follow_the_sources():
+    sequence = stimulus.model_sequence()
+    events = sequence.events()
+    clock = [at for at, pin, level in events if pin == "clk" and level == 1]
+    assert clock[0] == pytest.approx(stimulus.FIRST_EDGE + stimulus.EDGE / 2)
+    sleep = [(at, level) for at, pin, level in events if pin == "sleep" and at > 0]
+    assert sleep == [(pytest.approx(sequence.marks["entry"] + stimulus.EDGE / 2), 1), (pytest.approx(sequence.marks["release"] + stimulus.EDGE / 2), 0)]
+
+
+def test_sequence_events_refuse_a_movable_edge():
+    with pytest.raises(ValueError):
+        stimulus.wake_sequence().events()
+
+
+def test_read_path_on_a_missing_node_fails():
+    data = read_slice()
+    del data["v(iso)"]
+    with pytest.raises(waves.WaveError):
+        model_check.read_path(data, 5e-9, VDD)
