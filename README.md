@@ -145,6 +145,77 @@ Some checks take too long for CI. Each is a make target that reruns its simulati
 | `make sleep-phase` | SLEEP at six phases of a read (fs_hot) and of a write (sf_cold), every word read back, in three parts each | run at commits d3b89d0 (read) and b10eace (write), `doc/sleep_phase.rst`: no wrong bit at any of the twelve phases, and every interrupted write completed |
 | `make flip-rerun` | the wake bench at sf_cold without the solver guide, with its own settings (FLIP_MODE=0), a 0.1 ns step limit (1) or reltol 1e-4 (2), every cell compared across both sleeps | run at commit 90d3de1 in all three modes: no cell changed state (see `doc/failures.rst`, which also gives a run without device bypass that lost 160 cells) |
 
+## Timed model
+
+`model/bigkeep16.sv` is a timed SystemVerilog model of the macro for the logic around it. It takes the block figures of one corner from a file of `name value` lines, given by the plusarg `+bigkeep16_params=PATH`, and builds the access time from them: the wordline window and the bitline slope give the differential, and the sense amplifier regenerates from it with one time constant. The model bench (`model` in `signoff/bigkeep16.toml`, run by `benches/model_bench.py`) writes that file at each corner and then checks the model against the transistor macro. No transistor access or wake time goes into the file.
+
+### Characterisation
+
+Three small decks give the block figures. Each is simulated through the sign-off tool's header and netlist, so the column is the extracted one, and each drives its blocks through kit buffers.
+
+| Deck | Circuit | Figures |
+|---|---|---|
+| benches/model_slice.sp | Power, timing, decoder, one column and one io, with the lumped loads of the other columns and the Q load of the benches | A read of row 1, which holds the opposite value to every other row. The input latches. Sleep entry, and the end of the inhibit after a 1 us sleep |
+| benches/model_cell.sp | One column and its io, wordline 1 high | The cell current with both bitlines held at VDD through sat and sab (ISO low), and the slope of BL once the precharge has let go |
+| benches/model_amp.sp | One column and its io, with the differential forced on sat and sab as in the offset bench | Amplifier delay at 100 mV and at 25 mV |
+
+Times run from the 50 % rise of the CLK pin unless the table says otherwise.
+
+| Parameter | Definition |
+|---|---|
+| t_wordline_ns, t_wordline_off_ns | 50 % rise and fall of the read wordline |
+| wordline_peak_v | Highest level of the read wordline |
+| t_isolate_ns | 50 % rise of ISO |
+| t_sense_ns | 25 % rise of SAE, where the tail starts to conduct |
+| i_cell_ua | Cell read current, DC, with the wordline and both bitlines at VDD |
+| bitline_slope_v_per_ns, c_bitline_ff | BL slope from 0.15 V to 0.45 V below VDD with the wordline fully up, and i_cell_ua over it |
+| amp_delay_ns | SAE at 25 % to the falling latch node at 50 %, at amp_dv_ref_mv (100 mV) |
+| amp_tau_ns | Regeneration time constant, (t25 - t100) / ln(100/25) from a second run at 25 mV |
+| t_output_ns | Falling latch node at 50 % to Q at 50 % in the slice read |
+| t_inhibit_ns | SLEEP falling at 50 % to the 50 % fall of the access inhibit |
+| t_entry_ns | SLEEP rising at 50 % to the 50 % rise of hold |
+| setup_X_ns, hold_X_ns | For CE, WE, A and D, the worse of a rising and a falling input: set-up is the pin to the latch's store node less CLK to lat, and hold is CLK to lat less the pin to the latch's d_n |
+
+### Comparison
+
+The bench builds one pin sequence (`model_sequence` in `benches/stimulus.py`): four idle cycles, writes of 0x5555 to row 0 and 0xAAAA to row 15, a read of each, so that the second one toggles every Q bit, and a 400 ns sleep. The release is placed by the slice's t_inhibit_ns so that the inhibit ends in the middle of a clock low phase, and row 0 is read every cycle from the release on. The transistor macro runs this sequence through the harness's kit buffers, and `model/replay_tb.sv` replays the same pin changes on the model in Icarus. The access time runs from the CLK pin to the last Q bit of the timed read, and the wake time from SLEEP falling to the last Q bit of the first read that shows the retained word. Every later read must show it too. The rows model_agreement (access) and model_wake_agreement (wake) hold each error at 15 % or less.
+
+The macro's run starts from initial conditions without an operating point. With the cells held, the operating point took longer than the whole transient at ss_cold. The tt figures did not move with this start.
+
+### Results
+
+The figures below come from `signoff sim signoff/bigkeep16.toml model --corner CORNER` at each corner, with the extracted column.
+
+| Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| t_wordline_ns | 0.596 | 0.890 | 0.461 | 0.835 | 0.705 |
+| t_wordline_off_ns | 0.772 | 1.171 | 0.561 | 0.879 | 0.966 |
+| wordline_peak_v | 1.280 | 1.223 | 1.226 | 0.849 | 1.250 |
+| t_isolate_ns | 0.825 | 1.265 | 0.617 | 1.099 | 1.015 |
+| t_sense_ns | 0.891 | 1.358 | 0.664 | 1.141 | 1.080 |
+| i_cell_ua | 123.7 | 83.8 | 164.7 | 91.5 | 73.7 |
+| bitline_slope_v_per_ns | 6.11 | 4.44 | 8.19 | 7.24 | 3.21 |
+| c_bitline_ff | 20.2 | 18.9 | 20.1 | 12.6 | 23.0 |
+| amp_delay_ns | 0.123 | 0.203 | 0.093 | 0.164 | 0.163 |
+| amp_tau_ns | 0.0097 | 0.0170 | 0.0067 | 0.0119 | 0.0183 |
+| t_output_ns | 0.209 | 0.334 | 0.154 | 0.251 | 0.255 |
+| t_inhibit_ns | 21.97 | 27.36 | 22.94 | 23.80 | 28.97 |
+| t_entry_ns | 29.22 | 44.88 | 21.17 | 44.01 | 36.45 |
+| setup_ce_ns / hold_ce_ns | 0.491 / -0.248 | 0.912 / -0.428 | 0.340 / -0.181 | 0.889 / -0.324 | 0.555 / -0.412 |
+| setup_we_ns / hold_we_ns | 0.399 / -0.163 | 0.775 / -0.284 | 0.261 / -0.118 | 0.757 / -0.211 | 0.447 / -0.300 |
+| setup_a_ns / hold_a_ns | 0.403 / -0.163 | 0.772 / -0.284 | 0.246 / -0.123 | 0.772 / -0.225 | 0.432 / -0.309 |
+| setup_d_ns / hold_d_ns | 0.405 / -0.163 | 0.774 / -0.284 | 0.247 / -0.123 | 0.778 / -0.225 | 0.433 / -0.309 |
+| Inhibit in the macro run (ns) | 21.83 | 27.53 | 23.00 | 23.72 | 28.81 |
+| Access, transistor / model (ns) | 1.211 / 1.199 | 1.900 / 1.852 | 0.920 / 0.897 | 1.636 / 1.542 | 1.505 / 1.459 |
+| Access error (%), at most 15 | 1.0 | 2.5 | 2.5 | 5.8 | 3.0 |
+| Wake, transistor / model (ns) | 25.55 / 25.67 | 31.55 / 31.72 | 26.29 / 26.34 | 27.72 / 27.84 | 32.86 / 32.93 |
+| Wake error (%), at most 15 | 0.46 | 0.51 | 0.20 | 0.45 | 0.20 |
+| Bench CPU time (s) | 177 | 186 | 177 | 205 | 182 |
+
+The slice's inhibit follows a 1 us sleep and the macro's a 400 ns sleep. They differ by 0.17 ns at most, so the slice stands in for the macro. At sf_cold the bitline load reads 12.6 fF against about 20 fF elsewhere, because sat trails BL through the isolation device in the slope window, so the slope on BL sees less of the amplifier node. The whole bench takes about 15.5 CPU-minutes over the five corners, most of it in the macro transient.
+
+The set-up and hold times above are delays through the latches at their 50 % points. The input_timing bench finds the same figures by bisection at the pins. At tt it gives set-up times of 543, 485, 485 and 449 ps and hold times of -277, -219, -207 and -196 ps for CE, WE, A and D, so the delays give set-up times 50 to 90 ps shorter and hold times 30 to 60 ps less negative.
+
 ## Sleep sequencer
 
 The sequencer (`rtl/sequencer.sv`) sits between the host and the macro. It gates CE with ready, passes WE, A and D straight through, and isolates Q with AND gates. Reset leaves the macro asleep with ready low.
@@ -200,6 +271,7 @@ make check
 | benches/ | ngspice decks, one a bench, the stimulus generator, the post-run measures, the 3-sigma cell and its generator, and the record scripts |
 | signoff/ | The configurations of the macro and of the drawn column, the copies of the locked limits, and the pending list |
 | corners/ | The configurations of the records outside CI |
+| model/ | The timed model and the testbench that replays a pin sequence on it |
 | rtl/ | The sleep sequencer |
 | tb/ | The sequencer's testbench and reset test, and the script that runs them |
 | doc/ | Design review table, design failures, records, the layout picture |
