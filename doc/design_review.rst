@@ -272,9 +272,10 @@ says extracted.
        wake time rather than to the end of the inhibit.
      - N is counted from the sequencer's own SLEEP fall, and the model's wake
        window ends where the inhibit ends.
-     - The logic bench and the model's wake row. Sequencer and model are not
-       built.
-     - pending
+     - The logic bench, and the row model_wake_agreement of the model bench,
+       which compares the model's wake time with the transistor macro's on
+       the same pins at every corner (0.2 to 0.5 % apart, commit fab91e5).
+     - done
    * - R14
      - high
      - With every input changing at the rising edge at its source, reads
