@@ -59,12 +59,13 @@ says extracted.
        wordline.
      - SLEEP raises the access inhibit at once. The footer and headers turn
        off only after an always-on delay longer than any self-timed wordline
-       pulse. The sequencer part of the fix is not built.
+       pulse. The sequencer lowers CE for the edge before SLEEP rises.
      - The function bench raises SLEEP 0.5 ns into a read and 0.9 ns into a
        write. make sleep-phase sweeps SLEEP over reads and writes at six
        phases; no phase lost a bit, and every interrupted write completed
-       (doc/sleep_phase.rst).
-     - done (sweep), pending (sequencer)
+       (doc/sleep_phase.rst). The sequencer testbench sends sleep requests in
+       every phase of an access.
+     - done
    * - DR6
      - high
      - Q could already show the retained word, and one release phase hid up to
@@ -82,9 +83,13 @@ says extracted.
      - medium
      - The ready count came from a model wake time that nothing compared
        with transistors.
-     - The model takes its wake time from the transistor wake bench.
-     - Model and sequencer are not built.
-     - pending
+     - The model's wake window ends a CE set-up time after the end of the
+       inhibit, characterised at the same corner, and it returns X for an
+       early read and drops an early write.
+     - The row model_wake_agreement compares the model's wake time with the
+       transistor macro's at every corner. The sequencer testbench checks that
+       no access reaches the macro before ready.
+     - done
    * - DR8
      - medium
      - The sleep budget assumed a threefold cut of array leakage and missed
@@ -104,9 +109,11 @@ says extracted.
    * - DR10
      - medium
      - Planted faults rerun their rows at every corner.
-     - The circuit fault aims at sleep_current, a row of one corner.
+     - The circuit faults aim at sleep_current and bl_differential, rows of
+       one corner, the logic fault at the logic bench, and the layout fault at
+       the column's own configuration.
      - The faults check of the sign-off run.
-     - done (one circuit fault), pending (the rest)
+     - done
    * - DR11
      - medium
      - Sigma from the bare Pelgrom coefficient understates small nfet_01v8
@@ -189,9 +196,9 @@ says extracted.
        from 0.59 to 0.35 ns at ss_cold and the swing from 1.54 to 0.80 V.
      - The read bench at every corner (bl_differential_all), the supply bench
        at tt.
-     - done (pulse); pending (the clean-clone run of a81d0ca gives 284 uA
-       at tt with the extracted column, over the 270 uA goal; row
-       supply_current_margin)
+     - done (pulse); the supply current stays at 284 uA at tt with the
+       extracted column, over the 270 uA goal, unmet after three attempts
+       (row supply_current_margin, doc/failures.rst)
    * - R7
      - low
      - The read-disturb scan stopped at 1.00 V with the data kept, so its
