@@ -198,7 +198,8 @@ says extracted.
        at tt.
      - done (pulse); the supply current stays at 284 uA at tt with the
        extracted column, over the 270 uA goal, unmet after three attempts
-       (row supply_current_margin, doc/failures.rst)
+       (row supply_current_margin, and Design failures, Supply current over
+       the margin with the extracted column)
    * - R7
      - low
      - The read-disturb scan stopped at 1.00 V with the data kept, so its
