@@ -132,6 +132,19 @@ CPU time (user and system) of each ngspice run of the same clean-clone run, samp
 
 The clean-clone run of a81d0ca took 232 CPU-minutes. The savings came from a solver guide with fewer time points, one load of the macro in the wake and power-up benches, a coarse-then-fine write-margin scan, stored words in the sleep bench and a 1 mV offset bracket (`doc/failures.rst`, CI over its budget).
 
+## Planted faults
+
+Each fault is a patch that the sign-off run applies to a copy of the project, and each must make its row fail.
+
+| Patch | Slip | Row that catches it |
+|---|---|---|
+| tests/faults/small_header_phase.patch | The small header's driver takes the wrong phase, so the header is on in sleep | sleep_current at ff_hot |
+| tests/faults/read_kill_from_access.patch | The read wordline end takes the access phase instead of the dummy enable | bl_differential at ss_cold |
+| tests/faults/wake_count_short.patch | The sequencer's wake count is two edges | logic_bench |
+| tests/faults/pair_gate_on_tail.patch (column configuration) | A strip of the amplifier's input pair lands one contact to the left in the layout script, shorting sab to the tail | the column's layout checks |
+
+The read wordline fault moves the model's wordline figures. On a patched copy of fab91e5 at ss_cold, `signoff sim signoff/bigkeep16.toml model --corner ss_cold` found the read wordline peaking at 0.1 mV instead of 1.223 V, so it never crosses half the supply and the bench stops without a wordline time, and `signoff sim signoff/bigkeep16.toml read --corner ss_cold` gave a bitline differential of about 4 mV at SAE instead of 328 mV, with Q never reaching the read word (both extracted column).
+
 ## Records outside CI
 
 Some checks take too long for CI. Each is a make target that reruns its simulations with `signoff sim` and writes its figures into `doc/`, failures too, with the commit and commands that made them (see `doc/records.rst`). `corners/records.toml` and `corners/crossings.toml` hold their benches and corners outside `signoff/`, so CI does not run them.
