@@ -141,7 +141,7 @@ Each fault is a patch that the sign-off run applies to a copy of the project, an
 | tests/faults/small_header_phase.patch | The small header's driver takes the wrong phase, so the header is on in sleep | sleep_current at ff_hot |
 | tests/faults/read_kill_from_access.patch | The read wordline end takes the access phase instead of the dummy enable | bl_differential at ss_cold |
 | tests/faults/wake_count_short.patch | The sequencer's wake count is two edges | logic_bench |
-| tests/faults/pair_gate_on_tail.patch (column configuration) | A strip of the amplifier's input pair lands one contact to the left in the layout script, shorting sab to the tail | the column's layout checks |
+| tests/faults/pair_gate_on_tail.patch (column configuration) | A strip of the amplifier's input pair lands one contact to the left in the layout script, shorting sab to the tail | the column's LVS |
 
 The read wordline fault moves the model's wordline figures. On a patched copy of fab91e5 at ss_cold, `signoff sim signoff/bigkeep16.toml model --corner ss_cold` found the read wordline peaking at 0.1 mV instead of 1.223 V, so it never crosses half the supply and the bench stops without a wordline time, and `signoff sim signoff/bigkeep16.toml read --corner ss_cold` gave a bitline differential of about 4 mV at SAE instead of 328 mV, with Q never reaching the read word (both extracted column).
 
