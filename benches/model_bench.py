@@ -9,6 +9,8 @@ import subprocess
 import sys
 import time
 
+import numpy as np
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import model_check  # noqa: E402
@@ -18,6 +20,7 @@ import waves  # noqa: E402
 SIMULATION_LIMIT_S = 1800
 AMP_WIDE_MV = 100
 AMP_NARROW_MV = 25
+MODEL_ACCESSES = 2  # reads, and writes, in each current window of the model sequence
 KIT_CELLS = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_6", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_6", "sky130_fd_sc_hd__and2_1"]
 BLOCKS = ["column", "power", "timing", "row_decoder", "io"]
 SPICE_INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set ngbehavior=hsa"]
@@ -64,11 +67,19 @@ def top_netlist(run):
     return path
 
 
-def stored_state(run, vdd):
-    """Initial conditions of every cell (the checkerboard words) and of every output latch (low)"""
+def stored_state(run, vdd, sequence):
+    """Initial conditions of every cell and of every output latch (low).
+
+    A row that the sequence writes holds the inverse of its first word, so that
+    every write flips every cell, and the other rows hold the checkerboard words.
+    """
+    words = {row: stimulus.checkerboard(row) for row in range(stimulus.WORDS)}
+    for _, enable, write, address, data, _ in reversed(sequence.cycles):
+        if enable and write:
+            words[address] = data ^ 0xFFFF
     lines = ["* macro state at 0 s"]
     for row in range(stimulus.WORDS):
-        word = stimulus.checkerboard(row)
+        word = words[row]
         for column in range(stimulus.BITS):
             high = word >> column & 1
             lines.append(f".ic v(xdut.xcolumn{column}.xcell{row}_q)={vdd * high:g} v(xdut.xcolumn{column}.xcell{row}_qb)={vdd * (1 - high):g}")
@@ -125,7 +136,7 @@ def characterise(corner, run, vdd):
     slice_sequence = stimulus.slice_sequence()
     jobs = {
         "slice": ([header, netlist, ROOT / "build" / "variants" / "missing_columns.sp", benches / "model_slice.sp", write_stimulus(run, "slice", slice_sequence)], ["slice.raw"]),
-        "cell": ([header, netlist, benches / "model_cell.sp"], ["cell_dc.raw", "cell_slope.raw"]),
+        "cell": ([header, netlist, benches / "model_cell.sp"], ["cell_dc.raw", "cell_sweep.raw", "cell_slope.raw"]),
         "amp": ([header, netlist, benches / "model_amp.sp"], ["amp.raw"]),
     }
     if not (ROOT / "build" / "variants" / "missing_columns.sp").is_file():
@@ -142,10 +153,18 @@ def characterise(corner, run, vdd):
     figures.update(model_check.sleep_path(slice_data, marks["entry"], marks["release"], vdd))
     for name in model_check.INPUT_LATCHES:
         figures.update(model_check.latch_timing(slice_data, name, vdd, marks["entry"]))
-    dc, slope = results["cell"]
+    dc, sweep, slope = results["cell"]
     figures["i_cell_ua"] = model_check.cell_current(dc, vdd)
     figures["bitline_slope_v_per_ns"] = model_check.bitline_slope(slope, vdd)
     figures["c_bitline_ff"] = figures["i_cell_ua"] / figures["bitline_slope_v_per_ns"]
+
+    # follow the read wordline with the swept cell current
+    level, current = model_check.cell_sweep(sweep, vdd)
+    figures["i_peak_ua"] = float(np.interp(figures["wordline_peak_v"], level, current))
+    clock = model_check.clock_edge(slice_data, marks["read"], vdd)
+    isolate = clock + figures["t_isolate_ns"] * 1e-9
+    figures["q_read_fc"] = model_check.read_charge(slice_data, (level, current), clock, isolate)
+    figures["i_read_ua"] = model_check.read_current(figures, figures["q_read_fc"])
     (amp,) = results["amp"]
     figures.update(model_check.amplifier(amp, vdd, AMP_WIDE_MV, AMP_NARROW_MV))
     return figures
@@ -156,11 +175,14 @@ def transistor_macro(corner, run, vdd, sequence):
     benches = ROOT / "benches"
     includes = [
         corner["SIGNOFF_HEADER"], corner["SIGNOFF_NETLIST"], top_netlist(run), benches / "harness.sp",
-        write_stimulus(run, "macro", sequence, "uic"), stored_state(run, vdd), benches / "model_macro.sp",
+        write_stimulus(run, "macro", sequence, "uic"), stored_state(run, vdd, sequence), benches / "model_macro.sp",
     ]
     (data,) = simulate(run, "macro", includes, ["macro.raw"])
-    inhibit = model_check.inhibit(data, sequence.marks["release"] * 1e-9, vdd, "xdut.inh")
-    return model_check.macro_trace(data, vdd), inhibit
+    figures = {"t_inhibit_macro_ns": model_check.inhibit(data, sequence.marks["release"] * 1e-9, vdd, "xdut.inh")}
+    clock = model_check.clock_edge(data, sequence.marks["access"] * 1e-9, vdd)
+    figures["dv_transistor_mv"] = model_check.sense_differential(data, clock, vdd)
+    figures.update(model_check.supply(data, sequence.windows, MODEL_ACCESSES, vdd))
+    return model_check.macro_trace(data, vdd), figures
 
 
 def model_replay(run, sequence):
@@ -187,7 +209,7 @@ def model_replay(run, sequence):
                 log(f"{command[0]}: {line}")
             raise BenchError(f"{command[0]} failed with exit code {result.returncode}")
     (run / "replay.log").write_text(result.stdout)
-    return model_check.model_trace(result.stdout)
+    return model_check.model_trace(result.stdout), model_check.model_figures(result.stdout)
 
 
 def report(name, value):
@@ -206,22 +228,32 @@ def main():
         check_netlist(corner["SIGNOFF_NETLIST"])
         (run / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
 
-        # characterise the blocks and write the model's parameters
+        # characterise the blocks
         figures = characterise(corner, run, vdd)
+
+        # place the release by the block inhibit, then run the macro and take its currents
+        sequence = stimulus.model_sequence(figures["t_inhibit_ns"])
+        trace, macro = transistor_macro(corner, run, vdd, sequence)
+        for name in ("i_idle_ua", "e_read_pj", "e_write_pj"):
+            figures[name] = macro[name]
+
+        # write the model's parameters and replay the same pins on it
         lines = model_check.parameter_lines(figures)
         (run / "params.txt").write_text("\n".join(lines) + "\n")
         for name in model_check.PARAMETERS:
             report(name, figures[name])
-
-        # place the release by the block inhibit, then run both on the same pins
-        sequence = stimulus.model_sequence(figures["t_inhibit_ns"])
-        trace, inhibit = transistor_macro(corner, run, vdd, sequence)
+        report("i_peak_ua", figures["i_peak_ua"])
+        report("q_read_fc", figures["q_read_fc"])
+        model_trace, model = model_replay(run, sequence)
         reads = [cycle[0] for cycle in sequence.cycles if cycle[1] and not cycle[2]]
         access, wake = model_check.comparison(trace, sequence.marks, reads, stimulus.MODEL_TIMED_WORD, stimulus.MODEL_WAKE_WORD)
-        model_access, model_wake = model_check.comparison(model_replay(run, sequence), sequence.marks, reads, stimulus.MODEL_TIMED_WORD, stimulus.MODEL_WAKE_WORD)
+        model_access, model_wake = model_check.comparison(model_trace, sequence.marks, reads, stimulus.MODEL_TIMED_WORD, stimulus.MODEL_WAKE_WORD)
 
         # compare
-        report("t_inhibit_macro_ns", inhibit)
+        report("dv_transistor_mv", macro["dv_transistor_mv"])
+        report("dv_model_mv", model["differential_mv"])
+        report("i_supply_model_ua", model["supply_ua"])
+        report("t_inhibit_macro_ns", macro["t_inhibit_macro_ns"])
         report("t_access_transistor_ns", access)
         report("t_access_model_ns", model_access)
         report("access_error_pct", model_check.error_pct(model_access, access))

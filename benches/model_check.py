@@ -28,11 +28,12 @@ INPUT_PINS = {"ce": "ce", "we": "we", "a": "a0", "d": "d"}
 PARAMETERS = [
     "vdd_v", "temp_c",
     "t_wordline_ns", "t_wordline_off_ns", "wordline_peak_v", "t_isolate_ns", "t_sense_ns",
-    "i_cell_ua", "bitline_slope_v_per_ns", "c_bitline_ff",
+    "i_cell_ua", "bitline_slope_v_per_ns", "c_bitline_ff", "i_read_ua",
     "amp_delay_ns", "amp_tau_ns", "amp_dv_ref_mv", "t_output_ns",
     "t_inhibit_ns", "t_entry_ns",
     "setup_ce_ns", "hold_ce_ns", "setup_we_ns", "hold_we_ns",
     "setup_a_ns", "hold_a_ns", "setup_d_ns", "hold_d_ns",
+    "i_idle_ua", "e_read_pj", "e_write_pj",
 ]
 
 
@@ -172,6 +173,49 @@ def bitline_slope(data, vdd):
     return (upper - lower) / (second - first) * 1e-9
 
 
+def cell_sweep(data, vdd):
+    """Cell read current in uA against the wordline level in V, from the wordline sweep"""
+    level = waves.signal(data, "wl_held")
+    current = np.abs(waves.signal(data, "i(vsat_held)")) * 1e6
+    other = np.abs(waves.signal(data, "i(vsab_held)")) * 1e6
+    stored = waves.signal(data, "xcolumn_held.xcell1_q")
+    if len(level) < 2 or np.any(np.diff(level) <= 0):
+        raise MeasureError("the wordline sweep does not rise point by point")
+    if level[0] > 0.05 * vdd or level[-1] < 0.95 * vdd:
+        raise MeasureError(f"the wordline sweep runs from {level[0]:.3f} V to {level[-1]:.3f} V, not 0 V to VDD")
+    if np.max(stored) > vdd / 2:
+        raise MeasureError(f"the held cell lost its 0 in the sweep (q up to {np.max(stored):.3f} V)")
+    if current[-1] < CELL_SIDE_RATIO * other[-1]:
+        raise MeasureError(f"at the top of the sweep the reading side draws {current[-1]:.3g} uA against {other[-1]:.3g} uA")
+    return level, current
+
+
+def read_charge(data, sweep, clock, isolate):
+    """Charge in fC that the cell draws from its bitline between the clock edge and isolation.
+
+    The cell current follows the slice's read wordline through the DC sweep, so
+    a runt wordline pulse draws only what its levels allow.
+    """
+    level, current = sweep
+    time = data["time"]
+    keep = (time >= clock) & (time <= isolate)
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError("the read window holds no time points")
+    wordline = waves.signal(data, "wl1")[keep]
+    if np.max(wordline) > level[-1] * 1.02:
+        raise MeasureError(f"the read wordline reaches {np.max(wordline):.3f} V, above the sweep")
+    drawn = np.interp(wordline, level, current) * 1e-6
+    return float(np.trapezoid(drawn, time[keep])) * 1e15
+
+
+def read_current(figures, charge_fc):
+    """Mean cell current in uA over the model's read window, wordline rise to the earlier of its fall and isolation"""
+    window = min(figures["t_wordline_off_ns"], figures["t_isolate_ns"]) - figures["t_wordline_ns"]
+    if window <= 0:
+        raise MeasureError(f"the read window is {window:.4f} ns")
+    return charge_fc / window
+
+
 def amplifier_delay(data, suffix, vdd):
     """SAE 25 % to the falling latch node's 50 % in ns; sab must be the node that falls"""
     sense = crossing(data, f"sae_{suffix}", SAE_LEVEL * vdd, True, 0.0)
@@ -190,6 +234,53 @@ def amplifier(data, vdd, wide_mv, narrow_mv):
     if narrow <= wide:
         raise MeasureError(f"the amplifier takes {narrow:.4f} ns at {narrow_mv} mV, no longer than {wide:.4f} ns at {wide_mv} mV")
     return {"amp_delay_ns": wide, "amp_tau_ns": (narrow - wide) / math.log(wide_mv / narrow_mv), "amp_dv_ref_mv": float(wide_mv)}
+
+
+# macro figures for comparison and currents
+
+def sense_differential(data, clock, vdd):
+    """Smallest sat to sab differential over the columns at SAE crossing 25 % of VDD, in mV"""
+    sense = crossing(data, "xdut.sae", SAE_LEVEL * vdd, True, clock, clock + PERIOD)
+    time = data["time"]
+    smallest = None
+    for bit in range(BITS):
+        difference = abs(waves.value_at(time, waves.signal(data, f"xdut.sat{bit}"), sense) - waves.value_at(time, waves.signal(data, f"xdut.sab{bit}"), sense))
+        smallest = difference if smallest is None else min(smallest, difference)
+    return smallest * 1e3
+
+
+def window_charge(data, window):
+    """Charge in pC that the VDD pin delivers over a window in ns, less what charges the Q loads"""
+    time = data["time"]
+    start, end = (value * 1e-9 for value in window)
+    if start < time[0] or end > time[-1] or end <= start:
+        raise MeasureError(f"current window {window[0]:.1f} to {window[1]:.1f} ns lies outside the run")
+    grid = np.linspace(start, end, 20001)
+    charge = -float(np.trapezoid(np.interp(grid, time, waves.signal(data, "i(vsupply)")), grid))
+    for bit in range(BITS):
+        load = np.interp(grid, time, waves.signal(data, f"i(vload_q{bit})"))
+        charge -= float(np.trapezoid(np.clip(load, 0.0, None), grid))
+    return charge * 1e12
+
+
+def supply(data, windows, accesses, vdd):
+    """Idle current in uA and the energy of one read and one write above it in pJ.
+
+    Each access window holds its accesses and one idle cycle after them, so the
+    energy is the window's charge less the idle current over the whole window.
+    """
+    start, end = windows["idle"]
+    idle_ua = 1e3 * window_charge(data, windows["idle"]) / (end - start)
+    if idle_ua <= 0:
+        raise MeasureError(f"the idle current is {idle_ua:.4g} uA")
+    figures = {"i_idle_ua": idle_ua}
+    for name, figure in (("reads", "e_read_pj"), ("writes", "e_write_pj")):
+        start, end = windows[name]
+        above = window_charge(data, windows[name]) - idle_ua * (end - start) * 1e-3
+        if above <= 0:
+            raise MeasureError(f"the {name} draw no charge above the idle current")
+        figures[figure] = above * vdd / accesses
+    return figures
 
 
 # pin traces of either simulation
@@ -213,6 +304,8 @@ def macro_trace(data, vdd):
 
 
 REPLAY_LINE = re.compile(r"(clk|sleep|q) (-?\d+(?:\.\d*)?) ([01xzXZ]+)")
+FIGURE_LINE = re.compile(r"replay: (differential_mv|supply_ua) (-?\d+(?:\.\d*)?)")
+MODEL_FIGURES = ["differential_mv", "supply_ua"]
 FINISH_LINE = re.compile(r"\S+:\d+: \$finish called at \d+ \(\d+\w*\)")
 END_LINE = re.compile(r"replay: end at (\d+(?:\.\d*)?)")
 
@@ -227,6 +320,8 @@ def model_trace(text):
             continue
         if END_LINE.fullmatch(line):
             ended = True
+            continue
+        if FIGURE_LINE.fullmatch(line):
             continue
         match = REPLAY_LINE.fullmatch(line)
         if not match:
@@ -248,6 +343,21 @@ def model_trace(text):
         if not changes:
             raise MeasureError(f"the model log never shows {name}")
     return trace
+
+
+def model_figures(text):
+    """Differential and supply current that the model reports at the end of its replay"""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.fullmatch(line.strip())
+        if match:
+            if match.group(1) in figures:
+                raise MeasureError(f"the model log gives {match.group(1)} twice")
+            figures[match.group(1)] = float(match.group(2))
+    missing = [name for name in MODEL_FIGURES if name not in figures]
+    if missing:
+        raise MeasureError(f"the model log gives no {', '.join(missing)}")
+    return figures
 
 
 def change(changes, at, level):

@@ -466,14 +466,27 @@ def slice_sequence(sleep_ns=PROBE_SLEEP):
 
 
 def model_sequence(inhibit_ns=MODEL_INHIBIT, sleep_ns=MODEL_SLEEP):
-    """Timed read, a short sleep, and reads from the release on until the retained word shows"""
+    """Writes, a timed read, a short sleep, and reads from the release on until the retained word shows.
+
+    The writes and the reads each take a current window that closes one idle
+    cycle after them, because the precharge of an access runs after CLK falls.
+    """
     sequence = Sequence()
     sequence.start()
-    sequence.write(0, MODEL_WAKE_WORD)
+
+    # two writes and two reads, each pair with its supply window
+    first = sequence.write(0, MODEL_WAKE_WORD)
     sequence.write(WORDS - 1, MODEL_TIMED_WORD)
-    sequence.read(0, MODEL_WAKE_WORD)
+    sequence.idle(1, check=False)
+    sequence.window("writes", first - PERIOD / 2, sequence.time - PERIOD / 2)
+    first = sequence.read(0, MODEL_WAKE_WORD)
     sequence.mark("access", sequence.read(WORDS - 1, MODEL_TIMED_WORD))
     sequence.idle(1, check=False)
+    sequence.window("reads", first - PERIOD / 2, sequence.time - PERIOD / 2)
+
+    # an idle cycle clear of the precharge, for the idle current
+    sequence.idle(1, check=False)
+    sequence.window("idle", sequence.time - 3 * PERIOD / 2, sequence.time - PERIOD / 2)
 
     # sleep from a falling edge with the clock stopped
     sequence.mark("entry", sequence.time - PERIOD / 2)

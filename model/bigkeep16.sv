@@ -22,7 +22,7 @@ module bigkeep16 (
     real wordline_peak_v    = 1.2;
     real t_isolate_ns       = 0.85;
     real t_sense_ns         = 0.95;
-    real i_cell_ua          = 45.0;
+    real i_read_ua          = 45.0;
     real c_bitline_ff       = 28.0;
     real amp_delay_ns       = 0.12;
     real amp_tau_ns         = 0.05;
@@ -75,7 +75,7 @@ module bigkeep16 (
             "wordline_peak_v":   wordline_peak_v = value;
             "t_isolate_ns":      t_isolate_ns = value;
             "t_sense_ns":        t_sense_ns = value;
-            "i_cell_ua":         i_cell_ua = value;
+            "i_read_ua":         i_read_ua = value;
             "c_bitline_ff":      c_bitline_ff = value;
             "amp_delay_ns":      amp_delay_ns = value;
             "amp_tau_ns":        amp_tau_ns = value;
@@ -98,17 +98,18 @@ module bigkeep16 (
             "e_write_pj":        e_write_pj = value;
             "i_sleep_ua":        i_sleep_ua = value;
             "sleep_doubling_c":  sleep_doubling_c = value;
-            "bitline_slope_v_per_ns", "t_access_transistor_ns", "t_wake_transistor_ns": ;
+            "i_cell_ua", "bitline_slope_v_per_ns", "t_access_transistor_ns", "t_wake_transistor_ns": ;
             default:             $fatal(1, "bigkeep16: unknown figure %0s", name);
         endcase
     endtask
 
     // read path
-    // The cell discharges its bitline while the wordline is above half the
-    // supply and before isolation, so that window sets the differential. The
-    // latch then regenerates from it with one time constant.
+    // The read wordline is a runt pulse, so i_read_ua is the cell current
+    // averaged over the window from its rise to the earlier of its fall and
+    // isolation, and the window sets the differential. The latch then
+    // regenerates from it with one time constant.
     function automatic real bitline_slope_v_per_ns();
-        return i_cell_ua / c_bitline_ff;
+        return i_read_ua / c_bitline_ff;
     endfunction
 
     function automatic real differential_mv();

@@ -44,6 +44,10 @@ module replay_tb;
 
         // let the last access finish
         #20;
+
+        // report the read differential and the supply current of one read and one write every 20 ns
+        $display("replay: differential_mv %0.4f", dut.differential_mv());
+        $display("replay: supply_ua %0.4f", dut.supply_ua(0.05, 0.05));
         $display("replay: end at %0.4f", $realtime);
         $finish;
     end
