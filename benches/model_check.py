@@ -269,6 +269,9 @@ def supply(data, windows, accesses, vdd):
     Each access window holds its accesses and one idle cycle after them, so the
     energy is the window's charge less the idle current over the whole window.
     """
+    missing = [name for name in ("idle", "reads", "writes") if name not in windows]
+    if missing:
+        raise MeasureError(f"the sequence has no {', '.join(missing)} window")
     start, end = windows["idle"]
     idle_ua = 1e3 * window_charge(data, windows["idle"]) / (end - start)
     if idle_ua <= 0:

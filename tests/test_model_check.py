@@ -333,3 +333,173 @@ def test_read_path_on_a_missing_node_fails():
     del data["v(iso)"]
     with pytest.raises(waves.WaveError):
         model_check.read_path(data, 5e-9, VDD)
+
+
+# read current over the runt wordline
+
+def wordline_sweep(flip_at=None, top=VDD):
+    """Cell current of 100 uA a volt above 0.5 V, with the cell flipping at flip_at volts if given"""
+    level = np.linspace(0.0, top, 181)
+    stored = np.where(level >= flip_at, 1.5, 0.1) if flip_at is not None else np.full(len(level), 0.1)
+    return {
+        "v(wl_held)": level,
+        "i(vsat_held)": -100e-6 * np.clip(level - 0.5, 0.0, None),
+        "i(vsab_held)": np.full(len(level), -20e-12),
+        "v(xcolumn_held.xcell1_q)": stored,
+    }
+
+
+def test_cell_sweep_known_answer():
+    level, current = model_check.cell_sweep(wordline_sweep(), VDD)
+    assert np.interp(1.3, level, current) == pytest.approx(80.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("sweep", [wordline_sweep(flip_at=1.2), wordline_sweep(top=1.2)])
+def test_cell_sweep_with_a_flip_or_a_short_range_fails(sweep):
+    with pytest.raises(model_check.MeasureError):
+        model_check.cell_sweep(sweep, VDD)
+
+
+def test_cell_sweep_out_of_order_fails():
+    sweep = wordline_sweep()
+    sweep["v(wl_held)"] = sweep["v(wl_held)"][::-1].copy()
+    with pytest.raises(model_check.MeasureError):
+        model_check.cell_sweep(sweep, VDD)
+
+
+def test_read_charge_known_answer():
+    print("read charge: wordline 0.5 V to 1.3 V and back over 0.2 ns, 40 uA mean above 0.5 V")
+    # The current rises linearly to 80 uA and falls back, so the charge is 80 uA * 0.1 ns.
+    data = read_slice()
+    sweep = model_check.cell_sweep(wordline_sweep(), VDD)
+    data["v(wl1)"] = ramp(data["time"], [(0, 0), (5.5, 0.5), (5.6, 1.3), (5.7, 0.5), (6.0, 0), (30, 0)])
+    assert model_check.read_charge(data, sweep, 5e-9, 5.85e-9) == pytest.approx(8.0, rel=2e-3)
+
+    # isolation halfway down the pulse keeps three quarters of it
+    assert model_check.read_charge(data, sweep, 5e-9, 5.65e-9) == pytest.approx(7.0, rel=2e-3)
+
+
+def test_read_charge_above_the_sweep_fails():
+    data = read_slice()
+    data["v(wl1)"] = 2.0 * data["v(wl1)"]
+    with pytest.raises(model_check.MeasureError):
+        model_check.read_charge(data, model_check.cell_sweep(wordline_sweep(), VDD), 5e-9, 5.85e-9)
+
+
+@pytest.mark.parametrize("off, isolate", [(0.8, 0.85), (0.9, 0.8)])
+def test_read_current_takes_the_earlier_end(off, isolate):
+    figures = {"t_wordline_ns": 0.6, "t_wordline_off_ns": off, "t_isolate_ns": isolate}
+    assert model_check.read_current(figures, 8.0) == pytest.approx(40.0)
+
+
+def test_read_current_without_a_window_fails():
+    with pytest.raises(model_check.MeasureError):
+        model_check.read_current({"t_wordline_ns": 0.9, "t_wordline_off_ns": 0.8, "t_isolate_ns": 0.85}, 8.0)
+
+
+# macro figures
+
+def macro_read(small_bit):
+    """SAE 25 % at 10.9 ns, every pair 300 mV apart there but one at 150 mV, and all growing"""
+    time = time_axis()
+    data = {"time": time, "v(xdut.sae)": ramp(time, [(0, 0), (10.8, 0), (11.2, VDD), (30, VDD)])}
+    for bit in range(16):
+        final = 0.15 if bit == small_bit else 0.3
+        falling = ramp(time, [(0, VDD), (10.6, VDD), (10.9, VDD - final), (11.2, 0), (30, 0)])
+        high, low = (f"xdut.sat{bit}", f"xdut.sab{bit}") if bit % 2 else (f"xdut.sab{bit}", f"xdut.sat{bit}")
+        data[f"v({high})"] = np.full(len(time), VDD)
+        data[f"v({low})"] = falling
+    return data
+
+
+@pytest.mark.parametrize("small_bit", [0, 15])
+def test_sense_differential_takes_the_smallest_column(small_bit):
+    assert model_check.sense_differential(macro_read(small_bit), 10e-9, VDD) == pytest.approx(150.0, rel=1e-3)
+
+
+def test_sense_differential_without_a_column_fails():
+    data = macro_read(3)
+    del data["v(xdut.sab7)"]
+    with pytest.raises(waves.WaveError):
+        model_check.sense_differential(data, 10e-9, VDD)
+
+
+def test_sense_differential_without_sae_fails():
+    data = macro_read(3)
+    data["v(xdut.sae)"] = np.zeros(len(data["time"]))
+    with pytest.raises(model_check.MeasureError):
+        model_check.sense_differential(data, 10e-9, VDD)
+
+
+SUPPLY_WINDOWS = {"writes": (0.0, 12.0), "reads": (12.0, 24.0), "idle": (24.0, 28.0)}
+
+
+def supply_run(write_pc, read_pc):
+    """100 uA idle, a pulse of charge in each access window, and a Q load that charges and discharges"""
+    time = time_axis()
+    pulse = np.where((time >= 2e-9) & (time < 3e-9), write_pc * 1e-3, 0.0)
+    pulse += np.where((time >= 14e-9) & (time < 15e-9), read_pc * 1e-3, 0.0)
+    data = {"time": time, "i(vsupply)": -(100e-6 + pulse)}
+    for bit in range(16):
+        data[f"i(vload_q{bit})"] = np.zeros(len(time))
+    # 0.1 pC into a Q load while it rises, which the VDD pin supplies, and back out while it falls
+    data["i(vload_q5)"] = np.where((time >= 16e-9) & (time < 17e-9), 100e-6, 0.0) - np.where((time >= 20e-9) & (time < 21e-9), 100e-6, 0.0)
+    data["i(vsupply)"] -= np.clip(data["i(vload_q5)"], 0.0, None)
+    return data
+
+
+@pytest.mark.parametrize("write_pc, read_pc", [(1.8, 1.2), (1.2, 1.8)])
+def test_supply_known_answer(write_pc, read_pc):
+    print(f"supply: 100 uA idle, {write_pc} pC over two writes, {read_pc} pC over two reads, at {VDD} V")
+    figures = model_check.supply(supply_run(write_pc, read_pc), SUPPLY_WINDOWS, 2, VDD)
+    assert figures["i_idle_ua"] == pytest.approx(100.0, rel=2e-3)
+    assert figures["e_write_pj"] == pytest.approx(write_pc * VDD / 2, rel=2e-3)
+    assert figures["e_read_pj"] == pytest.approx(read_pc * VDD / 2, rel=2e-3)
+
+
+def test_supply_without_a_window_or_outside_the_run_fails():
+    data = supply_run(1.8, 1.2)
+    with pytest.raises(model_check.MeasureError):
+        model_check.supply(data, {"writes": (0.0, 12.0), "reads": (12.0, 24.0)}, 2, VDD)
+    with pytest.raises(model_check.MeasureError):
+        model_check.supply(data, {**SUPPLY_WINDOWS, "idle": (28.0, 32.0)}, 2, VDD)
+
+
+def test_supply_with_reads_under_the_idle_current_fails():
+    with pytest.raises(model_check.MeasureError):
+        model_check.supply(supply_run(1.8, -0.5), SUPPLY_WINDOWS, 2, VDD)
+
+
+def test_model_figures_known_answer():
+    figures = model_check.model_figures((CASES / "model_replay.log").read_text())
+    assert figures == {"differential_mv": pytest.approx(412.5), "supply_ua": pytest.approx(236.1111)}
+
+
+@pytest.mark.parametrize("name", ["model_replay_no_supply.log", "model_replay_figure_twice.log", "model_replay_garbled.log"])
+def test_model_figures_missing_or_twice_fails(name):
+    with pytest.raises(model_check.MeasureError):
+        model_check.model_figures((CASES / name).read_text())
+
+
+def test_model_sequence_windows():
+    sequence = stimulus.model_sequence()
+    accesses = {cycle[0]: (cycle[1], cycle[2]) for cycle in sequence.cycles}
+    for name, kind in (("writes", (1, 1)), ("reads", (1, 0))):
+        start, end = sequence.windows[name]
+        inside = [accesses[edge] for edge in accesses if start < edge < end]
+        print(f"model sequence: {name} window {start} to {end} ns, {inside}")
+        assert inside == [kind, kind, (0, 0)]
+    start, end = sequence.windows["idle"]
+    assert [accesses[edge] for edge in accesses if start < edge < end] == [(0, 0)]
+    assert sequence.windows["reads"][1] <= start and end <= sequence.marks["entry"]
+
+
+def test_stored_state_inverts_the_written_rows(tmp_path):
+    import model_bench
+
+    sequence = stimulus.model_sequence()
+    text = model_bench.stored_state(tmp_path, VDD, sequence).read_text()
+    for row, word in ((0, stimulus.MODEL_WAKE_WORD ^ 0xFFFF), (15, stimulus.MODEL_TIMED_WORD ^ 0xFFFF), (1, stimulus.checkerboard(1))):
+        print(f"stored state: row {row} holds {word:04x}")
+        for column in range(16):
+            assert f"v(xdut.xcolumn{column}.xcell{row}_q)={VDD * (word >> column & 1):g} " in text
