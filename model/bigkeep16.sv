@@ -13,36 +13,39 @@ module bigkeep16 (
 );
 
     // block figures
-    // The defaults are the typical corner. A characterisation run replaces
-    // them through +bigkeep16_params=FILE, one "name value" line a figure.
+    // The defaults are the typical corner (tt, 1.8 V, 25 C), from the model
+    // bench at commit 993276d, run as "signoff sim signoff/bigkeep16.toml model
+    // --corner tt". The offset, sleep current and its doubling are stated
+    // figures, not characterised. A characterisation run replaces them through
+    // +bigkeep16_params=FILE, one "name value" line a figure.
     real vdd_v              = 1.8;
     real temp_c             = 25.0;
-    real t_wordline_ns      = 0.55;
-    real t_wordline_off_ns  = 0.75;
-    real wordline_peak_v    = 1.2;
-    real t_isolate_ns       = 0.85;
-    real t_sense_ns         = 0.95;
-    real i_read_ua          = 45.0;
-    real c_bitline_ff       = 28.0;
-    real amp_delay_ns       = 0.12;
-    real amp_tau_ns         = 0.05;
+    real t_wordline_ns      = 0.596;
+    real t_wordline_off_ns  = 0.772;
+    real wordline_peak_v    = 1.280;
+    real t_isolate_ns       = 0.825;
+    real t_sense_ns         = 0.891;
+    real i_read_ua          = 43.93;
+    real c_bitline_ff       = 20.23;
+    real amp_delay_ns       = 0.1226;
+    real amp_tau_ns         = 0.00966;
     real amp_dv_ref_mv      = 100.0;
-    real t_output_ns        = 0.15;
+    real t_output_ns        = 0.209;
     real offset_sigma_mv    = 6.7;
     real offset_sigmas      = 6.0;
-    real t_inhibit_ns       = 21.7;
-    real t_entry_ns         = 12.0;
-    real setup_ce_ns        = 0.5;
-    real hold_ce_ns         = -0.1;
-    real setup_we_ns        = 0.5;
-    real hold_we_ns         = -0.1;
-    real setup_a_ns         = 0.5;
-    real hold_a_ns          = -0.1;
-    real setup_d_ns         = 0.5;
-    real hold_d_ns          = -0.1;
-    real i_idle_ua          = 20.0;
-    real e_read_pj          = 2.6;
-    real e_write_pj         = 2.6;
+    real t_inhibit_ns       = 21.97;
+    real t_entry_ns         = 29.22;
+    real setup_ce_ns        = 0.491;
+    real hold_ce_ns         = -0.248;
+    real setup_we_ns        = 0.399;
+    real hold_we_ns         = -0.163;
+    real setup_a_ns         = 0.403;
+    real hold_a_ns          = -0.163;
+    real setup_d_ns         = 0.405;
+    real hold_d_ns          = -0.163;
+    real i_idle_ua          = 14.53;
+    real e_read_pj          = 3.695;
+    real e_write_pj         = 6.626;
     real i_sleep_ua         = 0.05;
     real sleep_doubling_c   = 10.0;
 

@@ -147,7 +147,7 @@ Some checks take too long for CI. Each is a make target that reruns its simulati
 
 ## Timed model
 
-`model/bigkeep16.sv` is a timed SystemVerilog model of the macro for the logic around it. It takes the block figures of one corner from a file of `name value` lines, given by the plusarg `+bigkeep16_params=PATH`, and builds the access time from them: the wordline window and the bitline slope give the differential, and the sense amplifier regenerates from it with one time constant. The model bench (`model` in `signoff/bigkeep16.toml`, run by `benches/model_bench.py`) writes that file at each corner and then checks the model against the transistor macro. No transistor access or wake time goes into the file.
+`model/bigkeep16.sv` is a timed SystemVerilog model of the macro for the logic around it. It takes the block figures of one corner from a file of `name value` lines, given by the plusarg `+bigkeep16_params=PATH`, and builds the access time from them. The cell's read current, averaged over the runt read wordline, and the bitline load give the differential, and the sense amplifier regenerates from it with one time constant. The supply charge follows an idle current and an energy per read and per write. The model bench (`model` in `signoff/bigkeep16.toml`, run by `benches/model_bench.py`) writes that file at each corner and then checks the model against the transistor macro. No transistor access time, wake time or differential goes into the file.
 
 ### Characterisation
 
@@ -156,7 +156,7 @@ Three small decks give the block figures. Each is simulated through the sign-off
 | Deck | Circuit | Figures |
 |---|---|---|
 | benches/model_slice.sp | Power, timing, decoder, one column and one io, with the lumped loads of the other columns and the Q load of the benches | A read of row 1, which holds the opposite value to every other row. The input latches. Sleep entry, and the end of the inhibit after a 1 us sleep |
-| benches/model_cell.sp | One column and its io, wordline 1 high | The cell current with both bitlines held at VDD through sat and sab (ISO low), and the slope of BL once the precharge has let go |
+| benches/model_cell.sp | One column and its io, wordline 1 high | The cell current with both bitlines held at VDD through sat and sab (ISO low), the same current with wordline 1 swept from 0 V to VDD, and the slope of BL once the precharge has let go |
 | benches/model_amp.sp | One column and its io, with the differential forced on sat and sab as in the offset bench | Amplifier delay at 100 mV and at 25 mV |
 
 Times run from the 50 % rise of the CLK pin unless the table says otherwise.
@@ -168,6 +168,7 @@ Times run from the 50 % rise of the CLK pin unless the table says otherwise.
 | t_isolate_ns | 50 % rise of ISO |
 | t_sense_ns | 25 % rise of SAE, where the tail starts to conduct |
 | i_cell_ua | Cell read current, DC, with the wordline and both bitlines at VDD |
+| i_read_ua | Charge that the cell draws from the clock edge to t_isolate_ns, with its current following the slice's read wordline through the swept DC current, over the window from t_wordline_ns to the earlier of t_wordline_off_ns and t_isolate_ns |
 | bitline_slope_v_per_ns, c_bitline_ff | BL slope from 0.15 V to 0.45 V below VDD with the wordline fully up, and i_cell_ua over it |
 | amp_delay_ns | SAE at 25 % to the falling latch node at 50 %, at amp_dv_ref_mv (100 mV) |
 | amp_tau_ns | Regeneration time constant, (t25 - t100) / ln(100/25) from a second run at 25 mV |
@@ -175,16 +176,20 @@ Times run from the 50 % rise of the CLK pin unless the table says otherwise.
 | t_inhibit_ns | SLEEP falling at 50 % to the 50 % fall of the access inhibit |
 | t_entry_ns | SLEEP rising at 50 % to the 50 % rise of hold |
 | setup_X_ns, hold_X_ns | For CE, WE, A and D, the worse of a rising and a falling input: set-up is the pin to the latch's store node less CLK to lat, and hold is CLK to lat less the pin to the latch's d_n |
+| i_idle_ua | Mean VDD pin current of the macro run over an idle clock cycle (CE low) |
+| e_read_pj, e_write_pj | VDD pin charge of the macro run over two reads or two inverting writes and the idle cycle after them, less the idle current over that window, times VDD, for one access |
+
+The model's differential is 1000 * i_read_ua / c_bitline_ff times its window. The read wordline is a runt pulse that peaks at 0.85 to 1.28 V, so the cell current with the wordline at VDD gave about three times the transistor differential. The sleep current (i_sleep_ua, 0.05 uA) and its doubling per 10 C (sleep_doubling_c) are stated figures and are not characterised. The currents come from the macro run and exclude the charge of the Q loads, as the supply bench does. Each window starts at a CLK fall and ends one idle cycle after its accesses, because the precharge of an access runs after CLK falls.
 
 ### Comparison
 
-The bench builds one pin sequence (`model_sequence` in `benches/stimulus.py`): four idle cycles, writes of 0x5555 to row 0 and 0xAAAA to row 15, a read of each, so that the second one toggles every Q bit, and a 400 ns sleep. The release is placed by the slice's t_inhibit_ns so that the inhibit ends in the middle of a clock low phase, and row 0 is read every cycle from the release on. The transistor macro runs this sequence through the harness's kit buffers, and `model/replay_tb.sv` replays the same pin changes on the model in Icarus. The access time runs from the CLK pin to the last Q bit of the timed read, and the wake time from SLEEP falling to the last Q bit of the first read that shows the retained word. Every later read must show it too. The rows model_agreement (access) and model_wake_agreement (wake) hold each error at 15 % or less.
+The bench builds one pin sequence (`model_sequence` in `benches/stimulus.py`): four idle cycles, writes of 0x5555 to row 0 and 0xAAAA to row 15, an idle cycle, a read of each, so that the second one toggles every Q bit, two idle cycles and a 400 ns sleep. Rows 0 and 15 start with the inverse of their words, so that every write flips every cell. The release is placed by the slice's t_inhibit_ns so that the inhibit ends in the middle of a clock low phase, and row 0 is read every cycle from the release on. The transistor macro runs this sequence through the harness's kit buffers, and `model/replay_tb.sv` replays the same pin changes on the model in Icarus. The access time runs from the CLK pin to the last Q bit of the timed read, and the wake time from SLEEP falling to the last Q bit of the first read that shows the retained word. Every later read must show it too. The rows model_agreement (access) and model_wake_agreement (wake) hold each error at 15 % or less. For comparison only, the bench also prints the smallest sat to sab differential of the timed read at SAE in the macro (dv_transistor_mv) beside the model's (dv_model_mv), and the model's supply current with one read and one write every 20 ns (i_supply_model_ua). The macro run does not take that pattern, so no transistor figure stands beside it. The supply bench gives 284 uA at tt for it.
 
 The macro's run starts from initial conditions without an operating point. With the cells held, the operating point took longer than the whole transient at ss_cold. The tt figures did not move with this start.
 
 ### Results
 
-The figures below come from `signoff sim signoff/bigkeep16.toml model --corner CORNER` at each corner, with the extracted column.
+The figures below come from `signoff sim signoff/bigkeep16.toml model --corner CORNER --out build/signoff/model_CORNER` at each corner, with the extracted column, at commit 993276d (tt and sf_cold) and 8362818 (ss_cold, ff_hot and fs_hot). The bench code is the same in both, and the later commit adds tests and a check for a missing current window. The differential and current rows are model figures unless they say transistor.
 
 | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
@@ -194,6 +199,9 @@ The figures below come from `signoff sim signoff/bigkeep16.toml model --corner C
 | t_isolate_ns | 0.825 | 1.265 | 0.617 | 1.099 | 1.015 |
 | t_sense_ns | 0.891 | 1.358 | 0.664 | 1.141 | 1.080 |
 | i_cell_ua | 123.7 | 83.8 | 164.7 | 91.5 | 73.7 |
+| Cell current at wordline_peak_v (uA) | 56.5 | 38.6 | 63.0 | 15.7 | 35.4 |
+| Read charge to isolation (fC) | 7.73 | 6.43 | 6.80 | 1.82 | 6.32 |
+| i_read_ua | 43.9 | 22.9 | 67.6 | 41.6 | 24.3 |
 | bitline_slope_v_per_ns | 6.11 | 4.44 | 8.19 | 7.24 | 3.21 |
 | c_bitline_ff | 20.2 | 18.9 | 20.1 | 12.6 | 23.0 |
 | amp_delay_ns | 0.123 | 0.203 | 0.093 | 0.164 | 0.163 |
@@ -205,14 +213,22 @@ The figures below come from `signoff sim signoff/bigkeep16.toml model --corner C
 | setup_we_ns / hold_we_ns | 0.399 / -0.163 | 0.775 / -0.284 | 0.261 / -0.118 | 0.757 / -0.211 | 0.447 / -0.300 |
 | setup_a_ns / hold_a_ns | 0.403 / -0.163 | 0.772 / -0.284 | 0.246 / -0.123 | 0.772 / -0.225 | 0.432 / -0.309 |
 | setup_d_ns / hold_d_ns | 0.405 / -0.163 | 0.774 / -0.284 | 0.247 / -0.123 | 0.778 / -0.225 | 0.433 / -0.309 |
+| i_idle_ua | 14.5 | 12.5 | 25.8 | 12.4 | 16.3 |
+| e_read_pj | 3.69 | 2.82 | 4.85 | 2.71 | 3.09 |
+| e_write_pj | 6.63 | 3.37 | 8.57 | 3.33 | 3.96 |
+| Supply current, one read and one write every 20 ns (uA) | 301 | 204 | 365 | 199 | 234 |
+| Differential at SAE, transistor / model (mV) | 332 / 382 | 332 / 341 | 259 / 338 | 179 / 144 | 279 / 275 |
+| Differential error (%) | +15.0 | +2.6 | +30.4 | -19.4 | -1.4 |
 | Inhibit in the macro run (ns) | 21.83 | 27.53 | 23.00 | 23.72 | 28.81 |
-| Access, transistor / model (ns) | 1.211 / 1.199 | 1.900 / 1.852 | 0.920 / 0.897 | 1.636 / 1.542 | 1.505 / 1.459 |
-| Access error (%), at most 15 | 1.0 | 2.5 | 2.5 | 5.8 | 3.0 |
-| Wake, transistor / model (ns) | 25.55 / 25.67 | 31.55 / 31.72 | 26.29 / 26.34 | 27.72 / 27.84 | 32.86 / 32.93 |
-| Wake error (%), at most 15 | 0.46 | 0.51 | 0.20 | 0.45 | 0.20 |
-| Bench CPU time (s) | 177 | 186 | 177 | 205 | 182 |
+| Access, transistor / model (ns) | 1.211 / 1.209 | 1.899 / 1.874 | 0.920 / 0.903 | 1.636 / 1.551 | 1.504 / 1.479 |
+| Access error (%), at most 15 | 0.18 | 1.3 | 1.8 | 5.2 | 1.7 |
+| Wake, transistor / model (ns) | 25.55 / 25.68 | 31.55 / 31.74 | 26.29 / 26.35 | 27.72 / 27.85 | 32.86 / 32.95 |
+| Wake error (%), at most 15 | 0.50 | 0.58 | 0.22 | 0.49 | 0.26 |
+| Bench CPU time (s) | 178 | 205 | 175 | 208 | 156 |
 
-The slice's inhibit follows a 1 us sleep and the macro's a 400 ns sleep. They differ by 0.17 ns at most, so the slice stands in for the macro. At sf_cold the bitline load reads 12.6 fF against about 20 fF elsewhere, because sat trails BL through the isolation device in the slope window, so the slope on BL sees less of the amplifier node. The whole bench takes about 15.5 CPU-minutes over the five corners, most of it in the macro transient.
+At tt the model's supply current is 301 uA against the supply bench's 284 uA for the same pattern. The model's differential lies within 20 % of the macro's at four corners, and 30 % over it at ff_hot, where the cause is not yet known. The differential of the slice's own read is smaller than the macro's at every corner (243 mV at tt), so the slice's read is a weaker stand-in for the macro than its timing suggests. The model's built-in defaults are the tt figures above.
+
+The slice's inhibit follows a 1 us sleep and the macro's a 400 ns sleep. They differ by 0.17 ns at most, so the slice stands in for the macro. At sf_cold the bitline load reads 12.6 fF against about 20 fF elsewhere, because sat trails BL through the isolation device in the slope window, so the slope on BL sees less of the amplifier node. The whole bench takes about 15.4 CPU-minutes over the five corners, most of it in the macro transient.
 
 The set-up and hold times above are delays through the latches at their 50 % points. The input_timing bench finds the same figures by bisection at the pins. At tt it gives set-up times of 543, 485, 485 and 449 ps and hold times of -277, -219, -207 and -196 ps for CE, WE, A and D, so the delays give set-up times 50 to 90 ps shorter and hold times 30 to 60 ps less negative.
 
