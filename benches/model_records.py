@@ -247,7 +247,11 @@ def error_pct(model, transistor):
 # sleep current over temperature
 
 def fit_doubling(points):
-    """Reference temperature, current there and doubling interval from two (temp, current) points"""
+    """Reference temperature, current there and doubling interval from two (temp, current) points
+
+    A current that falls with temperature gives a negative interval, which the
+    model's function takes as a halving interval.
+    """
     if len(points) != 2:
         raise RecordError(f"the fit needs two temperatures, got {len(points)}")
     (cold, cold_ua), (hot, hot_ua) = sorted(points)
@@ -256,8 +260,8 @@ def fit_doubling(points):
             raise RecordError(f"no positive sleep current at {temperature:g} C")
     if hot - cold < 1.0:
         raise RecordError(f"the fit needs two temperatures, got {cold:g} and {hot:g} C")
-    if hot_ua <= cold_ua:
-        raise RecordError(f"the sleep current does not rise from {cold:g} to {hot:g} C ({cold_ua:.4g} to {hot_ua:.4g} uA)")
+    if hot_ua == cold_ua:
+        raise RecordError(f"the sleep current is {cold_ua:.4g} uA at both {cold:g} and {hot:g} C, so no interval fits")
     return cold, cold_ua, (hot - cold) * math.log(2.0) / math.log(hot_ua / cold_ua)
 
 
@@ -462,6 +466,8 @@ def sleep_record(saved, ci_ua, ci_temp, checks, folder, work):
     lines += ["The fit gives:", ""]
     lines += sim_record.table(["Figure", "Value"], [["temp_c", f"{reference:g}"], ["i_sleep_ua", f"{current:.4g}"],
                                                    ["sleep_doubling_c", f"{doubling:.3g}"]])
+    checks.add("sleep current rises with temperature", f"sleep_doubling_c {doubling:.3g} C",
+               "positive, as for leakage", doubling > 0)
     at_ci = curve.get(ci_temp)
     error = error_pct(at_ci, ci_ua)
     if at_ci is None:
@@ -478,6 +484,18 @@ def sleep_record(saved, ci_ua, ci_temp, checks, folder, work):
             f"At {ci_temp:g} C the model gives {at_ci:.4g} uA, {error:.1f} % {direction} the CI figure of {ci_ua:g} uA",
             "(README, Results, sleep current at ff_hot).", "",
         ]
+    if doubling <= 0:
+        lines += [
+            "Note that the current falls slightly with temperature, so the fitted interval is",
+            f"negative and the model halves the current every {-doubling:.3g} C. The sleep current",
+            "is set mostly by the retention bias (README, Device currents) and not by leakage,",
+            "so the model's doubling form, which assumes leakage, does not describe it. The",
+            "check that the current rises is written down as failed for that reason.", "",
+        ]
+    lines += [
+        f"The model's figures outside {min(points):g} to {max(points):g} C are extrapolations, and no",
+        "transistor run was made at -40 C.", "",
+    ]
     plot_sleep(folder, curve, points, ci_temp, ci_ua)
     return lines
 
@@ -529,7 +547,7 @@ def plot_sleep(folder, curve, points, ci_temp, ci_ua):
 
 # document
 
-def run_section(commit, logs, wake_doc):
+def run_section(commit, logs):
     lines = ["Run", "---", ""]
     lines += [f"The record was written at commit {commit} by ``make model-records``. The transistor runs were made by:", ""]
     for path in logs:
@@ -537,11 +555,11 @@ def run_section(commit, logs, wake_doc):
         lines.append(f"* ``{saved['command']}``, at commit {run_commit(path)}")
     lines += [
         "",
-        "Every curve comes from the timed model in Icarus (model/bigkeep16.sv) on the block",
-        "figures of those runs. The transistor figures are the model bench's access times,",
-        "the sleep bench's currents and, for the wake, the table of the record Wake release",
-        f"phase (``{wake_doc}``, whose own run is named there). Each transistor run simulates the extracted",
-        "column with the schematics of the other blocks.", "",
+        "Every curve comes from the timed model in Icarus on the block figures of those",
+        "runs. The transistor figures are the model bench's access times, the sleep",
+        "bench's currents and, for the wake, the table of the record Wake release phase,",
+        "whose own run is named there. Each transistor run simulates the extracted column",
+        "with the schematics of the other blocks.", "",
     ]
     return lines
 
@@ -603,7 +621,7 @@ def main():
         lines += ["The transistor runs printed:", ""] + sim_record.run_lines(transistor_logs)
     except sim_record.RecordError as error:
         lines += [f"The transistor logs could not be read: {error}.", ""]
-    lines += run_section(arguments.commit, arguments.logs, arguments.wake_doc)
+    lines += run_section(arguments.commit, arguments.logs)
     out.write_text("\n".join(lines))
     log(f"wrote {out}")
     if not checks.all_met:

@@ -90,8 +90,14 @@ def test_fit_known_answer_in_either_order():
     assert current * 2 ** ((85.0 - reference) / doubling) == pytest.approx(0.2)
 
 
+def test_falling_current_fits_a_negative_interval_in_either_order():
+    expected = (25.0, 0.4, -10.0)
+    assert model_records.fit_doubling([(25.0, 0.4), (55.0, 0.05)]) == pytest.approx(expected)
+    assert model_records.fit_doubling([(55.0, 0.05), (25.0, 0.4)]) == pytest.approx(expected)
+
+
 @pytest.mark.parametrize("points, message", [
-    ([(25.0, 0.4), (55.0, 0.05)], "does not rise"),
+    ([(25.0, 0.1), (55.0, 0.1)], "no interval"),
     ([(25.0, 0.05), (25.0, 0.1)], "two temperatures"),
     ([(25.0, None), (55.0, 0.1)], "no positive"),
     ([(25.0, 0.05)], "two temperatures"),
