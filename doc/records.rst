@@ -51,6 +51,13 @@ in the README, except where a run is named.
      - doc/failures.rst (cells flipped by long solver steps), by hand
      - 8 min (mode 0), 14 min (mode 1), 7 min (mode 2) of wall time,
        measured at commit 90d3de1
+   * - ``make model-records``
+     - model at fs_hot and at tt from 1.62 to 1.98 V (MODEL_SUPPLIES), beside
+       sleep at ff_hot at 25 and 55 C (SLEEP_FIT_TEMPS), then the timed model in
+       Icarus over the release phase, the supply and the temperature
+     - model_records.rst
+     - 25 min, 15 min of wall time on two cores (measured for the runs at
+       commit fab91e5)
 
 The crossing corners are defined in corners/crossings.toml, which includes the
 main configuration, so every row of a bench holds at those corners as it does
@@ -78,5 +85,8 @@ Short trials
 You can run any target on fewer corners, samples or phases, for example
 ``make crossings CROSSING_BENCHES=read CROSSING_CORNERS=ff_hot_lv
 WAKE_CROSSINGS=``, ``make read-mismatch READ_SAMPLES=2 OFFSET_SAMPLES=2``,
-``make wake-phase WAKE_PHASES=2`` or ``make sleep-phase SLEEP_PHASES=1``.
+``make wake-phase WAKE_PHASES=2``, ``make sleep-phase SLEEP_PHASES=1`` or
+``make model-records MODEL_SUPPLIES=1.8``. ``make model-records MODEL_RUNS=``
+writes the model record again from the saved logs and run folders without
+simulating.
 A trial overwrites the record, so do not commit it as the full record.
