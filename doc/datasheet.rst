@@ -206,20 +206,110 @@ the third (30 ns) does not. In the sequencer's testbench around the model, the
 first read after a wake request returned its word six cycles after the
 request, against the ten that the specification allows.
 
+Electrical characteristics
+--------------------------
+
+The transistor figures come from one run of the project's checks (``make
+check``) on a clean clone of commit CICOMMIT, in which every macro bench
+simulates the extracted column in place of the column schematic, while the
+timing, decoder, io and power blocks are schematic with estimated wire loads.
+The model figures come from the model bench of the same run. The corners are
+tt (1.80 V, 25 C), ss_cold (1.62 V, -40 C, slow R and C), ff_hot (1.98 V,
+85 C, fast R and C), sf_cold (1.62 V, -40 C) and fs_hot (1.62 V, 85 C). An
+empty cell is a corner at which the figure is not measured.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 10 10 10 10 10 12
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+     - Source
+CITABLE
+
+Read-disturb VDDmin is a bound. No step of the scan lost the 3-sigma cell's
+data at any corner or wordline rise time (50 ps, 250 ps and 1 ns), and every
+scan ended at its floor, the first supply at which the bench's kit buffer no
+longer raises PRE_N to 80 % of the supply as the wordline starts. Write VDDmin
+is set by the self-timed wordline, not by the cell. The wake time runs from
+SLEEP falling to the first read that returns the retained word of the 3-sigma
+cell, at the release phase that makes it longest. The model's wake time is
+taken on the nominal cell at a release that ends the inhibit in the middle of
+a clock low phase, so it is shorter than the transistor wake bench's.
+
+Input timing
+~~~~~~~~~~~~
+
+Every input passes through a kit buffer with 200 ps edges. The set-up time is
+the latest change before the rising edge that is still taken, and the hold
+time the earliest change after it that is still ignored, both at the pins and
+found by bisection to 20 ps on a slice of the macro (transistor, same run). A
+negative hold time means that the input may change that long before the edge
+and still be ignored, so your logic may change every input at the rising edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Time (ps)
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+ITTABLE
+
+Plots
+-----
+
+The plots are made by doc/plots.py from the run folder of the same run.
+
+.. image:: corners.png
+   :alt: Access time and bitline differential at the five corners
+
+.. image:: read_waveform.png
+   :alt: A read at tt
+
+.. image:: wake_waveform.png
+   :alt: Wake at fs_hot with the 3-sigma cell
+
+.. image:: offset_histogram.png
+   :alt: Offset of the sense amplifier, 40 samples a corner
+
+.. image:: read_vddmin.png
+   :alt: Read-disturb VDDmin against wordline rise time
+
 Using the model
 ---------------
 
 model/bigkeep16.sv has the macro's pins and runs in any SystemVerilog
 simulator (it is checked with Icarus Verilog 13, ``iverilog -g2012``). Its
-access time is built from block figures: the wordline window sets the bitline
-differential from the cell current and the bitline load, the amplifier
-regenerates from it, and the output stage adds its delay. A read whose
-differential is below the stated offset margin (six offset sigmas) returns X.
-A read inside the wake window or while SLEEP is high returns X, and a write
-there is dropped. The wake window ends a CE set-up time after the inhibit
-ends. Set-up and hold of CE, WE, A and D are checked at every rising edge, and
-a violation makes that access X. The model also keeps the supply charge of
-its accesses and of its idle or sleep current.
+access time is built from block figures. The cell's read current, averaged
+over the runt read wordline, and the bitline load give the bitline slope, the
+wordline window from its rise to the earlier of its fall and isolation sets
+the differential, the amplifier regenerates from that differential with one
+time constant after SAE, and the output stage adds its delay. A read whose
+differential is below the stated offset margin (six offset sigmas of 6.7 mV,
+the largest sigma of the CI run) returns X. A read inside the wake window or
+while SLEEP is high returns X, and a write there is dropped. The wake window
+ends a CE set-up time after the inhibit ends. Set-up and hold of CE, WE, A and
+D are checked at every rising edge, and a violation makes that access X. The
+model also keeps the supply charge of its reads, writes and idle or sleep
+current in ``charge_pc``.
+
+The model bench characterises the figures at every corner and compares the
+model with the transistor macro on one pin sequence. Its access time lies
+within 5.2 % and its wake time within 0.6 % of the transistor figures at the
+five corners (limit 15 %). Its differential lies within 20 % of the
+transistor one at four corners and 30 % above it at ff_hot. The set-up and
+hold figures that it characterises are delays through the latches, and come
+out 50 to 90 ps shorter in set-up than the bisection of the Input timing
+table, so add that margin when you rely on the model's checks.
 
 The built-in figures are the typical corner. To simulate another corner, pass
 the parameter file that the model bench writes at that corner::

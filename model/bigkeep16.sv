@@ -15,9 +15,13 @@ module bigkeep16 (
     // block figures
     // The defaults are the typical corner (tt, 1.8 V, 25 C), from the model
     // bench at commit 993276d, run as "signoff sim signoff/bigkeep16.toml model
-    // --corner tt". The offset, sleep current and its doubling are stated
-    // figures, not characterised. A characterisation run replaces them through
-    // +bigkeep16_params=FILE, one "name value" line a figure.
+    // --corner tt". A characterisation run replaces them through
+    // +bigkeep16_params=FILE, one "name value" line a figure. Three figures
+    // are stated, not characterised by the bench: the offset sigma is the
+    // largest of the CI run of 6e464bb (6.69 mV at fs_hot), and the sleep
+    // current and its temperature interval are the fit of the sleep-current
+    // record at ff and 1.98 V (0.1727 uA at 25 C, halving every 987 C),
+    // because the retention bias, not leakage, sets that current.
     real vdd_v              = 1.8;
     real temp_c             = 25.0;
     real t_wordline_ns      = 0.596;
@@ -46,8 +50,8 @@ module bigkeep16 (
     real i_idle_ua          = 14.53;
     real e_read_pj          = 3.695;
     real e_write_pj         = 6.626;
-    real i_sleep_ua         = 0.05;
-    real sleep_doubling_c   = 10.0;
+    real i_sleep_ua         = 0.1727;
+    real sleep_doubling_c   = -987.0;
 
     // load the corner's figures
     initial begin : load
