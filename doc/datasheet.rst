@@ -267,7 +267,7 @@ ITTABLE
 Plots
 -----
 
-The plots are made by doc/plots.py from the run folder of the same run.
+The first five plots are made by doc/plots.py from the run folder of the same run.
 
 .. image:: corners.png
    :alt: Access time and bitline differential at the five corners
@@ -283,6 +283,15 @@ The plots are made by doc/plots.py from the run folder of the same run.
 
 .. image:: read_vddmin.png
    :alt: Read-disturb VDDmin against wordline rise time
+
+The sleep current over temperature comes from the model, fitted to two
+transistor runs of the sleep bench at ff and 1.98 V (25 and 55 C) and checked
+against the CI figure at 85 C, which it meets within 2.3 %. The retention bias
+sets this current, so it falls slightly as the temperature rises. The plot is
+made by the records script of the model (Timed model records).
+
+.. image:: model_sleep.png
+   :alt: Sleep current over temperature at ff and 1.98 V
 
 Using the model
 ---------------
