@@ -3,11 +3,8 @@ bigkeep16 input set-up and hold times
 .include ../build/variants/missing_columns.sp
 
 * solver
-* KLU runs this small slice three times faster than the default solver. At
-* sf_cold every operating point failed dynamic gmin stepping before true gmin
-* stepping found it, so source stepping is tried first. The figures at sf_cold
-* came out the same, and the bench took 208 s instead of about 245 s.
-.option klu gminsteps=0
+* KLU runs this small slice three times faster than the default solver.
+.option klu
 
 * supplies
 vsupply vdd 0 {vdd}
