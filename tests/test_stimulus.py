@@ -49,3 +49,9 @@ def test_movable_edge_index_points_at_its_parameter():
     index = sequence.parameters_index["t_release"]
     assert values[index] == "{t_release}"
     assert values[index + 2] == f"{{t_release+{stimulus.EDGE}e-9}}"
+
+
+def test_only_the_wake_run_starts_from_initial_conditions():
+    assert stimulus.wake_sequence().from_initial_conditions
+    assert not stimulus.function_sequence(stimulus.SETTLE).from_initial_conditions
+    assert not stimulus.read_sequence().from_initial_conditions

@@ -115,10 +115,12 @@ def test_mirrored_variant_swaps_cell_zero_bitlines_alone():
 
 def test_cleared_cells_name_the_schematic_and_the_drawn_cells():
     lines = [line for line in variants.cleared_cells().splitlines() if line.startswith(".ic")]
-    assert len(lines) == 256
+    assert len(lines) == 256 + 16
     assert lines[0] == ".ic v(xdut.xcolumn0.xcell0.q)=0 v(xdut.xcolumn0.xcell0.qb)={vdd}"
     assert lines[16] == ".ic v(xdut.xcolumn1.xcell0_q)=0 v(xdut.xcolumn1.xcell0_qb)={vdd}"
-    assert lines[-1] == ".ic v(xdut.xcolumn15.xcell15_q)=0 v(xdut.xcolumn15.xcell15_qb)={vdd}"
+    assert lines[255] == ".ic v(xdut.xcolumn15.xcell15_q)=0 v(xdut.xcolumn15.xcell15_qb)={vdd}"
+    assert lines[256] == ".ic v(xdut.xio0.data)=0 v(xdut.xio0.data_n)={vdd}"
+    assert lines[-1] == ".ic v(xdut.xio15.data)=0 v(xdut.xio15.data_n)={vdd}"
 
 
 def test_stored_cells_set_both_nodes_of_every_drawn_cell():
