@@ -398,3 +398,17 @@ the host read 0. The sequencer testbench around the model caught it (27 failed
 checks, for example a read of word 5 that gave 0000 instead of f096). The Q
 gates now have an enable flop of their own, which stays high through the drain
 cycle and falls as SLEEP rises.
+
+Planted fault that left its row unmeasured
+------------------------------------------
+
+The first circuit fault aimed at the model took the read wordline end from the
+access phase instead of the dummy enable. The wordline then never rose, every
+read failed, and the read bench gave no bitline differential at all. The
+sign-off run counts such a row as not measured rather than failed, so the
+fault check failed in the clean-clone run of 0a10b05. A fault must move the
+row's figure past its limit while the bench still measures it. The fault now
+gives the wordline drivers the 2 um pull-up of the wordline enable inverter
+instead of 3 um. At ss_cold the differential then fell from 328 to 61.5 mV,
+with every read still correct. The same run shows how steeply the
+differential depends on the driver's strength, which adds to R15.

@@ -139,11 +139,11 @@ Each fault is a patch that the sign-off run applies to a copy of the project, an
 | Patch | Slip | Row that catches it |
 |---|---|---|
 | tests/faults/small_header_phase.patch | The small header's driver takes the wrong phase, so the header is on in sleep | sleep_current at ff_hot |
-| tests/faults/read_kill_from_access.patch | The read wordline end takes the access phase instead of the dummy enable | bl_differential at ss_cold |
+| tests/faults/weak_wordline_driver.patch | The wordline drivers get the 2 um pull-up of the wordline enable inverter instead of 3 um | bl_differential at ss_cold |
 | tests/faults/wake_count_short.patch | The sequencer's wake count is two edges | logic_bench |
 | tests/faults/pair_gate_on_tail.patch (column configuration) | A strip of the amplifier's input pair lands one contact to the left in the layout script, shorting sab to the tail | the column's LVS |
 
-The read wordline fault moves the model's wordline figures. On a patched copy of fab91e5 at ss_cold, `signoff sim signoff/bigkeep16.toml model --corner ss_cold` found the read wordline peaking at 0.1 mV instead of 1.223 V, so it never crosses half the supply and the bench stops without a wordline time, and `signoff sim signoff/bigkeep16.toml read --corner ss_cold` gave a bitline differential of about 4 mV at SAE instead of 328 mV, with Q never reaching the read word (both extracted column).
+The wordline driver fault moves the model's wordline figures. On a patched copy of 486533e at ss_cold, `signoff sim signoff/bigkeep16.toml read --corner ss_cold` gave a bitline differential of 61.5 mV at SAE instead of 328 mV, with every read still correct and an access time of 1.952 ns, and `signoff sim signoff/bigkeep16.toml model --corner ss_cold` found the slice's read wordline peaking at 0.806 V instead of 1.223 V, just under half the supply, so the model bench stopped without a wordline time (both extracted column).
 
 ## Records outside CI
 
