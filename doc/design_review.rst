@@ -316,7 +316,9 @@ says extracted.
        peak of 1.03 to 1.09 V against 1.62 V, about 0.13 ns wide at half
        supply, and in sample 2 a WL0 peak of 0.92 V with a third of the
        nominal differential. The short read pulse of R6 leaves the
-       differential steep in the wordline driver's mismatch.
+       differential steep in the wordline driver's mismatch. A driver
+       pull-up of 2 um instead of 3 um (the planted fault) dropped the
+       differential at ss_cold from 328 to 61.5 mV without mismatch.
      - None built. The least figure is 8.4 offset sigmas (6.31 mV at
        sf_cold), and no read of that run failed, but 20 samples of two rows
        do not measure the tail of a macro's 256 cells.

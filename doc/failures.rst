@@ -340,6 +340,21 @@ time (39.33 ns) and settle slopes. Neither skipping the plain Newton steps
 point of the input-timing slice slower, so that bench keeps its one-sided
 initial conditions.
 
+The clean-clone run of 0a10b05 then took 192.7 CPU-minutes and 31.8 minutes,
+with the model bench (17 CPU-minutes), the flow and two more faults in it. A
+sampler of the processes, which missed some of the short runs, put the wake
+bench at 54.9 CPU-minutes: the cells held on both sides had cut its operating
+point at ss_cold to 8.7 minutes but raised it to 19.8 at sf_cold and 10.7 at
+fs_hot. The input-timing slice, which had been sent straight to source
+stepping after one run at sf_cold, took 11.3 instead of 8.6, and the sign-off
+run noted that one of its operating points came only from ngspice's
+transient fallback. That change is undone. The wake bench now starts from its
+stored cells and output latches without an operating point (uic), as the
+model bench does, and its idle cycles at the start let the periphery come up.
+Run alone, it took 373 s at tt, 416 s at ss_cold, 446 s at sf_cold and 391 s
+at fs_hot, with the same wake times within 0.03 ns (32.93, 39.33, 35.08 and
+40.28 ns).
+
 The sleeps with the clock stopped now let the solver take steps of up to
 400 ns instead of 50 ns. Run alone at tt from the decks of the 6e464bb run,
 the function bench fell from 457 to 425 s of transient (7411 to 6030 points)
