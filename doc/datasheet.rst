@@ -210,7 +210,7 @@ Electrical characteristics
 --------------------------
 
 The transistor figures come from one run of the project's checks (``make
-check``) on a clean clone of commit CICOMMIT, in which every macro bench
+check``) on a clean clone of commit 673b211, in which every macro bench
 simulates the extracted column in place of the column schematic, while the
 timing, decoder, io and power blocks are schematic with estimated wire loads.
 The model figures come from the model bench of the same run. The corners are
@@ -230,7 +230,110 @@ empty cell is a corner at which the figure is not measured.
      - sf_cold
      - fs_hot
      - Source
-CITABLE
+   * - Read access time, clock to Q (ns)
+     - at most 6
+     - 1.211
+     - 1.906
+     - 0.920
+     - 1.637
+     - 1.504
+     - extracted column
+   * - Read access time, model (ns)
+     -
+     - 1.209
+     - 1.874
+     - 0.903
+     - 1.551
+     - 1.479
+     - model
+   * - Bitline differential at SAE (mV)
+     - at least 90
+     - 332
+     - 328
+     - 260
+     - 179
+     - 279
+     - extracted column
+   * - Offset sigma, 40 samples (mV)
+     - at most 12
+     - 6.60
+     - 6.45
+     - 6.47
+     - 6.30
+     - 6.69
+     - extracted column
+   * - Read-disturb VDDmin, 3-sigma cell (V)
+     - at most 1.45
+     - 0.86
+     - 1.06
+     - 0.68
+     - 1.08
+     - 0.84
+     - schematic, bound
+   * - Write VDDmin, 3-sigma cell (V)
+     - at most 1.40 (stretch)
+     - 1.18
+     - 1.30
+     - 1.06
+     - 1.30
+     - 1.14
+     - schematic
+   * - Sleep current (uA)
+     - at most 1.5
+     -
+     -
+     - 0.170
+     -
+     -
+     - extracted column
+   * - Sleep release to a correct read, 3-sigma cell (ns)
+     - at most 100
+     - 32.9
+     - 39.3
+     - 33.9
+     - 35.1
+     - 40.3
+     - extracted column
+   * - End of the access inhibit after SLEEP falls (ns)
+     -
+     - 21.73
+     - 27.46
+     - 22.95
+     - 23.68
+     - 28.81
+     - extracted column
+   * - Wake time, model, nominal cell (ns)
+     -
+     - 25.7
+     - 31.7
+     - 26.3
+     - 27.9
+     - 32.9
+     - model
+   * - Supply current, inverting checkerboards (uA)
+     - at most 300
+     - 284.0
+     -
+     -
+     -
+     -
+     - extracted column
+   * - Function bench, wrong bits
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted column
+   * - Power-up with SLEEP high, highest VDDP (V)
+     - at most 0.3
+     - 0.128
+     - 0.114
+     - 0.104
+     - 0.125
+     - 0.071
+     - extracted column
 
 Read-disturb VDDmin is a bound. No step of the scan lost the 3-sigma cell's
 data at any corner or wordline rise time (50 ps, 250 ps and 1 ns), and every
@@ -262,7 +365,62 @@ and still be ignored, so your logic may change every input at the rising edge.
      - ff_hot
      - sf_cold
      - fs_hot
-ITTABLE
+   * - CE
+     - set-up
+     - 543
+     - 1064
+     - 388
+     - 844
+     - 724
+   * - CE
+     - hold
+     - -277
+     - -460
+     - -206
+     - -358
+     - -446
+   * - WE
+     - set-up
+     - 485
+     - 971
+     - 329
+     - 774
+     - 642
+   * - WE
+     - hold
+     - -219
+     - -367
+     - -159
+     - -277
+     - -375
+   * - A
+     - set-up
+     - 485
+     - 971
+     - 329
+     - 774
+     - 631
+   * - A
+     - hold
+     - -207
+     - -367
+     - -159
+     - -277
+     - -375
+   * - D
+     - set-up
+     - 449
+     - 935
+     - 306
+     - 727
+     - 607
+   * - D
+     - hold
+     - -196
+     - -343
+     - -135
+     - -267
+     - -352
 
 Plots
 -----

@@ -355,6 +355,15 @@ Run alone, it took 373 s at tt, 416 s at ss_cold, 446 s at sf_cold and 391 s
 at fs_hot, with the same wake times within 0.03 ns (32.93, 39.33, 35.08 and
 40.28 ns).
 
+The clean-clone run of 673b211, with the model bench, the flow, the logic
+benches and three faults in it, took 27.7 minutes on 8 cores and 161.8
+CPU-minutes, within the 30 minutes and 180 CPU-minutes of CI. The function
+bench took 38.9 CPU-minutes and the wake bench 34.0. The 140 CPU-minutes that
+the drawn column was to leave were missed after three attempts (232, 165.5,
+then 161.8 with about 24 CPU-minutes of new benches and faults in it), and
+what remains is access cycles of the extracted macro at five corners, each a
+check that stays.
+
 The sleeps with the clock stopped now let the solver take steps of up to
 400 ns instead of 50 ns. Run alone at tt from the decks of the 6e464bb run,
 the function bench fell from 457 to 425 s of transient (7411 to 6030 points)

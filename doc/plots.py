@@ -114,7 +114,7 @@ def plot_corners(values, out, label):
     right.set_ylabel("bitline differential at SAE (mV)")
     for axis in (left, right):
         axis.tick_params(axis="x", labelrotation=30)
-    figure.suptitle(f"Read over the corners, {label}", fontsize=9)
+    figure.suptitle(f"Read over the corners, extracted column, {label}", fontsize=9)
     save(figure, "corners.png", out)
 
 
@@ -130,7 +130,7 @@ def plot_read(run, out, label):
     traces = [("v(clk)", "CLK"), ("v(xdut.xcolumn0.bl)", "BL0"), ("v(xdut.xcolumn0.blb)", "BLB0"),
               ("v(xdut.sae)", "SAE"), ("v(q0)", "Q0")]
     figure = stacked(time[window], data, window, traces, "time (ns)")
-    figure.suptitle(f"Read at tt, {label}", fontsize=9)
+    figure.suptitle(f"Read at tt, extracted column, {label}", fontsize=9)
     save(figure, "read_waveform.png", out)
 
 
@@ -146,7 +146,7 @@ def plot_wake(run, out, label, corner):
     traces = [("v(sleep)", "SLEEP"), ("v(xdut.inh)", "inhibit"), ("v(xdut.vddp)", "VDDP"),
               ("v(xdut.vvss)", "VVSS"), ("v(clk)", "CLK"), ("v(q0)", "Q0")]
     figure = stacked(time[window] - release, data, window, traces, "time after SLEEP falls (ns)")
-    figure.suptitle(f"Wake at {corner}, 3-sigma cell, {label}", fontsize=9)
+    figure.suptitle(f"Wake at {corner}, 3-sigma cell, extracted column, {label}", fontsize=9)
     save(figure, "wake_waveform.png", out)
 
 
@@ -159,7 +159,7 @@ def plot_offsets(run, out, label):
     axis.set_xlabel("offset referred to the bitlines (mV)")
     axis.set_ylabel("samples")
     axis.legend(fontsize=7)
-    axis.set_title(f"Sense-amplifier offset, 40 samples a corner, {label}", fontsize=9)
+    axis.set_title(f"Offset, 40 samples a corner, extracted, {label}", fontsize=9)
     save(figure, "offset_histogram.png", out)
 
 
@@ -175,7 +175,7 @@ def plot_vddmin(values, out, label):
     axis.set_xlabel("wordline rise time (ns)")
     axis.set_ylabel("read-disturb VDDmin (V)")
     axis.legend(fontsize=7)
-    axis.set_title(f"Read VDDmin of the 3-sigma cell, {label}", fontsize=9)
+    axis.set_title(f"Read VDDmin, 3-sigma cell, schematic, {label}", fontsize=9)
     save(figure, "read_vddmin.png", out)
 
 

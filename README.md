@@ -38,7 +38,9 @@ CE, WE, A and D may change at the rising edge at the pins, because each input la
 
 ## Results
 
-The figures below come from one run of `.ci/run` (which runs `make check`) on a clean clone of commit 6e464bb. Every macro bench simulates the extracted column in place of the column schematic, while the other blocks (timing, decoder, io, power) are schematic with estimated wire loads. The sign-off tool therefore labels these rows schematic, since not every block of the macro is drawn. The rows marked schematic column come from `signoff sim signoff/bigkeep16.toml read --corner CORNER` runs on the netlists of commit eb77a90, before the column was drawn, and the schematic offsets from the previous landing's run (commit f096e4c), whose amplifier is the same. The binding limits are those of the specification. The corners are tt (1.80 V, 25 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 85 C), sf_cold (1.62 V, -40 C) and fs_hot (1.62 V, 85 C).
+The datasheet (`doc/datasheet.rst`) gives these figures with the operation of the macro, its timing, the model's figures and the plots.
+
+The figures below come from one run of `.ci/run` (which runs `make check`) on a clean clone of commit 673b211. Every macro bench simulates the extracted column in place of the column schematic, while the other blocks (timing, decoder, io, power) are schematic with estimated wire loads. The sign-off tool therefore labels these rows schematic, since not every block of the macro is drawn. The rows marked schematic column come from `signoff sim signoff/bigkeep16.toml read --corner CORNER` runs on the netlists of commit eb77a90, before the column was drawn, and the schematic offsets from the previous landing's run (commit f096e4c), whose amplifier is the same. The binding limits are those of the specification. The corners are tt (1.80 V, 25 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 85 C), sf_cold (1.62 V, -40 C) and fs_hot (1.62 V, 85 C).
 
 | Figure | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
@@ -53,12 +55,12 @@ The figures below come from one run of `.ci/run` (which runs `make check`) on a 
 | 3-sigma write at the corner supply (failed writes) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Sleep current (uA) | at most 1.5 (stretch 0.5) |  |  | 0.170 |  |  |
 | Sleep release to a correct read, 3-sigma cell (ns) | at most 100 | 32.9 | 39.3 | 33.9 | 35.1 | 40.3 |
-| End of the access inhibit after SLEEP falls (ns) |  | 21.73 | 27.46 | 22.96 | 23.73 | 28.80 |
+| End of the access inhibit after SLEEP falls (ns) |  | 21.73 | 27.46 | 22.95 | 23.68 | 28.81 |
 | Supply current, alternating inverting checkerboards (uA) | at most 300 (project: 270) | 284.0 |  |  |  |  |
 | Function bench, wrong bits | 0 | 0 | 0 | 0 | 0 | 0 |
 | Power-up with SLEEP low, wrong bits | 0 | 0 | 0 | 0 | 0 | 0 |
-| Power-up with SLEEP high, highest VDDP (V) | at most 0.3 | 0.116 | 0.115 | 0.084 | 0.124 | 0.061 |
-| Power-up with SLEEP high, highest wordline (V) | at most 0.3 | 0.072 | 0.079 | 0.057 | 0.081 | 0.062 |
+| Power-up with SLEEP high, highest VDDP (V) | at most 0.3 | 0.128 | 0.114 | 0.104 | 0.125 | 0.071 |
+| Power-up with SLEEP high, highest wordline (V) | at most 0.3 | 0.065 | 0.082 | 0.058 | 0.084 | 0.063 |
 
 An empty cell is a corner at which the specification states no row. The column's own configuration gives 6.62 mV at tt on the same extracted column (alone). The offset search stops at a 1 mV bracket, so these sigmas differ from the earlier 0.2 mV search by up to 0.07 mV. Read-disturb VDDmin is a bound: no step of the scan lost the data at any corner or wordline rise time (50 ps, 250 ps, 1 ns), and every scan ended at its floor, the first step at which the bench's kit buffer no longer raises PRE_N to 80 % of the supply as the wordline starts. Write VDDmin is set by the self-timed wordline, not by the cell. The wake time runs from SLEEP falling to the first read that returns the retained word. The bench times the release whose inhibit ends 0.15 ns after a rising edge, the worst phase that `make wake-phase` found. The inhibit end is timed on a short sleep earlier in the same run, which pauses there to move the release. The supply current of 284 uA meets the specification's 300 uA but misses the project's goal of 270 uA, which stays on the pending list. The sign-off run's own table (`build/signoff/bigkeep16/spec/table.md` after `make check`) is the full record.
 
@@ -112,25 +114,28 @@ The cell pull-up is therefore 0.42 by 0.35 um, which leaks 700 times less than a
 
 ## Bench CPU times
 
-CPU time (user and system) of each ngspice run of the same clean-clone run, sampled once a second from /proc, in minutes, so each run's last second is missing. The whole `.ci/run` took 28.4 minutes on 8 cores and 165.5 CPU-minutes (163.6 user, 1.9 system). That meets the 30 minutes and stays under the 180 CPU-minutes that CI allows, but misses the 140 CPU-minutes that leave room for the model and the flow, so it stays on the pending list. On a machine with 2 cores the run would take about 85 minutes. The wake bench at ss_cold took twice as long as at the other corners, and the cause was not separated.
+CPU time (user and system) of each ngspice run of the same clean-clone run, sampled once a second from /proc, in minutes, so each run's last second is missing. The flow and the Icarus benches are not ngspice runs and are left out of the table (the flow took about 1.2 CPU-minutes when run alone). The whole `.ci/run` took 27.7 minutes on 8 cores and 161.8 CPU-minutes (159.4 user, 2.4 system), within the 30 minutes and the 180 CPU-minutes that CI allows. On a machine with 2 cores it would take about 81 minutes. The 140 CPU-minutes that the drawn column was to leave for the model, the flow and two more faults were missed after three attempts (see Design failures, CI over its budget), but with all of them in it the run stays within 180.
 
 | Bench | tt | ss_cold | ff_hot | sf_cold | fs_hot | All corners |
 |---|---|---|---|---|---|---|
-| wake | 8.2 | 16.0 | 7.7 | 8.6 | 7.5 | 48.0 |
-| function | 8.0 | 9.7 | 8.3 | 10.0 | 8.5 | 44.4 |
-| sa_offset | 3.3 | 3.1 | 3.0 | 3.4 | 3.2 | 15.9 |
-| powerup | 2.1 | 2.4 | 1.8 | 2.8 | 1.6 | 10.7 |
-| input_timing | 1.1 | 1.5 | 0.9 | 4.1 | 1.0 | 8.6 |
-| read | 1.5 | 1.7 | 1.6 | 2.0 | 1.6 | 8.4 |
-| fault small_header_phase (sleep) |  |  | 5.7 |  |  | 5.7 |
-| write_margin | 0.9 | 1.1 | 0.8 | 1.7 | 0.9 | 5.3 |
-| sleep |  |  | 4.9 |  |  | 4.9 |
-| column configuration, sa_offset | 3.5 |  |  |  |  | 3.5 |
-| read_disturb | 0.7 | 0.5 | 0.8 | 0.6 | 0.7 | 3.3 |
-| supply | 2.4 |  |  |  |  | 2.4 |
-| all ngspice runs |  |  |  |  |  | 161.8 |
+| function | 7.4 | 8.4 | 7.4 | 8.6 | 7.0 | 38.9 |
+| wake | 6.7 | 7.2 | 6.6 | 7.2 | 6.3 | 34.0 |
+| sa_offset | 3.3 | 3.2 | 3.1 | 3.5 | 3.2 | 16.3 |
+| model | 3.1 | 3.2 | 3.1 | 3.5 | 2.8 | 15.7 |
+| powerup | 1.9 | 2.3 | 1.8 | 2.6 | 1.8 | 10.4 |
+| input_timing | 1.1 | 1.4 | 0.9 | 3.5 | 1.0 | 7.9 |
+| read | 1.4 | 1.6 | 1.4 | 1.8 | 1.3 | 7.6 |
+| write_margin | 0.9 | 1.0 | 0.8 | 1.7 | 0.9 | 5.3 |
+| fault small_header_phase (sleep) |  |  | 5.3 |  |  | 5.3 |
+| sleep |  |  | 4.5 |  |  | 4.5 |
+| read_disturb | 0.7 | 0.5 | 0.8 | 0.5 | 0.7 | 3.2 |
+| column configuration, sa_offset | 3.1 |  |  |  |  | 3.1 |
+| supply | 2.3 |  |  |  |  | 2.3 |
+| fault weak_wordline_driver (read) |  | 1.7 |  |  |  | 1.7 |
+| project tests (offset search) | 0.7 |  |  |  |  | 0.7 |
+| all ngspice runs |  |  |  |  |  | 156.9 |
 
-The clean-clone run of a81d0ca took 232 CPU-minutes. The savings came from a solver guide with fewer time points, one load of the macro in the wake and power-up benches, a coarse-then-fine write-margin scan, stored words in the sleep bench and a 1 mV offset bracket (`doc/failures.rst`, CI over its budget).
+The clean-clone run of a81d0ca took 232 CPU-minutes, and that of 6e464bb 165.5 without the model, the flow and the second and third faults. The savings came from a solver guide with fewer time points, one load of the macro in the wake and power-up benches, a coarse-then-fine write-margin scan, stored words in the sleep bench, a 1 mV offset bracket, steps of up to 400 ns in the clock-stopped sleeps and a wake run that starts from its stored cells without an operating point (Design failures, CI over its budget). With the longer step limit the power-up figures with SLEEP high moved by up to 0.02 V against the run of 6e464bb (for example 0.116 to 0.128 V of VDDP at tt), all far under their 0.3 V limit.
 
 ## Planted faults
 
