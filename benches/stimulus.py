@@ -342,8 +342,8 @@ def supply_sequence():
 
 def wake_sequence():
     # The operating point of this macro variant with its cells held took up to
-    # eight minutes, so the run starts from the stored cells and output latches
-    # and the idle cycles of the start let the periphery come up.
+    # nine minutes (ss_cold), so the run starts from the stored cells and output
+    # latches, and the idle cycles of the start let the periphery come up.
     sequence = Sequence(from_initial_conditions=True)
     sequence.start()
     sequence.write(0, RETAINED)
