@@ -162,7 +162,7 @@ Some checks take too long for CI. Each is a make target that reruns its simulati
 | `make wake-phase` | the wake bench with the release in 1 ns steps over a period at fs_hot, in three parts side by side | run at commit 36c316f, `doc/wake_phase.rst`: the longest wake, 40.09 ns, came where the inhibit ended 0.13 ns after an edge, so CI now times that phase |
 | `make sleep-phase` | SLEEP at six phases of a read (fs_hot) and of a write (sf_cold), every word read back, in three parts each | run at commits d3b89d0 (read) and b10eace (write), `doc/sleep_phase.rst`: no wrong bit at any of the twelve phases, and every interrupted write completed |
 | `make flip-rerun` | the wake bench at sf_cold without the solver guide, with its own settings (FLIP_MODE=0), a 0.1 ns step limit (1) or reltol 1e-4 (2), every cell compared across both sleeps | run at commit 90d3de1 in all three modes: no cell changed state (see `doc/failures.rst`, which also gives a run without device bypass that lost 160 cells) |
-| `make model-records` | the model bench at fs_hot and at tt from 1.62 to 1.98 V, the sleep bench at ff_hot at 25 and 55 C, then the timed model over the release phase, the supply and the temperature; 25 CPU-minutes, 15 minutes of wall time on two cores | run at commit fab91e5, `doc/model_records.rst`: the model wake is within 0.22 % of the transistor sweep at all ten releases and is longest, 40.96 ns, at 0.5 ns after the edge; the access time is within 4.1 % from 1.62 to 1.98 V; the sleep current falls from 0.1727 to 0.1691 uA between 25 and 55 C, so the fitted doubling interval is negative (check failed), and the fit gives 0.1656 uA at 85 C, 2.3 % under the CI figure |
+| `make model-records` | the model bench at fs_hot and at tt from 1.62 to 1.98 V, the sleep bench at ff_hot at 25 and 55 C, then the timed model over the release phase, the supply and the temperature; 25 CPU-minutes, 15 minutes of wall time on two cores | run at commit 673b211, `doc/model_records.rst`: the model wake is within 0.29 % of the transistor sweep at all ten releases and is longest, 40.98 ns, at 0.5 ns after the edge; the access time is within 2.9 % from 1.62 to 1.98 V; the sleep current falls from 0.1727 to 0.1691 uA between 25 and 55 C, so the fitted doubling interval is negative (check failed), and the fit gives 0.1656 uA at 85 C, 2.3 % under the CI figure |
 
 ## Timed model
 
