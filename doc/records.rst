@@ -57,7 +57,7 @@ in the README, except where a run is named.
        Icarus over the release phase, the supply and the temperature
      - model_records.rst
      - 25 min, 15 min of wall time on two cores (measured for the runs at
-       commit fab91e5)
+       commit fab91e5); 18 min of wall time at commit 673b211
 
 The crossing corners are defined in corners/crossings.toml, which includes the
 main configuration, so every row of a bench holds at those corners as it does
