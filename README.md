@@ -148,7 +148,7 @@ Each fault is a patch that the sign-off run applies to a copy of the project, an
 | tests/faults/wake_count_short.patch | The sequencer's wake count is two edges | logic_bench |
 | tests/faults/pair_gate_on_tail.patch (column configuration) | A strip of the amplifier's input pair lands one contact to the left in the layout script, shorting sab to the tail | the column's LVS |
 
-The wordline driver fault moves the model's wordline figures. On a patched copy of 486533e at ss_cold, `signoff sim signoff/bigkeep16.toml read --corner ss_cold` gave a bitline differential of 61.5 mV at SAE instead of 328 mV, with every read still correct and an access time of 1.952 ns, and `signoff sim signoff/bigkeep16.toml model --corner ss_cold` found the slice's read wordline peaking at 0.806 V instead of 1.223 V, just under half the supply, so the model bench stopped without a wordline time (both extracted column).
+The wordline driver fault moves the model's wordline figures. On a patched copy of b34700f at ss_cold, `signoff sim signoff/bigkeep16.toml read --corner ss_cold` gave a bitline differential of 61.5 mV at SAE instead of 328 mV, with every read still correct and an access time of 1.952 ns, and `signoff sim signoff/bigkeep16.toml model --corner ss_cold` found the slice's read wordline peaking at 0.806 V instead of 1.223 V, just under half the supply, so the model bench stopped without a wordline time (both extracted column).
 
 ## Records outside CI
 
