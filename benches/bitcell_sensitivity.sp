@@ -1,4 +1,4 @@
-bit-cell margin sensitivity to threshold shifts
+bit-cell margin and read current sensitivity to threshold shifts
 .include ../build/variants/bitcell_probe.sp
 
 .param supply={vdd}
@@ -48,8 +48,16 @@ meas dc write_flip when v(q)=v(qb) cross=1
 set write_nominal = "$&write_flip"
 destroy all
 
+* read current with q low
+* The current that bl's source delivers is the current that the cell sinks.
+op
+let current = -1e6 * vbitline#branch
+set current_nominal = "$&current"
+destroy all
+
 echo read_snm_v = $read_nominal
 echo write_trip_v = $write_nominal
+echo read_current_ua = $current_nominal
 
 * shift each device both ways
 foreach device access_t access_b down_t down_b up_t up_b
@@ -62,6 +70,10 @@ foreach device access_t access_b down_t down_b up_t up_b
   meas dc write_flip when v(q)=v(qb) cross=1
   set write_plus = "$&write_flip"
   destroy all
+  op
+  let current = -1e6 * vbitline#branch
+  set current_plus = "$&current"
+  destroy all
 
   alter vshift_$device dc = -1*$step
   dc vnoise 0 0.7 0.1m
@@ -72,12 +84,18 @@ foreach device access_t access_b down_t down_b up_t up_b
   meas dc write_flip when v(q)=v(qb) cross=1
   set write_minus = "$&write_flip"
   destroy all
+  op
+  let current = -1e6 * vbitline#branch
+  set current_minus = "$&current"
+  destroy all
 
   alter vshift_$device dc = 0
   let sensitivity = ($read_plus - $read_minus) / (2 * $step)
   echo s_read_$device = $&sensitivity
   let sensitivity = ($write_plus - $write_minus) / (2 * $step)
   echo s_write_$device = $&sensitivity
+  let sensitivity = ($current_plus - $current_minus) / (2 * $step)
+  echo s_current_$device = $&sensitivity
 end
 .endc
 .end
