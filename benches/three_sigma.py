@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Bit-cell 3-sigma cells"""
 import argparse
+import json
 import math
 import os
 import pathlib
@@ -18,8 +19,14 @@ SIGMAS = 3.0
 DIRECTIONS = {
     "read": ("bitcell_read3s", "read static noise margin, q low"),
     "write": ("bitcell_write3s", "write trip voltage of blb, q low written high"),
+    "current": ("bitcell_current3s", "read current that the cell sinks from bl, q low, wordline and bitlines at the supply"),
 }
-MARGINS = {"read": "read_snm_v", "write": "write_trip_v"}
+
+# figure that the sensitivity bench prints for each direction, and its unit
+MARGINS = {"read": ("read_snm_v", "v"), "write": ("write_trip_v", "v"), "current": ("read_current_ua", "ua")}
+
+# unit: scale to the printed unit, printed unit, sensitivity unit, sensitivity format
+UNITS = {"v": (1e3, "mV", "V/V", "+.4f"), "ua": (1.0, "uA", "uA/V", "+.2f")}
 
 
 class InputError(Exception):
@@ -195,7 +202,8 @@ def number(text, where):
 
 def read_log(text, names):
     """Margins and sensitivities that the sensitivity bench printed."""
-    wanted = {"supply_v", *MARGINS.values(), *(f"s_{direction}_{name}" for direction in DIRECTIONS for name in names)}
+    wanted = {"supply_v", *(figure for figure, _ in MARGINS.values())}
+    wanted |= {f"s_{direction}_{name}" for direction in DIRECTIONS for name in names}
     found = {}
     for line in text.splitlines():
         match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
@@ -215,9 +223,9 @@ def read_log(text, names):
         "supply_v": number(found.get("supply_v", "missing"), "run log supply_v"),
     }
     for direction in DIRECTIONS:
-        margin = MARGINS[direction]
+        margin, unit = MARGINS[direction]
         data[direction] = {
-            "margin_v": number(found.get(margin, "missing"), f"run log {margin}"),
+            f"margin_{unit}": number(found.get(margin, "missing"), f"run log {margin}"),
             "sensitivity": {
                 name: number(found.get(f"s_{direction}_{name}", "missing"), f"run log s_{direction}_{name}")
                 for name in names
@@ -229,14 +237,17 @@ def read_log(text, names):
 def table_text(data):
     lines = [
         "# Bit-cell margin sensitivities",
-        "# Written by benches/three_sigma.py --log from a run of benches/bitcell_sensitivity.sp.",
+        "# Written by benches/three_sigma.py --log from a run of benches/bitcell_sensitivity.sp on the schematic cell.",
         "",
-        f'corner = "{data["corner"]}"',
+        f"command = {json.dumps(data['command'])}",
+        f"commit = {json.dumps(data['commit'])}",
+        f"corner = {json.dumps(data['corner'])}",
         f"temp_c = {data['temp_c']:g}",
         f"supply_v = {data['supply_v']:g}",
     ]
     for direction in DIRECTIONS:
-        lines += ["", f"[{direction}]", f"margin_v = {data[direction]['margin_v']:g}", "", f"[{direction}.sensitivity]"]
+        key = f"margin_{MARGINS[direction][1]}"
+        lines += ["", f"[{direction}]", f"{key} = {data[direction][key]:g}", "", f"[{direction}.sensitivity]"]
         lines += [f"{name} = {value:g}" for name, value in data[direction]["sensitivity"].items()]
     return "\n".join(lines) + "\n"
 
@@ -246,13 +257,20 @@ def read_table(text, names, where="table"):
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise InputError(f"{where}: {error}") from error
-    for key in ("corner", "temp_c", "supply_v"):
+    for key in ("command", "commit", "corner", "temp_c", "supply_v"):
         if key not in data:
             raise InputError(f"{where}: no {key}")
+    for key in ("command", "commit"):
+        if not isinstance(data[key], str) or not data[key].strip():
+            raise InputError(f"{where}: {key} names no run")
     for direction in DIRECTIONS:
         table = data.get(direction)
         if not isinstance(table, dict) or not isinstance(table.get("sensitivity"), dict):
             raise InputError(f"{where}: no [{direction}.sensitivity] table")
+        key = f"margin_{MARGINS[direction][1]}"
+        margin = table.get(key)
+        if isinstance(margin, bool) or not isinstance(margin, (int, float)) or not math.isfinite(margin):
+            raise InputError(f"{where}: [{direction}] has no number {key}")
         values = table["sensitivity"]
         if set(values) != set(names):
             raise InputError(f"{where}: [{direction}.sensitivity] lists {sorted(values)}, the cell has {sorted(names)}")
@@ -318,18 +336,21 @@ def generate(table_text_in, cell=CELL, kit=None):
         "* worst direction",
         f"* Sensitivities s from benches/bitcell_sensitivity.sp at {data['corner']}, {data['temp_c']:g} C,"
         f" {data['supply_v']:g} V; shift_i = -3 sigma_i (sigma_i s_i) / sqrt(sum (sigma_j s_j)^2).",
+        f"* Schematic cell, `{data['command']}` at commit {data['commit']}.",
     ]
 
     for direction, (name, margin) in DIRECTIONS.items():
+        unit = MARGINS[direction][1]
+        scale, printed, per_volt, style = UNITS[unit]
         sensitivity = data[direction]["sensitivity"]
         shifts = worst_shifts(sigmas, sensitivity)
         loss = sum(sensitivity[device] * shifts[device] for device in names)
-        comments = [f"{margin}, {data[direction]['margin_v'] * 1e3:.1f} mV without shifts"]
+        comments = [f"{margin}, {data[direction][f'margin_{unit}'] * scale:.1f} {printed} without shifts"]
         comments += [
-            f"{device}: s = {sensitivity[device]:+.4f} V/V, shift = {shifts[device] * 1e3:+.2f} mV"
+            f"{device}: s = {sensitivity[device]:{style}} {per_volt}, shift = {shifts[device] * 1e3:+.2f} mV"
             for device in names
         ]
-        comments.append(f"linear margin change {loss * 1e3:+.1f} mV")
+        comments.append(f"linear margin change {loss * scale:+.1f} {printed}")
         lines.append("")
         lines += cell_subckt(name, ports, devices, shifts, comments)
     return "\n".join(lines) + "\n"
@@ -338,7 +359,11 @@ def generate(table_text_in, cell=CELL, kit=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the 3-sigma bit cells.")
     parser.add_argument("--log", type=pathlib.Path, help="run log of the sensitivity bench; rewrites the table first")
+    parser.add_argument("--command", help="the signoff command of that run, with --log")
+    parser.add_argument("--commit", help="the commit of that run, with --log")
     args = parser.parse_args(argv)
+    if args.log and not (args.command and args.commit):
+        parser.error("--log needs --command and --commit, which the table records")
     try:
         if args.log:
             print(f"reading {args.log}")
@@ -348,6 +373,7 @@ def main(argv=None):
             except OSError as error:
                 raise InputError(f"{args.log}: {error}") from error
             data = read_log(log, [device["name"] for device in devices])
+            data |= {"command": args.command, "commit": args.commit}
             TABLE.write_text(table_text(data))
             print(f"wrote {TABLE.relative_to(ROOT)}")
         print(f"reading {CELL.relative_to(ROOT)}, {TABLE.relative_to(ROOT)} and the kit's delvto expressions")

@@ -12,6 +12,27 @@ sys.path.insert(0, str(ROOT / "benches"))
 import three_sigma  # noqa: E402
 
 NAMES = ["access_t", "access_b", "down_t", "down_b", "up_t", "up_b"]
+RUN = {"command": "signoff sim signoff/bigkeep16.toml bitcell_sensitivity --corner tt --at vdd=1.4", "commit": "0123abc"}
+
+
+def logged_table():
+    data = three_sigma.read_log((CASES / "sensitivity_run.log").read_text(), NAMES)
+    return three_sigma.table_text(data | RUN)
+
+
+def cell_shifts(text, name):
+    """{device: shift in volts} of one generated subckt"""
+    shifts = {}
+    inside = False
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", name]:
+            inside = True
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and words and words[0].startswith("vshift_"):
+            shifts[words[0].removeprefix("vshift_")] = float(words[4])
+    return shifts
 
 
 @pytest.fixture(scope="module")
@@ -88,6 +109,18 @@ def test_worst_shifts_follow_the_devices_in_either_order():
     assert forward["a"] < forward["b"] < 0
 
 
+def test_current_shifts_known_answer_in_any_unit():
+    # weighted sigma s: -4 and -0.4 uA, norm sqrt(16.16) = 4.02 uA
+    sigmas = {"access": 0.04, "down": 0.02}
+    shifts = three_sigma.worst_shifts(sigmas, {"access": -100.0, "down": -20.0})
+    print(f"shifts {shifts}")
+    assert shifts["access"] == pytest.approx(3 * 0.04 * 4 / math.sqrt(16.16), rel=1e-9)
+    assert shifts["access"] == pytest.approx(0.1194045, rel=1e-5)
+    assert shifts["down"] == pytest.approx(0.005970, rel=1e-3)
+    in_amperes = three_sigma.worst_shifts(sigmas, {"access": -100e-6, "down": -20e-6})
+    assert in_amperes == pytest.approx(shifts, rel=1e-9)
+
+
 def test_worst_shifts_reject_bad_input():
     with pytest.raises(three_sigma.InputError, match="zero"):
         three_sigma.worst_shifts({"a": 0.01}, {"a": 0.0})
@@ -105,6 +138,9 @@ def test_read_log_known_answer():
     assert data["read"]["margin_v"] == pytest.approx(0.325247)
     assert data["read"]["sensitivity"]["down_t"] == pytest.approx(-0.435)
     assert data["write"]["sensitivity"]["access_b"] == pytest.approx(-0.8375)
+    assert data["current"]["margin_ua"] == pytest.approx(66.0418)
+    assert data["current"]["sensitivity"]["access_t"] == pytest.approx(-121.37)
+    assert data["current"]["sensitivity"]["down_t"] == pytest.approx(-22.7)
 
 
 @pytest.mark.parametrize("change", [
@@ -114,6 +150,11 @@ def test_read_log_known_answer():
     ("supply_v = 1.4\n", ""),
     ("Circuit: * run at tt, 1.4 v, 25 c\n", ""),
     ("s_read_access_t = 0.3075\n", "s_read_access_t = 0.3075\ns_read_access_t = 0.31\n"),
+    ("read_current_ua = 66.0418\n", ""),
+    ("read_current_ua = 66.0418", "read_current_ua = 66.04.18"),
+    ("s_current_down_t = -22.7\n", ""),
+    ("s_current_access_t = -121.37", "s_current_access_t = inf"),
+    ("s_current_up_b = 0", "s_current_up_b = 0\ns_current_up_b = 1"),
 ])
 def test_read_log_rejects_missing_or_garbled_lines(change):
     text = (CASES / "sensitivity_run.log").read_text()
@@ -124,17 +165,38 @@ def test_read_log_rejects_missing_or_garbled_lines(change):
 
 def test_table_round_trip():
     data = three_sigma.read_log((CASES / "sensitivity_run.log").read_text(), NAMES)
-    again = three_sigma.read_table(three_sigma.table_text(data), NAMES)
-    for direction in ("read", "write"):
+    again = three_sigma.read_table(logged_table(), NAMES)
+    for direction in ("read", "write", "current"):
         assert again[direction]["sensitivity"] == pytest.approx(data[direction]["sensitivity"])
+    assert again["current"]["margin_ua"] == pytest.approx(66.0418)
     assert again["supply_v"] == data["supply_v"]
+    assert again["command"] == RUN["command"]
 
 
 def test_table_with_other_devices_fails():
-    data = three_sigma.read_log((CASES / "sensitivity_run.log").read_text(), NAMES)
-    text = three_sigma.table_text(data).replace("up_b = 0.29", "up_x = 0.29")
+    text = logged_table().replace("up_b = 0.29", "up_x = 0.29")
     with pytest.raises(three_sigma.InputError, match="lists"):
         three_sigma.read_table(text, NAMES)
+
+
+@pytest.mark.parametrize("change", [
+    ("[current]\nmargin_ua = 66.0418\n\n[current.sensitivity]\n", "[other]\n"),
+    ("margin_ua = 66.0418\n", ""),
+    ("margin_ua = 66.0418\n", 'margin_ua = "66"\n'),
+    ('commit = "0123abc"\n', ""),
+    ('commit = "0123abc"\n', 'commit = " "\n'),
+])
+def test_table_without_the_current_direction_or_its_run_fails(change):
+    text = logged_table()
+    assert change[0] in text
+    with pytest.raises(three_sigma.InputError):
+        three_sigma.read_table(text.replace(change[0], change[1]), NAMES)
+
+
+def test_log_without_its_run_is_refused(capsys):
+    with pytest.raises(SystemExit):
+        three_sigma.main(["--log", str(CASES / "sensitivity_run.log")])
+    assert "--command" in capsys.readouterr().err
 
 
 # generated cell
@@ -151,6 +213,19 @@ def test_sources_weaken_for_a_positive_shift():
     assert sources["vshift_up_b"][1:3] == ["gate_up_b", "q"]
     assert float(sources["vshift_up_b"][4]) == pytest.approx(0.07)
     assert lines[0].split()[2:] == ports
+
+
+def test_current_cell_weakens_the_read_path(kit):
+    print("generating the cells from the case log")
+    text = three_sigma.generate(logged_table(), kit=kit)
+    shifts = cell_shifts(text, "bitcell_current3s")
+    print(f"bitcell_current3s: {shifts}")
+    # 3 x 44.31 mV x 5378 / 5406 and 3 x 24.33 mV x 552 / 5406, in uA/V x mV
+    assert shifts["access_t"] == pytest.approx(0.13222, abs=0.0002)
+    assert shifts["down_t"] == pytest.approx(0.00746, abs=0.0002)
+    assert [shifts[name] for name in ("access_b", "down_b", "up_t", "up_b")] == [0.0] * 4
+    assert cell_shifts(text, "bitcell_read3s")["access_t"] == pytest.approx(-0.09157, abs=1e-5)
+    assert cell_shifts(text, "bitcell_write3s")["access_b"] == pytest.approx(0.13024, abs=1e-5)
 
 
 def test_committed_cell_matches_the_generator(kit):
