@@ -14,6 +14,7 @@ PROBE_SLEEP = 1000.0  # ns of the short sleep that times the inhibit, past both 
 POWER_RAMP = 1000.0  # ns for VDD to ramp from 0 V in the power-up bench
 SETTLE = 40000.0  # ns of clock-stopped sleep, twice the settling of VVSS at ss_cold with the drawn column
 RETAINED = 0x5555  # word of row 0; the 3-sigma cell of column 0 is mirrored, so a 1 keeps its weak side low
+READ_WORD = 0x5555  # word of row 0 in the read bench, whose column 0 holds the mirrored read-current 3-sigma cell
 RELEASE_AFTER_EDGE = 0.3  # ns after a rising edge at the source
 WAKE_READS = 11  # reads after release, past the 100 ns limit
 GUIDE_FREQUENCY = 300e6  # Hz, a sine whose truncation error holds every solver step to 0.5 ns or less
@@ -284,13 +285,13 @@ def function_sequence(settle_ns):
 def read_sequence():
     sequence = Sequence()
     sequence.start()
-    sequence.write(0, 0x5555)
-    sequence.write(WORDS - 1, 0xAAAA)
-    sequence.read(0, 0x5555)
+    sequence.write(0, READ_WORD)
+    sequence.write(WORDS - 1, READ_WORD ^ 0xFFFF)
+    sequence.read(0, READ_WORD)
 
     # every Q bit toggles in both directions, on the decoder's two end rows
-    sequence.mark("toggle_1", sequence.read(WORDS - 1, 0xAAAA))
-    sequence.mark("toggle_2", sequence.read(0, 0x5555))
+    sequence.mark("toggle_1", sequence.read(WORDS - 1, READ_WORD ^ 0xFFFF))
+    sequence.mark("toggle_2", sequence.read(0, READ_WORD))
     sequence.idle(1)
     return sequence
 
@@ -557,6 +558,7 @@ def main():
         "retained": RETAINED,
         "edges_ns": [cycle[0] for cycle in sequence.cycles],
         "reads_ns": [cycle[0] for cycle in sequence.cycles if cycle[1] and not cycle[2]],
+        "read_rows": [cycle[3] for cycle in sequence.cycles if cycle[1] and not cycle[2]],
     }
     (out / f"{arguments.bench}.json").write_text(json.dumps(expected, indent=1) + "\n")
     print(f"wrote {out / arguments.bench}.sp: {len(sequence.cycles)} cycles, {sequence.end():.0f} ns")

@@ -127,8 +127,8 @@ def plot_read(run, out, label):
         raise PlotError("read.raw at tt has fewer than two clock edges")
     start = time[rising[-2]] - 1.0
     window = (time >= start) & (time <= start + 8.0)
-    traces = [("v(clk)", "CLK"), ("v(xdut.xcolumn0.bl)", "BL0"), ("v(xdut.xcolumn0.blb)", "BLB0"),
-              ("v(xdut.sae)", "SAE"), ("v(q0)", "Q0")]
+    traces = [("v(clk)", "CLK"), ("v(xdut.xcolumn1.bl)", "BL1"), ("v(xdut.xcolumn1.blb)", "BLB1"),
+              ("v(xdut.sae)", "SAE"), ("v(q1)", "Q1")]
     figure = stacked(time[window], data, window, traces, "time (ns)")
     figure.suptitle(f"Read at tt, extracted column, {label}", fontsize=9)
     save(figure, "read_waveform.png", out)

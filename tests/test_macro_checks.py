@@ -1,4 +1,5 @@
 """Function, sleep, supply, read and wake measures on synthetic waveforms"""
+import json
 import pathlib
 import sys
 
@@ -7,8 +8,10 @@ import pytest
 
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent / "benches"))
+sys.path.insert(0, str(HERE))
 import macro_check  # noqa: E402
 import read_check  # noqa: E402
+from rawfile import write_raw  # noqa: E402
 import wake_check  # noqa: E402
 import waves  # noqa: E402
 
@@ -106,14 +109,192 @@ def test_sense_differential_takes_the_smallest(small_column):
     splits[small_column] = 0.1
     data = read_waves([11e-9] * BITS, 10.8e-9, splits)
     clock = read_check.clock_edge(data, 10.0, VDD)
-    assert read_check.sense_differential(data, clock, VDD) == pytest.approx(0.1, abs=1e-6)
+    assert read_check.sense_differential(data, clock, VDD, 0xFFFF) == pytest.approx(0.1, abs=1e-6)
 
 
 def test_sense_differential_without_sae_fails():
     data = read_waves([11e-9] * BITS, 30e-9, [0.2] * BITS)
     clock = read_check.clock_edge(data, 10.0, VDD)
     with pytest.raises(waves.WaveError):
-        read_check.sense_differential(data, clock, VDD)
+        read_check.sense_differential(data, clock, VDD, 0xFFFF)
+
+
+def test_sense_differential_is_negative_for_a_column_that_reads_wrong():
+    data = read_waves([11e-9] * BITS, 10.8e-9, [0.3] * BITS)
+    clock = read_check.clock_edge(data, 10.0, VDD)
+    # bit 5 stored 0 but blb fell: -0.3 V on the bitlines and -0.45 V on the latch nodes
+    assert read_check.sense_differential(data, clock, VDD, 0xFFDF) == pytest.approx(-0.45, abs=1e-6)
+    assert read_check.sense_differential(data, clock, VDD, 0xFFDF, [4, 6]) == pytest.approx(0.3, abs=1e-6)
+
+
+@pytest.mark.parametrize("small_column", [1, 15])
+def test_drawn_differential_leaves_out_column_zero(small_column):
+    splits = [0.3] * BITS
+    splits[0] = 0.05
+    splits[small_column] = 0.2
+    data = read_waves([11e-9] * BITS, 10.8e-9, splits)
+    clock = read_check.clock_edge(data, 10.0, VDD)
+    assert read_check.sense_differential(data, clock, VDD, 0xFFFF, read_check.DRAWN_COLUMNS) == pytest.approx(0.2, abs=1e-6)
+    assert read_check.sense_differential(data, clock, VDD, 0xFFFF, [read_check.WEAK_COLUMN]) == pytest.approx(0.05, abs=1e-6)
+
+
+def test_column_differential_takes_the_latch_nodes_when_they_are_smaller():
+    data = read_waves([11e-9] * BITS, 10.8e-9, [0.3] * BITS)
+    data["v(xdut.sab0)"] = np.full_like(data["time"], VDD - 0.02)
+    clock = read_check.clock_edge(data, 10.0, VDD)
+    assert read_check.sense_differential(data, clock, VDD, 0xFFFF, [0]) == pytest.approx(0.02, abs=1e-6)
+
+
+def test_sense_differential_without_a_column_or_a_node_fails():
+    data = read_waves([11e-9] * BITS, 10.8e-9, [0.3] * BITS)
+    clock = read_check.clock_edge(data, 10.0, VDD)
+    with pytest.raises(waves.WaveError):
+        read_check.sense_differential(data, clock, VDD, 0xFFFF, [])
+    del data["v(xdut.xcolumn0.blb)"]
+    with pytest.raises(waves.WaveError):
+        read_check.sense_differential(data, clock, VDD, 0xFFFF, [0])
+
+
+def test_wordline_peak_holds_to_the_period_after_the_edge():
+    time = np.linspace(0, 30e-9, 30001)
+    # 1.7 V before the edge and 1.6 V a period after it lie outside the window
+    wave = step(time, 4e-9, 0, 1.7) - step(time, 5e-9, 0, 1.7)
+    wave += step(time, 10.5e-9, 0, 1.2) - step(time, 11e-9, 0, 1.2)
+    wave += step(time, 21e-9, 0, 1.6) - step(time, 22e-9, 0, 1.6)
+    data = {"time": time, "v(xdut.wl15)": wave}
+    assert read_check.wordline_peak(data, 10e-9, 15) == pytest.approx(1.2, abs=1e-9)
+    with pytest.raises(waves.WaveError):
+        read_check.wordline_peak(data, 10e-9, 0)
+    with pytest.raises(waves.WaveError):
+        read_check.wordline_peak(data, 30e-9, 15)
+
+
+# read bench run
+
+READ_EDGES = [10.0, 20.0, 30.0]
+READ_ROWS = [0, 15, 0]
+READ_WORDS = [0x5555, 0xAAAA, 0x5555]
+
+
+def read_run(weak_splits=(0.15, 0.12), drawn_splits=(0.3, 0.25, 0.35), peaks=(1.28, 1.1, 1.25), late=0.3e-9):
+    """Reads of rows 0, 15 and 0 at 10, 20 and 30 ns, each with its own splits and wordline peak.
+
+    q7 is late by late on the last read. Column 0 splits by weak_splits on the reads of row 0.
+    """
+    time = np.linspace(0, 40e-9, 40001)
+    data = {"time": time, "v(clk)": np.zeros_like(time), "v(xdut.sae)": np.zeros_like(time)}
+    data |= {f"v(xdut.wl{row})": np.zeros_like(time) for row in (0, 15)}
+    for bit in range(BITS):
+        data[f"v(q{bit})"] = np.zeros_like(time)
+        for node in ("xcolumn{}.bl", "xcolumn{}.blb", "sat{}", "sab{}"):
+            data[f"v(xdut.{node.format(bit)})"] = np.full_like(time, VDD)
+    weak = iter(weak_splits)
+    previous = 0
+    for index, (edge, row, word) in enumerate(zip(READ_EDGES, READ_ROWS, READ_WORDS)):
+        start = edge * 1e-9
+        data["v(clk)"] += step(time, start, 0, VDD, 0.2e-9) - step(time, start + 5e-9, 0, VDD, 0.2e-9)
+        data["v(xdut.sae)"] += step(time, start + 0.8e-9, 0, VDD, 0.4e-9) - step(time, start + 5e-9, 0, VDD)
+        data[f"v(xdut.wl{row})"] += step(time, start + 0.4e-9, 0, peaks[index]) - step(time, start + 0.9e-9, 0, peaks[index])
+        inside = (time > start) & (time < start + 5e-9)
+        column_zero = next(weak) if row == 0 else 0.4
+        for bit in range(BITS):
+            at = start + 1e-9 + (late if bit == 7 and index == 2 else 0.0)
+            data[f"v(q{bit})"] += step(time, at, 0, VDD * ((word >> bit & 1) - (previous >> bit & 1)))
+            split = column_zero if bit == 0 else drawn_splits[index]
+            falling = ("xcolumn{}.blb", "sab{}") if word >> bit & 1 else ("xcolumn{}.bl", "sat{}")
+            data[f"v(xdut.{falling[0].format(bit)})"][inside] -= split
+            data[f"v(xdut.{falling[1].format(bit)})"][inside] -= 1.5 * split
+        previous = word
+    return data
+
+
+def read_expected(edges=READ_EDGES, rows=READ_ROWS):
+    checks = [{"time_ns": edge + 6.0, "bit": bit, "level": word >> bit & 1, "label": f"read {row}"}
+              for edge, row, word in zip(READ_EDGES, READ_ROWS, READ_WORDS) for bit in range(BITS)]
+    return {"checks": checks, "marks": {"toggle_1": 20.0, "toggle_2": 30.0}, "reads_ns": list(edges), "read_rows": list(rows)}
+
+
+def test_read_bench_known_answers():
+    figures = read_check.measure(read_run(), read_expected(), VDD)
+    print(f"figures {figures}")
+    # clock at 50 % 0.1 ns after its edge, q7 at 50 % 1.35 ns after it on the last read
+    assert figures["t_access_ns"] == pytest.approx(1.25, abs=0.002)
+    assert figures["dv_sae_mv"] == pytest.approx(250.0, abs=0.1)
+    assert figures["dv_weak_mv"] == pytest.approx(120.0, abs=0.1)
+    assert figures["wordline_peak_v"] == pytest.approx(1.1, abs=1e-6)
+
+
+@pytest.mark.parametrize("weak_splits", [(0.15, 0.12), (0.12, 0.15)])
+def test_weak_differential_takes_the_least_read_of_row_zero(weak_splits):
+    figures = read_check.measure(read_run(weak_splits=weak_splits), read_expected(), VDD)
+    assert figures["dv_weak_mv"] == pytest.approx(120.0, abs=0.1)
+
+
+@pytest.mark.parametrize("drawn_splits, peaks", [
+    ((0.3, 0.25, 0.35), (1.28, 1.1, 1.25)),
+    ((0.25, 0.3, 0.35), (1.1, 1.28, 1.25)),
+    ((0.35, 0.3, 0.25), (1.25, 1.28, 1.1)),
+])
+def test_drawn_differential_and_wordline_take_the_least_read(drawn_splits, peaks):
+    figures = read_check.measure(read_run(drawn_splits=drawn_splits, peaks=peaks), read_expected(), VDD)
+    assert figures["dv_sae_mv"] == pytest.approx(250.0, abs=0.1)
+    assert figures["wordline_peak_v"] == pytest.approx(1.1, abs=1e-6)
+
+
+def test_weak_cell_that_reads_wrong_gives_a_negative_differential():
+    data = read_run()
+    inside = (data["time"] > 30e-9) & (data["time"] < 35e-9)
+    for true_node, bar_node in (("v(xdut.xcolumn0.bl)", "v(xdut.xcolumn0.blb)"), ("v(xdut.sat0)", "v(xdut.sab0)")):
+        data[true_node][inside], data[bar_node][inside] = data[bar_node][inside].copy(), data[true_node][inside].copy()
+    figures = read_check.measure(data, read_expected(), VDD)
+    assert figures["dv_weak_mv"] == pytest.approx(-120.0 * 1.5, abs=0.1)
+
+
+@pytest.mark.parametrize("expected", [
+    read_expected(rows=[15, 15, 15]),
+    read_expected(rows=[0, 15]),
+    read_expected(edges=[10.0, 20.0, 31.0]),
+    {key: value for key, value in read_expected().items() if key != "read_rows"},
+])
+def test_read_bench_without_the_reads_it_needs_fails(expected):
+    with pytest.raises((ValueError, KeyError)):
+        read_check.measure(read_run(), expected, VDD)
+
+
+def run_read_check(tmp_path, monkeypatch, data, expected_text):
+    (tmp_path / "build" / "stimulus").mkdir(parents=True)
+    (tmp_path / "build" / "stimulus" / "read.json").write_text(expected_text)
+    if data is not None:
+        write_raw(tmp_path / "read.raw", data)
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    return read_check.main()
+
+
+def test_read_check_prints_every_figure(tmp_path, monkeypatch, capsys):
+    assert run_read_check(tmp_path, monkeypatch, read_run(), json.dumps(read_expected())) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert printed == {"t_access_ns": "1.25", "dv_sae_mv": "250", "dv_weak_mv": "120", "wordline_peak_v": "1.1"}
+
+
+@pytest.mark.parametrize("case", ["no raw", "garbled json", "no wordline", "no weak column"])
+def test_read_check_that_cannot_measure_fails(tmp_path, monkeypatch, capsys, case):
+    data = read_run()
+    expected_text = json.dumps(read_expected())
+    if case == "no raw":
+        data = None
+    elif case == "garbled json":
+        expected_text = expected_text[:-20]
+    elif case == "no wordline":
+        del data["v(xdut.wl15)"]
+    else:
+        del data["v(xdut.sat0)"]
+    assert run_read_check(tmp_path, monkeypatch, data, expected_text) == 1
+    output = capsys.readouterr()
+    print(output.err)
+    assert "read_check:" in output.err
+    assert " = " not in output.out
 
 
 def wake_waves(valid_at, later_word=0xAAAA, before_word=0x5555):

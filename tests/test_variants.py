@@ -131,3 +131,40 @@ def test_stored_cells_set_both_nodes_of_every_drawn_cell():
     assert lines[16] == ".ic v(xdut.xcolumn0.xcell1_qb)={vdd} v(xdut.xcolumn0.xcell1_q)=0"
     assert lines[31] == ".ic v(xdut.xcolumn15.xcell1_q)={vdd} v(xdut.xcolumn15.xcell1_qb)=0"
 
+
+
+def test_weak_column_holds_the_opposite_bit_below_the_mirrored_cell():
+    lines = [line for line in variants.weak_column_cells(1, mirrored=True).splitlines() if line.startswith(".ic")]
+    print(f"{len(lines)} cells of column 0")
+    assert len(lines) == 16
+    # mirrored, a stored 1 holds the cell's own q low, which discharges the column's blb
+    assert lines[0] == ".ic v(xdut.xcolumn0.xcell0.qb)={vdd} v(xdut.xcolumn0.xcell0.q)=0"
+    # a plain cell holding 0 has q low, so its access device leaks from bl
+    assert lines[1] == ".ic v(xdut.xcolumn0.xcell1.qb)={vdd} v(xdut.xcolumn0.xcell1.q)=0"
+    assert lines[15] == ".ic v(xdut.xcolumn0.xcell15.qb)={vdd} v(xdut.xcolumn0.xcell15.q)=0"
+
+
+def test_weak_column_unmirrored_stores_zero_in_row_zero():
+    lines = [line for line in variants.weak_column_cells(0, mirrored=False).splitlines() if line.startswith(".ic")]
+    assert lines[0] == ".ic v(xdut.xcolumn0.xcell0.qb)={vdd} v(xdut.xcolumn0.xcell0.q)=0"
+    assert lines[1] == ".ic v(xdut.xcolumn0.xcell1.q)={vdd} v(xdut.xcolumn0.xcell1.qb)=0"
+    assert lines[15] == ".ic v(xdut.xcolumn0.xcell15.q)={vdd} v(xdut.xcolumn0.xcell15.qb)=0"
+
+
+@pytest.mark.parametrize("bit, mirrored", [(0, True), (1, False)])
+def test_weak_column_refuses_a_read_through_the_strong_side(bit, mirrored):
+    with pytest.raises(variants.VariantError, match="strong side"):
+        variants.weak_column_cells(bit, mirrored)
+
+
+def test_current_variant_puts_the_mirrored_cell_in_column_zero():
+    column = variants.TOP_VARIANTS["bigkeep16_current3s"]
+    cell, mirrored = variants.COLUMN_VARIANTS[column]
+    assert (cell, mirrored) == ("bitcell_current3s", True)
+    top = variants.top_variant(variants.TOP.read_text(), column)
+    instances = [line.split() for line in top.splitlines() if line.startswith("xcolumn")]
+    assert instances[0][0] == "xcolumn0" and instances[0][-1] == column
+    assert all(words[-1] == "column" for words in instances[1:])
+    text = variants.column_variant(variants.COLUMN.read_text(), column, cell, mirrored)
+    first = next(line.split() for line in text.splitlines() if line.startswith("xcell0 "))
+    assert first[1:3] == ["blb", "bl"] and first[-1] == "bitcell_current3s"
