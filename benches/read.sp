@@ -4,7 +4,10 @@ bigkeep16 read access
 
 * solver
 * The gate sources of the 3-sigma cell slow KLU down, as in the wake bench, so
-* this bench takes the sparse solver.
+* this bench takes the sparse solver. At tt on commit 12aea18 (schematic column 0,
+* extracted columns 1 to 15), `signoff sim signoff/bigkeep16.toml read --corner tt`
+* took 180 CPU seconds with it and 328 with KLU (the same deck without this line),
+* both beside one other run, and the figures agreed to 0.1 mV.
 .option sparse
 .include ../build/stimulus/read.sp
 

@@ -64,6 +64,27 @@ The figures below come from one run of `.ci/run` (which runs `make check`) on a 
 
 An empty cell is a corner at which the specification states no row. The column's own configuration gives 6.62 mV at tt on the same extracted column (alone). The offset search stops at a 1 mV bracket, so these sigmas differ from the earlier 0.2 mV search by up to 0.07 mV. Read-disturb VDDmin is a bound: no step of the scan lost the data at any corner or wordline rise time (50 ps, 250 ps, 1 ns), and every scan ended at its floor, the first step at which the bench's kit buffer no longer raises PRE_N to 80 % of the supply as the wordline starts. Write VDDmin is set by the self-timed wordline, not by the cell. The wake time runs from SLEEP falling to the first read that returns the retained word. The bench times the release whose inhibit ends 0.15 ns after a rising edge, the worst phase that `make wake-phase` found. The inhibit end is timed on a short sleep earlier in the same run, which pauses there to move the release. The supply current of 284 uA meets the specification's 300 uA but misses the project's goal of 270 uA, which stays on the pending list. The sign-off run's own table (`build/signoff/bigkeep16/spec/table.md` after `make check`) is the full record.
 
+### Read-current 3-sigma cell
+
+The read bench places a cell that is weak in read current (bitcell_current3s in `benches/bitcell_3sigma.sp`) in row 0 of column 0. Its threshold shifts follow from the read current's sensitivities, which the sensitivity bench measured on the schematic cell at tt and 1.4 V (commit ac6de4d), by the same formula as those of the other two 3-sigma cells. They raise the threshold of access_t by 132.2 mV and of down_t by 7.5 mV, which lowers the cell's read current of 66.0 uA by 16.2 uA to first order. Column 0 of the bench is a copy of the column schematic with the drawn column's wiring loads, and the cell is mirrored, so the stored 1 of row 0 discharges BLB through its weak side. Rows 1 to 15 of that column hold the opposite bit, so their leakage pulls BL. Columns 1 to 15 remain extracted.
+
+| Figure | Name | Limit |
+|---|---|---|
+| Access time over all 16 Q bits (ns) | t_access_ns | at most 6 |
+| Least bitline or latch-node differential at SAE over columns 1 to 15 (mV) | dv_sae_mv | at least 90 |
+| Least differential of column 0 at SAE over the reads of row 0 (mV) | dv_weak_mv | at least 90 (project row read_weak_cell) |
+| Least peak of the read wordline over the reads (V) | wordline_peak_v | |
+
+Each differential is signed towards the stored bit, so a column that reads wrong gives a negative figure. The figures below come from `signoff sim signoff/bigkeep16.toml read --corner CORNER` at commit 12aea18.
+
+| Figure | tt | ss_cold | sf_cold |
+|---|---|---|---|
+| t_access_ns | 1.210 | 1.904 | 1.639 |
+| dv_sae_mv | 329.7 | 323.1 | 190.2 |
+| dv_weak_mv | 305.5 | 258.1 | 139.5 |
+| wordline_peak_v | 1.444 | 1.357 | 1.047 |
+| CPU time (s) | 180 | 273 | 325 |
+
 ## Input timing
 
 The input_timing bench drives a slice of the macro (power, timing, decoder, one column and one data bit, with the lumped loads of the rest) through the harness's kit buffers and bisects, for each input class in both directions, the latest change before the clock edge that is still taken (set-up) and the earliest change after it that is still ignored (hold), to 20 ps. The figures are at the pins, from the same clean-clone run. A negative hold time means that an input may change that long before the edge and still be ignored, so a host may change every input at the rising edge. The rows hold_ce, hold_we, hold_a and hold_d hold each hold time at 0 ps or less at every corner.
