@@ -28,64 +28,70 @@ xpre_b act pre_b vddp vss inverter wn=0.84 wp=1.68
 xpre pre_b pre_n vddp vss inverter wn=3 wp=6
 
 * wordline enable
-xwlen_n act read_kill_n write_kill_n wlen_n vddp vss nand3
-xwlen wlen_n wlen vddp vss inverter wn=1 wp=2
+* wlen is act with neither kill, in one NOR, so that a read kill reaches the row
+* gates one stage after the replica bitline has tripped its detector.
+xact_b act act_b vddp vss inverter wn=1 wp=2
+xwlen read_kill write_kill act_b wlen vddp vss nor3 wn=2 wp=6
 
 * dummy wordline
 * The dummy path is a half-size copy of the enable gate, one row gate and one driver,
 * and its line carries half the 32 access gates and wire of a real wordline, so the
-* chain below starts when a real wordline has risen at every corner.
-xdummy_en_n act vddp vddp dummy_en_n vddp vss nand3 wn=0.63 wp=0.42
-xdummy_en dummy_en_n dummy_en vddp vss inverter wn=0.5 wp=1
+* replica bitline starts to fall as a real one does at every corner. The detector
+* ends the dummy wordline at once, so its clamp does not draw for the rest of the phase.
+xdummy_en done vss act_b dummy_en vddp vss nor3 wn=1 wp=3
 xdummy_en_load_n dummy_en vss vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xdummy_en_load_p dummy_en vddp vddp vddp sky130_fd_pr__pfet_01v8 w=6.7 l=0.15 ad=1.95 as=1.95 pd=14.2 ps=14.2
 cdummy_en_wire dummy_en vss 5f
 xdummy_row vddp vddp dummy_en dummy_wl_n vddp vss nand3 wn=0.63 wp=0.42
-xdummy_drive dummy_wl_n dummy_wl vddp vss inverter wn=0.5 wp=1.5
-xdummy_access dummy_wl vss vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.18 ad=0.97 as=0.97 pd=11.4 ps=11.4
+xdummy_drive dummy_wl_n dummy_wl vddp vss inverter wn=0.75 wp=3
 xdummy_clamp dummy_wl vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * Half of the 24 fF of wordline wire that the extracted columns show (1.5 fF a column).
 cdummy_wire dummy_wl vss 12f
 
+* replica bitline
+* Its eight discharging cells carry the sixteen access gates of the dummy wordline.
+xreplica dummy_wl pre_n rbl done vddp vss replica
+
 * sense chain
-xchain1 dummy_wl chain1 vddp vss inverter
+xchain1 done chain1 vddp vss inverter
 xchain2 chain1 chain2 vddp vss inverter
 xchain3 chain2 chain3 vddp vss inverter
 xchain4 chain3 chain4 vddp vss inverter
 
 * read taps
-* The read wordline starts to fall as soon as the dummy enable is up, two gates
-* before the dummy wordline, because a cell swings a 16-row bitline at about
-* 3 V/ns and a longer pulse swings every pair almost rail to rail. Isolation
+* A second detector on the replica bitline, open only in a read, ends the read
+* wordline, so the wordline reaches the full supply and its length follows the
+* cell current. Its wide pull-up stack trips it early in the fall. Isolation
 * follows at chain2 and the tail at chain4. act also gates sae, so the tail
 * turns off before isolation reopens.
-xread_kill_n dummy_en wel_n read_kill_n vddp vss nand2
-xiso_n chain2 wel_n iso_n vddp vss nand2
-xiso iso_n iso vddp vss inverter wn=2 wp=4
+xread_kill wel rbl read_kill vddp vss nor2 wn=0.42 wp=3
+xiso_read_n chain2 wel_n iso_read_n vddp vss nand2
+
+* isolation through writes
+* ISO also rises with act on a write, because the isolation PMOS passes a low
+* only down to its threshold, and the write pair would hold both sense-output
+* inverters half on for the whole clock-high phase.
+xiso_write_n act wel iso_write_n vddp vss nand2
+xiso iso_read_n iso_write_n iso vddp vss nand2 wn=4 wp=4
 xsae_n chain4 wel_n act sae_n vddp vss nand3
 xsae sae_n sae vddp vss inverter wn=3 wp=6
 
 * write end
-* A write keeps its wordline for six more loaded stages, then ends before
-* precharge, which starts only when clk falls. wel gates the first stage, so
-* a read leaves the loaded chain still.
+* A write keeps its wordline for three current-starved stages more, then ends
+* before precharge, which starts only when clk falls. The starved stages set the
+* delay without switched load, and wel gates the first stage, so a read leaves
+* them still.
 xwchain1 chain4 wel wchain1 vddp vss nand2
-cwchain1 wchain1 vss 10f
-xwchain2 wchain1 wchain2 vddp vss inverter
-cwchain2 wchain2 vss 10f
-xwchain3 wchain2 wchain3 vddp vss inverter
-cwchain3 wchain3 vss 10f
-xwchain4 wchain3 wchain4 vddp vss inverter
-cwchain4 wchain4 vss 10f
+xwchain2 wchain1 wchain2 vddp vss starved_inverter
+xwchain3 wchain2 wchain3 vddp vss starved_inverter
+xwchain4 wchain3 wchain4 vddp vss starved_inverter
 xwchain5 wchain4 wchain5 vddp vss inverter
-cwchain5 wchain5 vss 10f
-xwchain6 wchain5 wchain6 vddp vss inverter
-cwchain6 wchain6 vss 10f
-xwrite_kill_n wchain6 wel write_kill_n vddp vss nand2
+xwrite_kill wchain5 wel_n write_kill vddp vss nor2
 
 * write driver end
 * WDEN drops three stages after the kill, once the wordline is down, so neither
 * the cell nor the precharge at clk fall ever fights the write pair.
+xwchain6 wchain5 wchain6 vddp vss inverter
 xwchain7 wchain6 wchain7 vddp vss inverter
 xwchain8 wchain7 wchain8 vddp vss inverter
 xwchain9 wchain8 wchain9 vddp vss inverter
