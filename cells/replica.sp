@@ -63,5 +63,5 @@ cwire_latch latch vss 3.2f
 * detector
 * A skewed inverter, its threshold raised so that it trips early in the fall of
 * the replica bitline.
-xdetect rbl done vddp vss inverter wn=0.42 wp=3
+xdetect rbl done vddp vss inverter wn=0.42 wp=2
 .ends replica

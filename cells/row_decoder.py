@@ -32,7 +32,7 @@ def netlist():
         "* the driver overpowers it with a few microamps of crowbar current during the wordline pulse.",
     ]
     for row in range(ROWS):
-        lines.append(f"xrow{row} pa{row % 4} pb{row // 4} wlen wl{row}_n vddp vss nand3")
+        lines.append(f"xrow{row} pa{row % 4} pb{row // 4} wlen wl{row}_n vddp vss nand3 wn=0.84 wp=0.84")
         lines.append(f"xdrive{row} wl{row}_n wl{row} vddp vss inverter wn=1.5 wp=6")
         lines.append(
             f"xclamp{row} wl{row} vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 "

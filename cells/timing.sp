@@ -31,18 +31,18 @@ xpre pre_b pre_n vddp vss inverter wn=3 wp=6
 * wlen is act with neither kill, in one NOR, so that a read kill reaches the row
 * gates one stage after the replica bitline has tripped its detector.
 xact_b act act_b vddp vss inverter wn=1 wp=2
-xwlen read_kill write_kill act_b wlen vddp vss nor3 wn=2 wp=6
+xwlen read_kill write_kill act_b wlen vddp vss nor3 wn=3 wp=4
 
 * dummy wordline
 * The dummy path is a half-size copy of the enable gate, one row gate and one driver,
 * and its line carries half the 32 access gates and wire of a real wordline, so the
 * replica bitline starts to fall as a real one does at every corner. The detector
 * ends the dummy wordline at once, so its clamp does not draw for the rest of the phase.
-xdummy_en done vss act_b dummy_en vddp vss nor3 wn=1 wp=3
-xdummy_en_load_n dummy_en vss vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xdummy_en_load_p dummy_en vddp vddp vddp sky130_fd_pr__pfet_01v8 w=6.7 l=0.15 ad=1.95 as=1.95 pd=14.2 ps=14.2
+xdummy_en done vss act_b dummy_en vddp vss nor3 wn=1.5 wp=2
+xdummy_en_load_n dummy_en vss vss vss sky130_fd_pr__nfet_01v8_lvt w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.2 ps=14.2
+xdummy_en_load_p dummy_en vddp vddp vddp sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.2 ps=14.2
 cdummy_en_wire dummy_en vss 5f
-xdummy_row vddp vddp dummy_en dummy_wl_n vddp vss nand3 wn=0.63 wp=0.42
+xdummy_row vddp vddp dummy_en dummy_wl_n vddp vss nand3 wn=0.42 wp=0.42
 xdummy_drive dummy_wl_n dummy_wl vddp vss inverter wn=0.75 wp=3
 xdummy_clamp dummy_wl vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * Half of the 24 fF of wordline wire that the extracted columns show (1.5 fF a column).
@@ -64,7 +64,7 @@ xchain4 chain3 chain4 vddp vss inverter
 * cell current. Its wide pull-up stack trips it early in the fall. Isolation
 * follows at chain2 and the tail at chain4. act also gates sae, so the tail
 * turns off before isolation reopens.
-xread_kill wel rbl read_kill vddp vss nor2 wn=0.42 wp=3
+xread_kill wel rbl read_kill vddp vss nor2 wn=0.42 wp=2
 xiso_read_n chain2 wel_n iso_read_n vddp vss nand2
 
 * isolation through writes
