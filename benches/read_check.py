@@ -77,13 +77,19 @@ def sense_differential(data, clock, vdd, word, columns=range(BITS)):
 
 
 def wordline_peak(data, clock, row):
-    """Highest level of a row's wordline within a period of the clock edge"""
+    """Highest level of a row's wordline within a period of the clock edge, in V and in % of VDDP there"""
     time = data["time"]
     wave = waves.signal(data, f"xdut.wl{row}")
+    supply = waves.signal(data, "xdut.vddp")
     keep = (time >= clock) & (time <= clock + WINDOW)
     if np.count_nonzero(keep) < 2:
         raise waves.WaveError(f"the run holds no period after the clock edge at {clock * 1e9:.3f} ns")
-    return float(np.max(wave[keep]))
+    top = int(np.argmax(wave[keep]))
+    peak = float(wave[keep][top])
+    rail = float(supply[keep][top])
+    if not rail > 0:
+        raise waves.WaveError(f"VDDP stands at {rail:.3f} V at the wordline peak")
+    return peak, 100.0 * peak / rail
 
 
 def read_cycles(expected):
@@ -119,16 +125,18 @@ def measure(data, expected, vdd):
         print(f"read_check: {name} at {edge} ns, {accesses[-1] * 1e9:.3f} ns")
 
     # take the differentials and the wordline level on every read
-    drawn, weak, peaks = [], [], []
+    drawn, weak, peaks, shares = [], [], [], []
     for edge, row, word in cycles:
         clock = clock_edge(data, edge, vdd)
         drawn.append(sense_differential(data, clock, vdd, word, DRAWN_COLUMNS))
-        peaks.append(wordline_peak(data, clock, row))
+        peak, share = wordline_peak(data, clock, row)
+        peaks.append(peak)
+        shares.append(share)
         note = f"read_check: row {row} at {edge} ns, drawn columns {drawn[-1] * 1e3:.1f} mV"
         if row == WEAK_ROW:
             weak.append(sense_differential(data, clock, vdd, word, [WEAK_COLUMN]))
             note += f", weak cell {weak[-1] * 1e3:.1f} mV"
-        print(f"{note}, wordline {peaks[-1]:.3f} V")
+        print(f"{note}, wordline {peak:.3f} V ({share:.1f} % of VDDP)")
     if not weak:
         raise ValueError(f"no read of row {WEAK_ROW}, which holds the weak cell")
 
@@ -137,6 +145,7 @@ def measure(data, expected, vdd):
         "dv_sae_mv": min(drawn) * 1e3,
         "dv_weak_mv": min(weak) * 1e3,
         "wordline_peak_v": min(peaks),
+        "wordline_peak_pct": min(shares),
     }
 
 

@@ -38,9 +38,10 @@ LEAF_CELLS = ["bitcell", "precharge", "write_driver", "sense_amp"]
 # Each figure is the total capacitance of the net, to every other net, in
 # build/extracted/column.spice as `signoff extract signoff/column.toml column` wrote
 # it from the layout/column.tcl of commit 7f32f84. The wordline figure is the
-# largest of the sixteen (1.42 to 1.50 fF). The product column simulates its own
-# extraction, so only the variants, which start from the schematic, add these.
-COLUMN_WIRING_FF = {"bl": 7.75, "blb": 7.87, "wl": 1.50}
+# largest of the sixteen (1.42 to 1.50 fF), and the amplifier nodes carry 3.2 fF
+# each. The product column simulates its own extraction, so only the variants,
+# which start from the schematic, add these.
+COLUMN_WIRING_FF = {"bl": 7.75, "blb": 7.87, "wl": 1.50, "sat": 3.2, "sab": 3.2}
 ROWS = 16
 
 # gate capacitance, fF per um2 of channel and fF per um of width for both edges
@@ -107,7 +108,7 @@ def column_variant(text, name, cell, mirrored=False):
 
 def wiring_cards():
     """Capacitor cards that give a schematic column the wiring of the drawn one."""
-    nets = ["bl", "blb"] + [f"wl{row}" for row in range(ROWS)]
+    nets = ["bl", "blb", "sat", "sab"] + [f"wl{row}" for row in range(ROWS)]
     return [f"cwiring_{net} {net} vss {COLUMN_WIRING_FF[net.rstrip('0123456789')]}f" for net in nets]
 
 

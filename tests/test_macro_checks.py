@@ -161,12 +161,19 @@ def test_wordline_peak_holds_to_the_period_after_the_edge():
     wave = step(time, 4e-9, 0, 1.7) - step(time, 5e-9, 0, 1.7)
     wave += step(time, 10.5e-9, 0, 1.2) - step(time, 11e-9, 0, 1.2)
     wave += step(time, 21e-9, 0, 1.6) - step(time, 22e-9, 0, 1.6)
-    data = {"time": time, "v(xdut.wl15)": wave}
-    assert read_check.wordline_peak(data, 10e-9, 15) == pytest.approx(1.2, abs=1e-9)
+    # VDDP sags to 1.5 V while the wordline is up, so the share is 80 % and not 1.2 / 1.8
+    supply = np.full_like(time, 1.8) - step(time, 10.4e-9, 0, 0.3) + step(time, 11.2e-9, 0, 0.3)
+    data = {"time": time, "v(xdut.wl15)": wave, "v(xdut.vddp)": supply}
+    peak, share = read_check.wordline_peak(data, 10e-9, 15)
+    assert peak == pytest.approx(1.2, abs=1e-9)
+    assert share == pytest.approx(80.0, abs=1e-6)
     with pytest.raises(waves.WaveError):
         read_check.wordline_peak(data, 10e-9, 0)
     with pytest.raises(waves.WaveError):
         read_check.wordline_peak(data, 30e-9, 15)
+    del data["v(xdut.vddp)"]
+    with pytest.raises(waves.WaveError):
+        read_check.wordline_peak(data, 10e-9, 15)
 
 
 # read bench run
@@ -184,6 +191,7 @@ def read_run(weak_splits=(0.15, 0.12), drawn_splits=(0.3, 0.25, 0.35), peaks=(1.
     time = np.linspace(0, 40e-9, 40001)
     data = {"time": time, "v(clk)": np.zeros_like(time), "v(xdut.sae)": np.zeros_like(time)}
     data |= {f"v(xdut.wl{row})": np.zeros_like(time) for row in (0, 15)}
+    data["v(xdut.vddp)"] = np.full_like(time, 1.6)
     for bit in range(BITS):
         data[f"v(q{bit})"] = np.zeros_like(time)
         for node in ("xcolumn{}.bl", "xcolumn{}.blb", "sat{}", "sab{}"):
@@ -222,6 +230,7 @@ def test_read_bench_known_answers():
     assert figures["dv_sae_mv"] == pytest.approx(250.0, abs=0.1)
     assert figures["dv_weak_mv"] == pytest.approx(120.0, abs=0.1)
     assert figures["wordline_peak_v"] == pytest.approx(1.1, abs=1e-6)
+    assert figures["wordline_peak_pct"] == pytest.approx(68.75, abs=1e-4)
 
 
 @pytest.mark.parametrize("weak_splits", [(0.15, 0.12), (0.12, 0.15)])
@@ -239,6 +248,7 @@ def test_drawn_differential_and_wordline_take_the_least_read(drawn_splits, peaks
     figures = read_check.measure(read_run(drawn_splits=drawn_splits, peaks=peaks), read_expected(), VDD)
     assert figures["dv_sae_mv"] == pytest.approx(250.0, abs=0.1)
     assert figures["wordline_peak_v"] == pytest.approx(1.1, abs=1e-6)
+    assert figures["wordline_peak_pct"] == pytest.approx(68.75, abs=1e-4)
 
 
 def test_weak_cell_that_reads_wrong_gives_a_negative_differential():
@@ -275,10 +285,10 @@ def run_read_check(tmp_path, monkeypatch, data, expected_text):
 def test_read_check_prints_every_figure(tmp_path, monkeypatch, capsys):
     assert run_read_check(tmp_path, monkeypatch, read_run(), json.dumps(read_expected())) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert printed == {"t_access_ns": "1.25", "dv_sae_mv": "250", "dv_weak_mv": "120", "wordline_peak_v": "1.1"}
+    assert printed == {"t_access_ns": "1.25", "dv_sae_mv": "250", "dv_weak_mv": "120", "wordline_peak_v": "1.1", "wordline_peak_pct": "68.75"}
 
 
-@pytest.mark.parametrize("case", ["no raw", "garbled json", "no wordline", "no weak column"])
+@pytest.mark.parametrize("case", ["no raw", "garbled json", "no wordline", "no weak column", "no vddp"])
 def test_read_check_that_cannot_measure_fails(tmp_path, monkeypatch, capsys, case):
     data = read_run()
     expected_text = json.dumps(read_expected())
@@ -288,6 +298,8 @@ def test_read_check_that_cannot_measure_fails(tmp_path, monkeypatch, capsys, cas
         expected_text = expected_text[:-20]
     elif case == "no wordline":
         del data["v(xdut.wl15)"]
+    elif case == "no vddp":
+        del data["v(xdut.vddp)"]
     else:
         del data["v(xdut.sat0)"]
     assert run_read_check(tmp_path, monkeypatch, data, expected_text) == 1

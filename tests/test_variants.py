@@ -41,6 +41,7 @@ def test_column_variant_carries_the_drawn_wiring():
     print(f"wiring on {sorted(wiring)}")
     assert wiring["bl"] == f"{variants.COLUMN_WIRING_FF['bl']}f"
     assert wiring["blb"] == f"{variants.COLUMN_WIRING_FF['blb']}f"
+    assert wiring["sat"] == wiring["sab"] == "3.2f"
     assert all(wiring[f"wl{row}"] == f"{variants.COLUMN_WIRING_FF['wl']}f" for row in range(16))
     includes = [line.split()[1] for line in lines if line.startswith(".include")]
     assert includes == [f"../../cells/{leaf}.sp" for leaf in variants.LEAF_CELLS]
