@@ -2,7 +2,7 @@ bigkeep16 cell states across sleep without the solver guide
 * The wake bench's netlist and stimulus with the solver guide switched off, so the
 * solver takes the steps it chooses across every SLEEP edge. Every cell's q node is
 * saved, and flip_check compares each cell with its state before the first sleep.
-.include ../build/variants/bigkeep16_read3s.sp
+.include ../build/variants/bigkeep16_current3s.sp
 .include harness.sp
 .option sparse
 .include ../build/stimulus/wake.sp

@@ -1,5 +1,5 @@
 bigkeep16 wake time
-.include ../build/variants/bigkeep16_read3s.sp
+.include ../build/variants/bigkeep16_current3s.sp
 .include harness.sp
 
 * solver

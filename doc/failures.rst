@@ -247,6 +247,14 @@ write or fewer bitline pairs switched in each access. The macro keeps its
 design, and supply_current_margin stays pending as unmet after three
 attempts, at 284.0 uA.
 
+That conclusion was wrong. A write left ISO low, so each amplifier stayed on
+its bitlines while the write pair pulled one of them to VSS. The isolation
+PMOS passes a low only down to its threshold, so sab sat at 0.77 to 0.94 V
+for the whole clock-high phase of every write, and all sixteen sense-output
+inverters were half on. ISO now also rises with act on a write, and the
+supply current fell to well under the old margin. The margin row now holds
+240 uA; its figures are in the note on the full-swing read wordline below.
+
 Wake bench slowed by the 3-sigma cell
 -------------------------------------
 
@@ -436,3 +444,36 @@ gives the wordline drivers the 2 um pull-up of the wordline enable inverter
 instead of 3 um. At ss_cold the differential then fell from 328 to 61.5 mV,
 with every read still correct. The same run shows how steeply the
 differential depends on the driver's strength, which adds to R15.
+
+Full-swing read wordline over the supply margin
+-----------------------------------------------
+
+The first replica-bitline cut let the read wordline rise to the full supply
+and ended it from a replica bitline of four cells, through a NAND2, the
+wordline enable's NAND3 and inverter, the row gate and the driver. In
+`signoff sim` runs of the product macro at tt, the read wordline stayed up
+0.53 ns at half supply, every discharged bitline fell to 0 V, and the supply
+bench drew 258.1 uA against the 240 uA margin. At sf_cold a later cut with a
+faster kill peaked at 93.4 % of VDDP, because the 3 um driver left the
+wordline on a slow exponential tail.
+
+Four changes brought the supply to 236.9 uA (`signoff sim
+signoff/bigkeep16.toml supply --corner tt` at commit dc75485, extracted
+column). The replica has eight discharging cells and a skewed detector, so it
+crosses half supply about 50 ps after the dummy wordline. The detector also ends the dummy
+wordline, whose always-on clamp had drawn against its driver for the rest of
+the clock-high phase of every access (a fault built from this draws 251.1 uA).
+The read kill is a NOR on the replica bitline that enters the wordline enable
+NOR directly, and the row gates are smaller, so wlen carries less charge. The
+write end uses three current-starved stages instead of six inverters loaded
+with 10 fF each. The 1.5/6 um driver brings the wordline to 97 to 100 % of
+VDDP at every corner, and it stays at half supply for 0.35 ns at tt.
+
+Wordline enable stuck after the first write
+-------------------------------------------
+
+A first netlist of the NOR wordline enable named its new inverter's output
+act_n, a node that already existed as the access NAND's output. The two
+drivers fought, act stayed high after the first write, and no later access
+started (read bench at tt: only the write at 45 ns ran). The inverter's
+output is now act_b.
