@@ -76,6 +76,15 @@ def sense_differential(data, clock, vdd, word, columns=range(BITS)):
     return min(column_differential(data, fire, column, word >> column & 1) for column in columns)
 
 
+def mean_differential(data, clock, vdd, word, columns):
+    """Mean differential towards word over the columns at SAE crossing 25 % of VDD"""
+    columns = list(columns)
+    if not columns:
+        raise waves.WaveError("no column to measure")
+    fire = sense_time(data, clock, vdd)
+    return sum(column_differential(data, fire, column, word >> column & 1) for column in columns) / len(columns)
+
+
 def wordline_peak(data, clock, row):
     """Highest level of a row's wordline within a period of the clock edge, in V and in % of VDDP there"""
     time = data["time"]
@@ -125,14 +134,15 @@ def measure(data, expected, vdd):
         print(f"read_check: {name} at {edge} ns, {accesses[-1] * 1e9:.3f} ns")
 
     # take the differentials and the wordline level on every read
-    drawn, weak, peaks, shares = [], [], [], []
+    drawn, means, weak, peaks, shares = [], [], [], [], []
     for edge, row, word in cycles:
         clock = clock_edge(data, edge, vdd)
         drawn.append(sense_differential(data, clock, vdd, word, DRAWN_COLUMNS))
+        means.append(mean_differential(data, clock, vdd, word, DRAWN_COLUMNS))
         peak, share = wordline_peak(data, clock, row)
         peaks.append(peak)
         shares.append(share)
-        note = f"read_check: row {row} at {edge} ns, drawn columns {drawn[-1] * 1e3:.1f} mV"
+        note = f"read_check: row {row} at {edge} ns, drawn columns {drawn[-1] * 1e3:.1f} mV (mean {means[-1] * 1e3:.1f} mV)"
         if row == WEAK_ROW:
             weak.append(sense_differential(data, clock, vdd, word, [WEAK_COLUMN]))
             note += f", weak cell {weak[-1] * 1e3:.1f} mV"
@@ -143,6 +153,8 @@ def measure(data, expected, vdd):
     return {
         "t_access_ns": max(accesses) * 1e9,
         "dv_sae_mv": min(drawn) * 1e3,
+        "dv_mean_low_mv": min(means) * 1e3,
+        "dv_mean_high_mv": max(means) * 1e3,
         "dv_weak_mv": min(weak) * 1e3,
         "wordline_peak_v": min(peaks),
         "wordline_peak_pct": min(shares),

@@ -176,21 +176,33 @@ def crossings(logs, commit):
 def read_mismatch(logs, commit):
     runs = [run for log in logs for run in log["runs"]]
     reads = [run for run in runs if run["bench"] == "read" and run["mismatch"]]
+    nominal = [run for run in runs if run["bench"] == "read" and not run["mismatch"]]
     offsets = [run for run in runs if run["bench"] == "sa_offset" and run["mismatch"]]
     lines = [
         "Read path with mismatch", "=======================", "",
         "The read bench is run with fixed-seed mismatch samples at the corner of the",
         "smallest bitline differential, and the sense-amplifier offset sigma is taken",
         "at the same corner. The least differential must stay well above the offset,",
-        "because the latch resolves from a frozen differential.", "",
+        "because the latch resolves from a frozen differential. The column means are",
+        "the mean differential over the drawn columns of each read, least and greatest",
+        "over the reads and samples. The read-current 3-sigma cell of column 0,",
+        "without mismatch, should lie under the least sample.", "",
     ]
     if reads and offsets and reads[0]["figures"] and offsets[0]["figures"]:
         least = figure(reads[0], "dv_sae_mv", 0)
         longest = figure(reads[0], "t_access_ns", 1)
         sigma = figure(offsets[0], "offset_mv", 2)
         ratio = least / sigma if least is not None and sigma else None
-        lines += table(["Corner", "Least dv_sae (mV)", "Longest t_access (ns)", "Offset sigma (mV)", "Least dv_sae / sigma"],
-                       [[reads[0]["corner"], shown(least), shown(longest), shown(sigma, 3), shown(ratio, 3)]])
+        means = f"{shown(figure(reads[0], 'dv_mean_low_mv', 0))} to {shown(figure(reads[0], 'dv_mean_high_mv', 1))}"
+        weak = figure(nominal[0], "dv_weak_mv", 0) if nominal and nominal[0]["figures"] else None
+        lines += table(["Corner", "Least dv_sae (mV)", "Column means (mV)", "Weak cell, no mismatch (mV)",
+                        "Longest t_access (ns)", "Offset sigma (mV)", "Least dv_sae / sigma"],
+                       [[reads[0]["corner"], shown(least), means, shown(weak), shown(longest), shown(sigma, 3), shown(ratio, 3)]])
+        if weak is None or least is None:
+            lines += ["The runs gave no weak-cell figure to compare with the least sample.", ""]
+        else:
+            verdict = "bounds" if weak <= least else "does not bound"
+            lines += [f"The weak cell's {shown(weak)} mV {verdict} the least sample's {shown(least)} mV.", ""]
     else:
         lines += ["The runs gave no comparison. What they printed is below.", ""]
     lines += ["Results", "-------", ""] + run_lines(logs)

@@ -229,6 +229,9 @@ def test_read_bench_known_answers():
     assert figures["t_access_ns"] == pytest.approx(1.25, abs=0.002)
     assert figures["dv_sae_mv"] == pytest.approx(250.0, abs=0.1)
     assert figures["dv_weak_mv"] == pytest.approx(120.0, abs=0.1)
+    # columns 1 to 15 split evenly within a read, so each mean is that read's split
+    assert figures["dv_mean_low_mv"] == pytest.approx(250.0, abs=0.1)
+    assert figures["dv_mean_high_mv"] == pytest.approx(350.0, abs=0.1)
     assert figures["wordline_peak_v"] == pytest.approx(1.1, abs=1e-6)
     assert figures["wordline_peak_pct"] == pytest.approx(68.75, abs=1e-4)
 
@@ -249,6 +252,24 @@ def test_drawn_differential_and_wordline_take_the_least_read(drawn_splits, peaks
     assert figures["dv_sae_mv"] == pytest.approx(250.0, abs=0.1)
     assert figures["wordline_peak_v"] == pytest.approx(1.1, abs=1e-6)
     assert figures["wordline_peak_pct"] == pytest.approx(68.75, abs=1e-4)
+
+
+def test_column_mean_averages_the_drawn_columns():
+    data = read_run()
+    # column 4 of the first read (row 0, word 0x5555, so blb and sab fall) splits 0.45 V more,
+    # which lifts that read's mean by 30 mV, past neither end
+    inside = (data["time"] > 10e-9) & (data["time"] < 15e-9)
+    data["v(xdut.xcolumn4.blb)"][inside] -= 0.45
+    data["v(xdut.sab4)"][inside] -= 0.675
+    figures = read_check.measure(data, read_expected(), VDD)
+    assert figures["dv_sae_mv"] == pytest.approx(250.0, abs=0.1)
+    assert figures["dv_mean_low_mv"] == pytest.approx(250.0, abs=0.1)
+    assert figures["dv_mean_high_mv"] == pytest.approx(350.0, abs=0.1)
+    # 1.5 V more makes the first read's mean the highest
+    data["v(xdut.xcolumn4.blb)"][inside] -= 1.5
+    data["v(xdut.sab4)"][inside] -= 2.25
+    figures = read_check.measure(data, read_expected(), VDD)
+    assert figures["dv_mean_high_mv"] == pytest.approx(300.0 + 1950.0 / 15, abs=0.1)
 
 
 def test_weak_cell_that_reads_wrong_gives_a_negative_differential():
@@ -285,7 +306,7 @@ def run_read_check(tmp_path, monkeypatch, data, expected_text):
 def test_read_check_prints_every_figure(tmp_path, monkeypatch, capsys):
     assert run_read_check(tmp_path, monkeypatch, read_run(), json.dumps(read_expected())) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert printed == {"t_access_ns": "1.25", "dv_sae_mv": "250", "dv_weak_mv": "120", "wordline_peak_v": "1.1", "wordline_peak_pct": "68.75"}
+    assert printed == {"t_access_ns": "1.25", "dv_sae_mv": "250", "dv_mean_low_mv": "250", "dv_mean_high_mv": "350", "dv_weak_mv": "120", "wordline_peak_v": "1.1", "wordline_peak_pct": "68.75"}
 
 
 @pytest.mark.parametrize("case", ["no raw", "garbled json", "no wordline", "no weak column", "no vddp"])

@@ -34,8 +34,29 @@ def test_read_mismatch_picks_least_differential_and_longest_access(tmp_path):
     print("reading the read and offset cases")
     logs = [sim_record.read_log(CASES / "read_mismatch.log"), sim_record.read_log(CASES / "offset_mismatch.log")]
     text = "\n".join(sim_record.read_mismatch(logs, "abc1234"))
-    assert "     - 301.5\n     - 1.603\n     - 6.08\n     - 49.6" in text
+    assert "     - 301.5\n     - none to none\n     - none\n     - 1.603\n     - 6.08\n     - 49.6" in text
     assert "read --corner sf_cold --samples 20" in text
+
+
+def test_read_mismatch_gives_column_means_and_the_weak_bound():
+    logs = [sim_record.read_log(CASES / "read_mismatch_weak.log"), sim_record.read_log(CASES / "offset_mismatch.log")]
+    text = "\n".join(sim_record.read_mismatch(logs, "abc1234"))
+    print(text)
+    assert "     - 480.5\n     - 498.2 to 527.9\n     - 471.2\n     - 1.74" in text
+    assert "The weak cell's 471.2 mV bounds the least sample's 480.5 mV." in text
+
+
+def test_read_mismatch_says_when_the_weak_cell_does_not_bound():
+    log = sim_record.read_log(CASES / "read_mismatch_weak.log")
+    log["runs"][0]["figures"]["dv_weak_mv"] = (490.0, 490.0, None)
+    text = "\n".join(sim_record.read_mismatch([log, sim_record.read_log(CASES / "offset_mismatch.log")], "abc1234"))
+    assert "The weak cell's 490 mV does not bound the least sample's 480.5 mV." in text
+
+
+def test_read_mismatch_without_a_weak_figure_says_so():
+    logs = [sim_record.read_log(CASES / "read_mismatch.log"), sim_record.read_log(CASES / "offset_mismatch.log")]
+    text = "\n".join(sim_record.read_mismatch(logs, "abc1234"))
+    assert "no weak-cell figure" in text
 
 
 def test_worst_wake_in_either_order():
