@@ -3,7 +3,9 @@
 * replica bit cell
 * The bit cell's six devices with qb tied to VDDP, so q is held low and the cell
 * discharges its bitline whenever its wordline is up. VDDP rather than VDD, so the
-* replica leaks nothing in sleep.
+* replica leaks nothing in sleep. The pull-down goes to VSS, not VVSS, which the
+* footer lifts by some 30 mV in an access, so the replica runs slightly ahead of a
+* real cell.
 .subckt replica_cell bl wl vddp vss
 xaccess_t bl wl q vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.061 as=0.061 pd=0.71 ps=0.71
 xaccess_b vddp wl vddp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.061 as=0.061 pd=0.71 ps=0.71
@@ -17,7 +19,10 @@ xup_b vddp q vddp vddp sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.061 as=0.061 p
 
 * discharging cells
 * Eight cells, so the replica bitline falls eight times as fast as a read
-* bitline and the detector trips soon after the dummy wordline is up.
+* bitline and crosses half supply about 50 ps after the dummy wordline (tt).
+* Fewer cells end the read wordline later and swing every read bitline further,
+* which the supply current cannot afford, while eight still let the read
+* wordline reach 97 % of VDDP at sf_cold, its slowest corner.
 xdrain1 rbl dummy_wl vddp vss replica_cell
 xdrain2 rbl dummy_wl vddp vss replica_cell
 xdrain3 rbl dummy_wl vddp vss replica_cell
@@ -61,7 +66,7 @@ cwire_rbl rbl vss 7.75f
 cwire_latch latch vss 3.2f
 
 * detector
-* A skewed inverter, its threshold raised so that it trips early in the fall of
-* the replica bitline.
+* A 2 um PMOS against a 0.42 um NMOS lifts the switching point to about 1 V at
+* 1.8 V, so the sense chain starts early in the fall of the replica bitline.
 xdetect rbl done vddp vss inverter wn=0.42 wp=2
 .ends replica
