@@ -13,8 +13,8 @@ The macro is built from the kit's 1.8 V devices. The array is 16 by 16 6T
 cells. Each column has a three-PMOS precharge and equalize, an NMOS write
 pair and a latch sense amplifier with PMOS bitline isolation. A static NAND
 decoder drives inverter wordline drivers, and an always-on clamp holds each
-wordline low in sleep. A dummy wordline times the sense amplifier. The
-always-on power block sequences the footer, the retention bias and the
+wordline low in sleep. A dummy wordline and a replica bitline time the
+read wordline and the sense amplifier. The always-on power block sequences the footer, the retention bias and the
 two-step header.
 
 Block diagram
@@ -28,9 +28,10 @@ Block diagram
          +-- main header ---+-- VDDP: latches, timing, decoder, drivers,
                                       precharge, sense amplifiers, I/O
 
-   CLK --> clock buffer --> access phase --> dummy enable --> dummy wordline
-                                                 |                 |
-                         read wordline end <-----+     ISO, SAE <--+ inverter chain
+   CLK --> clock buffer --> access phase --> wordline enable --> row gates, drivers
+                                         +--> dummy enable --> dummy wordline
+   dummy wordline --> 8 replica cells --> replica bitline --+--> read wordline end
+                                                            +--> ISO, SAE (inverter chain)
    A[3:0] --> address latch --> predecode --> 16 NAND3 --> 16 drivers --> WL[15:0]
    D[15:0] --> data latch --> write gating --> write pair of each column
    16 columns: 16 cells, precharge, write pair, sense amplifier --> output latch --> Q[15:0]
@@ -86,10 +87,13 @@ Read
 
 While CLK is low the bitlines are precharged and the input latches are
 transparent. At the rising edge the latches close, the precharge is released
-and the addressed wordline rises. The same edge starts a dummy decoder and
-driver, whose dummy wordline is loaded like a real one. An inverter chain from
-the far end of the dummy wordline ends the wordline pulse, isolates the
-bitlines from the amplifiers and then fires them. The output latch takes the
+and the addressed wordline rises to the full supply. The same edge starts a
+dummy decoder and driver, whose dummy wordline is loaded like a real one and
+turns on eight replica cells. They discharge a replica bitline, loaded like a
+real one, eight times as fast as a cell discharges its bitline. One detector on
+the replica bitline ends the read wordline, and a second one starts an
+inverter chain that isolates the bitlines from the amplifiers and then fires
+them. The wordline length therefore follows the cell current at every corner. The output latch takes the
 amplifier's result only in a read, and Q changes once, from the previous read
 data to the new word. When CLK falls, the amplifiers are disabled and the
 precharge starts again.
@@ -108,8 +112,9 @@ Write
 
 WE high at the rising edge writes D into the addressed word. The write pair
 pulls one bitline of each column low while the wordline is high, and the
-wordline is held for six more loaded stages than in a read before it ends.
-The amplifiers and the output latch stay idle, so Q keeps the last read data.
+wordline is held for three more current-starved stages than in a read before
+it ends. The amplifiers are isolated from the bitlines for the whole write, and
+they and the output latch stay idle, so Q keeps the last read data.
 A cycle with CE low does nothing and also leaves Q unchanged.
 
 Sleep entry

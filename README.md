@@ -2,7 +2,7 @@
 
 bigkeep16 is a 16-word by 16-bit synchronous SRAM hard macro for SKY130 with a retention sleep mode. It stores per-lane equalizer settings in an optical-link transceiver whose lanes idle for long stretches. In sleep the array ground floats up to a biased and clamped virtual ground (VVSS) and the periphery supply (VDDP) is cut and pulled to VSS, so every bit is kept at a fraction of a microampere. On wake the first correct read comes within ten clock cycles at 100 MHz.
 
-The macro is hand-written SPICE on the kit's 1.8 V devices: a 16 by 16 array of 6T cells, a three-PMOS precharge and equalize and an NMOS write pair on each column, a static NAND decoder with inverter wordline drivers and always-on wordline clamps, a latch sense amplifier with PMOS isolation on each column, self-timing from a dummy wordline, and the sleep sequencing with footer, retention bias, diode clamp and two-step header. One column (sixteen cells, precharge, write pair and sense amplifier) is drawn in Magic from the kit's device generators, and every macro bench simulates its extraction in place of the schematic column.
+The macro is hand-written SPICE on the kit's 1.8 V devices: a 16 by 16 array of 6T cells, a three-PMOS precharge and equalize and an NMOS write pair on each column, a static NAND decoder with inverter wordline drivers and always-on wordline clamps, a latch sense amplifier with PMOS isolation on each column, self-timing from a dummy wordline and a replica bitline, and the sleep sequencing with footer, retention bias, diode clamp and two-step header. One column (sixteen cells, precharge, write pair and sense amplifier) is drawn in Magic from the kit's device generators, and every macro bench simulates its extraction in place of the schematic column.
 
 ## Block diagram
 
@@ -11,10 +11,13 @@ VDD ──┬─ always-on: cell pull-ups, sleep delays, access inhibit, hold, w
       ├─ small header ─┐
       └─ main header ──┴─ VDDP: latches, timing, decoder, drivers, precharge, SA, I/O
 
-CLK ─► clock buffer ─► access phase ─► dummy enable ─► row gate, driver ─► dummy wordline
-                                            │                                  │
-           WLOFF (read kill) ◄──────────────┘   ISO (chain2), SAE (chain4) ◄───┘ inverter chain
-                                                write end (six more stages, writes only), WDEN off
+CLK ─► clock buffer ─► access phase ─┬─► wlen (NOR3) ─► 16 row gates, drivers ─► read or write wordline
+                                     └─► dummy enable ─► dummy row gate, driver ─► dummy wordline
+dummy wordline ─► 8 replica cells ─► replica bitline ─┬─► read kill detector ─► wlen off (reads only)
+                                                      └─► done detector ─► dummy enable off
+                                                            └─► inverter chain: ISO (chain2), SAE (chain4),
+                                                                write end (three starved stages), WDEN off
+access phase and WE ─► ISO high through every write, so the amplifier stays off the bitlines
 A[3:0] ─► address latch ─► predecode ─► 16 NAND3 ─► 16 drivers ─► WL[15:0] (clamp on each)
 D[15:0] ─► data latch ─► write gating ─► WBL/WBLB
            16 columns (drawn): 16 cells, precharge, write pair, latch SA ─► output latch ─► Q[15:0]
