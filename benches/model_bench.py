@@ -9,8 +9,6 @@ import subprocess
 import sys
 import time
 
-import numpy as np
-
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import model_check  # noqa: E402
@@ -22,7 +20,7 @@ AMP_WIDE_MV = 100
 AMP_NARROW_MV = 25
 MODEL_ACCESSES = 2  # reads, and writes, in each current window of the model sequence
 KIT_CELLS = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_6", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_6", "sky130_fd_sc_hd__and2_1"]
-BLOCKS = ["column", "power", "timing", "row_decoder", "io"]
+BLOCKS = ["column", "replica", "nor3", "power", "timing", "row_decoder", "io"]
 SPICE_INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set ngbehavior=hsa"]
 ERROR_LINE = re.compile(r"^\s*(error|fatal)|simulation\(s\) aborted|timestep too small|singular matrix|non-existent node", re.IGNORECASE)
 
@@ -136,7 +134,7 @@ def characterise(corner, run, vdd):
     slice_sequence = stimulus.slice_sequence()
     jobs = {
         "slice": ([header, netlist, ROOT / "build" / "variants" / "missing_columns.sp", benches / "model_slice.sp", write_stimulus(run, "slice", slice_sequence)], ["slice.raw"]),
-        "cell": ([header, netlist, benches / "model_cell.sp"], ["cell_dc.raw", "cell_sweep.raw", "cell_slope.raw"]),
+        "cell": ([header, netlist, benches / "model_cell.sp"], ["cell_dc.raw", "cell_slope.raw"]),
         "amp": ([header, netlist, benches / "model_amp.sp"], ["amp.raw"]),
     }
     if not (ROOT / "build" / "variants" / "missing_columns.sp").is_file():
@@ -153,18 +151,11 @@ def characterise(corner, run, vdd):
     figures.update(model_check.sleep_path(slice_data, marks["entry"], marks["release"], vdd))
     for name in model_check.INPUT_LATCHES:
         figures.update(model_check.latch_timing(slice_data, name, vdd, marks["entry"]))
-    dc, sweep, slope = results["cell"]
+    dc, slope = results["cell"]
     figures["i_cell_ua"] = model_check.cell_current(dc, vdd)
     figures["bitline_slope_v_per_ns"] = model_check.bitline_slope(slope, vdd)
     figures["c_bitline_ff"] = figures["i_cell_ua"] / figures["bitline_slope_v_per_ns"]
-
-    # follow the read wordline with the swept cell current
-    level, current = model_check.cell_sweep(sweep, vdd)
-    figures["i_peak_ua"] = float(np.interp(figures["wordline_peak_v"], level, current))
-    clock = model_check.clock_edge(slice_data, marks["read"], vdd)
-    isolate = clock + figures["t_isolate_ns"] * 1e-9
-    figures["q_read_fc"] = model_check.read_charge(slice_data, (level, current), clock, isolate)
-    figures["i_read_ua"] = model_check.read_current(figures, figures["q_read_fc"])
+    figures["latch_floor_v"] = model_check.latch_floor(slope, vdd)
     (amp,) = results["amp"]
     figures.update(model_check.amplifier(amp, vdd, AMP_WIDE_MV, AMP_NARROW_MV))
     return figures
@@ -242,8 +233,7 @@ def main():
         (run / "params.txt").write_text("\n".join(lines) + "\n")
         for name in model_check.PARAMETERS:
             report(name, figures[name])
-        report("i_peak_ua", figures["i_peak_ua"])
-        report("q_read_fc", figures["q_read_fc"])
+        report("wordline_peak_v", figures["wordline_peak_v"])
         model_trace, model = model_replay(run, sequence)
         reads = [cycle[0] for cycle in sequence.cycles if cycle[1] and not cycle[2]]
         access, wake = model_check.comparison(trace, sequence.marks, reads, stimulus.MODEL_TIMED_WORD, stimulus.MODEL_WAKE_WORD)

@@ -5,12 +5,9 @@ vsupply vddp 0 {vdd}
 vdrive vdrv 0 {vdd}
 
 * held column
-* Both bitlines are held at VDD, and wordline 1 at VDD for the operating point,
-* then swept from 0 V to VDD. The column keeps its bitlines inside, so they are
-* held through sat and sab with ISO low. The sweep runs on a share of VDD,
-* because a control-block sweep cannot read the corner's vdd parameter.
-vwl_share wl_share 0 1
-ewl_held wl_held 0 wl_share 0 {vdd}
+* Both bitlines and wordline 1 are held at VDD. The column keeps its bitlines
+* inside, so they are held through sat and sab with ISO low.
+vwl_held wl_held 0 {vdd}
 xcolumn_held 0 wl_held 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vddp wbl_held wblb_held 0 0 sat_held sab_held vddp vddp 0 0 column
 xio_held 0 0 vddp vddp sat_held sab_held 0 0 wbl_held wblb_held q_held vddp 0 io
 vsat_held sat_held 0 {vdd}
@@ -39,8 +36,6 @@ set num_threads=1
 set filetype=binary
 op
 write cell_dc.raw i(vsat_held) i(vsab_held) v(xcolumn_held.xcell1_q) v(xcolumn_held.xcell1_qb)
-dc vwl_share 0 1 0.005
-write cell_sweep.raw v(wl_held) i(vsat_held) i(vsab_held) v(xcolumn_held.xcell1_q)
 save v(pre_n) v(wl_free) v(sat_free) v(xcolumn_free.bl) v(xcolumn_free.blb) v(xcolumn_free.xcell1_q)
 tran 2p 2n
 rusage trantime

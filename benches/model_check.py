@@ -15,7 +15,10 @@ CHECK_AT = 6e-9  # after the rising edge, the access-time limit
 SAE_LEVEL = 0.25  # share of VDD at which the lvt tail starts to conduct
 SLOPE_LEVELS = (0.15, 0.45)  # volts below VDD between which the bitline slope is taken
 WORDLINE_FULL = 0.9  # share of VDD the held wordline must reach before the slope window
+ISOLATE_LEVEL = 0.1  # share of VDD on ISO at which the latch nodes stop following the bitlines
+FLOOR_AFTER = 0.5e-9  # wordline rise to the sample of the released latch node
 CELL_SIDE_RATIO = 100.0  # the reading side must draw this many times the other side's leakage
+REPLICA_KILL = "xtiming.read_kill"
 INPUT_LATCHES = {
     "ce": "xtiming.xce_latch",
     "we": "xtiming.xwe_latch",
@@ -27,8 +30,8 @@ INPUT_PINS = {"ce": "ce", "we": "we", "a": "a0", "d": "d"}
 # parameters of the timed model, in the order of params.txt
 PARAMETERS = [
     "vdd_v", "temp_c",
-    "t_wordline_ns", "t_wordline_off_ns", "wordline_peak_v", "t_isolate_ns", "t_sense_ns",
-    "i_cell_ua", "bitline_slope_v_per_ns", "c_bitline_ff", "i_read_ua",
+    "t_wordline_ns", "t_replica_ns", "t_kill_ns", "t_isolate_ns", "t_sense_ns",
+    "i_cell_ua", "bitline_slope_v_per_ns", "c_bitline_ff", "latch_floor_v",
     "amp_delay_ns", "amp_tau_ns", "amp_dv_ref_mv", "t_output_ns",
     "t_inhibit_ns", "t_entry_ns",
     "setup_ce_ns", "hold_ce_ns", "setup_we_ns", "hold_we_ns",
@@ -59,13 +62,21 @@ def clock_edge(data, near, vdd):
 
 
 def read_path(data, edge_near, vdd):
-    """Wordline, isolation, sense and output figures of one slice read, in ns and V"""
+    """Wordline, replica, isolation, sense and output figures of one slice read, in ns and V"""
     clock = clock_edge(data, edge_near, vdd)
     end = clock + PERIOD
     rise = crossing(data, "wl1", vdd / 2, True, clock, end)
     fall = crossing(data, "wl1", vdd / 2, False, rise, end)
     time = data["time"]
     window = (time >= clock) & (time <= end)
+    peak = float(waves.signal(data, "wl1")[window].max())
+    if peak < WORDLINE_FULL * vdd:
+        raise MeasureError(f"the read wordline peaks at {peak:.3f} V, short of {WORDLINE_FULL:.0%} of VDD")
+
+    # the replica detector ends the wordline through wlen
+    kill = crossing(data, REPLICA_KILL, vdd / 2, True, clock, end)
+    if kill >= fall:
+        raise MeasureError(f"the read wordline falls {(kill - fall) * 1e12:.0f} ps before read_kill rises")
     sense = crossing(data, "sae", SAE_LEVEL * vdd, True, clock, end)
     node, fell = falling_node(data, sense, end, vdd)
 
@@ -77,9 +88,10 @@ def read_path(data, edge_near, vdd):
     output = min(found)
     return {
         "t_wordline_ns": (rise - clock) * 1e9,
-        "t_wordline_off_ns": (fall - clock) * 1e9,
-        "wordline_peak_v": float(waves.signal(data, "wl1")[window].max()),
-        "t_isolate_ns": (crossing(data, "iso", vdd / 2, True, clock, end) - clock) * 1e9,
+        "t_replica_ns": (kill - clock) * 1e9,
+        "t_kill_ns": (fall - kill) * 1e9,
+        "wordline_peak_v": peak,
+        "t_isolate_ns": (crossing(data, "iso", ISOLATE_LEVEL * vdd, True, clock, end) - clock) * 1e9,
         "t_sense_ns": (sense - clock) * 1e9,
         "t_output_ns": (output - fell) * 1e9,
     }
@@ -173,47 +185,23 @@ def bitline_slope(data, vdd):
     return (upper - lower) / (second - first) * 1e-9
 
 
-def cell_sweep(data, vdd):
-    """Cell read current in uA against the wordline level in V, from the wordline sweep"""
-    level = waves.signal(data, "wl_held")
-    current = np.abs(waves.signal(data, "i(vsat_held)")) * 1e6
-    other = np.abs(waves.signal(data, "i(vsab_held)")) * 1e6
-    stored = waves.signal(data, "xcolumn_held.xcell1_q")
-    if len(level) < 2 or np.any(np.diff(level) <= 0):
-        raise MeasureError("the wordline sweep does not rise point by point")
-    if level[0] > 0.05 * vdd or level[-1] < 0.95 * vdd:
-        raise MeasureError(f"the wordline sweep runs from {level[0]:.3f} V to {level[-1]:.3f} V, not 0 V to VDD")
-    if np.max(stored) > vdd / 2:
-        raise MeasureError(f"the held cell lost its 0 in the sweep (q up to {np.max(stored):.3f} V)")
-    if current[-1] < CELL_SIDE_RATIO * other[-1]:
-        raise MeasureError(f"at the top of the sweep the reading side draws {current[-1]:.3g} uA against {other[-1]:.3g} uA")
-    return level, current
+def latch_floor(data, vdd):
+    """Level of the released latch node in V, FLOOR_AFTER after the wordline rise.
 
-
-def read_charge(data, sweep, clock, isolate):
-    """Charge in fC that the cell draws from its bitline between the clock edge and isolation.
-
-    The cell current follows the slice's read wordline through the DC sweep, so
-    a runt wordline pulse draws only what its levels allow.
+    The isolation device passes the falling bitline to sat only while sat stays a
+    threshold above its gate, so sat slows down and settles far above BL.
     """
-    level, current = sweep
     time = data["time"]
-    keep = (time >= clock) & (time <= isolate)
-    if np.count_nonzero(keep) < 2:
-        raise MeasureError("the read window holds no time points")
-    wordline = waves.signal(data, "wl1")[keep]
-    if np.max(wordline) > level[-1] * 1.02:
-        raise MeasureError(f"the read wordline reaches {np.max(wordline):.3f} V, above the sweep")
-    drawn = np.interp(wordline, level, current) * 1e-6
-    return float(np.trapezoid(drawn, time[keep])) * 1e15
-
-
-def read_current(figures, charge_fc):
-    """Mean cell current in uA over the model's read window, wordline rise to the earlier of its fall and isolation"""
-    window = min(figures["t_wordline_off_ns"], figures["t_isolate_ns"]) - figures["t_wordline_ns"]
-    if window <= 0:
-        raise MeasureError(f"the read window is {window:.4f} ns")
-    return charge_fc / window
+    at = crossing(data, "wl_free", vdd / 2, True, 0.0) + FLOOR_AFTER
+    if at > time[-1]:
+        raise MeasureError(f"the cell run ends before {at * 1e9:.2f} ns")
+    level = waves.value_at(time, waves.signal(data, "sat_free"), at)
+    bitline = waves.value_at(time, waves.signal(data, "xcolumn_free.bl"), at)
+    if level > vdd - SLOPE_LEVELS[1]:
+        raise MeasureError(f"sat stands at {level:.3f} V, so it did not follow BL")
+    if bitline > level:
+        raise MeasureError(f"BL stands at {bitline:.3f} V, above sat at {level:.3f} V")
+    return level
 
 
 def amplifier_delay(data, suffix, vdd):

@@ -38,9 +38,9 @@ cwire_q q 0 20f
 
 .control
 set num_threads=1
-save v(clk) v(ce) v(we) v(a0) v(d) v(sleep) v(lat) v(wl1) v(iso) v(sae) v(sat) v(sab) v(q) v(inh) v(hold) v(xcolumn.xcell1_q) v(xtiming.xce_latch.d_n) v(xtiming.xce_latch.store) v(xtiming.xwe_latch.d_n) v(xtiming.xwe_latch.store) v(xdecoder.xlatch0.d_n) v(xdecoder.xlatch0.store) v(xio.xdata_latch.d_n) v(xio.xdata_latch.store)
+save v(clk) v(ce) v(we) v(a0) v(d) v(sleep) v(lat) v(wl1) v(xtiming.read_kill) v(iso) v(sae) v(sat) v(sab) v(q) v(inh) v(hold) v(xcolumn.xcell1_q) v(xtiming.xce_latch.d_n) v(xtiming.xce_latch.store) v(xtiming.xwe_latch.d_n) v(xtiming.xwe_latch.store) v(xdecoder.xlatch0.d_n) v(xdecoder.xlatch0.store) v(xio.xdata_latch.d_n) v(xio.xdata_latch.store)
 run
 rusage trantime
 set filetype=binary
-write slice.raw v(clk) v(ce) v(we) v(a0) v(d) v(sleep) v(lat) v(wl1) v(iso) v(sae) v(sat) v(sab) v(q) v(inh) v(hold) v(xcolumn.xcell1_q) v(xtiming.xce_latch.d_n) v(xtiming.xce_latch.store) v(xtiming.xwe_latch.d_n) v(xtiming.xwe_latch.store) v(xdecoder.xlatch0.d_n) v(xdecoder.xlatch0.store) v(xio.xdata_latch.d_n) v(xio.xdata_latch.store)
+write slice.raw v(clk) v(ce) v(we) v(a0) v(d) v(sleep) v(lat) v(wl1) v(xtiming.read_kill) v(iso) v(sae) v(sat) v(sab) v(q) v(inh) v(hold) v(xcolumn.xcell1_q) v(xtiming.xce_latch.d_n) v(xtiming.xce_latch.store) v(xtiming.xwe_latch.d_n) v(xtiming.xwe_latch.store) v(xdecoder.xlatch0.d_n) v(xdecoder.xlatch0.store) v(xio.xdata_latch.d_n) v(xio.xdata_latch.store)
 .endc

@@ -24,13 +24,14 @@ module bigkeep16 (
     // because the retention bias, not leakage, sets that current.
     real vdd_v              = 1.8;
     real temp_c             = 25.0;
-    real t_wordline_ns      = 0.596;
-    real t_wordline_off_ns  = 0.772;
-    real wordline_peak_v    = 1.280;
-    real t_isolate_ns       = 0.825;
-    real t_sense_ns         = 0.891;
-    real i_read_ua          = 43.93;
+    real t_wordline_ns      = 0.6015;
+    real t_replica_ns       = 0.7121;
+    real t_kill_ns          = 0.2991;
+    real t_isolate_ns       = 0.9442;
+    real t_sense_ns         = 0.9618;
+    real i_cell_ua          = 123.7;
     real c_bitline_ff       = 20.23;
+    real latch_floor_v      = 0.955;
     real amp_delay_ns       = 0.1226;
     real amp_tau_ns         = 0.00966;
     real amp_dv_ref_mv      = 100.0;
@@ -78,12 +79,13 @@ module bigkeep16 (
             "vdd_v":             vdd_v = value;
             "temp_c":            temp_c = value;
             "t_wordline_ns":     t_wordline_ns = value;
-            "t_wordline_off_ns": t_wordline_off_ns = value;
-            "wordline_peak_v":   wordline_peak_v = value;
+            "t_replica_ns":      t_replica_ns = value;
+            "t_kill_ns":         t_kill_ns = value;
             "t_isolate_ns":      t_isolate_ns = value;
             "t_sense_ns":        t_sense_ns = value;
-            "i_read_ua":         i_read_ua = value;
+            "i_cell_ua":         i_cell_ua = value;
             "c_bitline_ff":      c_bitline_ff = value;
+            "latch_floor_v":     latch_floor_v = value;
             "amp_delay_ns":      amp_delay_ns = value;
             "amp_tau_ns":        amp_tau_ns = value;
             "amp_dv_ref_mv":     amp_dv_ref_mv = value;
@@ -105,24 +107,38 @@ module bigkeep16 (
             "e_write_pj":        e_write_pj = value;
             "i_sleep_ua":        i_sleep_ua = value;
             "sleep_doubling_c":  sleep_doubling_c = value;
-            "i_cell_ua", "bitline_slope_v_per_ns", "t_access_transistor_ns", "t_wake_transistor_ns": ;
+            "bitline_slope_v_per_ns", "t_access_transistor_ns", "t_wake_transistor_ns": ;
             default:             $fatal(1, "bigkeep16: unknown figure %0s", name);
         endcase
     endtask
 
     // read path
-    // The read wordline is a runt pulse, so i_read_ua is the cell current
-    // averaged over the window from its rise to the earlier of its fall and
-    // isolation, and the window sets the differential. The latch then
-    // regenerates from it with one time constant.
+    // The read wordline reaches the full supply, so the cell draws i_cell_ua
+    // into the bitline load. The replica detector and the kill path end the
+    // wordline, and isolation ends the window earlier if it comes first.
     function automatic real bitline_slope_v_per_ns();
-        return i_read_ua / c_bitline_ff;
+        return i_cell_ua / c_bitline_ff;
     endfunction
 
+    function automatic real wordline_end_ns();
+        return t_replica_ns + t_kill_ns;
+    endfunction
+
+    function automatic real read_window_ns();
+        real window_end;
+        window_end = (wordline_end_ns() < t_isolate_ns) ? wordline_end_ns() : t_isolate_ns;
+        return window_end - t_wordline_ns;
+    endfunction
+
+    // The latch node follows the bitline through the isolation device, which
+    // stops passing it near latch_floor_v, so the differential starts at the
+    // bitline slope and saturates at the swing down to that floor.
     function automatic real differential_mv();
-        real window;
-        window = ((t_wordline_off_ns < t_isolate_ns) ? t_wordline_off_ns : t_isolate_ns) - t_wordline_ns;
-        return (window > 0.0) ? 1000.0 * bitline_slope_v_per_ns() * window : 0.0;
+        real window, swing;
+        window = read_window_ns();
+        swing = vdd_v - latch_floor_v;
+        if (window <= 0.0 || swing <= 0.0) return 0.0;
+        return 1000.0 * swing * (1.0 - $exp(-bitline_slope_v_per_ns() * window / swing));
     endfunction
 
     function automatic real offset_margin_mv();

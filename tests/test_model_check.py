@@ -41,24 +41,47 @@ def read_slice(output_from="sab"):
     return {
         "time": time,
         "v(clk)": edge_at(time, 5.0, True),
-        "v(wl1)": ramp(time, [(0, 0), (5.5, 0), (5.6, 0.9), (5.7, 1.3), (5.75, 1.3), (5.8, 0.9), (5.9, 0), (30, 0)]),
-        "v(iso)": edge_at(time, 5.85, True),
-        "v(sae)": ramp(time, [(0, 0), (5.8, 0), (6.0, VDD), (30, VDD)]),
-        f"v({output_from})": ramp(time, [(0, VDD), (6.05, VDD), (6.15, 0), (30, 0)]),
+        "v(wl1)": ramp(time, [(0, 0), (5.5, 0), (5.6, 0.9), (5.7, 1.75), (5.95, 1.75), (6.05, 0.9), (6.15, 0), (30, 0)]),
+        "v(xtiming.read_kill)": edge_at(time, 5.8, True),
+        "v(iso)": edge_at(time, 5.94, True),
+        "v(sae)": ramp(time, [(0, 0), (5.9, 0), (6.1, VDD), (30, VDD)]),
+        f"v({output_from})": ramp(time, [(0, VDD), (6.1, VDD), (6.2, 0), (30, 0)]),
         f"v({other})": np.full(len(time), VDD),
-        "v(q)": edge_at(time, 6.3, True),
+        "v(q)": edge_at(time, 6.35, True),
     }
 
 
 def test_read_path_known_answer():
-    print("read path: clock at 5 ns, wordline 0.6 to 0.8 ns, SAE 25 % at 0.85 ns")
+    print("read path: clock at 5 ns, wordline 0.6 to 1.05 ns, kill at 0.8 ns, ISO 10 % at 0.9 ns, SAE 25 % at 0.95 ns")
     figures = model_check.read_path(read_slice(), 5e-9, VDD)
     assert figures["t_wordline_ns"] == pytest.approx(0.6, abs=2e-3)
-    assert figures["t_wordline_off_ns"] == pytest.approx(0.8, abs=2e-3)
-    assert figures["wordline_peak_v"] == pytest.approx(1.3, abs=1e-3)
-    assert figures["t_isolate_ns"] == pytest.approx(0.85, abs=2e-3)
-    assert figures["t_sense_ns"] == pytest.approx(0.85, abs=2e-3)
+    assert figures["t_replica_ns"] == pytest.approx(0.8, abs=2e-3)
+    assert figures["t_kill_ns"] == pytest.approx(0.25, abs=2e-3)
+    assert figures["wordline_peak_v"] == pytest.approx(1.75, abs=1e-3)
+    assert figures["t_isolate_ns"] == pytest.approx(0.9, abs=2e-3)
+    assert figures["t_sense_ns"] == pytest.approx(0.95, abs=2e-3)
     assert figures["t_output_ns"] == pytest.approx(0.2, abs=2e-3)
+
+
+def test_read_path_with_a_runt_wordline_fails():
+    data = read_slice()
+    data["v(wl1)"] = np.minimum(data["v(wl1)"], 1.3)
+    with pytest.raises(model_check.MeasureError, match="peaks"):
+        model_check.read_path(data, 5e-9, VDD)
+
+
+def test_read_path_with_the_kill_after_the_wordline_fall_fails():
+    data = read_slice()
+    data["v(xtiming.read_kill)"] = edge_at(data["time"], 6.1, True)
+    with pytest.raises(model_check.MeasureError, match="read_kill"):
+        model_check.read_path(data, 5e-9, VDD)
+
+
+def test_read_path_without_the_replica_detector_fails():
+    data = read_slice()
+    del data["v(xtiming.read_kill)"]
+    with pytest.raises(waves.WaveError):
+        model_check.read_path(data, 5e-9, VDD)
 
 
 def test_read_path_takes_whichever_latch_node_falls():
@@ -295,10 +318,10 @@ def test_replay_states_unknown_pin_or_disorder_fails(events):
 def test_parameter_lines_need_every_figure():
     figures = {name: 1.0 for name in model_check.PARAMETERS}
     assert len(model_check.parameter_lines(figures)) == len(model_check.PARAMETERS)
-    del figures["t_sense_ns"]
+    del figures["latch_floor_v"]
     with pytest.raises(model_check.MeasureError):
         model_check.parameter_lines(figures)
-    figures["t_sense_ns"] = float("nan")
+    figures["latch_floor_v"] = float("nan")
     with pytest.raises(model_check.MeasureError):
         model_check.parameter_lines(figures)
 
@@ -335,66 +358,33 @@ def test_read_path_on_a_missing_node_fails():
         model_check.read_path(data, 5e-9, VDD)
 
 
-# read current over the runt wordline
+# latch node behind the isolation device
 
-def wordline_sweep(flip_at=None, top=VDD):
-    """Cell current of 100 uA a volt above 0.5 V, with the cell flipping at flip_at volts if given"""
-    level = np.linspace(0.0, top, 181)
-    stored = np.where(level >= flip_at, 1.5, 0.1) if flip_at is not None else np.full(len(level), 0.1)
+def released_latch(end_ns=2.0, latch_levels=(1.1, 1.0, 0.95)):
+    """Wordline up at 1.2 ns, BL down by 1.5 ns, and sat settling behind it"""
+    time = np.arange(0.0, end_ns * 1e-9, STEP)
+    first, second, last = latch_levels
     return {
-        "v(wl_held)": level,
-        "i(vsat_held)": -100e-6 * np.clip(level - 0.5, 0.0, None),
-        "i(vsab_held)": np.full(len(level), -20e-12),
-        "v(xcolumn_held.xcell1_q)": stored,
+        "time": time,
+        "v(wl_free)": ramp(time, [(0, 0), (1.15, 0), (1.25, VDD), (end_ns, VDD)]),
+        "v(xcolumn_free.bl)": ramp(time, [(0, VDD), (1.2, VDD), (1.5, 0.2), (end_ns, 0.05)]),
+        "v(sat_free)": ramp(time, [(0, VDD), (1.2, VDD), (1.5, first), (1.7, second), (end_ns, last)]),
     }
 
 
-def test_cell_sweep_known_answer():
-    level, current = model_check.cell_sweep(wordline_sweep(), VDD)
-    assert np.interp(1.3, level, current) == pytest.approx(80.0, rel=1e-6)
+def test_latch_floor_known_answer():
+    print("latch floor: sat at 1.0 V 0.5 ns after the wordline rise")
+    assert model_check.latch_floor(released_latch(), VDD) == pytest.approx(1.0, abs=1e-3)
 
 
-@pytest.mark.parametrize("sweep", [wordline_sweep(flip_at=1.2), wordline_sweep(top=1.2)])
-def test_cell_sweep_with_a_flip_or_a_short_range_fails(sweep):
+@pytest.mark.parametrize("data", [
+    released_latch(end_ns=1.65),
+    released_latch(latch_levels=(1.7, 1.6, 1.5)),
+    {**released_latch(), "v(sat_free)": released_latch()["v(xcolumn_free.bl)"] - 0.05},
+])
+def test_latch_floor_short_run_still_node_or_swapped_nodes_fails(data):
     with pytest.raises(model_check.MeasureError):
-        model_check.cell_sweep(sweep, VDD)
-
-
-def test_cell_sweep_out_of_order_fails():
-    sweep = wordline_sweep()
-    sweep["v(wl_held)"] = sweep["v(wl_held)"][::-1].copy()
-    with pytest.raises(model_check.MeasureError):
-        model_check.cell_sweep(sweep, VDD)
-
-
-def test_read_charge_known_answer():
-    print("read charge: wordline 0.5 V to 1.3 V and back over 0.2 ns, 40 uA mean above 0.5 V")
-    # The current rises linearly to 80 uA and falls back, so the charge is 80 uA * 0.1 ns.
-    data = read_slice()
-    sweep = model_check.cell_sweep(wordline_sweep(), VDD)
-    data["v(wl1)"] = ramp(data["time"], [(0, 0), (5.5, 0.5), (5.6, 1.3), (5.7, 0.5), (6.0, 0), (30, 0)])
-    assert model_check.read_charge(data, sweep, 5e-9, 5.85e-9) == pytest.approx(8.0, rel=2e-3)
-
-    # isolation halfway down the pulse keeps three quarters of it
-    assert model_check.read_charge(data, sweep, 5e-9, 5.65e-9) == pytest.approx(7.0, rel=2e-3)
-
-
-def test_read_charge_above_the_sweep_fails():
-    data = read_slice()
-    data["v(wl1)"] = 2.0 * data["v(wl1)"]
-    with pytest.raises(model_check.MeasureError):
-        model_check.read_charge(data, model_check.cell_sweep(wordline_sweep(), VDD), 5e-9, 5.85e-9)
-
-
-@pytest.mark.parametrize("off, isolate", [(0.8, 0.85), (0.9, 0.8)])
-def test_read_current_takes_the_earlier_end(off, isolate):
-    figures = {"t_wordline_ns": 0.6, "t_wordline_off_ns": off, "t_isolate_ns": isolate}
-    assert model_check.read_current(figures, 8.0) == pytest.approx(40.0)
-
-
-def test_read_current_without_a_window_fails():
-    with pytest.raises(model_check.MeasureError):
-        model_check.read_current({"t_wordline_ns": 0.9, "t_wordline_off_ns": 0.8, "t_isolate_ns": 0.85}, 8.0)
+        model_check.latch_floor(data, VDD)
 
 
 # macro figures
@@ -503,3 +493,17 @@ def test_stored_state_inverts_the_written_rows(tmp_path):
         print(f"stored state: row {row} holds {word:04x}")
         for column in range(16):
             assert f"v(xdut.xcolumn{column}.xcell{row}_q)={VDD * (word >> column & 1):g} " in text
+
+
+def test_netlist_needs_the_replica_and_its_gates(tmp_path):
+    import model_bench
+
+    path = tmp_path / "cells.spice"
+    names = model_bench.BLOCKS + model_bench.KIT_CELLS
+    path.write_text("".join(f".subckt {name} a b\n.ends {name}\n" for name in names))
+    model_bench.check_netlist(path)
+    for missing in ("replica", "nor3"):
+        print(f"netlist without {missing}")
+        path.write_text("".join(f".subckt {name} a b\n.ends {name}\n" for name in names if name != missing))
+        with pytest.raises(model_bench.BenchError, match=missing):
+            model_bench.check_netlist(path)
