@@ -456,27 +456,30 @@ Using the model
 
 model/bigkeep16.sv has the macro's pins and runs in any SystemVerilog
 simulator (it is checked with Icarus Verilog 13, ``iverilog -g2012``). Its
-access time is built from block figures. The cell's read current, averaged
-over the runt read wordline, and the bitline load give the bitline slope, the
-wordline window from its rise to the earlier of its fall and isolation sets
-the differential, the amplifier regenerates from that differential with one
-time constant after SAE, and the output stage adds its delay. A read whose
-differential is below the stated offset margin (six offset sigmas of 6.7 mV,
-the largest sigma of the CI run) returns X. A read inside the wake window or
-while SLEEP is high returns X, and a write there is dropped. The wake window
-ends a CE set-up time after the inhibit ends. Set-up and hold of CE, WE, A and
-D are checked at every rising edge, and a violation makes that access X. The
-model also keeps the supply charge of its reads, writes and idle or sleep
-current in ``charge_pc``.
+access time is built from block figures. The read wordline rises to the full
+supply, so the cell's read current and the bitline load give the bitline
+slope. The window runs from the wordline rise to the earlier of its end, which
+the replica detector sets, and isolation. The latch nodes take the bitline
+swing over that window only down to the level that the isolation devices pass,
+the amplifier regenerates from that differential with one time constant after
+SAE, and the output stage adds its delay. A read whose differential is below
+the stated offset margin (six offset sigmas of 6.7 mV, the largest sigma of
+the CI run) returns X. A read inside the wake window or while SLEEP is high
+returns X, and a write there is dropped. The wake window ends a CE set-up time
+after the inhibit ends. Set-up and hold of CE, WE, A and D are checked at
+every rising edge, and a violation makes that access X. The model also keeps
+the supply charge of its reads, writes and idle or sleep current in
+``charge_pc``.
 
 The model bench characterises the figures at every corner and compares the
-model with the transistor macro on one pin sequence. Its access time lies
-within 5.2 % and its wake time within 0.6 % of the transistor figures at the
-five corners (limit 15 %). Its differential lies within 20 % of the
-transistor one at four corners and 30 % above it at ff_hot. The set-up and
-hold figures that it characterises are delays through the latches, and come
-out 50 to 90 ps shorter in set-up than the bisection of the Input timing
-table, so add that margin when you rely on the model's checks.
+model with the transistor macro on one pin sequence. In the runs of commit
+7284723 (``signoff sim signoff/bigkeep16.toml model --corner CORNER``,
+extracted column), its access time lies within 2.5 % and its wake time within
+0.7 % of the transistor figures at the five corners (limit 15 %), and its
+differential lies 2 to 20 % above the transistor one. The set-up and hold
+figures that it characterises are delays through the latches, and come out 45
+to 95 ps shorter in set-up than the bisection of the Input timing table, so
+add that margin when you rely on the model's checks.
 
 The built-in figures are the typical corner. To simulate another corner, pass
 the parameter file that the model bench writes at that corner::

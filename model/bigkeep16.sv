@@ -14,28 +14,29 @@ module bigkeep16 (
 
     // block figures
     // The defaults are the typical corner (tt, 1.8 V, 25 C), from the model
-    // bench at commit 993276d, run as "signoff sim signoff/bigkeep16.toml model
-    // --corner tt". A characterisation run replaces them through
-    // +bigkeep16_params=FILE, one "name value" line a figure. Three figures
-    // are stated, not characterised by the bench: the offset sigma is the
-    // largest of the CI run of 6e464bb (6.69 mV at fs_hot), and the sleep
-    // current and its temperature interval are the fit of the sleep-current
-    // record at ff and 1.98 V (0.1727 uA at 25 C, halving every 987 C),
-    // because the retention bias, not leakage, sets that current.
+    // bench run as "signoff sim signoff/bigkeep16.toml model --corner tt": the
+    // read path and the supply figures at commit 7284723, the input latches,
+    // sleep entry and inhibit at commit 993276d. A characterisation run
+    // replaces them through +bigkeep16_params=FILE, one "name value" line a
+    // figure. Three figures are stated, not characterised by the bench: the
+    // offset sigma is the largest of the CI run of 6e464bb (6.69 mV at
+    // fs_hot), and the sleep current and its temperature interval are the fit
+    // of the sleep-current record at ff and 1.98 V (0.1727 uA at 25 C, halving
+    // every 987 C), because the retention bias, not leakage, sets that current.
     real vdd_v              = 1.8;
     real temp_c             = 25.0;
     real t_wordline_ns      = 0.6015;
     real t_replica_ns       = 0.7121;
     real t_kill_ns          = 0.2991;
-    real t_isolate_ns       = 0.9442;
+    real t_isolate_ns       = 0.8545;
     real t_sense_ns         = 0.9618;
     real i_cell_ua          = 123.7;
     real c_bitline_ff       = 20.23;
-    real latch_floor_v      = 0.955;
+    real latch_floor_v      = 0.9552;
     real amp_delay_ns       = 0.1226;
     real amp_tau_ns         = 0.00966;
     real amp_dv_ref_mv      = 100.0;
-    real t_output_ns        = 0.209;
+    real t_output_ns        = 0.2061;
     real offset_sigma_mv    = 6.7;
     real offset_sigmas      = 6.0;
     real t_inhibit_ns       = 21.97;
@@ -48,9 +49,9 @@ module bigkeep16 (
     real hold_a_ns          = -0.163;
     real setup_d_ns         = 0.405;
     real hold_d_ns          = -0.163;
-    real i_idle_ua          = 14.53;
-    real e_read_pj          = 3.695;
-    real e_write_pj         = 6.626;
+    real i_idle_ua          = 14.50;
+    real e_read_pj          = 4.455;
+    real e_write_pj         = 4.309;
     real i_sleep_ua         = 0.1727;
     real sleep_doubling_c   = -987.0;
 

@@ -187,7 +187,7 @@ Some checks take too long for CI. Each is a make target that reruns its simulati
 
 ## Timed model
 
-`model/bigkeep16.sv` is a timed SystemVerilog model of the macro for the logic around it. It takes the block figures of one corner from a file of `name value` lines, given by the plusarg `+bigkeep16_params=PATH`, and builds the access time from them. The cell's read current, averaged over the runt read wordline, and the bitline load give the differential, and the sense amplifier regenerates from it with one time constant. The supply charge follows an idle current and an energy per read and per write. The model bench (`model` in `signoff/bigkeep16.toml`, run by `benches/model_bench.py`) writes that file at each corner and then checks the model against the transistor macro. No transistor access time, wake time or differential goes into the file.
+`model/bigkeep16.sv` is a timed SystemVerilog model of the macro for the logic around it. It takes the block figures of one corner from a file of `name value` lines, given by the plusarg `+bigkeep16_params=PATH`, and builds the access time from them. The read wordline rises to the full supply, so the cell's read current and the bitline load give the bitline slope. The replica detector ends the wordline, isolation ends the read window if it comes first, and the latch nodes take the bitline swing over that window only down to the level that the isolation devices pass. The sense amplifier regenerates from that differential with one time constant. The supply charge follows an idle current and an energy per read and per write. The model bench (`model` in `signoff/bigkeep16.toml`, run by `benches/model_bench.py`) writes that file at each corner and then checks the model against the transistor macro. No transistor access time, wake time or differential goes into the file.
 
 ### Characterisation
 
@@ -195,21 +195,22 @@ Three small decks give the block figures. Each is simulated through the sign-off
 
 | Deck | Circuit | Figures |
 |---|---|---|
-| benches/model_slice.sp | Power, timing, decoder, one column and one io, with the lumped loads of the other columns and the Q load of the benches | A read of row 1, which holds the opposite value to every other row. The input latches. Sleep entry, and the end of the inhibit after a 1 us sleep |
-| benches/model_cell.sp | One column and its io, wordline 1 high | The cell current with both bitlines held at VDD through sat and sab (ISO low), the same current with wordline 1 swept from 0 V to VDD, and the slope of BL once the precharge has let go |
+| benches/model_slice.sp | Power, timing (with the replica bitline), decoder, one column and one io, with the lumped loads of the other columns and the Q load of the benches | A read of row 1, which holds the opposite value to every other row. The input latches. Sleep entry, and the end of the inhibit after a 1 us sleep |
+| benches/model_cell.sp | One column and its io, wordline 1 high | The cell current with both bitlines held at VDD through sat and sab (ISO low), and, once the precharge has let go and wordline 1 is up, the slope of BL and the level that sat reaches behind it |
 | benches/model_amp.sp | One column and its io, with the differential forced on sat and sab as in the offset bench | Amplifier delay at 100 mV and at 25 mV |
 
 Times run from the 50 % rise of the CLK pin unless the table says otherwise.
 
 | Parameter | Definition |
 |---|---|
-| t_wordline_ns, t_wordline_off_ns | 50 % rise and fall of the read wordline |
-| wordline_peak_v | Highest level of the read wordline |
-| t_isolate_ns | 50 % rise of ISO |
+| t_wordline_ns | 50 % rise of the read wordline |
+| t_replica_ns | 50 % rise of read_kill, the detector on the replica bitline that ends the read wordline |
+| t_kill_ns | read_kill at 50 % to the 50 % fall of the read wordline (wlen, row gate and driver) |
+| t_isolate_ns | 10 % rise of ISO, where the latch nodes stop following the bitlines |
 | t_sense_ns | 25 % rise of SAE, where the tail starts to conduct |
 | i_cell_ua | Cell read current, DC, with the wordline and both bitlines at VDD |
-| i_read_ua | Charge that the cell draws from the clock edge to t_isolate_ns, with its current following the slice's read wordline through the swept DC current, over the window from t_wordline_ns to the earlier of t_wordline_off_ns and t_isolate_ns |
 | bitline_slope_v_per_ns, c_bitline_ff | BL slope from 0.15 V to 0.45 V below VDD with the wordline fully up, and i_cell_ua over it |
+| latch_floor_v | Level of sat 0.5 ns after the 50 % rise of the wordline, with ISO held low |
 | amp_delay_ns | SAE at 25 % to the falling latch node at 50 %, at amp_dv_ref_mv (100 mV) |
 | amp_tau_ns | Regeneration time constant, (t25 - t100) / ln(100/25) from a second run at 25 mV |
 | t_output_ns | Falling latch node at 50 % to Q at 50 % in the slice read |
@@ -219,58 +220,73 @@ Times run from the 50 % rise of the CLK pin unless the table says otherwise.
 | i_idle_ua | Mean VDD pin current of the macro run over an idle clock cycle (CE low) |
 | e_read_pj, e_write_pj | VDD pin charge of the macro run over two reads or two inverting writes and the idle cycle after them, less the idle current over that window, times VDD, for one access |
 
-The model's differential is 1000 * i_read_ua / c_bitline_ff times its window. The read wordline is a runt pulse that peaks at 0.85 to 1.28 V, so the cell current with the wordline at VDD gave about three times the transistor differential. The sleep current (i_sleep_ua, 0.05 uA) and its doubling per 10 C (sleep_doubling_c) are stated figures and are not characterised. The currents come from the macro run and exclude the charge of the Q loads, as the supply bench does. Each window starts at a CLK fall and ends one idle cycle after its accesses, because the precharge of an access runs after CLK falls.
+The read path follows these equations, in which s = i_cell_ua / c_bitline_ff is the bitline slope in V/ns:
+
+```
+window = min(t_replica_ns + t_kill_ns, t_isolate_ns) - t_wordline_ns
+swing  = vdd_v - latch_floor_v
+dv_mv  = 1000 * swing * (1 - exp(-s * window / swing))
+access = t_sense_ns + amp_delay_ns + amp_tau_ns * ln(amp_dv_ref_mv / dv_mv) + t_output_ns
+```
+
+The latch nodes follow the bitlines through the PMOS isolation devices, which pass a falling bitline only while the latch node stays a threshold above ISO. A latch node therefore slows down and settles near latch_floor_v while its bitline goes on towards VSS, and it stops as soon as ISO starts to rise, which is why t_isolate_ns is taken at 10 % of VDD. For a short window the differential is the bitline swing s * window, and for a long one it saturates at the swing down to the floor. A read whose differential is under six offset sigmas returns X. The bench also prints the peak of the slice's read wordline (wordline_peak_v) and stops if it is under 90 % of VDD, because the model takes the cell current with the wordline fully up.
+
+The sleep current (i_sleep_ua, 0.05 uA) and its doubling per 10 C (sleep_doubling_c) are stated figures and are not characterised. The currents come from the macro run and exclude the charge of the Q loads, as the supply bench does. Each window starts at a CLK fall and ends one idle cycle after its accesses, because the precharge of an access runs after CLK falls.
 
 ### Comparison
 
-The bench builds one pin sequence (`model_sequence` in `benches/stimulus.py`): four idle cycles, writes of 0x5555 to row 0 and 0xAAAA to row 15, an idle cycle, a read of each, so that the second one toggles every Q bit, two idle cycles and a 400 ns sleep. Rows 0 and 15 start with the inverse of their words, so that every write flips every cell. The release is placed by the slice's t_inhibit_ns so that the inhibit ends in the middle of a clock low phase, and row 0 is read every cycle from the release on. The transistor macro runs this sequence through the harness's kit buffers, and `model/replay_tb.sv` replays the same pin changes on the model in Icarus. The access time runs from the CLK pin to the last Q bit of the timed read, and the wake time from SLEEP falling to the last Q bit of the first read that shows the retained word. Every later read must show it too. The rows model_agreement (access) and model_wake_agreement (wake) hold each error at 15 % or less. For comparison only, the bench also prints the smallest sat to sab differential of the timed read at SAE in the macro (dv_transistor_mv) beside the model's (dv_model_mv), and the model's supply current with one read and one write every 20 ns (i_supply_model_ua). The macro run does not take that pattern, so no transistor figure stands beside it. The supply bench gives 284 uA at tt for it.
+The bench builds one pin sequence (`model_sequence` in `benches/stimulus.py`): four idle cycles, writes of 0x5555 to row 0 and 0xAAAA to row 15, an idle cycle, a read of each, so that the second one toggles every Q bit, two idle cycles and a 400 ns sleep. Rows 0 and 15 start with the inverse of their words, so that every write flips every cell. The release is placed by the slice's t_inhibit_ns so that the inhibit ends in the middle of a clock low phase, and row 0 is read every cycle from the release on. The transistor macro runs this sequence through the harness's kit buffers, and `model/replay_tb.sv` replays the same pin changes on the model in Icarus. The access time runs from the CLK pin to the last Q bit of the timed read, and the wake time from SLEEP falling to the last Q bit of the first read that shows the retained word. Every later read must show it too. The rows model_agreement (access) and model_wake_agreement (wake) hold each error at 15 % or less. For comparison only, the bench also prints the smallest sat to sab differential of the timed read at SAE in the macro (dv_transistor_mv) beside the model's (dv_model_mv), and the model's supply current with one read and one write every 20 ns (i_supply_model_ua). The macro run does not take that pattern, so no transistor figure stands beside it. The supply bench gave 284 uA at tt for it at commit 673b211, before the replica timing.
 
 The macro's run starts from initial conditions without an operating point. With the cells held, the operating point took longer than the whole transient at ss_cold. The tt figures did not move with this start.
 
 ### Results
 
-The figures below come from `signoff sim signoff/bigkeep16.toml model --corner CORNER --out build/signoff/model_CORNER` at each corner, with the extracted column, at commit 993276d (tt and sf_cold) and 8362818 (ss_cold, ff_hot and fs_hot). The bench code is the same in both, and the later commit adds tests and a check for a missing current window. The differential and current rows are model figures unless they say transistor.
+The figures below come from `signoff sim signoff/bigkeep16.toml model --corner CORNER` at commit 7284723, one run folder to a corner and at most two corners at a time, with the extracted column (the timing, decoder, io and power blocks are schematic). The differential and current rows are model figures unless they say transistor, and every transistor figure is extracted column.
 
 | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| t_wordline_ns | 0.596 | 0.890 | 0.461 | 0.835 | 0.705 |
-| t_wordline_off_ns | 0.772 | 1.171 | 0.561 | 0.879 | 0.966 |
-| wordline_peak_v | 1.280 | 1.223 | 1.226 | 0.849 | 1.250 |
-| t_isolate_ns | 0.825 | 1.265 | 0.617 | 1.099 | 1.015 |
-| t_sense_ns | 0.891 | 1.358 | 0.664 | 1.141 | 1.080 |
+| t_wordline_ns | 0.602 | 0.924 | 0.444 | 0.829 | 0.718 |
+| t_replica_ns | 0.712 | 1.104 | 0.524 | 0.968 | 0.873 |
+| t_kill_ns | 0.299 | 0.409 | 0.239 | 0.337 | 0.366 |
+| Wordline end, t_replica_ns + t_kill_ns (ns) | 1.011 | 1.513 | 0.762 | 1.305 | 1.239 |
+| t_isolate_ns | 0.855 | 1.308 | 0.622 | 1.123 | 1.063 |
+| t_sense_ns | 0.962 | 1.480 | 0.716 | 1.274 | 1.192 |
+| wordline_peak_v | 1.778 | 1.605 | 1.947 | 1.589 | 1.613 |
 | i_cell_ua | 123.7 | 83.8 | 164.7 | 91.5 | 73.7 |
-| Cell current at wordline_peak_v (uA) | 56.5 | 38.6 | 63.0 | 15.7 | 35.4 |
-| Read charge to isolation (fC) | 7.73 | 6.43 | 6.80 | 1.82 | 6.32 |
-| i_read_ua | 43.9 | 22.9 | 67.6 | 41.6 | 24.3 |
 | bitline_slope_v_per_ns | 6.11 | 4.44 | 8.19 | 7.24 | 3.21 |
 | c_bitline_ff | 20.2 | 18.9 | 20.1 | 12.6 | 23.0 |
+| latch_floor_v | 0.955 | 1.038 | 0.863 | 1.044 | 0.824 |
+| Read window (ns) | 0.253 | 0.383 | 0.178 | 0.294 | 0.345 |
 | amp_delay_ns | 0.123 | 0.203 | 0.093 | 0.164 | 0.163 |
 | amp_tau_ns | 0.0097 | 0.0170 | 0.0067 | 0.0119 | 0.0183 |
-| t_output_ns | 0.209 | 0.334 | 0.154 | 0.251 | 0.255 |
-| t_inhibit_ns | 21.97 | 27.36 | 22.94 | 23.80 | 28.97 |
-| t_entry_ns | 29.22 | 44.88 | 21.17 | 44.01 | 36.45 |
-| setup_ce_ns / hold_ce_ns | 0.491 / -0.248 | 0.912 / -0.428 | 0.340 / -0.181 | 0.889 / -0.324 | 0.555 / -0.412 |
-| setup_we_ns / hold_we_ns | 0.399 / -0.163 | 0.775 / -0.284 | 0.261 / -0.118 | 0.757 / -0.211 | 0.447 / -0.300 |
-| setup_a_ns / hold_a_ns | 0.403 / -0.163 | 0.772 / -0.284 | 0.246 / -0.123 | 0.772 / -0.225 | 0.432 / -0.309 |
-| setup_d_ns / hold_d_ns | 0.405 / -0.163 | 0.774 / -0.284 | 0.247 / -0.123 | 0.778 / -0.225 | 0.433 / -0.309 |
-| i_idle_ua | 14.5 | 12.5 | 25.8 | 12.4 | 16.3 |
-| e_read_pj | 3.69 | 2.82 | 4.85 | 2.71 | 3.09 |
-| e_write_pj | 6.63 | 3.37 | 8.57 | 3.33 | 3.96 |
-| Supply current, one read and one write every 20 ns (uA) | 301 | 204 | 365 | 199 | 234 |
-| Differential at SAE, transistor / model (mV) | 332 / 382 | 332 / 341 | 259 / 338 | 179 / 144 | 279 / 275 |
-| Differential error (%) | +15.0 | +2.6 | +30.4 | -19.4 | -1.4 |
-| Inhibit in the macro run (ns) | 21.83 | 27.53 | 23.00 | 23.72 | 28.81 |
-| Access, transistor / model (ns) | 1.211 / 1.209 | 1.899 / 1.874 | 0.920 / 0.903 | 1.636 / 1.551 | 1.504 / 1.479 |
-| Access error (%), at most 15 | 0.18 | 1.3 | 1.8 | 5.2 | 1.7 |
-| Wake, transistor / model (ns) | 25.55 / 25.68 | 31.55 / 31.74 | 26.29 / 26.35 | 27.72 / 27.85 | 32.86 / 32.95 |
-| Wake error (%), at most 15 | 0.50 | 0.58 | 0.22 | 0.49 | 0.26 |
-| Bench CPU time (s) | 178 | 205 | 175 | 208 | 156 |
+| t_output_ns | 0.206 | 0.299 | 0.166 | 0.257 | 0.262 |
+| t_inhibit_ns | 21.71 | 27.40 | 22.86 | 23.74 | 28.94 |
+| t_entry_ns | 29.22 | 44.88 | 21.17 | 44.00 | 36.44 |
+| setup_ce_ns / hold_ce_ns | 0.484 / -0.247 | 0.903 / -0.429 | 0.330 / -0.181 | 0.867 / -0.324 | 0.543 / -0.412 |
+| setup_we_ns / hold_we_ns | 0.391 / -0.162 | 0.794 / -0.269 | 0.270 / -0.115 | 0.743 / -0.197 | 0.433 / -0.309 |
+| setup_a_ns / hold_a_ns | 0.402 / -0.162 | 0.765 / -0.285 | 0.264 / -0.123 | 0.746 / -0.225 | 0.433 / -0.309 |
+| setup_d_ns / hold_d_ns | 0.404 / -0.162 | 0.767 / -0.285 | 0.266 / -0.123 | 0.753 / -0.225 | 0.434 / -0.309 |
+| i_idle_ua | 14.5 | 12.4 | 28.0 | 12.4 | 16.5 |
+| e_read_pj | 4.45 | 3.35 | 5.81 | 3.24 | 3.63 |
+| e_write_pj | 4.31 | 3.22 | 5.75 | 3.14 | 3.60 |
+| e_write_pj / VDD^2 (pJ/V^2) | 1.330 | 1.226 | 1.466 | 1.196 | 1.370 |
+| Supply current, one read and one write every 20 ns (uA) | 258 | 215 | 320 | 209 | 240 |
+| Differential at SAE, transistor / model (mV) | 638 / 709 | 508 / 551 | 712 / 815 | 467 / 562 | 587 / 597 |
+| Differential error (%) | +11.3 | +8.5 | +14.4 | +20.3 | +1.8 |
+| Inhibit in the macro run (ns) | 21.83 | 27.48 | 23.01 | 23.71 | 28.75 |
+| Access, transistor / model (ns) | 1.276 / 1.272 | 1.996 / 1.953 | 0.955 / 0.962 | 1.718 / 1.675 | 1.596 / 1.585 |
+| Access error (%), at most 15 | 0.28 | 2.17 | 0.78 | 2.49 | 0.67 |
+| Wake, transistor / model (ns) | 25.37 / 25.48 | 31.68 / 31.85 | 26.25 / 26.33 | 27.73 / 27.91 | 32.91 / 33.02 |
+| Wake error (%), at most 15 | 0.43 | 0.55 | 0.31 | 0.65 | 0.34 |
+| Bench CPU time (s) | 235 | 250 | 245 | 268 | 206 |
 
-At tt the model's supply current is 301 uA against the supply bench's 284 uA for the same pattern. The model's differential lies within 20 % of the macro's at four corners, and 30 % over it at ff_hot, where the cause is not yet known. The differential of the slice's own read is smaller than the macro's at every corner (243 mV at tt), so the slice's read is a weaker stand-in for the macro than its timing suggests. The model's built-in defaults are the tt figures above.
+Isolation comes 0.14 to 0.21 ns before the wordline end at every corner, so ISO closes the window. Both follow the replica bitline, ISO through its second detector and the inverter chain. The model's differential lies 2 to 20 % above the macro's. The cell deck drives its wordline from a kit buffer, which rises faster than the decoded wordline of the slice and of the macro, so the deck's latch node runs ahead of theirs. An error of 20 % moves the access time by amp_tau_ns * ln(1.2), under 4 ps. The model's built-in defaults are the tt figures above for the read path and the supply, and those of commit 993276d for the input latches, sleep entry and inhibit.
 
-The slice's inhibit follows a 1 us sleep and the macro's a 400 ns sleep. They differ by 0.17 ns at most, so the slice stands in for the macro. At sf_cold the bitline load reads 12.6 fF against about 20 fF elsewhere, because sat trails BL through the isolation device in the slope window, so the slope on BL sees less of the amplifier node. The whole bench takes about 15.4 CPU-minutes over the five corners, most of it in the macro transient.
+ISO now also rises through a write, so a write no longer leaves the amplifier nodes half on, and e_write_pj follows the square of the supply. e_write_pj / VDD^2 lies between 1.20 and 1.47 pJ/V^2 over the corners, where the runs of commits 993276d and 8362818, before the replica timing, gave 1.27 to 2.19 pJ/V^2. What is left of the spread follows the temperature, with ff_hot and fs_hot highest and the cold corners lowest.
 
-The set-up and hold times above are delays through the latches at their 50 % points. The input_timing bench finds the same figures by bisection at the pins. At tt it gives set-up times of 543, 485, 485 and 449 ps and hold times of -277, -219, -207 and -196 ps for CE, WE, A and D, so the delays give set-up times 50 to 90 ps shorter and hold times 30 to 60 ps less negative.
+The slice's inhibit follows a 1 us sleep and the macro's a 400 ns sleep. They differ by 0.19 ns at most, so the slice stands in for the macro. At sf_cold the bitline load reads 12.6 fF against about 20 fF elsewhere, because sat trails BL through the isolation device in the slope window, so the slope on BL sees less of the amplifier node. The whole bench took 20.1 CPU-minutes (user and system, `/usr/bin/time`) over the five corners, most of it in the macro transient.
+
+The set-up and hold times above are delays through the latches at their 50 % points. The input_timing bench finds the same figures by bisection at the pins. At tt it gave set-up times of 543, 485, 485 and 449 ps and hold times of -277, -219, -207 and -196 ps for CE, WE, A and D at commit 673b211, so the delays give set-up times 45 to 95 ps shorter and hold times 30 to 60 ps less negative.
 
 ## Sleep sequencer
 
