@@ -73,7 +73,7 @@ def read_path(data, edge_near, vdd):
     if peak < WORDLINE_FULL * vdd:
         raise MeasureError(f"the read wordline peaks at {peak:.3f} V, short of {WORDLINE_FULL:.0%} of VDD")
 
-    # the replica detector ends the wordline through wlen
+    # time the replica detector that ends the wordline
     kill = crossing(data, REPLICA_KILL, vdd / 2, True, clock, end)
     if kill >= fall:
         raise MeasureError(f"the read wordline falls {(kill - fall) * 1e12:.0f} ps before read_kill rises")
