@@ -168,11 +168,11 @@ Each fault is a patch that the sign-off run applies to a copy of the project, an
 | Patch | Slip | Row that catches it |
 |---|---|---|
 | tests/faults/small_header_phase.patch | The small header's driver takes the wrong phase, so the header is on in sleep | sleep_current at ff_hot |
-| tests/faults/weak_wordline_driver.patch | The wordline drivers get the 2 um pull-up of the wordline enable inverter instead of 3 um | bl_differential at ss_cold |
+| tests/faults/dummy_wordline_held.patch | The dummy enable is copied from the wordline enable with its detector input tied low, so the replica never ends the dummy wordline, which then draws against its clamp for the rest of every clock-high phase | supply_current_margin at tt |
 | tests/faults/wake_count_short.patch | The sequencer's wake count is two edges | logic_bench |
 | tests/faults/pair_gate_on_tail.patch (column configuration) | A strip of the amplifier's input pair lands one contact to the left in the layout script, shorting sab to the tail | the column's LVS |
 
-The wordline driver fault moves the model's wordline figures. On a patched copy of b34700f at ss_cold, `signoff sim signoff/bigkeep16.toml read --corner ss_cold` gave a bitline differential of 61.5 mV at SAE instead of 328 mV, with every read still correct and an access time of 1.952 ns, and `signoff sim signoff/bigkeep16.toml model --corner ss_cold` found the slice's read wordline peaking at 0.806 V instead of 1.223 V, just under half the supply, so the model bench stopped without a wordline time (both extracted column).
+The dummy wordline fault moves the model's energy figures. On a patched copy of dc75485, `signoff sim signoff/bigkeep16.toml supply --corner tt` gave 251.1 uA instead of the 236.9 uA of the same commit unpatched. On a patched copy of 16ecb1b, `signoff sim signoff/bigkeep16.toml model --corner tt` gave e_read_pj 4.572 instead of 4.455 and e_write_pj 4.497 instead of 4.309 (unpatched run at 7284723, the same circuit), with its timing figures unchanged (both extracted column). The wordline driver fault that this replaced no longer applies, because the full-swing read wordline no longer depends on the driver's strength for its height.
 
 ## Records outside CI
 
