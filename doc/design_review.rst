@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by readers who had only the
 requirements and the plan. A second reading added cases R1 to R5, and a
 review of the built schematic added R6 to R14, and the mismatch record added
-R15. Each finding below has its
+R15. A review of the drawn column, the model and the sequencer added R16 to
+R20. Each finding below has its
 failing case, its severity, the fix and the run or test that covers it. Status
 is done where the fix is built and a bench runs it, and pending where a part
 is not built yet. Every figure quoted here is from the schematic unless it
@@ -324,3 +325,50 @@ says extracted.
        do not measure the tail of a macro's 256 cells.
      - make read-mismatch.
      - pending (read_mismatch_dv)
+   * - R16
+     - high
+     - A write left ISO low, so the amplifier stayed on the bitlines while the
+       write pair pulled one of them to VSS. The isolation PMOS passes a low
+       only down to its threshold, so sab sat at 0.77 to 0.94 V for the whole
+       clock-high phase of every write and all sixteen sense-output inverters
+       were half on (supply bench at tt, 284.0 uA, extracted column).
+     - ISO is now the OR of the read term (chain2 in a read) and a write
+       term (the access phase in a write), made by a NAND2 driver from two
+       NAND2 gates, so the amplifier stays isolated through every write and
+       reconnects to the precharging bitlines when CLK falls. The project row supply_current_margin tightens to 240 uA.
+     - The supply bench at tt (236.9 uA at commit dc75485, extracted column,
+       with the full-swing read of R15). The model's e_write_pj / VDD^2
+       spans 1.20 to 1.47 pJ/V^2 over the corners, against 1.27 to 2.19
+       before.
+     - done
+   * - R17
+     - high
+     - No bench read a cell that is weak in read current. The wake bench's
+       3-sigma cell, built for the worst read noise margin, has its access
+       device 91.6 mV stronger than nominal, so it reads faster than a
+       nominal cell.
+     - A read-current 3-sigma cell (bitcell_current3s: access_t 132 mV and
+       down_t 7.5 mV weaker, from the sensitivity of the read current) is
+       the accessed cell of column 0 in the read bench, with the other
+       fifteen cells of its column holding the opposite data, and the
+       timed cell of the wake bench. read3s stays in the read-disturb bench.
+     - The read bench prints dv_weak_mv, and the project row read_weak_cell
+       holds it at 90 mV or more at every corner. The wake bench times the
+       bit of that cell.
+     - done
+   * - R18
+     - medium
+     - The model's sleep current is one stated figure whose temperature term
+       cancels, it is billed from SLEEP's rise rather than from the end of
+       the entry delay, and no wake charge is billed.
+     - Planned with the work on the sleep floor.
+     - None yet.
+     - pending
+   * - R19
+     - medium
+     - The sleep current of 0.170 uA at ff_hot is about 95 % retention bias,
+       some twenty times the leakage that the bias saves.
+     - Planned with the work on the sleep floor: a bias sized to need, and
+       benches that start their sleeps from settled rails.
+     - None yet.
+     - pending
