@@ -68,45 +68,110 @@ set num_threads=1
 save v(sat) v(sab) v(vddp) v(bl_shifted) v(blb_level) v(xcolumn.bl) v(xcolumn.blb)
 
 * set up the search
-* The search state lives in the const plot, which survives destroy and reset.
-* The bracket spans about eight offset sigmas either way. The search stops once the
-* bracket is under 1 mV, which leaves each figure within 0.4 mV of the flip and adds
-* under 0.01 mV to a 6 mV sigma in quadrature, so each sample needs nine transients.
+* The search state lives in the const plot, which survives destroy. The bracket
+* spans about eight offset sigmas either way, and both ends are run first. Every
+* probe is a point of a grid of 128 cells over the bracket, and the search stops
+* when its ends are neighbours, 0.78 mV apart. That is the bracket a bisection
+* reaches in seven halvings, so the figures stay those of a bisection. Each figure
+* lies within 0.4 mV of the flip, which adds under 0.01 mV to a 6 mV sigma in
+* quadrature.
 setplot const
-let lower = -0.05
-let upper = 0.05
-let resolution = 1e-3
+let supply = @vsupply[dc]
+let origin = -0.05
+let cell = 0.1/128
+let lower_index = 0
+let upper_index = 128
+let lower = origin
+let upper = origin + upper_index * cell
 let limit_error = 2e-3
 let lower_error = 0
 let upper_error = 0
+let sample_at = 0
+let last_probe = 0
+let last_level = 0
+let previous_probe = 0
+let previous_level = 0
+let interpolated = 0
+let interpolated_limit = 6
 let step = 0
+let step_limit = 16
 let failed = 0
 
-* bracket, then bisect
-while upper - lower > resolution
+* bracket, then interpolate
+* After the two ends, each probe is the grid point nearest to where the secant
+* through the last two runs puts a zero of the early latch differential, kept
+* inside the bracket. That zero can lie up to about 1 mV from the flip of the
+* final decision, so a probe on an end is moved one cell inward instead. Only the
+* final decision of a run moves the bracket. After six interpolated runs, or when
+* the secant does not rise, the search bisects.
+while upper_index - lower_index > 1
+  if step >= step_limit
+    echo "Error: the offset search did not close its bracket in $&step_limit runs"
+    let failed = 1
+    break
+  end
   destroy all
   setplot const
   if step = 0
-    let probe = lower
+    let index = lower_index
   else
     if step = 1
-      let probe = upper
+      let index = upper_index
     else
-      let probe = (lower + upper)/2
+      let index = floor((lower_index + upper_index)/2)
+      let slope = (last_level - previous_level)/(last_probe - previous_probe)
+      if interpolated < interpolated_limit
+        if slope > 0
+          let estimate = last_probe - last_level/slope
+          let guess = floor((estimate - origin)/cell + 0.5)
+          let guess = guess * (guess gt lower_index) + (lower_index + 1) * (guess le lower_index)
+          let guess = guess * (guess lt upper_index) + (upper_index - 1) * (guess ge upper_index)
+          let index = guess
+          let interpolated = interpolated + 1
+        end
+      end
     end
   end
-  alterparam dv = $&probe
-  reset
+  let probe = origin + index * cell
+
+  * set the drive and run
+  * The sources are altered in place, so the column keeps its mismatch draw and is
+  * not loaded again. The operating point then starts from the last run, so a probe
+  * within microvolts of the flip can resolve the other way than after a reload.
+  let bl_drive = supply - (abs(probe) - probe)/2
+  let blb_drive = supply - (abs(probe) + probe)/2
+  alter vbl_level dc = $&bl_drive
+  alter vblb_level dc = $&blb_drive
   tran 10p 2.5n
 
   * read the decision at the end of the run
   let last = length(time) - 1
-  let margin = v(sat)[last] - v(sab)[last]
+  let latch = v(sat) - v(sab)
+  let margin = latch[last]
   * drive differential less the bitline differential, at the operating point
   let drive_error = v(bl_shifted)[0] - v(blb_level)[0] - v(xcolumn.bl)[0] + v(xcolumn.blb)[0]
   let full = v(vddp)[0]/2
   let step = step + 1
-  echo "offset search step $&step: dv $&probe V, latch margin $&margin V, drive error $&drive_error V"
+
+  * time the early differential on the low end
+  * The latch differential is read where the run at -50 mV has regenerated to a
+  * quarter of the supply. There it follows dv about linearly near the flip at
+  * every corner, while the end of the run shows only the decision. Both instants
+  * are interpolated by hand, because meas would print them as figures.
+  if step = 1
+    if margin < -full
+      let quarter = -full/2
+      let before = floor(mean(latch gt quarter) * length(latch) + 0.5)
+      let sample_at = time[before - 1] + (time[before] - time[before - 1]) * (quarter - latch[before - 1]) / (latch[before] - latch[before - 1])
+    end
+  end
+  let before = floor(mean(time lt sample_at) * length(time) + 0.5)
+  let early = latch[before - 1] + (latch[before] - latch[before - 1]) * (sample_at - time[before - 1]) / (time[before] - time[before - 1])
+  let previous_probe = last_probe
+  let previous_level = last_level
+  let last_probe = probe
+  let last_level = early
+  echo "offset search step $&step: dv $&probe V, early differential $&early V, latch margin $&margin V, drive error $&drive_error V"
 
   * check the drive and the bracket
   * The feeds must hold the bitlines within 2 mV of the drive, so that the latch
@@ -134,12 +199,14 @@ while upper - lower > resolution
     end
   end
 
-  * halve the interval
+  * move the end on the side of the decision
   if step > 2
     if margin > 0
+      let upper_index = index
       let upper = probe
       let upper_error = drive_error
     else
+      let lower_index = index
       let lower = probe
       let lower_error = drive_error
     end
@@ -152,6 +219,7 @@ end
 * and a shift on BL still moves it by minus the shift.
 if failed = 0
   let offset_mv = 1000*(lower - lower_error + upper - upper_error)/2
+  echo "offset search: $&step runs, bracket $&lower to $&upper V"
   print offset_mv
 end
 .endc

@@ -13,6 +13,8 @@ SHIFT_MV = 20.0
 TOLERANCE_MV = 1.0
 FIGURE = re.compile(r"^offset_mv\s*=\s*(\S+)\s*$", re.M)
 DRIVE_ERROR = re.compile(r"drive error (\S+) V$", re.M)
+STEP = re.compile(r"^offset search step (\d+): dv (\S+) V, early differential \S+ V, latch margin (\S+) V, drive error (\S+) V$")
+BISECTION_RUNS = 9  # two ends and seven halvings of 100 mV to under 1 mV
 LEAK_A = 5e-9  # through the 200 kohm BL feed: 1 mV of drive error
 
 
@@ -34,6 +36,34 @@ def read_offset(text):
 def read_drive_errors(text):
     """Drive errors, in volts, that the search steps of one run printed."""
     return [float(value) for value in DRIVE_ERROR.findall(text)]
+
+
+def read_bracket(text):
+    """Highest dv that resolved low and lowest that resolved high, each with its drive error, in volts."""
+    lines = [line for line in text.splitlines() if line.startswith("offset search step")]
+    if not lines:
+        raise SearchError("no search steps")
+    lows, highs = [], []
+    for line in lines:
+        found = STEP.match(line)
+        if not found:
+            raise SearchError(f"garbled search step: {line}")
+        try:
+            dv, margin, error = (float(value) for value in found.groups()[1:])
+        except ValueError:
+            raise SearchError(f"garbled search step: {line}") from None
+        (highs if margin > 0 else lows).append((dv, error))
+    if not lows or not highs:
+        raise SearchError("the search never resolved both ways")
+    lower, upper = max(lows), min(highs)
+    if lower[0] >= upper[0]:
+        raise SearchError(f"dv {lower[0]} V resolved low above dv {upper[0]} V that resolved high")
+    return lower[0], lower[1], upper[0], upper[1]
+
+
+def bracket_offset_mv(lower, lower_error, upper, upper_error):
+    """Flip referred to the bitlines, the middle of the bracket less the drive errors"""
+    return 1000 * (lower - lower_error + upper - upper_error) / 2
 
 
 def simulate(shift, samples, leak=0.0, logs=None):
@@ -67,6 +97,47 @@ def test_refuses_bad_logs():
             print(f"  {name} refused: {error}")
         else:
             raise AssertionError(f"{name} gave a figure")
+
+
+def test_bracket_known_answer():
+    text = (CASES / "offset_log_steps.log").read_text()
+    lower, lower_error, upper, upper_error = read_bracket(text)
+    assert (lower, upper) == (-0.00588784, -0.0053507)
+    assert abs(bracket_offset_mv(lower, lower_error, upper, upper_error) - read_offset(text)) < 1e-5
+
+
+def test_bracket_ends_do_not_depend_on_step_order():
+    lines = (CASES / "offset_log_steps.log").read_text().splitlines()
+    steps = [line for line in lines if line.startswith("offset search step")]
+    assert read_bracket("\n".join(reversed(steps))) == read_bracket("\n".join(steps))
+
+
+def test_bracket_refuses_bad_logs():
+    steps = (CASES / "offset_log_steps.log").read_text()
+    swapped = steps.replace("latch margin -", "latch margin +").replace("latch margin 1", "latch margin -1")
+    for name, text in (("garbled step", (CASES / "offset_log_steps_garbled.log").read_text()),
+                       ("old format", (CASES / "offset_log_good.log").read_text()),
+                       ("one direction", (CASES / "offset_log_one_way.log").read_text()),
+                       ("swapped decisions", swapped)):
+        try:
+            read_bracket(text)
+        except SearchError as error:
+            print(f"  {name} refused: {error}")
+        else:
+            raise AssertionError(f"{name} gave a bracket")
+
+
+def test_search_closes_its_bracket_in_fewer_runs():
+    logs = {}
+    offsets, code = simulate(0, 2, logs=logs)
+    assert code == 0 and len(logs) == 2
+    for sample, text in sorted(logs.items()):
+        lower, lower_error, upper, upper_error = read_bracket(text)
+        runs = sum(line.startswith("offset search step") for line in text.splitlines())
+        print(f"  sample {sample}: {runs} runs, bracket {1000 * lower:.3f} to {1000 * upper:.3f} mV, offset {offsets[sample]} mV")
+        assert upper - lower < 1e-3
+        assert abs(bracket_offset_mv(lower, lower_error, upper, upper_error) - offsets[sample]) < 1e-5
+        assert runs < BISECTION_RUNS
 
 
 def test_nominal_is_near_zero():
