@@ -72,7 +72,12 @@ let clock_at = 1.7e-9
 let edge = 200e-12
 let range = 1.5e-9
 let halvings = ceil(log(2 * range / 20e-12) / log(2))
-let passes = 2 + 2 * halvings
+let finest = 2 * range
+let count = 0
+while count < halvings
+  let finest = finest / 2
+  let count = count + 1
+end
 let failed = 0
 let setup_worst = vector(4) * 0 - 1
 let hold_worst = vector(4) * 0 - 1
@@ -89,6 +94,7 @@ foreach direction 1 0
   let hold_upper = vector(4) * 0 + range
   let setup_pin = vector(4)
   let hold_pin = vector(4)
+  let passes = 2 + 2 * halvings
   let pass = 0
 
   while pass < passes
@@ -166,15 +172,32 @@ foreach direction 1 0
     end
 
     * halve the brackets
+    * A set-up probe inside a hold bracket also moves that bracket. Every probe is a
+    * point of the same halving grid, so the hold search ends in the cell that it
+    * would reach alone, in fewer runs.
     if pass > 1
       if pass < 2 + halvings
         let setup_lower = taken * probe + (1 - taken) * setup_lower
         let setup_upper = (1 - taken) * probe + taken * setup_upper
         let setup_pin = taken * pin_offset + (1 - taken) * setup_pin
+        let inside = (probe gt hold_lower) * (probe lt hold_upper)
+        let hold_upper = inside * clean * probe + (1 - inside * clean) * hold_upper
+        let hold_lower = inside * (1 - clean) * probe + (1 - inside * (1 - clean)) * hold_lower
+        let hold_pin = inside * clean * pin_offset + (1 - inside * clean) * hold_pin
       else
-        let hold_upper = clean * probe + (1 - clean) * hold_upper
-        let hold_lower = (1 - clean) * probe + clean * hold_lower
-        let hold_pin = clean * pin_offset + (1 - clean) * hold_pin
+        let open = (hold_upper - hold_lower) gt 1.5 * finest
+        let hold_upper = open * (clean * probe + (1 - clean) * hold_upper) + (1 - open) * hold_upper
+        let hold_lower = open * ((1 - clean) * probe + clean * hold_lower) + (1 - open) * hold_lower
+        let hold_pin = open * (clean * pin_offset + (1 - clean) * hold_pin) + (1 - open) * hold_pin
+      end
+
+      * count the hold halvings that the widest bracket still needs
+      if pass = 1 + halvings
+        let widest = vecmax(hold_upper - hold_lower)
+        let needed = floor(log(widest / finest) / log(2) + 0.5)
+        let passes = 2 + halvings + needed
+        let hold_width_ps = 1e12 * (hold_upper - hold_lower)
+        echo input timing rise $direction: hold brackets $&hold_width_ps ps wide after the set-up search, $&needed halvings to go
       end
     end
     let pass = pass + 1
