@@ -38,7 +38,7 @@ class Sequence:
 
     def __init__(self, launch_at_edge=False, ramp_ns=None, sleep_parameter=None, from_initial_conditions=False):
         self.ramp_ns = ramp_ns  # VDD and the driver supply ramp from 0 V over this time
-        self.from_initial_conditions = from_initial_conditions  # the run starts from its .ic lines, without an operating point
+        self.from_initial_conditions = from_initial_conditions  # the run starts from its .ic lines and 0 V elsewhere, without an operating point
         self.sleep_parameter = sleep_parameter  # SLEEP held at this share of VDD throughout
         self.cycles = []  # (edge_ns, ce, we, address, data, high_ns)
         self.launch_at_edge = launch_at_edge  # inputs change at the rising edge before their cycle, as a host flop launches them
@@ -383,7 +383,9 @@ def wake_sequence():
 
 def powerup_sequence():
     """VDD ramps from 0 V with the clock held high, then two writes and their reads"""
-    sequence = Sequence(ramp_ns=POWER_RAMP, sleep_parameter="asleep")
+    # Every node sits at 0 V with the supplies, so the run starts there without an
+    # operating point. Gmin stepping took about 15 s a run at tt to find the same state.
+    sequence = Sequence(ramp_ns=POWER_RAMP, sleep_parameter="asleep", from_initial_conditions=True)
     sequence.idle(1, check=False)
     sequence.stop_clock(POWER_RAMP + WAKE_QUIET, high=True)
     sequence.write(5, checkerboard(5))
