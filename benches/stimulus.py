@@ -16,7 +16,8 @@ SETTLE = 40000.0  # ns of clock-stopped sleep, twice the settling of VVSS at ss_
 RETAINED = 0x5555  # word of row 0; the 3-sigma cell of column 0 is mirrored, so a 1 keeps its weak side low
 RELEASE_AFTER_EDGE = 0.3  # ns after a rising edge at the source
 WAKE_READS = 11  # reads after release, past the 100 ns limit
-GUIDE_FREQUENCY = 300e6  # Hz, a sine whose truncation error holds every solver step to 0.5 ns or less
+GUIDE_FREQUENCY = 180e6  # Hz, three sines whose truncation error holds every solver step to 0.5 ns or less
+GUIDE_PHASES = 3
 GUIDE_SPAN = 120.0  # ns after a sleep edge, past the slowest power switching
 GUIDE_RAMP = 1.0  # ns for the guide to fade in and out
 MEASURE_CYCLES = 8  # cycles of a current window
@@ -198,13 +199,17 @@ class Sequence:
         lines = self._supplies()
         lines.append(self._pwl("clk", "clk_in", self._clock()))
         # Hold the solver to short steps where the sleep delays fire in a quiet stretch,
-        # because a long step there let cells jump to their other state. A 1 V sine on
-        # its own 1 pF capacitor, switched on by a window across every sleep edge, keeps
-        # each step there at 0.5 ns or less through the truncation error of its charge,
-        # at about three time points a nanosecond.
+        # because a long step there let cells jump to their other state. Three 1 V sines
+        # a third of a period apart, each on its own 1 pF capacitor and switched on by a
+        # window across every sleep edge, keep each step there at 0.5 ns or less through
+        # the truncation error of their charge. A single sine needed three time points a
+        # nanosecond for the same limit, because its steps shrank between its peaks of
+        # error, and the three together take about 2.3.
         lines.append(self._pwl("guide_window", "guide_window", self._guide()).replace("{vdd}", "1"))
-        lines.append(f"bguide guide 0 v = v(guide_window) * sin({2 * math.pi * GUIDE_FREQUENCY:.6e} * time)")
-        lines.append("cguide guide 0 1p")
+        for phase in range(GUIDE_PHASES):
+            shift = 2 * math.pi * phase / GUIDE_PHASES
+            lines.append(f"bguide{phase} guide{phase} 0 v = v(guide_window) * sin({2 * math.pi * GUIDE_FREQUENCY:.6e} * time + {shift:.6f})")
+            lines.append(f"cguide{phase} guide{phase} 0 1p")
         lines.append(self._pwl("ce", "ce_in", self._input(lambda c: c[1])))
         lines.append(self._pwl("we", "we_in", self._input(lambda c: c[2])))
         if self.sleep_parameter:
@@ -360,15 +365,15 @@ def wake_sequence():
     sequence.mark("probe_release", sequence.time - PERIOD / 2)
     sequence.stop_clock(WAKE_QUIET)
     sequence.mark("probe_end", sequence.time - PERIOD / 2)
-    sequence.idle(1, check=False)
 
     # Q shows the inverse word before sleep
     sequence.read(1, RETAINED ^ 0xFFFF)
     sequence.idle(1, check=False)
     settled_sleep(sequence)
-    sequence.idle(2, check=False)
 
     # release so the inhibit ends just after a rising edge, then read the retained word every cycle
+    # The bench moves the release 0.45 to 10.45 ns after the first edge, so the clock
+    # restarts at that edge and the settle window ends before it.
     edge = sequence.idle(1, check=False) - PERIOD
     release = edge + RELEASE_AFTER_EDGE
     sequence.sleep(0, release, parameter="t_release")
@@ -377,7 +382,6 @@ def wake_sequence():
     sequence.mark("period", PERIOD)
     for _ in range(WAKE_READS):
         sequence.read(0, RETAINED)
-    sequence.idle(1, check=False)
     return sequence
 
 

@@ -1,5 +1,7 @@
 """Stimulus: the solver guide window and the movable SLEEP points"""
 import pathlib
+import math
+import re
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
@@ -56,3 +58,15 @@ def test_only_the_wake_and_powerup_runs_start_from_initial_conditions():
     assert stimulus.powerup_sequence().from_initial_conditions
     assert not stimulus.function_sequence(stimulus.SETTLE).from_initial_conditions
     assert not stimulus.read_sequence().from_initial_conditions
+
+
+def test_guide_sines_are_a_third_of_a_period_apart():
+    lines = stimulus.wake_sequence().sources()
+    found = [re.search(r"sin\((\S+) \* time \+ (\S+)\)", line) for line in lines if line.startswith("bguide")]
+    assert len(found) == stimulus.GUIDE_PHASES == 3
+    frequencies = {float(match[1]) / (2 * math.pi) for match in found}
+    assert len(frequencies) == 1 and abs(frequencies.pop() - stimulus.GUIDE_FREQUENCY) < 1e3
+    shifts = sorted(float(match[2]) for match in found)
+    steps = [later - earlier for earlier, later in zip(shifts, shifts[1:])]
+    print(f"  guide phases {shifts}")
+    assert shifts[0] == 0 and all(abs(step - 2 * math.pi / 3) < 1e-5 for step in steps)
