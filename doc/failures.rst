@@ -372,6 +372,115 @@ wrong-bit count, wake time (32.93 ns) and settle slopes within 1 %. The
 points saved lie in the sleeps, which cost about a quarter of an access-cycle
 point each, so the time fell less than the count.
 
+The fourth attempt aimed at 150 CPU-minutes with room for new rows. A copy of
+the function bench at tt that paused at each stretch of its run (deck of
+95136d5) spent 16.5 s on the operating point and the first four cycles, 162 s
+on the sixteen writes (about 120 points and 10 s a write), 27.5 s on the first
+entry guide and 4.4 and 5.0 s on the two 40 us sleeps. Most of the rest went to
+the reads and the guided quiet after each SLEEP edge. A shorter settled sleep
+would therefore save little, and the writes and reads are checks. Before the
+end of its short sleep the wake bench had spent 40 % of its transient. The
+offset search spent over a quarter of each sample reloading the column for
+each of its nine runs, the power-up bench solved two operating points at 0 V by gmin
+stepping, and the input-timing slice at sf_cold spent about 7 s of each of its
+36 runs on the operating point.
+
+These changes keep every check. The offset search alters its drive sources in
+place, and each probe after the two bracket ends is the point of the bisection's
+grid nearest to the zero of the latch differential read early in the
+regeneration, so a sample takes 4 to 6 runs. Each input-timing set-up run also
+narrows the hold bracket, which at tt and sf_cold leaves at most one hold run a
+direction. The power-up bench starts at 0 V by initial conditions. The solver
+guide is three sines a third of a period apart, which keep the same 0.5 ns step
+limit with fewer points. The wake bench drops four idle cycles that carried no
+check.
+
+Each bench was run alone with ``signoff sim signoff/bigkeep16.toml BENCH
+--corner CORNER`` before (95136d5) and after (the commit of each change),
+except where the table says that the decks ran by hand from the same netlist,
+side by side where it says so. Every run simulates the extracted column. The times are user and system CPU seconds on a
+machine shared with other runs, whose load moved single runs by up to 20 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Before (s)
+     - After (s)
+     - After at
+     - Figures after, against before
+   * - sa_offset, tt
+     - 223
+     - 100
+     - d5aea1f
+     - sigma 6.624 against 6.598 mV
+   * - sa_offset, fs_hot
+     - 225
+     - 103
+     - d5aea1f
+     - every sample the same, sigma 6.688 mV
+   * - input_timing, sf_cold
+     - 239
+     - 152
+     - aa332de
+     - the same set-up and hold times
+   * - input_timing, tt (by hand)
+     - 83
+     - 48
+     - aa332de
+     - the same set-up and hold times
+   * - powerup, tt
+     - 160
+     - 148
+     - 91e8928
+     - VDDP peak 0.1276 against 0.1275 V, wordline peak 64.3 against 65.3 mV
+   * - powerup, sf_cold
+     - 217
+     - 183
+     - 91e8928
+     - VDDP peak 0.1238 against 0.1249 V, wordline peak the same
+   * - function, tt (by hand, side by side)
+     - 549
+     - 536
+     - f3503c0
+     - no wrong bit, the same settle slopes, 5735 points against 6030
+   * - wake, tt (by hand, side by side)
+     - 494
+     - 404
+     - f3503c0
+     - wake 32.85 against 32.93 ns, inhibit 21.72 against 21.73 ns, 3016 points against 3526
+   * - wake, sf_cold
+     - 582
+     - 480
+     - f3503c0
+     - wake 35.09 against 35.08 ns, inhibit 23.71 against 23.68 ns
+
+At tt 39 of the 40 offset samples were the same. In sample 17 the probe at
+7.03 mV lay within microvolts of the flip and resolved low after the runs
+before it, where a reloaded column had resolved high, so that sample ended one
+cell (0.78 mV) higher. The power-up bench spent about 20 s less outside its
+transients at both corners, and its transients moved with the load. At sf_cold
+the function bench kept every bit with 6145 points instead of 6427, on a machine
+too loaded to compare its time. The timed inhibit of the wake bench ended 0.18 ns
+after its edge at tt instead of 0.11 ns, because the short sleep now predicts it
+a few picoseconds differently, and the wake time fell by about as much. The
+model bench at tt, run only after the guide change, gave errors of 0.18 % in
+access and 0.56 % in wake time, against 0.18 % and 0.50 % in the model
+results of commit 993276d. The largest step inside a guide window was 0.47 ns
+in the function and wake runs at tt.
+
+Scaled from the bench times of the clean-clone run of 673b211, these changes
+take about 21 CPU-minutes from a CI run, which would then take about 141. Most
+of that is the offset search (about 11) and the input-timing and wake benches
+(about 3 and 4).
+
+The wake bench on KLU was tried and dropped. Its transient up to the short
+sleep took 174.5 s against 161.8 s with the sparse solver, and the rest had not
+ended after 11 minutes against 4. Starting the wake bench asleep, so that its
+short sleep needs no start cycles and no entry guide, would have saved about a
+tenth of its points but moved the entry that the flip rerun compares, so it was
+not built.
+
 Device bypass changed a marginal start
 --------------------------------------
 
