@@ -466,8 +466,9 @@ after its edge at tt instead of 0.11 ns, because the short sleep now predicts it
 a few picoseconds differently, and the wake time fell by about as much. The
 model bench at tt, run only after the guide change, gave errors of 0.18 % in
 access and 0.56 % in wake time, against 0.18 % and 0.50 % in the model
-results of commit 993276d. The largest step inside a guide window was 0.47 ns
-in the function and wake runs at tt.
+results of commit 993276d. The sleep bench at ff_hot, also run only after it,
+read every word back and gave the same 0.1695 uA. The largest step inside a
+guide window was 0.47 ns in the function and wake runs at tt.
 
 Scaled from the bench times of the clean-clone run of 673b211, these changes
 take about 21 CPU-minutes from a CI run, which would then take about 141. Most
