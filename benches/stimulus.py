@@ -17,7 +17,8 @@ RETAINED = 0x5555  # word of row 0; the read-current 3-sigma cell of column 0 is
 READ_WORD = 0x5555  # word of row 0 in the read bench, whose column 0 holds the mirrored read-current 3-sigma cell
 RELEASE_AFTER_EDGE = 0.3  # ns after a rising edge at the source
 WAKE_READS = 11  # reads after release, past the 100 ns limit
-GUIDE_FREQUENCY = 300e6  # Hz, a sine whose truncation error holds every solver step to 0.5 ns or less
+GUIDE_FREQUENCY = 180e6  # Hz, three sines whose truncation error holds every solver step to 0.5 ns or less
+GUIDE_PHASES = 3
 GUIDE_SPAN = 120.0  # ns after a sleep edge, past the slowest power switching
 GUIDE_RAMP = 1.0  # ns for the guide to fade in and out
 MEASURE_CYCLES = 8  # cycles of a current window
@@ -39,7 +40,7 @@ class Sequence:
 
     def __init__(self, launch_at_edge=False, ramp_ns=None, sleep_parameter=None, from_initial_conditions=False):
         self.ramp_ns = ramp_ns  # VDD and the driver supply ramp from 0 V over this time
-        self.from_initial_conditions = from_initial_conditions  # the run starts from its .ic lines, without an operating point
+        self.from_initial_conditions = from_initial_conditions  # the run starts from its .ic lines and 0 V elsewhere, without an operating point
         self.sleep_parameter = sleep_parameter  # SLEEP held at this share of VDD throughout
         self.cycles = []  # (edge_ns, ce, we, address, data, high_ns)
         self.launch_at_edge = launch_at_edge  # inputs change at the rising edge before their cycle, as a host flop launches them
@@ -199,13 +200,17 @@ class Sequence:
         lines = self._supplies()
         lines.append(self._pwl("clk", "clk_in", self._clock()))
         # Hold the solver to short steps where the sleep delays fire in a quiet stretch,
-        # because a long step there let cells jump to their other state. A 1 V sine on
-        # its own 1 pF capacitor, switched on by a window across every sleep edge, keeps
-        # each step there at 0.5 ns or less through the truncation error of its charge,
-        # at about three time points a nanosecond.
+        # because a long step there let cells jump to their other state. Three 1 V sines
+        # a third of a period apart, each on its own 1 pF capacitor and switched on by a
+        # window across every sleep edge, keep each step there at 0.5 ns or less through
+        # the truncation error of their charge. A single sine needed three time points a
+        # nanosecond for the same limit, because its steps shrank between its peaks of
+        # error, and the three together take about 2.3.
         lines.append(self._pwl("guide_window", "guide_window", self._guide()).replace("{vdd}", "1"))
-        lines.append(f"bguide guide 0 v = v(guide_window) * sin({2 * math.pi * GUIDE_FREQUENCY:.6e} * time)")
-        lines.append("cguide guide 0 1p")
+        for phase in range(GUIDE_PHASES):
+            shift = 2 * math.pi * phase / GUIDE_PHASES
+            lines.append(f"bguide{phase} guide{phase} 0 v = v(guide_window) * sin({2 * math.pi * GUIDE_FREQUENCY:.6e} * time + {shift:.6f})")
+            lines.append(f"cguide{phase} guide{phase} 0 1p")
         lines.append(self._pwl("ce", "ce_in", self._input(lambda c: c[1])))
         lines.append(self._pwl("we", "we_in", self._input(lambda c: c[2])))
         if self.sleep_parameter:
@@ -361,15 +366,15 @@ def wake_sequence():
     sequence.mark("probe_release", sequence.time - PERIOD / 2)
     sequence.stop_clock(WAKE_QUIET)
     sequence.mark("probe_end", sequence.time - PERIOD / 2)
-    sequence.idle(1, check=False)
 
     # Q shows the inverse word before sleep
     sequence.read(1, RETAINED ^ 0xFFFF)
     sequence.idle(1, check=False)
     settled_sleep(sequence)
-    sequence.idle(2, check=False)
 
     # release so the inhibit ends just after a rising edge, then read the retained word every cycle
+    # The bench moves the release 0.45 to 10.45 ns after the first edge, so the clock
+    # restarts at that edge and the settle window ends before it.
     edge = sequence.idle(1, check=False) - PERIOD
     release = edge + RELEASE_AFTER_EDGE
     sequence.sleep(0, release, parameter="t_release")
@@ -378,13 +383,14 @@ def wake_sequence():
     sequence.mark("period", PERIOD)
     for _ in range(WAKE_READS):
         sequence.read(0, RETAINED)
-    sequence.idle(1, check=False)
     return sequence
 
 
 def powerup_sequence():
     """VDD ramps from 0 V with the clock held high, then two writes and their reads"""
-    sequence = Sequence(ramp_ns=POWER_RAMP, sleep_parameter="asleep")
+    # Every node sits at 0 V with the supplies, so the run starts there without an
+    # operating point. Gmin stepping took about 15 s a run at tt to find the same state.
+    sequence = Sequence(ramp_ns=POWER_RAMP, sleep_parameter="asleep", from_initial_conditions=True)
     sequence.idle(1, check=False)
     sequence.stop_clock(POWER_RAMP + WAKE_QUIET, high=True)
     sequence.write(5, checkerboard(5))
