@@ -4,9 +4,8 @@ bigkeep16 cell states across sleep without the solver guide
 * saved, and flip_check compares each cell with its state before the first sleep.
 .include ../build/variants/bigkeep16_current3s.sp
 .include harness.sp
-.option sparse
 .include ../build/stimulus/wake.sp
-.include ../build/variants/cells_cleared.sp
+.include ../build/variants/cells_wake.sp
 .include ../build/variants/cell_saves.sp
 
 * half-supply reference, on the driver supply

@@ -1,20 +1,13 @@
 bigkeep16 read access
 .include ../build/variants/bigkeep16_current3s.sp
 .include harness.sp
-
-* solver
-* The gate sources of the 3-sigma cell slow KLU down, as in the wake bench, so
-* this bench takes the sparse solver. At tt on commit 12aea18 (schematic column 0,
-* extracted columns 1 to 15), `signoff sim signoff/bigkeep16.toml read --corner tt`
-* took 180 CPU seconds with it and 328 with KLU (the same deck without this line),
-* both beside one other run, and the figures agreed to 0.1 mV.
-.option sparse
 .include ../build/stimulus/read.sp
 
-* store the opposite bit below the weak cell in column 0
-* The weak cell starts with the bit that the bench writes into it, so that this
-* bench reads it without asking it to flip.
+* store the words that the bench reads
+* Column 0 holds the opposite bit below the weak cell, and the weak cell never
+* has to flip before it is read.
 .include ../build/variants/cells_weak_column.sp
+.include ../build/variants/cells_read_rows.sp
 
 .control
 set num_threads=1

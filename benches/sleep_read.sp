@@ -1,11 +1,6 @@
 bigkeep16 sleep into a read
 .include ../build/variants/bigkeep16_read3s.sp
 .include harness.sp
-
-* solver
-* The gate sources of the 3-sigma cell slow KLU down, as in the wake bench, so this
-* bench on the same macro variant uses the sparse solver.
-.option sparse
 .include ../build/stimulus/sleep_read.sp
 
 * phases of SLEEP after the rising edge, in ns

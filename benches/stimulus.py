@@ -288,10 +288,10 @@ def function_sequence(settle_ns):
 
 
 def read_sequence():
+    # Rows 0 and 15 start with their words stored (build/variants/cells_read_rows.sp
+    # and cells_weak_column.sp), because the bench times reads, not writes.
     sequence = Sequence()
     sequence.start()
-    sequence.write(0, READ_WORD)
-    sequence.write(WORDS - 1, READ_WORD ^ 0xFFFF)
     sequence.read(0, READ_WORD)
 
     # every Q bit toggles in both directions, on the decoder's two end rows
@@ -350,16 +350,15 @@ def wake_sequence():
     # The operating point of this macro variant with its cells held took up to
     # nine minutes (ss_cold), so the run starts from the stored cells and output
     # latches, and the idle cycles of the start let the periphery come up.
+    # Rows 0 and 1 start with their words stored (build/variants/cells_wake.sp),
+    # because the bench checks the retention and the wake, not the writes.
     sequence = Sequence(from_initial_conditions=True)
     sequence.start()
-    sequence.write(0, RETAINED)
-    sequence.write(1, RETAINED ^ 0xFFFF)
     sequence.read(1, RETAINED ^ 0xFFFF)
     sequence.idle(1, check=False)
 
     # short sleep that times the inhibit
-    # It follows the writes and a read, so that the words the bench reads and the
-    # output latch hold defined states when it starts.
+    # It follows a read, so that the output latch holds a defined state when it starts.
     sequence.sleep(1, sequence.time - PERIOD / 2)
     sequence.stop_clock(PROBE_SLEEP)
     sequence.sleep(0, sequence.time - PERIOD / 2)

@@ -15,6 +15,7 @@ TABLE = ROOT / "benches" / "bitcell_sensitivity.toml"
 OUTPUT = ROOT / "benches" / "bitcell_3sigma.sp"
 KIT = pathlib.Path("sky130A", "libs.tech", "combined", "continuous")
 SIGMAS = 3.0
+SHIFT_OHMS = 1000.0  # resistor of each gate offset, which carries shift / SHIFT_OHMS
 
 DIRECTIONS = {
     "read": ("bitcell_read3s", "read static noise margin, q low"),
@@ -284,10 +285,13 @@ def read_table(text, names, where="table"):
 # generated cell
 
 def cell_subckt(name, ports, devices, shifts, comments=()):
-    """Bit cell copy with a DC source in series with each gate.
+    """Bit cell copy with a DC offset in series with each gate.
 
-    A source lowers an NMOS gate or raises a PMOS gate by its value, so the
-    value is the device's threshold shift and a positive one weakens it.
+    An offset lowers an NMOS gate or raises a PMOS gate by its value, so the
+    value is the device's threshold shift and a positive one weakens it. Each
+    offset is a current source across a resistor rather than a voltage source,
+    because a floating voltage source at a gate slowed KLU about threefold in
+    the macro benches, and the resistor's current never leaves the pair.
     """
     lines = [f".subckt {name} {' '.join(ports)}"]
     lines += [f"* {comment}" for comment in comments]
@@ -296,7 +300,9 @@ def cell_subckt(name, ports, devices, shifts, comments=()):
         inner = f"gate_{device['name']}"
         ends = (inner, gate) if is_pmos(device["model"]) else (gate, inner)
         params = " ".join(f"{key}={value}" for key, value in device["params"].items())
-        lines.append(f"vshift_{device['name']} {ends[0]} {ends[1]} dc {shifts[device['name']]:.5f}")
+        current = shifts[device["name"]] / SHIFT_OHMS
+        lines.append(f"rshift_{device['name']} {ends[0]} {ends[1]} {SHIFT_OHMS:g}")
+        lines.append(f"ishift_{device['name']} {ends[1]} {ends[0]} dc {current:.6e}")
         lines.append(f"x{device['name']} {drain} {inner} {source} {body} {device['model']} {params}")
     lines.append(f".ends {name}")
     return lines

@@ -1,18 +1,12 @@
 bigkeep16 wake time
 .include ../build/variants/bigkeep16_current3s.sp
 .include harness.sp
-
-* solver
-* The gate sources of the 3-sigma cell slowed KLU down about threefold in this
-* macro (a read bench on the same netlist at tt took 224 s with KLU and 100 s
-* with the sparse solver), so the benches on it use the sparse solver.
-.option sparse
 .include ../build/stimulus/wake.sp
 
 * start every cell from a stored state
-* The bench writes only two words, so without this the other cells would sit
-* balanced from the operating point through both sleeps.
-.include ../build/variants/cells_cleared.sp
+* Rows 0 and 1 hold the retained word and its inverse, and every other cell
+* holds q low, because a cell left to the start would sit balanced.
+.include ../build/variants/cells_wake.sp
 
 * half-supply reference for the measures, on the driver supply
 rhalf_top vdrv half 100k

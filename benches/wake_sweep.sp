@@ -1,14 +1,8 @@
 bigkeep16 wake release phase sweep
 .include ../build/variants/bigkeep16_current3s.sp
 .include harness.sp
-
-* solver
-* The gate sources of the 3-sigma cell slowed KLU down about threefold in this
-* macro (a read bench on the same netlist at tt took 224 s with KLU and 100 s
-* with the sparse solver), so the benches on it use the sparse solver.
-.option sparse
 .include ../build/stimulus/wake.sp
-.include ../build/variants/cells_cleared.sp
+.include ../build/variants/cells_wake.sp
 
 * half-supply reference for the measures, on the driver supply
 rhalf_top vdrv half 100k

@@ -267,6 +267,13 @@ gates. A read bench on that variant at tt took 224 s of transient analysis,
 100 s with the sparse solver instead of KLU. The sources alone slowed KLU
 down, so the benches on the macro variant use the sparse solver.
 
+The sources were the cause. Each gate offset is now a current source across a
+1 kOhm resistor, whose loop current never leaves the pair, and the benches on
+the variant are back on KLU. At tt the read bench then took 47 s of transient
+analysis against 95 s with the sparse solver, with the same figures to 0.4 mV
+(`signoff sim` of the read bench, with and without the sparse option, at the
+commit that made the change, extracted columns).
+
 Two more changes were made on the way, and their share of the cure was not
 measured apart. At the operating point some cells of the fourteen words that
 the bench never writes sat balanced with q and qb at 0.72 V, so every cell

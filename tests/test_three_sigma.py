@@ -30,8 +30,8 @@ def cell_shifts(text, name):
             inside = True
         elif words[:1] == [".ends"]:
             inside = False
-        elif inside and words and words[0].startswith("vshift_"):
-            shifts[words[0].removeprefix("vshift_")] = float(words[4])
+        elif inside and words and words[0].startswith("ishift_"):
+            shifts[words[0].removeprefix("ishift_")] = float(words[4]) * three_sigma.SHIFT_OHMS
     return shifts
 
 
@@ -201,17 +201,21 @@ def test_log_without_its_run_is_refused(capsys):
 
 # generated cell
 
-def test_sources_weaken_for_a_positive_shift():
+def test_offsets_weaken_for_a_positive_shift():
     ports, devices = three_sigma.parse_cell()
     shifts = dict.fromkeys(NAMES, 0.0) | {"access_t": 0.05, "up_b": 0.07}
     lines = three_sigma.cell_subckt("probe", ports, devices, shifts)
-    sources = {line.split()[0]: line.split() for line in lines if line.startswith("vshift_")}
-    # NMOS: the source's positive end is the net, so the inner gate sits lower
-    assert sources["vshift_access_t"][1:3] == ["wl", "gate_access_t"]
-    assert float(sources["vshift_access_t"][4]) == pytest.approx(0.05)
-    # PMOS: the positive end is the inner gate, so it sits higher
-    assert sources["vshift_up_b"][1:3] == ["gate_up_b", "q"]
-    assert float(sources["vshift_up_b"][4]) == pytest.approx(0.07)
+    cards = {line.split()[0]: line.split() for line in lines if line.startswith(("ishift_", "rshift_"))}
+    # The source drives its current out of its first node into its second, and it
+    # returns through the resistor, so the second node sits I R above the first.
+    # NMOS: the net sits above the inner gate, so the inner gate is lower
+    assert cards["ishift_access_t"][1:3] == ["gate_access_t", "wl"]
+    assert float(cards["ishift_access_t"][4]) * float(cards["rshift_access_t"][3]) == pytest.approx(0.05)
+    assert sorted(cards["rshift_access_t"][1:3]) == ["gate_access_t", "wl"]
+    # PMOS: the inner gate sits above the net
+    assert cards["ishift_up_b"][1:3] == ["q", "gate_up_b"]
+    assert float(cards["ishift_up_b"][4]) * float(cards["rshift_up_b"][3]) == pytest.approx(0.07)
+    assert not any(line.startswith("vshift_") for line in lines)
     assert lines[0].split()[2:] == ports
 
 

@@ -134,6 +134,29 @@ def test_stored_cells_set_both_nodes_of_every_drawn_cell():
 
 
 
+def test_stored_rows_set_only_the_drawn_columns_of_their_rows():
+    lines = [line for line in variants.stored_rows({15: 0x0002, 0: 0x8001}).splitlines() if line.startswith(".ic")]
+    assert len(lines) == 30
+    # row 0 first, and column 0 of the variant is left to its own file
+    assert lines[0] == ".ic v(xdut.xcolumn1.xcell0_qb)={vdd} v(xdut.xcolumn1.xcell0_q)=0"
+    assert lines[14] == ".ic v(xdut.xcolumn15.xcell0_q)={vdd} v(xdut.xcolumn15.xcell0_qb)=0"
+    assert lines[15] == ".ic v(xdut.xcolumn1.xcell15_q)={vdd} v(xdut.xcolumn1.xcell15_qb)=0"
+    assert lines[29] == ".ic v(xdut.xcolumn15.xcell15_qb)={vdd} v(xdut.xcolumn15.xcell15_q)=0"
+    with pytest.raises(variants.VariantError):
+        variants.stored_rows({0: 1}, columns=range(16))
+
+
+def test_cleared_cells_hold_given_words_in_the_drawn_columns():
+    lines = [line for line in variants.cleared_cells(words={1: 0x0006}).splitlines() if line.startswith(".ic")]
+    assert len(lines) == 256 + 16
+    # column 0 keeps q low whatever the word, rows without a word stay cleared
+    assert lines[1] == ".ic v(xdut.xcolumn0.xcell1.q)=0 v(xdut.xcolumn0.xcell1.qb)={vdd}"
+    assert lines[16 + 1] == ".ic v(xdut.xcolumn1.xcell1_q)={vdd} v(xdut.xcolumn1.xcell1_qb)=0"
+    assert lines[32 + 1] == ".ic v(xdut.xcolumn2.xcell1_q)={vdd} v(xdut.xcolumn2.xcell1_qb)=0"
+    assert lines[48 + 1] == ".ic v(xdut.xcolumn3.xcell1_q)=0 v(xdut.xcolumn3.xcell1_qb)={vdd}"
+    assert lines[16] == ".ic v(xdut.xcolumn1.xcell0_q)=0 v(xdut.xcolumn1.xcell0_qb)={vdd}"
+
+
 def test_weak_column_holds_the_opposite_bit_below_the_mirrored_cell():
     lines = [line for line in variants.weak_column_cells(1, mirrored=True).splitlines() if line.startswith(".ic")]
     print(f"{len(lines)} cells of column 0")
