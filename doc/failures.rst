@@ -272,7 +272,7 @@ The sources were the cause. Each gate offset is now a current source across a
 the variant are back on KLU. At tt the read bench then took 47 s of transient
 analysis against 95 s with the sparse solver, with the same figures to 0.4 mV
 (`signoff sim` of the read bench, with and without the sparse option, at the
-commit that made the change, extracted columns).
+tree of commit 411615a, extracted columns).
 
 Two more changes were made on the way, and their share of the cure was not
 measured apart. At the operating point some cells of the fourteen words that
@@ -594,3 +594,15 @@ act_n, a node that already existed as the access NAND's output. The two
 drivers fought, act stayed high after the first write, and no later access
 started (read bench at tt: only the write at 45 ns ran). The inverter's
 output is now act_b.
+
+Looser solver tolerance lost a word
+-----------------------------------
+
+To save CPU time, reltol 2e-3 was tried in the macro harness in place of the
+default 1e-3. The function bench at tt kept every bit in 353 s of transient
+analysis against 450 s, with 4244 time points against 5676. The wake bench at
+sf_cold on the same harness then read 0xaaab instead of 0x5555 after the wake:
+row 0 of all fifteen drawn columns had changed state, while the schematic
+column 0 kept its bit (`signoff sim` of copies of the two decks that included
+the changed harness, at commit 411615a, extracted columns). The harness keeps
+the default tolerance.
