@@ -178,6 +178,8 @@ The dummy wordline fault moves the model's energy figures. On a patched copy of 
 
 Some checks take too long for CI. Each is a make target that reruns its simulations with `signoff sim` and writes its figures into `doc/`, failures too, with the commit and commands that made them (see `doc/records.rst`). `corners/records.toml` and `corners/crossings.toml` hold their benches and corners outside `signoff/`, so CI does not run them.
 
+Only `make read-mismatch` has been rerun since the read wordline became full-swing and replica-timed. The other records below were made on the earlier read timing, at the commits that they name, and have not been rerun on the present circuit.
+
 | Target | What it runs | Status |
 |---|---|---|
 | `make mismatch-vth` | threshold spread of the six bit-cell devices, 200 samples at tt, against the sigma that `benches/three_sigma.py` derives | run, `doc/mismatch_vth.rst`: within 4.1 % for every device |
