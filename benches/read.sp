@@ -5,9 +5,9 @@ bigkeep16 read access
 
 * store the words that the bench reads
 * Column 0 holds the opposite bit below the weak cell, and the weak cell never
-* has to flip before it is read.
-.include ../build/variants/cells_weak_column.sp
-.include ../build/variants/cells_read_rows.sp
+* has to flip before it is read. Every other cell and the output latches start
+* low, because the run starts from these initial conditions.
+.include ../build/variants/cells_read.sp
 
 .control
 set num_threads=1

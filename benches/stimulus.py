@@ -288,9 +288,11 @@ def function_sequence(settle_ns):
 
 
 def read_sequence():
-    # Rows 0 and 15 start with their words stored (build/variants/cells_read_rows.sp
-    # and cells_weak_column.sp), because the bench times reads, not writes.
-    sequence = Sequence()
+    # Rows 0 and 15 start with their words stored (build/variants/cells_read.sp),
+    # because the bench times reads, not writes. The run starts from those
+    # initial conditions without an operating point, which failed for one
+    # mismatch sample at sf_cold and left a stored cell undefined.
+    sequence = Sequence(from_initial_conditions=True)
     sequence.start()
     sequence.read(0, READ_WORD)
 

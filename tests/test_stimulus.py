@@ -53,11 +53,12 @@ def test_movable_edge_index_points_at_its_parameter():
     assert values[index + 2] == f"{{t_release+{stimulus.EDGE}e-9}}"
 
 
-def test_only_the_wake_and_powerup_runs_start_from_initial_conditions():
+def test_only_the_wake_read_and_powerup_runs_start_from_initial_conditions():
     assert stimulus.wake_sequence().from_initial_conditions
+    assert stimulus.read_sequence().from_initial_conditions
     assert stimulus.powerup_sequence().from_initial_conditions
     assert not stimulus.function_sequence(stimulus.SETTLE).from_initial_conditions
-    assert not stimulus.read_sequence().from_initial_conditions
+    assert not stimulus.sleep_sequence().from_initial_conditions
 
 
 def test_guide_sines_are_a_third_of_a_period_apart():

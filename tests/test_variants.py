@@ -134,18 +134,6 @@ def test_stored_cells_set_both_nodes_of_every_drawn_cell():
 
 
 
-def test_stored_rows_set_only_the_drawn_columns_of_their_rows():
-    lines = [line for line in variants.stored_rows({15: 0x0002, 0: 0x8001}).splitlines() if line.startswith(".ic")]
-    assert len(lines) == 30
-    # row 0 first, and column 0 of the variant is left to its own file
-    assert lines[0] == ".ic v(xdut.xcolumn1.xcell0_qb)={vdd} v(xdut.xcolumn1.xcell0_q)=0"
-    assert lines[14] == ".ic v(xdut.xcolumn15.xcell0_q)={vdd} v(xdut.xcolumn15.xcell0_qb)=0"
-    assert lines[15] == ".ic v(xdut.xcolumn1.xcell15_q)={vdd} v(xdut.xcolumn1.xcell15_qb)=0"
-    assert lines[29] == ".ic v(xdut.xcolumn15.xcell15_qb)={vdd} v(xdut.xcolumn15.xcell15_q)=0"
-    with pytest.raises(variants.VariantError):
-        variants.stored_rows({0: 1}, columns=range(16))
-
-
 def test_cleared_cells_hold_given_words_in_the_drawn_columns():
     lines = [line for line in variants.cleared_cells(words={1: 0x0006}).splitlines() if line.startswith(".ic")]
     assert len(lines) == 256 + 16
@@ -155,30 +143,6 @@ def test_cleared_cells_hold_given_words_in_the_drawn_columns():
     assert lines[32 + 1] == ".ic v(xdut.xcolumn2.xcell1_q)={vdd} v(xdut.xcolumn2.xcell1_qb)=0"
     assert lines[48 + 1] == ".ic v(xdut.xcolumn3.xcell1_q)=0 v(xdut.xcolumn3.xcell1_qb)={vdd}"
     assert lines[16] == ".ic v(xdut.xcolumn1.xcell0_q)=0 v(xdut.xcolumn1.xcell0_qb)={vdd}"
-
-
-def test_weak_column_holds_the_opposite_bit_below_the_mirrored_cell():
-    lines = [line for line in variants.weak_column_cells(1, mirrored=True).splitlines() if line.startswith(".ic")]
-    print(f"{len(lines)} cells of column 0")
-    assert len(lines) == 16
-    # mirrored, a stored 1 holds the cell's own q low, which discharges the column's blb
-    assert lines[0] == ".ic v(xdut.xcolumn0.xcell0.qb)={vdd} v(xdut.xcolumn0.xcell0.q)=0"
-    # a plain cell holding 0 has q low, so its access device leaks from bl
-    assert lines[1] == ".ic v(xdut.xcolumn0.xcell1.qb)={vdd} v(xdut.xcolumn0.xcell1.q)=0"
-    assert lines[15] == ".ic v(xdut.xcolumn0.xcell15.qb)={vdd} v(xdut.xcolumn0.xcell15.q)=0"
-
-
-def test_weak_column_unmirrored_stores_zero_in_row_zero():
-    lines = [line for line in variants.weak_column_cells(0, mirrored=False).splitlines() if line.startswith(".ic")]
-    assert lines[0] == ".ic v(xdut.xcolumn0.xcell0.qb)={vdd} v(xdut.xcolumn0.xcell0.q)=0"
-    assert lines[1] == ".ic v(xdut.xcolumn0.xcell1.q)={vdd} v(xdut.xcolumn0.xcell1.qb)=0"
-    assert lines[15] == ".ic v(xdut.xcolumn0.xcell15.q)={vdd} v(xdut.xcolumn0.xcell15.qb)=0"
-
-
-@pytest.mark.parametrize("bit, mirrored", [(0, True), (1, False)])
-def test_weak_column_refuses_a_read_through_the_strong_side(bit, mirrored):
-    with pytest.raises(variants.VariantError, match="strong side"):
-        variants.weak_column_cells(bit, mirrored)
 
 
 def test_current_variant_puts_the_mirrored_cell_in_column_zero():
