@@ -215,9 +215,11 @@ Electrical characteristics
 --------------------------
 
 The transistor figures come from one run of the project's checks (``make
-check``) on a clean clone of commit 673b211, in which every macro bench
+check``) on a clean clone of commit 9d78e81, in which every macro bench
 simulates the extracted column in place of the column schematic, while the
-timing, decoder, io and power blocks are schematic with estimated wire loads.
+timing, replica, decoder, io and power blocks are schematic with estimated wire
+loads. The read and wake benches place a schematic copy of the column, with the
+drawn column's wiring, as column 0, which holds the read-current 3-sigma cell.
 The model figures come from the model bench of the same run. The corners are
 tt (1.80 V, 25 C), ss_cold (1.62 V, -40 C, slow R and C), ff_hot (1.98 V,
 85 C, fast R and C), sf_cold (1.62 V, -40 C) and fs_hot (1.62 V, 85 C). An
@@ -237,31 +239,47 @@ empty cell is a corner at which the figure is not measured.
      - Source
    * - Read access time, clock to Q (ns)
      - at most 6
-     - 1.211
-     - 1.906
-     - 0.920
-     - 1.637
-     - 1.504
+     - 1.373
+     - 2.163
+     - 1.020
+     - 1.855
+     - 1.713
      - extracted column
    * - Read access time, model (ns)
      -
-     - 1.209
-     - 1.874
-     - 0.903
-     - 1.551
-     - 1.479
+     - 1.371
+     - 2.175
+     - 1.036
+     - 1.792
+     - 1.693
      - model
    * - Bitline differential at SAE (mV)
      - at least 90
-     - 332
-     - 328
-     - 260
-     - 179
-     - 279
+     - 619
+     - 505
+     - 689
+     - 452
+     - 567
+     - extracted column
+   * - Bitline differential at SAE, read-current 3-sigma cell (mV)
+     - at least 90
+     - 585
+     - 482
+     - 653
+     - 432
+     - 505
+     - schematic column 0
+   * - Read wordline peak (% of VDDP)
+     - at least 95
+     - 99.5
+     - 98.7
+     - 99.5
+     - 97.6
+     - 100.3
      - extracted column
    * - Offset sigma, 40 samples (mV)
      - at most 12
-     - 6.60
+     - 6.62
      - 6.45
      - 6.47
      - 6.30
@@ -287,37 +305,37 @@ empty cell is a corner at which the figure is not measured.
      - at most 1.5
      -
      -
-     - 0.170
+     - 0.169
      -
      -
      - extracted column
-   * - Sleep release to a correct read, 3-sigma cell (ns)
+   * - Sleep release to a correct read, read-current 3-sigma cell (ns)
      - at most 100
-     - 32.9
-     - 39.3
+     - 32.7
+     - 39.5
      - 33.9
-     - 35.1
-     - 40.3
+     - 35.4
+     - 40.4
      - extracted column
    * - End of the access inhibit after SLEEP falls (ns)
      -
-     - 21.73
-     - 27.46
-     - 22.95
-     - 23.68
-     - 28.81
+     - 21.72
+     - 27.49
+     - 22.91
+     - 23.61
+     - 28.80
      - extracted column
    * - Wake time, model, nominal cell (ns)
      -
-     - 25.7
-     - 31.7
-     - 26.3
-     - 27.9
-     - 32.9
+     - 25.3
+     - 32.4
+     - 26.2
+     - 28.0
+     - 32.7
      - model
    * - Supply current, inverting checkerboards (uA)
      - at most 300
-     - 284.0
+     - 236.9
      -
      -
      -
@@ -333,11 +351,11 @@ empty cell is a corner at which the figure is not measured.
      - extracted column
    * - Power-up with SLEEP high, highest VDDP (V)
      - at most 0.3
-     - 0.128
-     - 0.114
-     - 0.104
-     - 0.125
-     - 0.071
+     - 0.119
+     - 0.106
+     - 0.087
+     - 0.116
+     - 0.069
      - extracted column
 
 Read-disturb VDDmin is a bound. No step of the scan lost the 3-sigma cell's
@@ -345,8 +363,8 @@ data at any corner or wordline rise time (50 ps, 250 ps and 1 ns), and every
 scan ended at its floor, the first supply at which the bench's kit buffer no
 longer raises PRE_N to 80 % of the supply as the wordline starts. Write VDDmin
 is set by the self-timed wordline, not by the cell. The wake time runs from
-SLEEP falling to the first read that returns the retained word of the 3-sigma
-cell, at the release phase that makes it longest. The model's wake time is
+SLEEP falling to the first read that returns the retained word of the
+read-current 3-sigma cell, at the release phase that makes it longest. The model's wake time is
 taken on the nominal cell at a release that ends the inhibit in the middle of
 a clock low phase, so it is shorter than the transistor wake bench's.
 
@@ -374,33 +392,33 @@ and still be ignored, so your logic may change every input at the rising edge.
      - set-up
      - 543
      - 1064
-     - 388
+     - 376
      - 844
-     - 724
+     - 723
    * - CE
      - hold
      - -277
      - -460
      - -206
-     - -358
+     - -359
      - -446
    * - WE
      - set-up
-     - 485
-     - 971
-     - 329
-     - 774
-     - 642
+     - 509
+     - 994
+     - 353
+     - 809
+     - 654
    * - WE
      - hold
-     - -219
-     - -367
-     - -159
-     - -277
-     - -375
+     - -230
+     - -378
+     - -170
+     - -300
+     - -399
    * - A
      - set-up
-     - 485
+     - 486
      - 971
      - 329
      - 774
@@ -410,7 +428,7 @@ and still be ignored, so your logic may change every input at the rising edge.
      - -207
      - -367
      - -159
-     - -277
+     - -276
      - -375
    * - D
      - set-up
@@ -424,7 +442,7 @@ and still be ignored, so your logic may change every input at the rising edge.
      - -196
      - -343
      - -135
-     - -267
+     - -276
      - -352
 
 Plots

@@ -372,3 +372,18 @@ says extracted.
        benches that start their sleeps from settled rails.
      - None yet.
      - pending
+   * - R20
+     - medium
+     - A clean-clone .ci/run of 95136d5 on another machine took 32:42 and
+       197.5 CPU-minutes against the 161.8 that the project had recorded, so
+       a 2-core machine would need about 100 of CI's 120 minutes.
+     - The offset and input-timing searches take fewer runs, the power-up
+       bench starts at 0 V by initial conditions, the solver guide takes
+       fewer points, the variant benches run on KLU, and the read and wake
+       benches store the words that they read. The function and wake rows
+       stay two benches, because the sign-off tool names each figure by its
+       bench and shares no results between benches.
+     - The clean-clone run of 9d78e81: 30.3 minutes and 175.8 CPU-minutes on
+       this machine, on which the decks of 95136d5 took 12 to 40 % longer
+       than the recorded table.
+     - pending (ci_budget), unmet after three attempts

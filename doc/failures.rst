@@ -497,6 +497,36 @@ short sleep needs no start cycles and no entry guide, would have saved about a
 tenth of its points but moved the entry that the flip rerun compares, so it was
 not built.
 
+The replica-bitline read then added its own cost. The read bench moved to a
+macro variant whose column 0 holds the read-current 3-sigma cell, and the wake
+bench moved to the same variant. On the sparse solver the read bench took 180
+to 325 CPU seconds a corner against 84 to 108 before. Two changes took that
+back. Each gate offset of the 3-sigma cells is a current source across a
+resistor, so the variant benches run on KLU (see Wake bench slowed by the
+3-sigma cell), and the read and wake benches store the words that they read by
+initial condition instead of writing them. At tt the read bench's transient
+fell from 95 to 47 s and the wake bench's from 525 to 243 s with the same
+figures, and at sf_cold the wake bench's fell from 729 s (deck of 1131ec1,
+before these changes and the wake changes above) to 282 s. A looser solver
+tolerance was tried and dropped, because it lost a word (Looser solver
+tolerance lost a word).
+
+The clean-clone run of 9d78e81 (`d=$(mktemp -d) && git clone . "$d/clean" &&
+cd "$d/clean" && CI=true /usr/bin/time -v bash .ci/run`) took 30.3 minutes and
+175.8 CPU-minutes (10380 s user, 168 s system) on this machine, against the
+150 CPU-minutes and 30 minutes of the budget. The same decks of 95136d5 took
+12 to 40 % longer here than the table of the 673b211 run gives, so that run
+would have cost some 195 CPU-minutes here. The ngspice runs took 170.4 of
+them: function 51.5, wake 23.1, model 22.5, power-up 14.2, read 10.2 and the
+sleep bench with its fault 13.8. Each of the 34 macro runs spends about 45 s
+loading the macro before it simulates, some 25 CPU-minutes in all, and the
+function bench's sixteen writes and reads through the pins are checks. Starting
+the read, sleep, supply and function benches from initial conditions instead
+of an operating point would save an estimated 8 to 12 CPU-minutes, which does
+not reach 150. The budget stays pending, unmet after three attempts at 150
+(the searches and the solver guide, KLU and stored words for the variant
+benches, and the looser tolerance), at 175.8 CPU-minutes.
+
 Device bypass changed a marginal start
 --------------------------------------
 
@@ -606,3 +636,15 @@ row 0 of all fifteen drawn columns had changed state, while the schematic
 column 0 kept its bit (`signoff sim` of copies of the two decks that included
 the changed harness, at commit 411615a, extracted columns). The harness keeps
 the default tolerance.
+
+Operating point that dropped a stored word
+------------------------------------------
+
+Once the read bench stored its words by initial condition, `make
+read-mismatch` at commit 045c3f5 lost one of its 20 samples at sf_cold. In
+sample 12 column 2 discharged BL on every read, so Q2 never showed the 1 that
+row 0 held. The run's log shows that dynamic and true gmin stepping and source
+stepping all failed, and the solver's fallback left that cell's initial
+condition unenforced. The read bench now starts from initial conditions of
+every cell and output latch without an operating point, as the wake bench
+does, and the record was rerun.

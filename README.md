@@ -43,50 +43,49 @@ CE, WE, A and D may change at the rising edge at the pins, because each input la
 
 The datasheet (`doc/datasheet.rst`) gives these figures with the operation of the macro, its timing, the model's figures and the plots.
 
-The figures below come from one run of `.ci/run` (which runs `make check`) on a clean clone of commit 673b211. Every macro bench simulates the extracted column in place of the column schematic, while the other blocks (timing, decoder, io, power) are schematic with estimated wire loads. The sign-off tool therefore labels these rows schematic, since not every block of the macro is drawn. The rows marked schematic column come from `signoff sim signoff/bigkeep16.toml read --corner CORNER` runs on the netlists of commit eb77a90, before the column was drawn, and the schematic offsets from the previous landing's run (commit f096e4c), whose amplifier is the same. The binding limits are those of the specification. The corners are tt (1.80 V, 25 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 85 C), sf_cold (1.62 V, -40 C) and fs_hot (1.62 V, 85 C).
+The figures below come from one run of `.ci/run` (which runs `make check`) on a clean clone of commit 9d78e81. Every macro bench simulates the extracted column in place of the column schematic, while the other blocks (timing, replica, decoder, io, power) are schematic with estimated wire loads. The sign-off tool therefore labels these rows schematic, since not every block of the macro is drawn. The read and wake benches place a schematic copy of the column, with the drawn column's wiring loads, as column 0, because it holds the read-current 3-sigma cell. The binding limits are those of the specification. The corners are tt (1.80 V, 25 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 85 C), sf_cold (1.62 V, -40 C) and fs_hot (1.62 V, 85 C).
 
 | Figure | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| Read access time, clock to Q (ns), extracted column | at most 6 | 1.211 | 1.906 | 0.920 | 1.637 | 1.504 |
-| Read access time (ns), schematic column |  | 1.144 | 1.780 | 0.867 | 1.529 | 1.425 |
-| Bitline differential at SAE (mV), extracted column | at least 90 | 332 | 328 | 260 | 179 | 279 |
-| Bitline differential at SAE (mV), schematic column |  | 409 | 404 | 396 | 325 | 361 |
-| Offset sigma (mV), 40 samples, extracted column | at most 12 | 6.60 (6.62 alone) | 6.45 | 6.47 | 6.30 | 6.69 |
-| Offset sigma (mV), 40 samples, schematic column |  | 6.48 | 6.26 | 6.46 | 6.08 | 6.58 |
+| Read access time, clock to Q (ns) | at most 6 | 1.373 | 2.163 | 1.020 | 1.855 | 1.713 |
+| Bitline differential at SAE, drawn columns (mV) | at least 90 | 619 | 505 | 689 | 452 | 567 |
+| Bitline differential at SAE, read-current 3-sigma cell (mV) | at least 90 (project) | 585 | 482 | 653 | 432 | 505 |
+| Read wordline peak (% of VDDP) | at least 95 (project) | 99.5 | 98.7 | 99.5 | 97.6 | 100.3 |
+| Offset sigma (mV), 40 samples | at most 12 | 6.62 | 6.45 | 6.47 | 6.30 | 6.69 |
 | Read-disturb VDDmin, 3-sigma cell (V) | at most 1.45 | 0.86 (floor) | 1.06 (floor) | 0.68 (floor) | 1.08 (floor) | 0.84 (floor) |
 | Write VDDmin, 3-sigma cell (V), stretch | at most 1.40 | 1.18 | 1.30 | 1.06 | 1.30 | 1.14 |
 | 3-sigma write at the corner supply (failed writes) | 0 | 0 | 0 | 0 | 0 | 0 |
-| Sleep current (uA) | at most 1.5 (stretch 0.5) |  |  | 0.170 |  |  |
-| Sleep release to a correct read, 3-sigma cell (ns) | at most 100 | 32.9 | 39.3 | 33.9 | 35.1 | 40.3 |
-| End of the access inhibit after SLEEP falls (ns) |  | 21.73 | 27.46 | 22.95 | 23.68 | 28.81 |
-| Supply current, alternating inverting checkerboards (uA) | at most 300 (project: 270) | 284.0 |  |  |  |  |
+| Sleep current (uA) | at most 1.5 (stretch 0.5) |  |  | 0.169 |  |  |
+| Sleep release to a correct read, read-current 3-sigma cell (ns) | at most 100 | 32.7 | 39.5 | 33.9 | 35.4 | 40.4 |
+| End of the access inhibit after SLEEP falls (ns) |  | 21.72 | 27.49 | 22.91 | 23.61 | 28.80 |
+| Supply current, alternating inverting checkerboards (uA) | at most 300 (project: 240) | 236.9 |  |  |  |  |
 | Function bench, wrong bits | 0 | 0 | 0 | 0 | 0 | 0 |
 | Power-up with SLEEP low, wrong bits | 0 | 0 | 0 | 0 | 0 | 0 |
-| Power-up with SLEEP high, highest VDDP (V) | at most 0.3 | 0.128 | 0.114 | 0.104 | 0.125 | 0.071 |
-| Power-up with SLEEP high, highest wordline (V) | at most 0.3 | 0.065 | 0.082 | 0.058 | 0.084 | 0.063 |
+| Power-up with SLEEP high, highest VDDP (V) | at most 0.3 | 0.119 | 0.106 | 0.087 | 0.116 | 0.069 |
+| Power-up with SLEEP high, highest wordline (V) | at most 0.3 | 0.064 | 0.079 | 0.050 | 0.081 | 0.061 |
 
-An empty cell is a corner at which the specification states no row. The column's own configuration gives 6.62 mV at tt on the same extracted column (alone). The offset search stops at a 1 mV bracket, so these sigmas differ from the earlier 0.2 mV search by up to 0.07 mV. Read-disturb VDDmin is a bound: no step of the scan lost the data at any corner or wordline rise time (50 ps, 250 ps, 1 ns), and every scan ended at its floor, the first step at which the bench's kit buffer no longer raises PRE_N to 80 % of the supply as the wordline starts. Write VDDmin is set by the self-timed wordline, not by the cell. The wake time runs from SLEEP falling to the first read that returns the retained word. The bench times the release whose inhibit ends 0.15 ns after a rising edge, the worst phase that `make wake-phase` found. The inhibit end is timed on a short sleep earlier in the same run, which pauses there to move the release. The supply current of 284 uA meets the specification's 300 uA but misses the project's goal of 270 uA, which stays on the pending list. The sign-off run's own table (`build/signoff/bigkeep16/spec/table.md` after `make check`) is the full record.
+After that run the read bench moved to initial conditions in place of an operating point (commit fca7214, see Design failures). `signoff sim signoff/bigkeep16.toml read --corner CORNER` at that commit gave the read rows above within 6 ps and 4 mV at every corner, and a read wordline peak of 97.6 % of VDDP at sf_cold. An empty cell is a corner at which the specification states no row. The column's own configuration gives 6.62 mV at tt on the same extracted column (alone). Read-disturb VDDmin is a bound: no step of the scan lost the data at any corner or wordline rise time (50 ps, 250 ps, 1 ns), and every scan ended at its floor, the first step at which the bench's kit buffer no longer raises PRE_N to 80 % of the supply as the wordline starts. Write VDDmin is set by the self-timed wordline, not by the cell. The wake time runs from SLEEP falling to the first read that returns the retained word. The bench times the release whose inhibit ends 0.15 ns after a rising edge, the worst phase that `make wake-phase` found on the earlier read timing. In this run the inhibit ended 0.10 to 0.23 ns after the edge. The inhibit end is timed on a short sleep earlier in the same run, which pauses there to move the release. The sign-off run's own table (`build/signoff/bigkeep16/spec/table.md` after `make check`) is the full record.
+
+### Read timing
+
+The read wordline rises to the full supply and ends once a replica bitline has fallen. The dummy wordline, a half-size copy of the wordline enable, row gate and driver with half a wordline's load, turns on eight replica cells, which discharge a replica bitline loaded like a real one, so it falls about eight times as fast. A NOR detector on the replica bitline, open only in a read, ends the wordline enable, and a second detector starts the inverter chain that raises ISO at its second stage and SAE at its fourth, and ends the dummy wordline. The wordline's length therefore follows the cell current at every corner. The differential at SAE is set by how far each amplifier node follows its bitline through the isolation PMOS before ISO rises, not by the bitline itself, which has moved by more than a volt by then.
+
+In a write, ISO rises with the access phase, so the amplifier stays isolated while the write pair pulls a bitline to VSS. The write end follows the same chain through three current-starved stages. The supply current fell from 284.0 uA (run of 673b211) to 236.9 uA.
 
 ### Read-current 3-sigma cell
 
-The read bench places a cell that is weak in read current (bitcell_current3s in `benches/bitcell_3sigma.sp`) in row 0 of column 0. Its threshold shifts follow from the read current's sensitivities, which the sensitivity bench measured on the schematic cell at tt and 1.4 V (commit ac6de4d), by the same formula as those of the other two 3-sigma cells. They raise the threshold of access_t by 132.2 mV and of down_t by 7.5 mV, which lowers the cell's read current of 66.0 uA by 16.2 uA to first order. Column 0 of the bench is a copy of the column schematic with the drawn column's wiring loads, and the cell is mirrored, so the stored 1 of row 0 discharges BLB through its weak side. Rows 1 to 15 of that column hold the opposite bit, so their leakage pulls BL. Columns 1 to 15 remain extracted.
+The read bench places a cell that is weak in read current (bitcell_current3s in `benches/bitcell_3sigma.sp`) in row 0 of column 0. Its threshold shifts follow from the read current's sensitivities, which the sensitivity bench measured on the schematic cell at tt and 1.4 V (commit ac6de4d), by the same formula as those of the other two 3-sigma cells. They raise the threshold of access_t by 132.2 mV and of down_t by 7.5 mV, which lowers the cell's read current of 66.0 uA by 16.2 uA to first order. Each shift is a current source across a 1 kOhm resistor in series with the gate. Column 0 of the bench is a copy of the column schematic with the drawn column's wiring loads, and the cell is mirrored, so the stored 1 of row 0 discharges BLB through its weak side. Rows 1 to 15 of that column hold the opposite bit, so their leakage pulls BL. Columns 1 to 15 remain extracted. The bench stores rows 0 and 15 by initial condition, because it times reads, not writes. The wake bench times the bit of the same cell.
 
 | Figure | Name | Limit |
 |---|---|---|
 | Access time over all 16 Q bits (ns) | t_access_ns | at most 6 |
 | Least bitline or latch-node differential at SAE over columns 1 to 15 (mV) | dv_sae_mv | at least 90 |
+| Least and greatest mean differential over columns 1 to 15 of a read (mV) | dv_mean_low_mv, dv_mean_high_mv | |
 | Least differential of column 0 at SAE over the reads of row 0 (mV) | dv_weak_mv | at least 90 (project row read_weak_cell) |
 | Least peak of the read wordline over the reads (V) | wordline_peak_v | |
+| Least peak of the read wordline against VDDP at that instant (%) | wordline_peak_pct | at least 95 (project row wordline_full) |
 
-Each differential is signed towards the stored bit, so a column that reads wrong gives a negative figure. The figures below come from `signoff sim signoff/bigkeep16.toml read --corner CORNER` at commit 12aea18.
-
-| Figure | tt | ss_cold | sf_cold |
-|---|---|---|---|
-| t_access_ns | 1.210 | 1.904 | 1.639 |
-| dv_sae_mv | 329.7 | 323.1 | 190.2 |
-| dv_weak_mv | 305.5 | 258.1 | 139.5 |
-| wordline_peak_v | 1.444 | 1.357 | 1.047 |
-| CPU time (s) | 180 | 273 | 325 |
+Each differential is signed towards the stored bit, so a column that reads wrong gives a negative figure. The weak cell's differential lies 4 to 11 % under the drawn columns', and the read-current record with mismatch is in `doc/read_mismatch.rst`.
 
 ## Input timing
 
@@ -94,14 +93,14 @@ The input_timing bench drives a slice of the macro (power, timing, decoder, one 
 
 | Input | Time (ps) | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| CE | set-up | 543 | 1064 | 388 | 844 | 724 |
-| CE | hold | -277 | -460 | -206 | -358 | -446 |
-| WE | set-up | 485 | 971 | 329 | 774 | 642 |
-| WE | hold | -219 | -367 | -159 | -277 | -375 |
-| A | set-up | 485 | 971 | 329 | 774 | 631 |
-| A | hold | -207 | -367 | -159 | -277 | -375 |
+| CE | set-up | 543 | 1064 | 376 | 844 | 723 |
+| CE | hold | -277 | -460 | -206 | -359 | -446 |
+| WE | set-up | 509 | 994 | 353 | 809 | 654 |
+| WE | hold | -230 | -378 | -170 | -300 | -399 |
+| A | set-up | 486 | 971 | 329 | 774 | 631 |
+| A | hold | -207 | -367 | -159 | -276 | -375 |
 | D | set-up | 449 | 935 | 306 | 727 | 607 |
-| D | hold | -196 | -343 | -135 | -267 | -352 |
+| D | hold | -196 | -343 | -135 | -276 | -352 |
 
 ## The drawn column
 
@@ -138,28 +137,28 @@ The cell pull-up is therefore 0.42 by 0.35 um, which leaks 700 times less than a
 
 ## Bench CPU times
 
-CPU time (user and system) of each ngspice run of the same clean-clone run, sampled once a second from /proc, in minutes, so each run's last second is missing. The flow and the Icarus benches are not ngspice runs and are left out of the table (the flow took about 1.2 CPU-minutes when run alone). The whole `.ci/run` took 27.7 minutes on 8 cores and 161.8 CPU-minutes (159.4 user, 2.4 system), within the 30 minutes and the 180 CPU-minutes that CI allows. On a machine with 2 cores it would take about 81 minutes. The 140 CPU-minutes that the drawn column was to leave for the model, the flow and two more faults were missed after three attempts (see Design failures, CI over its budget), but with all of them in it the run stays within 180.
+CPU time (user and system) of each ngspice run of the same clean-clone run, sampled once a second from /proc, in minutes, so each run's last second is missing. The flow, the Icarus benches and the post scripts are not ngspice runs and are left out of the table. The whole `.ci/run` took 30.3 minutes on 8 cores and 175.8 CPU-minutes (173.0 user, 2.8 system), over the 150 CPU-minutes and the 30 minutes that CI aims at. The budget therefore stays on the pending list (see Design failures, CI over its budget). On a machine with 2 cores the run would take about 90 minutes.
 
 | Bench | tt | ss_cold | ff_hot | sf_cold | fs_hot | All corners |
 |---|---|---|---|---|---|---|
-| function | 7.4 | 8.4 | 7.4 | 8.6 | 7.0 | 38.9 |
-| wake | 6.7 | 7.2 | 6.6 | 7.2 | 6.3 | 34.0 |
-| sa_offset | 3.3 | 3.2 | 3.1 | 3.5 | 3.2 | 16.3 |
-| model | 3.1 | 3.2 | 3.1 | 3.5 | 2.8 | 15.7 |
-| powerup | 1.9 | 2.3 | 1.8 | 2.6 | 1.8 | 10.4 |
-| input_timing | 1.1 | 1.4 | 0.9 | 3.5 | 1.0 | 7.9 |
-| read | 1.4 | 1.6 | 1.4 | 1.8 | 1.3 | 7.6 |
-| write_margin | 0.9 | 1.0 | 0.8 | 1.7 | 0.9 | 5.3 |
-| fault small_header_phase (sleep) |  |  | 5.3 |  |  | 5.3 |
-| sleep |  |  | 4.5 |  |  | 4.5 |
-| read_disturb | 0.7 | 0.5 | 0.8 | 0.5 | 0.7 | 3.2 |
-| column configuration, sa_offset | 3.1 |  |  |  |  | 3.1 |
-| supply | 2.3 |  |  |  |  | 2.3 |
-| fault weak_wordline_driver (read) |  | 1.7 |  |  |  | 1.7 |
-| project tests (offset search) | 0.7 |  |  |  |  | 0.7 |
-| all ngspice runs |  |  |  |  |  | 156.9 |
+| function | 9.8 | 11.1 | 9.7 | 11.6 | 9.4 | 51.5 |
+| wake | 4.5 | 4.9 | 4.6 | 4.7 | 4.3 | 23.1 |
+| model | 4.0 | 4.8 | 4.4 | 5.2 | 4.1 | 22.5 |
+| powerup | 2.8 | 2.9 | 2.5 | 3.4 | 2.5 | 14.2 |
+| read | 1.6 | 1.9 | 1.9 | 3.1 | 1.7 | 10.2 |
+| write_margin | 1.3 | 1.7 | 1.4 | 3.0 | 1.2 | 8.4 |
+| input_timing | 1.2 | 1.2 | 1.0 | 3.9 | 0.8 | 8.2 |
+| sleep |  |  | 7.8 |  |  | 7.8 |
+| sa_offset | 1.3 | 1.3 | 1.2 | 1.9 | 1.4 | 7.0 |
+| fault small_header_phase (sleep) |  |  | 6.0 |  |  | 6.0 |
+| read_disturb | 0.7 | 0.6 | 0.8 | 0.6 | 0.7 | 3.4 |
+| supply | 3.3 |  |  |  |  | 3.3 |
+| fault dummy_wordline_held (supply) | 3.0 |  |  |  |  | 3.0 |
+| column configuration, sa_offset | 1.3 |  |  |  |  | 1.3 |
+| project tests (offset search) | 0.4 |  |  |  |  | 0.4 |
+| all ngspice runs |  |  |  |  |  | 170.4 |
 
-The clean-clone run of a81d0ca took 232 CPU-minutes, and that of 6e464bb 165.5 without the model, the flow and the second and third faults. The savings came from a solver guide with fewer time points, one load of the macro in the wake and power-up benches, a coarse-then-fine write-margin scan, stored words in the sleep bench, a 1 mV offset bracket, steps of up to 400 ns in the clock-stopped sleeps and a wake run that starts from its stored cells without an operating point (Design failures, CI over its budget). With the longer step limit the power-up figures with SLEEP high moved by up to 0.02 V against the run of 6e464bb (for example 0.116 to 0.128 V of VDDP at tt), all far under their 0.3 V limit.
+Every macro run spends some 45 s loading and setting up the macro before its operating point or transient, which is about 25 of these minutes over the 34 macro runs. The function bench writes and reads all sixteen words through the pins, which is most of its transient. The earlier clean-clone run of 673b211, at 161.8 CPU-minutes, was made on a faster machine: the same decks of 95136d5, run one at a time here beside other runs, took 12 to 40 % longer than its table gives. Against that table the offset search, the input-timing search and the wake bench cost less, while the read bench, with its 3-sigma column, and the function, model and power-up benches cost more.
 
 ## Planted faults
 
@@ -289,6 +288,8 @@ Isolation comes 0.14 to 0.21 ns before the wordline end at every corner, so ISO 
 
 ISO now also rises through a write, so a write no longer leaves the amplifier nodes half on, and e_write_pj follows the square of the supply. e_write_pj / VDD^2 lies between 1.20 and 1.47 pJ/V^2 over the corners, where the runs of commits 993276d and 8362818, before the replica timing, gave 1.27 to 2.19 pJ/V^2. What is left of the spread follows the temperature, with ff_hot and fs_hot highest and the cold corners lowest.
 
+In the clean-clone run of 9d78e81, after the solver guide changed, the model bench gave access errors of 0.17 % (tt), 0.45 % (ss_cold), 1.70 % (ff_hot), 3.99 % (sf_cold) and 1.31 % (fs_hot) and wake errors of 0.28 to 0.56 %, and it took 22.5 CPU-minutes.
+
 The slice's inhibit follows a 1 us sleep and the macro's a 400 ns sleep. They differ by 0.19 ns at most, so the slice stands in for the macro. At sf_cold the bitline load reads 12.6 fF against about 20 fF elsewhere, because sat trails BL through the isolation device in the slope window, so the slope on BL sees less of the amplifier node. The whole bench took 20.1 CPU-minutes (user and system, `/usr/bin/time`) over the five corners, most of it in the macro transient.
 
 The set-up and hold times above are delays through the latches at their 50 % points. The input_timing bench finds the same figures by bisection at the pins. At tt it gave set-up times of 543, 485, 485 and 449 ps and hold times of -277, -219, -207 and -196 ps for CE, WE, A and D at commit 673b211, so the delays give set-up times 45 to 95 ps shorter and hold times 30 to 60 ps less negative.
@@ -343,7 +344,7 @@ make check
 
 | Folder | Contents |
 |---|---|
-| cells/ | One block a file: bitcell, precharge, write_driver, sense_amp, column, row_decoder, timing, io, power, the gates and latch, and the top bigkeep16 |
+| cells/ | One block a file: bitcell, precharge, write_driver, sense_amp, column, row_decoder, timing, replica (the replica bitline and its detector), io, power, the gates and latch, and the top bigkeep16 |
 | layout/ | The Magic script of the column and the script of its picture |
 | benches/ | ngspice decks, one a bench, the stimulus generator, the post-run measures, the 3-sigma cell and its generator, and the record scripts |
 | signoff/ | The configurations of the macro and of the drawn column, the copies of the locked limits, and the pending list |
