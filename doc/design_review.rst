@@ -300,7 +300,7 @@ says extracted.
      - done (clean-clone run of a81d0ca: hold -135 to -460 ps, set-up 306
        to 1064 ps over the classes and corners)
    * - R15
-     - medium
+     - high
      - In the read bench at sf_cold with 20 mismatch samples (make
        read-mismatch at commit f48c392, extracted column), the least
        differential at SAE over the 16 columns and three reads of each sample
@@ -320,11 +320,22 @@ says extracted.
        differential steep in the wordline driver's mismatch. A driver
        pull-up of 2 um instead of 3 um (the planted fault) dropped the
        differential at ss_cold from 328 to 61.5 mV without mismatch.
-     - None built. The least figure is 8.4 offset sigmas (6.31 mV at
-       sf_cold), and no read of that run failed, but 20 samples of two rows
-       do not measure the tail of a macro's 256 cells.
-     - make read-mismatch.
-     - pending (read_mismatch_dv)
+     - The read wordline rises to the full supply and a replica bitline ends
+       it: eight replica cells on the dummy wordline discharge a bitline
+       loaded like a real one, a NOR detector on it ends the wordline enable,
+       and a second detector starts the chain to ISO and SAE. The wordline
+       peaks at 97.6 to 100.3 % of VDDP (project row wordline_full). The
+       model's read path follows the new timing.
+     - make read-mismatch at commit 95b4835 (sf_cold, 20 samples, extracted
+       columns): the least differential at SAE is 401.3 mV, 63.7 offset
+       sigmas, against 52.9 mV before, and the mean of a read over the
+       columns stays within 434.2 to 470.6 mV, against 102 to 534 mV. The
+       read-current 3-sigma cell's 432.4 mV without mismatch does not bound
+       that least sample, because the differential at SAE is now set by how
+       far each amplifier node follows its bitline through the isolation
+       PMOS, whose own mismatch spreads it, while the cell only sets how far
+       the bitline moves.
+     - done
    * - R16
      - high
      - A write left ISO low, so the amplifier stayed on the bitlines while the

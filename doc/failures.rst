@@ -521,9 +521,9 @@ them: function 51.5, wake 23.1, model 22.5, power-up 14.2, read 10.2 and the
 sleep bench with its fault 13.8. Each of the 34 macro runs spends about 45 s
 loading the macro before it simulates, some 25 CPU-minutes in all, and the
 function bench's sixteen writes and reads through the pins are checks. Starting
-the read, sleep, supply and function benches from initial conditions instead
-of an operating point would save an estimated 8 to 12 CPU-minutes, which does
-not reach 150. The budget stays pending, unmet after three attempts at 150
+the sleep, supply and function benches from initial conditions instead of an
+operating point, as the read bench now does, would save an estimated 6 to 10
+CPU-minutes, which does not reach 150. The budget stays pending, unmet after three attempts at 150
 (the searches and the solver guide, KLU and stored words for the variant
 benches, and the looser tolerance), at 175.8 CPU-minutes.
 

@@ -85,7 +85,7 @@ The read bench places a cell that is weak in read current (bitcell_current3s in 
 | Least peak of the read wordline over the reads (V) | wordline_peak_v | |
 | Least peak of the read wordline against VDDP at that instant (%) | wordline_peak_pct | at least 95 (project row wordline_full) |
 
-Each differential is signed towards the stored bit, so a column that reads wrong gives a negative figure. The weak cell's differential lies 4 to 11 % under the drawn columns', and the read-current record with mismatch is in `doc/read_mismatch.rst`.
+Each differential is signed towards the stored bit, so a column that reads wrong gives a negative figure. The weak cell's differential lies 4 to 11 % under the drawn columns'. With mismatch at sf_cold (`doc/read_mismatch.rst`) the least differential of the drawn columns, 401.3 mV, falls below the weak cell's 432.4 mV, because the latch node behind each isolation PMOS, not the cell, sets the differential at SAE.
 
 ## Input timing
 
@@ -183,7 +183,7 @@ Only `make read-mismatch` has been rerun since the read wordline became full-swi
 |---|---|---|
 | `make mismatch-vth` | threshold spread of the six bit-cell devices, 200 samples at tt, against the sigma that `benches/three_sigma.py` derives | run, `doc/mismatch_vth.rst`: within 4.1 % for every device |
 | `make crossings` | each block's shortest bench at ss 1.98 V -40 C, ff 1.62 V 85 C, ss with low R and C, ff with high R and C; the wake bench also at ss and sf, 1.62 V, 85 C | run at commit f48c392, `doc/crossings.rst`: every row met; the longest wake is 44.2 ns and the latest inhibit end 33.3 ns, both at ss_hot |
-| `make read-mismatch` | the read bench with 20 samples and the offset with 40 at sf_cold | run at commit f48c392, `doc/read_mismatch.rst`: least dv_sae 52.9 mV, longest access 1.71 ns, offset sigma 6.31 mV |
+| `make read-mismatch` | the read bench with 20 samples and the offset with 40 at sf_cold | run at commit 95b4835, `doc/read_mismatch.rst`: least dv_sae 401.3 mV (52.9 mV at f48c392 with the runt read wordline), column means 434.2 to 470.6 mV (102 to 534 mV before), longest access 1.93 ns, offset sigma 6.30 mV; the read-current 3-sigma cell's 432.4 mV without mismatch does not bound the least sample, because the differential at SAE is set by the amplifier node behind its isolation PMOS |
 | `make wake-phase` | the wake bench with the release in 1 ns steps over a period at fs_hot, in three parts side by side | run at commit 36c316f, `doc/wake_phase.rst`: the longest wake, 40.09 ns, came where the inhibit ended 0.13 ns after an edge, so CI now times that phase |
 | `make sleep-phase` | SLEEP at six phases of a read (fs_hot) and of a write (sf_cold), every word read back, in three parts each | run at commits d3b89d0 (read) and b10eace (write), `doc/sleep_phase.rst`: no wrong bit at any of the twelve phases, and every interrupted write completed |
 | `make flip-rerun` | the wake bench at sf_cold without the solver guide, with its own settings (FLIP_MODE=0), a 0.1 ns step limit (1) or reltol 1e-4 (2), every cell compared across both sleeps | run at commit 90d3de1 in all three modes: no cell changed state (see `doc/failures.rst`, which also gives a run without device bypass that lost 160 cells) |
