@@ -215,7 +215,7 @@ Electrical characteristics
 --------------------------
 
 The transistor figures come from one run of the project's checks (``make
-check``) on a clean clone of commit 9d78e81, in which every macro bench
+check``) on a clean clone of commit aa2455d, in which every macro bench
 simulates the extracted column in place of the column schematic, while the
 timing, replica, decoder, io and power blocks are schematic with estimated wire
 loads. The read and wake benches place a schematic copy of the column, with the
@@ -240,7 +240,7 @@ empty cell is a corner at which the figure is not measured.
    * - Read access time, clock to Q (ns)
      - at most 6
      - 1.373
-     - 2.163
+     - 2.169
      - 1.020
      - 1.855
      - 1.713
@@ -256,18 +256,18 @@ empty cell is a corner at which the figure is not measured.
    * - Bitline differential at SAE (mV)
      - at least 90
      - 619
-     - 505
-     - 689
+     - 501
+     - 688
      - 452
      - 567
      - extracted column
    * - Bitline differential at SAE, read-current 3-sigma cell (mV)
      - at least 90
      - 585
-     - 482
+     - 481
      - 653
      - 432
-     - 505
+     - 502
      - schematic column 0
    * - Read wordline peak (% of VDDP)
      - at least 95

@@ -394,7 +394,7 @@ says extracted.
        benches store the words that they read. The function and wake rows
        stay two benches, because the sign-off tool names each figure by its
        bench and shares no results between benches.
-     - The clean-clone run of 9d78e81: 30.3 minutes and 175.8 CPU-minutes on
+     - The clean-clone run of aa2455d: 30.6 minutes and 168.8 CPU-minutes on
        this machine, on which the decks of 95136d5 took 12 to 40 % longer
        than the recorded table.
      - pending (ci_budget), unmet after three attempts

@@ -523,9 +523,11 @@ loading the macro before it simulates, some 25 CPU-minutes in all, and the
 function bench's sixteen writes and reads through the pins are checks. Starting
 the sleep, supply and function benches from initial conditions instead of an
 operating point, as the read bench now does, would save an estimated 6 to 10
-CPU-minutes, which does not reach 150. The budget stays pending, unmet after three attempts at 150
-(the searches and the solver guide, KLU and stored words for the variant
-benches, and the looser tolerance), at 175.8 CPU-minutes.
+CPU-minutes, which does not reach 150. After the read bench moved to initial conditions, the
+clean-clone run of aa2455d took 30.6 minutes and 168.8 CPU-minutes (9951 s
+user, 176 s system). The budget stays pending, unmet after three attempts at
+150 (the searches and the solver guide, KLU and stored words for the variant
+benches, and the looser tolerance), at 168.8 CPU-minutes.
 
 Device bypass changed a marginal start
 --------------------------------------

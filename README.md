@@ -43,13 +43,13 @@ CE, WE, A and D may change at the rising edge at the pins, because each input la
 
 The datasheet (`doc/datasheet.rst`) gives these figures with the operation of the macro, its timing, the model's figures and the plots.
 
-The figures below come from one run of `.ci/run` (which runs `make check`) on a clean clone of commit 9d78e81. Every macro bench simulates the extracted column in place of the column schematic, while the other blocks (timing, replica, decoder, io, power) are schematic with estimated wire loads. The sign-off tool therefore labels these rows schematic, since not every block of the macro is drawn. The read and wake benches place a schematic copy of the column, with the drawn column's wiring loads, as column 0, because it holds the read-current 3-sigma cell. The binding limits are those of the specification. The corners are tt (1.80 V, 25 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 85 C), sf_cold (1.62 V, -40 C) and fs_hot (1.62 V, 85 C).
+The figures below come from one run of `.ci/run` (which runs `make check`) on a clean clone of commit aa2455d. Every macro bench simulates the extracted column in place of the column schematic, while the other blocks (timing, replica, decoder, io, power) are schematic with estimated wire loads. The sign-off tool therefore labels these rows schematic, since not every block of the macro is drawn. The read and wake benches place a schematic copy of the column, with the drawn column's wiring loads, as column 0, because it holds the read-current 3-sigma cell. The binding limits are those of the specification. The corners are tt (1.80 V, 25 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 85 C), sf_cold (1.62 V, -40 C) and fs_hot (1.62 V, 85 C).
 
 | Figure | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| Read access time, clock to Q (ns) | at most 6 | 1.373 | 2.163 | 1.020 | 1.855 | 1.713 |
-| Bitline differential at SAE, drawn columns (mV) | at least 90 | 619 | 505 | 689 | 452 | 567 |
-| Bitline differential at SAE, read-current 3-sigma cell (mV) | at least 90 (project) | 585 | 482 | 653 | 432 | 505 |
+| Read access time, clock to Q (ns) | at most 6 | 1.373 | 2.169 | 1.020 | 1.855 | 1.713 |
+| Bitline differential at SAE, drawn columns (mV) | at least 90 | 619 | 501 | 688 | 452 | 567 |
+| Bitline differential at SAE, read-current 3-sigma cell (mV) | at least 90 (project) | 585 | 481 | 653 | 432 | 502 |
 | Read wordline peak (% of VDDP) | at least 95 (project) | 99.5 | 98.7 | 99.5 | 97.6 | 100.3 |
 | Offset sigma (mV), 40 samples | at most 12 | 6.62 | 6.45 | 6.47 | 6.30 | 6.69 |
 | Read-disturb VDDmin, 3-sigma cell (V) | at most 1.45 | 0.86 (floor) | 1.06 (floor) | 0.68 (floor) | 1.08 (floor) | 0.84 (floor) |
@@ -64,7 +64,7 @@ The figures below come from one run of `.ci/run` (which runs `make check`) on a 
 | Power-up with SLEEP high, highest VDDP (V) | at most 0.3 | 0.119 | 0.106 | 0.087 | 0.116 | 0.069 |
 | Power-up with SLEEP high, highest wordline (V) | at most 0.3 | 0.064 | 0.079 | 0.050 | 0.081 | 0.061 |
 
-After that run the read bench moved to initial conditions in place of an operating point (commit fca7214, see Design failures). `signoff sim signoff/bigkeep16.toml read --corner CORNER` at that commit gave the read rows above within 6 ps and 4 mV at every corner, and a read wordline peak of 97.6 % of VDDP at sf_cold. An empty cell is a corner at which the specification states no row. The column's own configuration gives 6.62 mV at tt on the same extracted column (alone). Read-disturb VDDmin is a bound: no step of the scan lost the data at any corner or wordline rise time (50 ps, 250 ps, 1 ns), and every scan ended at its floor, the first step at which the bench's kit buffer no longer raises PRE_N to 80 % of the supply as the wordline starts. Write VDDmin is set by the self-timed wordline, not by the cell. The wake time runs from SLEEP falling to the first read that returns the retained word. The bench times the release whose inhibit ends 0.15 ns after a rising edge, the worst phase that `make wake-phase` found on the earlier read timing. In this run the inhibit ended 0.10 to 0.23 ns after the edge. The inhibit end is timed on a short sleep earlier in the same run, which pauses there to move the release. The sign-off run's own table (`build/signoff/bigkeep16/spec/table.md` after `make check`) is the full record.
+An empty cell is a corner at which the specification states no row. The column's own configuration gives 6.62 mV at tt on the same extracted column (alone). Read-disturb VDDmin is a bound: no step of the scan lost the data at any corner or wordline rise time (50 ps, 250 ps, 1 ns), and every scan ended at its floor, the first step at which the bench's kit buffer no longer raises PRE_N to 80 % of the supply as the wordline starts. Write VDDmin is set by the self-timed wordline, not by the cell. The wake time runs from SLEEP falling to the first read that returns the retained word. The bench times the release whose inhibit ends 0.15 ns after a rising edge, the worst phase that `make wake-phase` found on the earlier read timing. In this run the inhibit ended 0.10 to 0.23 ns after the edge. The inhibit end is timed on a short sleep earlier in the same run, which pauses there to move the release. The sign-off run's own table (`build/signoff/bigkeep16/spec/table.md` after `make check`) is the full record.
 
 ### Read timing
 
@@ -137,26 +137,26 @@ The cell pull-up is therefore 0.42 by 0.35 um, which leaks 700 times less than a
 
 ## Bench CPU times
 
-CPU time (user and system) of each ngspice run of the same clean-clone run, sampled once a second from /proc, in minutes, so each run's last second is missing. The flow, the Icarus benches and the post scripts are not ngspice runs and are left out of the table. The whole `.ci/run` took 30.3 minutes on 8 cores and 175.8 CPU-minutes (173.0 user, 2.8 system), over the 150 CPU-minutes and the 30 minutes that CI aims at. The budget therefore stays on the pending list (see Design failures, CI over its budget). On a machine with 2 cores the run would take about 90 minutes.
+CPU time (user and system) of each ngspice run of the same clean-clone run, sampled once a second from /proc, in minutes, so each run's last second is missing. The flow, the Icarus benches and the post scripts are not ngspice runs and are left out of the table. The whole `.ci/run` took 30.6 minutes on 8 cores and 168.8 CPU-minutes (165.8 user, 2.9 system), over the 150 CPU-minutes and the 30 minutes that CI aims at. The budget therefore stays on the pending list (see Design failures, CI over its budget). On a machine with 2 cores the run would take about 85 minutes. An earlier clean-clone run of 9d78e81, whose read bench still solved an operating point, took 30.3 minutes and 175.8 CPU-minutes, and single benches moved by up to 30 % between the two runs with the load on the machine.
 
 | Bench | tt | ss_cold | ff_hot | sf_cold | fs_hot | All corners |
 |---|---|---|---|---|---|---|
-| function | 9.8 | 11.1 | 9.7 | 11.6 | 9.4 | 51.5 |
-| wake | 4.5 | 4.9 | 4.6 | 4.7 | 4.3 | 23.1 |
-| model | 4.0 | 4.8 | 4.4 | 5.2 | 4.1 | 22.5 |
-| powerup | 2.8 | 2.9 | 2.5 | 3.4 | 2.5 | 14.2 |
-| read | 1.6 | 1.9 | 1.9 | 3.1 | 1.7 | 10.2 |
-| write_margin | 1.3 | 1.7 | 1.4 | 3.0 | 1.2 | 8.4 |
-| input_timing | 1.2 | 1.2 | 1.0 | 3.9 | 0.8 | 8.2 |
-| sleep |  |  | 7.8 |  |  | 7.8 |
-| sa_offset | 1.3 | 1.3 | 1.2 | 1.9 | 1.4 | 7.0 |
-| fault small_header_phase (sleep) |  |  | 6.0 |  |  | 6.0 |
-| read_disturb | 0.7 | 0.6 | 0.8 | 0.6 | 0.7 | 3.4 |
-| supply | 3.3 |  |  |  |  | 3.3 |
+| function | 8.9 | 10.7 | 8.5 | 11.2 | 8.7 | 48.1 |
+| wake | 4.1 | 4.2 | 4.0 | 4.6 | 3.8 | 20.7 |
+| model | 3.3 | 4.2 | 3.7 | 4.1 | 4.0 | 19.3 |
+| powerup | 2.8 | 3.4 | 2.9 | 4.1 | 3.0 | 16.1 |
+| input_timing | 1.4 | 2.0 | 1.6 | 5.1 | 1.0 | 11.2 |
+| read | 1.7 | 1.9 | 1.5 | 2.0 | 1.8 | 8.8 |
+| write_margin | 1.1 | 1.4 | 1.1 | 2.5 | 1.2 | 7.4 |
+| sa_offset | 1.3 | 1.3 | 1.2 | 1.6 | 1.7 | 7.1 |
+| sleep |  |  | 6.4 |  |  | 6.4 |
+| fault small_header_phase (sleep) |  |  | 6.4 |  |  | 6.4 |
+| read_disturb | 0.8 | 0.6 | 0.9 | 0.7 | 0.8 | 3.7 |
+| supply | 3.0 |  |  |  |  | 3.0 |
 | fault dummy_wordline_held (supply) | 3.0 |  |  |  |  | 3.0 |
-| column configuration, sa_offset | 1.3 |  |  |  |  | 1.3 |
+| column configuration, sa_offset | 1.6 |  |  |  |  | 1.6 |
 | project tests (offset search) | 0.4 |  |  |  |  | 0.4 |
-| all ngspice runs |  |  |  |  |  | 170.4 |
+| all ngspice runs |  |  |  |  |  | 163.3 |
 
 Every macro run spends some 45 s loading and setting up the macro before its operating point or transient, which is about 25 of these minutes over the 34 macro runs. The function bench writes and reads all sixteen words through the pins, which is most of its transient. The earlier clean-clone run of 673b211, at 161.8 CPU-minutes, was made on a faster machine: the same decks of 95136d5, run one at a time here beside other runs, took 12 to 40 % longer than its table gives. Against that table the offset search, the input-timing search and the wake bench cost less, while the read bench, with its 3-sigma column, and the function, model and power-up benches cost more.
 
@@ -288,7 +288,7 @@ Isolation comes 0.14 to 0.21 ns before the wordline end at every corner, so ISO 
 
 ISO now also rises through a write, so a write no longer leaves the amplifier nodes half on, and e_write_pj follows the square of the supply. e_write_pj / VDD^2 lies between 1.20 and 1.47 pJ/V^2 over the corners, where the runs of commits 993276d and 8362818, before the replica timing, gave 1.27 to 2.19 pJ/V^2. What is left of the spread follows the temperature, with ff_hot and fs_hot highest and the cold corners lowest.
 
-In the clean-clone run of 9d78e81, after the solver guide changed, the model bench gave access errors of 0.17 % (tt), 0.45 % (ss_cold), 1.70 % (ff_hot), 3.99 % (sf_cold) and 1.31 % (fs_hot) and wake errors of 0.28 to 0.56 %, and it took 22.5 CPU-minutes.
+In the clean-clone runs of 9d78e81 and aa2455d, after the solver guide changed, the model bench gave the same access errors of 0.17 % (tt), 0.45 % (ss_cold), 1.70 % (ff_hot), 3.99 % (sf_cold) and 1.31 % (fs_hot) and wake errors of 0.28 to 0.56 %.
 
 The slice's inhibit follows a 1 us sleep and the macro's a 400 ns sleep. They differ by 0.19 ns at most, so the slice stands in for the macro. At sf_cold the bitline load reads 12.6 fF against about 20 fF elsewhere, because sat trails BL through the isolation device in the slope window, so the slope on BL sees less of the amplifier node. The whole bench took 20.1 CPU-minutes (user and system, `/usr/bin/time`) over the five corners, most of it in the macro transient.
 
