@@ -27,7 +27,8 @@ def netlist():
     lines += [
         "",
         "* row gates and drivers",
-        "* The driver pull-up charges 32 access gates and 8 fF of wire to 90 % in about 0.2 ns at ss_cold, by estimate.",
+        "* The 6 um driver pull-up brings the wordline to 95 % of VDDP before the replica ends it; a 3 um one",
+        "* left it at 93.4 % at sf_cold. The row gates are small, because wlen switches all sixteen in every access.",
         "* The clamp is a weak long-channel NMOS on VDD that holds the wordline at VSS while VDDP is off;",
         "* the driver overpowers it with a few microamps of crowbar current during the wordline pulse.",
     ]
