@@ -3,9 +3,8 @@
 * replica bit cell
 * The bit cell's six devices with qb tied to VDDP, so q is held low and the cell
 * discharges its bitline whenever its wordline is up. VDDP rather than VDD, so the
-* replica leaks nothing in sleep. The pull-down goes to VSS, not VVSS, which the
-* footer lifts by some 30 mV in an access, so the replica runs slightly ahead of a
-* real cell.
+* replica is unpowered in sleep. The pull-down goes to VSS, not VVSS, which the
+* footer lifts in an access, so the replica runs slightly ahead of a real cell.
 .subckt replica_cell bl wl vddp vss
 xaccess_t bl wl q vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.061 as=0.061 pd=0.71 ps=0.71
 xaccess_b vddp wl vddp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.061 as=0.061 pd=0.71 ps=0.71
@@ -66,7 +65,7 @@ cwire_rbl rbl vss 7.75f
 cwire_latch latch vss 3.2f
 
 * detector
-* A 2 um PMOS against a 0.42 um NMOS lifts the switching point to about 1 V at
-* 1.8 V, so the sense chain starts early in the fall of the replica bitline.
+* A 2 um PMOS against a 0.42 um NMOS lifts the switching point above half
+* supply, so the sense chain starts early in the fall of the replica bitline.
 xdetect rbl done vddp vss inverter wn=0.42 wp=2
 .ends replica

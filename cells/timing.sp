@@ -36,8 +36,9 @@ xwlen read_kill write_kill act_b wlen vddp vss nor3 wn=3 wp=4
 * dummy wordline
 * The dummy path is a half-size copy of the enable gate, one row gate and one driver,
 * and its line carries half the 32 access gates and wire of a real wordline, so the
-* replica bitline starts to fall as a real one does at every corner. The detector
-* ends the dummy wordline at once, so its clamp does not draw for the rest of the phase.
+* dummy wordline rises with a real one (23 ps ahead at tt and 48 ps at sf_cold
+* in read-bench runs of dc75485). The detector ends the dummy wordline once it
+* trips, so its clamp does not draw for the rest of the phase.
 xdummy_en done vss act_b dummy_en vddp vss nor3 wn=1.5 wp=2
 xdummy_en_load_n dummy_en vss vss vss sky130_fd_pr__nfet_01v8_lvt w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.2 ps=14.2
 xdummy_en_load_p dummy_en vddp vddp vddp sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.2 ps=14.2
@@ -61,9 +62,8 @@ xchain4 chain3 chain4 vddp vss inverter
 * read taps
 * A second detector on the replica bitline, open only in a read, ends the read
 * wordline, so the wordline reaches the full supply and its length follows the
-* cell current. Its wide pull-up stack trips it early in the fall. Isolation
-* follows at chain2 and the tail at chain4. act also gates sae, so the tail
-* turns off before isolation reopens.
+* cell current. Isolation follows at chain2 and the tail at chain4. act also
+* gates sae, so the tail turns off before isolation reopens.
 xread_kill wel rbl read_kill vddp vss nor2 wn=0.42 wp=2
 xiso_read_n chain2 wel_n iso_read_n vddp vss nand2
 
@@ -79,7 +79,7 @@ xsae sae_n sae vddp vss inverter wn=3 wp=6
 * write end
 * A write keeps its wordline for three current-starved stages more, then ends
 * before precharge, which starts only when clk falls. The starved stages set the
-* delay without switched load, and wel gates the first stage, so a read leaves
+* delay without loading capacitors, and wel gates the first stage, so a read leaves
 * them still.
 xwchain1 chain4 wel wchain1 vddp vss nand2
 xwchain2 wchain1 wchain2 vddp vss starved_inverter
