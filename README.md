@@ -158,7 +158,7 @@ CPU time (user and system) of each ngspice run of the same clean-clone run, samp
 | project tests (offset search) | 0.4 |  |  |  |  | 0.4 |
 | all ngspice runs |  |  |  |  |  | 163.3 |
 
-Every macro run spends some 45 s loading and setting up the macro before its operating point or transient, which is about 25 of these minutes over the 34 macro runs. The function bench writes and reads all sixteen words through the pins, which is most of its transient. The earlier clean-clone run of 673b211, at 161.8 CPU-minutes, was made on a faster machine: the same decks of 95136d5, run one at a time here beside other runs, took 12 to 40 % longer than its table gives. Against that table the offset search, the input-timing search and the wake bench cost less, while the read bench, with its 3-sigma column, and the function, model and power-up benches cost more.
+Every macro run spends some 45 s loading and setting up the macro before its operating point or transient (209 s in all against 161 s of transient in the model bench's macro run at tt), which over the 34 macro runs is about 25 of these minutes by estimate. The function bench writes and reads all sixteen words through the pins, which is most of its transient. The earlier clean-clone run of 673b211, at 161.8 CPU-minutes, was made on a faster machine: the same decks of 95136d5, run one at a time here beside other runs, took 12 to 40 % longer than its table gives. Against that table the offset search, the input-timing search and the wake bench cost less, while the read bench, with its 3-sigma column, and the function, model and power-up benches cost more.
 
 ## Planted faults
 
