@@ -98,10 +98,49 @@ def require_every_bit(data, expected, vdd, figure):
         sys.exit(1)
 
 
+# blocks of the sleep bench's rails variant, each fed from VDD through its own 0 V source
+RAIL_SOURCES = {"array": "v.xdut.vrail_array", "power": "v.xdut.vrail_power", "timing": "v.xdut.vrail_timing", "decoder": "v.xdut.vrail_decoder"}
+# parts of the power block, each through its own 0 V source in the rails variant
+POWER_SOURCES = {part: f"v.xdut.xpower.vpart_{part}" for part in ("header", "footer", "clamp", "discharge")}
+STOPPED_SHARE = 0.5  # tail share of the clock-stopped sleep over which the steady currents are taken
+
+
+def mean_of(data, name, window):
+    """Mean of one saved vector over a window given in ns"""
+    time = data["time"]
+    start, end = (value * 1e-9 for value in window)
+    if start < time[0] - 1e-15 or end > time[-1] + 1e-15 or end <= start:
+        raise waves.WaveError("window lies outside the run")
+    grid = np.linspace(start, end, 20001)
+    return float(np.trapezoid(np.interp(grid, time, waves.signal(data, name)), grid) / (end - start))
+
+
+def sleep_parts(data, window):
+    """Pin, block and power-device currents over a window, in amperes, and the mean VVSS in volts.
+
+    The always-on logic is the power block's VDD current less its headers, plus
+    the timing and decoder blocks' VDD current, which reaches only gates there.
+    """
+    parts = {"pin": -mean_of(data, "i(vsupply)", window)}
+    for part, source in {**RAIL_SOURCES, **POWER_SOURCES}.items():
+        parts[part] = mean_of(data, f"i({source})", window)
+    parts["always_on"] = parts["power"] - parts["header"] + parts["timing"] + parts["decoder"]
+    parts["vvss"] = mean_of(data, "xdut.vvss", window)
+    return parts
+
+
 def check_sleep(data, expected, vdd, run=None):
+    """Sleep current, the larger of the clock-running and clock-stopped means, and its parts"""
     require_every_bit(data, expected, vdd, "sleep current")
-    current = average_current(data, "vsupply", expected["windows"]["measure"])
-    print(f"i_sleep_ua = {current * 1e6:.4g}")
+    clocked = average_current(data, "vsupply", expected["windows"]["measure"])
+    start, end = expected["windows"]["settle"]
+    parts = sleep_parts(data, (end - STOPPED_SHARE * (end - start), end))
+    print(f"i_sleep_clocked_ua = {clocked * 1e6:.4g}")
+    print(f"i_sleep_stopped_ua = {parts['pin'] * 1e6:.4g}")
+    for name in ("array", "header", "always_on", "footer", "clamp", "discharge"):
+        print(f"i_{name}_na = {parts[name] * 1e9:.4g}")
+    print(f"vvss_sleep_mv = {parts['vvss'] * 1e3:.4g}")
+    print(f"i_sleep_ua = {max(clocked, parts['pin']) * 1e6:.4g}")
 
 
 def check_supply(data, expected, vdd, run=None):

@@ -12,7 +12,14 @@ INPUT_DELAY = 1.0  # ns after the falling edge, inputs change while the latches 
 WAKE_QUIET = 70.0  # ns of stopped clock after SLEEP falls, past the inhibit at every corner
 PROBE_SLEEP = 1000.0  # ns of the short sleep that times the inhibit, past both delay ramps
 POWER_RAMP = 1000.0  # ns for VDD to ramp from 0 V in the power-up bench
-SETTLE = 40000.0  # ns of clock-stopped sleep, twice the settling of VVSS at ss_cold with the drawn column
+SLEEP_CHECK = 2000.0  # ns of clock-stopped sleep from a settled start, over whose tail the rails must stand still
+PRESET_AFTER = 1000.0  # ns from SLEEP rising to the start of the VVSS preset, past the footer's cut and VDDP's discharge
+PRESET_SPAN = 1000.0  # ns for which the preset holds VVSS at the settled level of the start
+SLEEP_FREE = 4000.0  # ns of sleep after the preset, over whose tail the rails must stand still
+SETTLE = PRESET_AFTER + PRESET_SPAN + SLEEP_FREE  # ns of clock-stopped sleep after an entry
+START_SLEEP = 1000.0  # ns of the settled sleep that a bench starts in, over whose tail its rails must stand still
+SAMPLE_END = 1.0  # ns, the end of the window in which the settled VVSS of the start is sampled
+PRESET_SIEMENS = 1e-4  # conductance that holds VVSS at the sampled level during a preset
 RETAINED = 0x5555  # word of row 0; the read-current 3-sigma cell of column 0 is mirrored, so a 1 reads through its weak side
 READ_WORD = 0x5555  # word of row 0 in the read bench, whose column 0 holds the mirrored read-current 3-sigma cell
 RELEASE_AFTER_EDGE = 0.3  # ns after a rising edge at the source
@@ -38,16 +45,17 @@ def checkerboard(address):
 class Sequence:
     """Cycle list with clock stops and sleep events, turned into PWL sources"""
 
-    def __init__(self, launch_at_edge=False, ramp_ns=None, sleep_parameter=None, from_initial_conditions=False):
+    def __init__(self, launch_at_edge=False, ramp_ns=None, sleep_parameter=None, from_initial_conditions=False, asleep=False):
         self.ramp_ns = ramp_ns  # VDD and the driver supply ramp from 0 V over this time
         self.from_initial_conditions = from_initial_conditions  # the run starts from its .ic lines and 0 V elsewhere, without an operating point
         self.sleep_parameter = sleep_parameter  # SLEEP held at this share of VDD throughout
         self.cycles = []  # (edge_ns, ce, we, address, data, high_ns)
         self.launch_at_edge = launch_at_edge  # inputs change at the rising edge before their cycle, as a host flop launches them
-        self.sleep_edges = [(0.0, 0, None)]  # (time_ns, level, parameter of a movable edge)
+        self.sleep_edges = [(0.0, int(asleep), None)]  # (time_ns, level, parameter of a movable edge); SLEEP starts high if asleep
         self.checks = []  # (time_ns, bit, level, label)
         self.marks = {}
         self.windows = {}
+        self.presets = []  # (start_ns, end_ns) spans in which VVSS is held at the settled level of the start
         self.parameters = {}
         self.parameters_index = {}
         self.time = FIRST_EDGE
@@ -101,6 +109,12 @@ class Sequence:
     def sleep(self, level, at, parameter=None):
         self.sleep_edges.append((at, level, parameter))
 
+    def preset(self, start, end):
+        """Hold VVSS at the settled level of the start from start to end, a bench-only source"""
+        if not self.sleep_edges[0][1]:
+            raise ValueError("a preset needs a run that starts asleep, whose DC solution gives the level")
+        self.presets.append((start, end))
+
     def stop_clock(self, duration, high=False):
         """Clock held low after the last cycle, or held high from its rising edge"""
         if high:
@@ -143,7 +157,7 @@ class Sequence:
     def _sleep(self):
         if self.sleep_parameter:
             return None
-        points = [(0.0, 0)]
+        points = [(0.0, self.sleep_edges[0][1])]
         for at, level, parameter in self.sleep_edges[1:]:
             if parameter:
                 # index of the edge's first time in the source's point vector, for a bench that moves it in place
@@ -173,6 +187,26 @@ class Sequence:
             points += [(start, 0), (start + GUIDE_RAMP, 1), (end, 1), (end + GUIDE_RAMP, 0)]
         return points
 
+    def _presets(self):
+        """Sources that sample VVSS in the settled sleep of the start and hold it there in each preset span.
+
+        At the DC solution of the start, the sample window is 1, so the level node
+        equals VVSS; the window then closes and the capacitor keeps that level.
+        Outside the preset spans the holding source carries no current at all.
+        """
+        if not self.presets:
+            return []
+        window = [(0.0, 0)]
+        for start, end in self.presets:
+            window += [(start, 0), (start + EDGE, 1), (end, 1), (end + EDGE, 0)]
+        return [
+            self._pwl("sample_window", "sample_window", [(0.0, 1), (SAMPLE_END, 1), (SAMPLE_END + EDGE, 0)]).replace("{vdd}", "1"),
+            "bsample preset_level 0 i = v(sample_window) * (v(preset_level) - v(xdut.vvss)) * 1e-3",
+            "cpreset_level preset_level 0 1p",
+            self._pwl("preset_window", "preset_window", window).replace("{vdd}", "1"),
+            f"bpreset xdut.vvss 0 i = v(preset_window) * (v(xdut.vvss) - v(preset_level)) * {PRESET_SIEMENS:g}",
+        ]
+
     def _supplies(self):
         if self.ramp_ns is None:
             return ["vsupply vdd_supply 0 {vdd}", "vdrive vdrv 0 {vdd}"]
@@ -181,7 +215,7 @@ class Sequence:
 
     def events(self):
         """Pin changes at the middle of each source edge, in time order, for a logic replay"""
-        found = [(0.0, "clk", 0), (0.0, "sleep", 0)]
+        found = [(0.0, "clk", 0), (0.0, "sleep", self.sleep_edges[0][1])]
         pins = [("clk", self._clock()), ("sleep", self._sleep())]
         pins += [("ce", self._input(lambda c: c[1])), ("we", self._input(lambda c: c[2]))]
         pins += [(f"a{bit}", self._input(lambda c, b=bit: c[3] >> b & 1)) for bit in range(4)]
@@ -221,6 +255,7 @@ class Sequence:
             lines.append(self._pwl(f"a{bit}", f"a{bit}_in", self._input(lambda c, b=bit: c[3] >> b & 1)))
         for bit in range(BITS):
             lines.append(self._pwl(f"d{bit}", f"d{bit}_in", self._input(lambda c, b=bit: c[4] >> b & 1)))
+        lines += self._presets()
         return lines
 
 
@@ -235,8 +270,10 @@ def read_all(sequence):
 
 
 def enter_sleep(sequence, edge, offset, name):
-    """SLEEP rises inside the access at edge, then the rails settle with the clock stopped low"""
-    sequence.sleep(1, edge + offset)
+    """SLEEP rises inside the access at edge, then VVSS is preset and left alone with the clock stopped low"""
+    entry = edge + offset
+    sequence.sleep(1, entry)
+    sequence.preset(entry + PRESET_AFTER, entry + PRESET_AFTER + PRESET_SPAN)
     start = sequence.time - PERIOD / 2
     sequence.stop_clock(SETTLE)
 
@@ -252,9 +289,27 @@ def check_cleared(sequence, release, end, label):
         at += PERIOD
 
 
-def function_sequence(settle_ns):
-    sequence = Sequence(launch_at_edge=True)
-    sequence.start()
+def wake_from_start(sequence):
+    """Release from the settled sleep that the run starts in, Q low until the first read"""
+    sequence.stop_clock(START_SLEEP)
+    release = sequence.time - PERIOD / 2
+    sequence.sleep(0, release)
+    sequence.window("sleep_0", 0.0, release - PERIOD)
+    sequence.stop_clock(WAKE_QUIET)
+    edge = sequence.idle(1, check=False) - PERIOD
+    check_cleared(sequence, release, edge + CHECK_AT + 0.1, "Q low after the first wake")
+
+
+def function_sequence():
+    """Writes through the pins, two sleeps entered inside accesses, wakes and reads.
+
+    The run starts asleep at the DC solution of the sleeping macro, with every
+    cell holding the inverse of its checkerboard word, so that every write
+    flips every cell. Its VVSS is the settled level to which each later sleep
+    is preset.
+    """
+    sequence = Sequence(launch_at_edge=True, asleep=True)
+    wake_from_start(sequence)
     write_all(sequence)
 
     # sleep rising 0.5 ns into a read, wake with the clock held low
@@ -312,12 +367,16 @@ def settled_sleep(sequence):
 
 
 def sleep_sequence():
-    """Checkerboard words stored by initial condition, a settled sleep, wake and read-back"""
-    sequence = Sequence()
-    sequence.start()
+    """Checkerboard words kept through a sleep that starts from its settled rails, then wake and read-back.
 
-    # settle with the clock stopped, then measure with it running
-    settled_sleep(sequence)
+    SLEEP is high from the start, so the run begins at the DC solution of the
+    sleeping macro, where every rail stands where a long sleep leaves it. The
+    rails must stand still over the tail of a stretch with the clock stopped,
+    then the current is taken with the clock running.
+    """
+    sequence = Sequence(asleep=True)
+    sequence.stop_clock(SLEEP_CHECK)
+    sequence.window("settle", 0.0, sequence.time - PERIOD / 2)
     start = sequence.time - PERIOD / 2
     sequence.idle(MEASURE_CYCLES, check=False)
     sequence.window("measure", start, sequence.time - PERIOD / 2)
@@ -409,8 +468,8 @@ INTERRUPT_AFTER_EDGE = 0.2  # ns, first SLEEP phase of the phase sweeps
 
 def interrupted_sequence(access):
     """SLEEP rises at a movable phase of one read or write, then every word is read back"""
-    sequence = Sequence()
-    sequence.start()
+    sequence = Sequence(asleep=True)
+    wake_from_start(sequence)
     write_all(sequence)
     address = INTERRUPTED[access]
     if access == "write":
@@ -422,8 +481,9 @@ def interrupted_sequence(access):
     sequence.mark("edge_sleep", edge)
     sequence.idle(2, check=False)
 
-    # settle with the clock stopped, wake, and read back every word
+    # preset and settle with the clock stopped, wake, and read back every word
     start = sequence.time - PERIOD / 2
+    sequence.preset(start + PRESET_AFTER, start + PRESET_AFTER + PRESET_SPAN)
     sequence.stop_clock(SETTLE)
     release = sequence.time - PERIOD / 2
     sequence.sleep(0, release)
@@ -527,7 +587,7 @@ SEQUENCES = {
     "supply": supply_sequence,
     "wake": wake_sequence,
     "powerup": powerup_sequence,
-    "function": lambda: function_sequence(settle_ns=SETTLE),
+    "function": function_sequence,
     "sleep_read": lambda: interrupted_sequence("read"),
     "sleep_write": lambda: interrupted_sequence("write"),
     "slice": slice_sequence,

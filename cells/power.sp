@@ -31,18 +31,11 @@ xinh inh_n inh vdd vss always_inverter wn=1 wp=2
 xfooter_1 vvss foot_on vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.15 ad=3.63 as=3.63 pd=50.6 ps=50.6
 xfooter_2 vvss foot_on vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.15 ad=3.63 as=3.63 pd=50.6 ps=50.6
 
-* retention bias
-* About 70 to 170 nA into VVSS in sleep over the corners, far above the array leakage, so
-* VVSS settles within microseconds at a level the clamp sets rather than drifting
-* for seconds where the leakage is smallest. Five 20 um channels in series.
-xbias_1 bias_1 cut_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbias_2 bias_2 cut_n bias_1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbias_3 bias_3 cut_n bias_2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbias_4 bias_4 cut_n bias_3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbias_5 vvss cut_n bias_4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
 * retention clamp
-* Diode-connected, so VVSS settles where it sinks the bias and the array leakage.
+* Diode-connected, so VVSS settles where it sinks what the array leaks, with no
+* bias current. The DC solution of the sleeping macro puts VVSS at 139 mV at
+* ff_hot and 256 mV at ss_cold (sleep bench), which leaves the cells 1.84 V and
+* 1.36 V to hold their data.
 xclamp vvss vvss vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * small header

@@ -1,8 +1,10 @@
 """Stimulus: the solver guide window and the movable SLEEP points"""
-import pathlib
 import math
+import pathlib
 import re
 import sys
+
+import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 import stimulus  # noqa: E402
@@ -57,7 +59,7 @@ def test_only_the_wake_read_and_powerup_runs_start_from_initial_conditions():
     assert stimulus.wake_sequence().from_initial_conditions
     assert stimulus.read_sequence().from_initial_conditions
     assert stimulus.powerup_sequence().from_initial_conditions
-    assert not stimulus.function_sequence(stimulus.SETTLE).from_initial_conditions
+    assert not stimulus.function_sequence().from_initial_conditions
     assert not stimulus.sleep_sequence().from_initial_conditions
 
 
@@ -71,3 +73,36 @@ def test_guide_sines_are_a_third_of_a_period_apart():
     steps = [later - earlier for earlier, later in zip(shifts, shifts[1:])]
     print(f"  guide phases {shifts}")
     assert shifts[0] == 0 and all(abs(step - 2 * math.pi / 3) < 1e-5 for step in steps)
+
+
+def test_sleep_function_and_interrupted_runs_start_asleep():
+    for sequence in (stimulus.sleep_sequence(), stimulus.function_sequence(), stimulus.interrupted_sequence("write")):
+        assert sequence.sleep_edges[0][1] == 1
+        assert sequence.sources()[0].startswith("vsupply")
+        sleep = next(line for line in sequence.sources() if line.startswith("vsleep "))
+        assert sleep.startswith("vsleep sleep_in 0 pwl(0.0000n {vdd}")
+
+
+def test_preset_window_spans_each_preset_and_needs_a_start_asleep():
+    sequence = stimulus.Sequence(asleep=True)
+    sequence.preset(1000.0, 2000.0)
+    sequence.preset(5000.0, 5500.0)
+    lines = sequence.sources()
+    window = next(line for line in lines if line.startswith("vpreset_window "))
+    assert window == "vpreset_window preset_window 0 pwl(0.0000n 0 1000.0000n 0 1000.2000n 1 2000.0000n 1 2000.2000n 0 5000.0000n 0 5000.2000n 1 5500.0000n 1 5500.2000n 0)"
+    sample = next(line for line in lines if line.startswith("vsample_window "))
+    assert sample == "vsample_window sample_window 0 pwl(0.0000n 1 1.0000n 1 1.2000n 0)"
+    hold = next(line for line in lines if line.startswith("bpreset "))
+    assert "v(preset_window) * (v(xdut.vvss) - v(preset_level))" in hold
+    with pytest.raises(ValueError):
+        stimulus.Sequence().preset(1000.0, 2000.0)
+
+
+def test_function_sleeps_are_preset_after_each_entry():
+    sequence = stimulus.function_sequence()
+    entries = [at for at, level, _ in sequence.sleep_edges[1:] if level == 1]
+    assert len(entries) == 2
+    assert [start for start, _ in sequence.presets] == [entry + stimulus.PRESET_AFTER for entry in entries]
+    for (start, end), entry in zip(sequence.presets, entries):
+        release = next(at for at, level, _ in sequence.sleep_edges if level == 0 and at > entry)
+        assert end + stimulus.SLEEP_FREE <= release + 1e-6
