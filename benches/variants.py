@@ -323,9 +323,12 @@ POWER_PARTS = {"header": ("xheader", "vdd"), "footer": ("xfooter", "vss"), "clam
 
 
 def power_rails(text):
-    """Copy of subckt power, named power_rails, whose header, footer, clamp and discharge devices meet their rail through 0 V sources.
+    """Copy of cells/power.sp whose subckt power, named power_rails, meets its rails through 0 V sources.
 
-    Each source is named vpart_<part> and is placed so that its current is
+    The header, footer, clamp and discharge devices each reach their rail
+    through a source. The always-on gates that the file also holds are copied
+    as they are, because a bench that places no power block gets none of them
+    from the netlist. Each source is named vpart_<part> and is placed so that its current is
     positive as the part conducts in sleep: from VDD into the headers, and from
     the footer, clamp and discharge devices into VSS.
     """
@@ -355,8 +358,7 @@ def power_rails(text):
             words[3] = f"{rail}_{part}"
             counts[part] += 1
             line = " ".join(words)
-        if inside:
-            result.append(line)
+        result.append(line)
     missing = [part for part, count in counts.items() if count == 0]
     if not found or missing:
         raise VariantError(f"the power block has no {', '.join(missing) or 'subckt power'}")
