@@ -13,13 +13,20 @@ WAKE_QUIET = 70.0  # ns of stopped clock after SLEEP falls, past the inhibit at 
 PROBE_SLEEP = 1000.0  # ns of the short sleep that times the inhibit, past both delay ramps
 POWER_RAMP = 1000.0  # ns for VDD to ramp from 0 V in the power-up bench
 SLEEP_CHECK = 2000.0  # ns of clock-stopped sleep from a settled start, over whose tail the rails must stand still
+BITS_FOR_PRESET = 16  # columns whose bitlines and amplifier nodes a preset holds
 PRESET_AFTER = 1000.0  # ns from SLEEP rising to the start of the VVSS preset, past the footer's cut and VDDP's discharge
 PRESET_SPAN = 1000.0  # ns for which the preset holds VVSS at the settled level of the start
 SLEEP_FREE = 4000.0  # ns of sleep after the preset, over whose tail the rails must stand still
 SETTLE = PRESET_AFTER + PRESET_SPAN + SLEEP_FREE  # ns of clock-stopped sleep after an entry
 START_SLEEP = 1000.0  # ns of the settled sleep that a bench starts in, over whose tail its rails must stand still
 SAMPLE_END = 1.0  # ns, the end of the window in which the settled VVSS of the start is sampled
-PRESET_SIEMENS = 1e-4  # conductance that holds VVSS at the sampled level during a preset
+PRESET_SIEMENS = 1e-4  # conductance that holds each preset net at its sampled level
+# Nets of the macro that float in sleep and that a preset holds at their level in the settled sleep of the start.
+# With VVSS alone, VVSS still fell 0.46 mV/us after 4 us at ss_cold, because the bitlines and the amplifier
+# nodes behind them were still discharging from their levels before the sleep.
+PRESET_NETS = ["vvss"] + [f"xcolumn{column}.{side}" for column in range(BITS_FOR_PRESET) for side in ("bl", "blb")] + [
+    f"{side}{column}" for column in range(BITS_FOR_PRESET) for side in ("sat", "sab")
+]
 RETAINED = 0x5555  # word of row 0; the read-current 3-sigma cell of column 0 is mirrored, so a 1 reads through its weak side
 READ_WORD = 0x5555  # word of row 0 in the read bench, whose column 0 holds the mirrored read-current 3-sigma cell
 RELEASE_AFTER_EDGE = 0.3  # ns after a rising edge at the source
@@ -110,7 +117,7 @@ class Sequence:
         self.sleep_edges.append((at, level, parameter))
 
     def preset(self, start, end):
-        """Hold VVSS at the settled level of the start from start to end, a bench-only source"""
+        """Hold the floating nets at their levels in the settled sleep of the start from start to end, with bench-only sources"""
         if not self.sleep_edges[0][1]:
             raise ValueError("a preset needs a run that starts asleep, whose DC solution gives the level")
         self.presets.append((start, end))
@@ -188,24 +195,30 @@ class Sequence:
         return points
 
     def _presets(self):
-        """Sources that sample VVSS in the settled sleep of the start and hold it there in each preset span.
+        """Sources that sample the floating nets of the macro in the settled sleep of the start and hold them there in each preset span.
 
-        At the DC solution of the start, the sample window is 1, so the level node
-        equals VVSS; the window then closes and the capacitor keeps that level.
-        Outside the preset spans the holding source carries no current at all.
+        At the DC solution of the start each sample window is 1, so each level
+        node equals its net; the window then closes and a capacitor keeps that
+        level. Outside the preset spans the holding sources carry no current.
         """
         if not self.presets:
             return []
         window = [(0.0, 0)]
         for start, end in self.presets:
             window += [(start, 0), (start + EDGE, 1), (end, 1), (end + EDGE, 0)]
-        return [
+        lines = [
             self._pwl("sample_window", "sample_window", [(0.0, 1), (SAMPLE_END, 1), (SAMPLE_END + EDGE, 0)]).replace("{vdd}", "1"),
-            "bsample preset_level 0 i = v(sample_window) * (v(preset_level) - v(xdut.vvss)) * 1e-3",
-            "cpreset_level preset_level 0 1p",
             self._pwl("preset_window", "preset_window", window).replace("{vdd}", "1"),
-            f"bpreset xdut.vvss 0 i = v(preset_window) * (v(xdut.vvss) - v(preset_level)) * {PRESET_SIEMENS:g}",
         ]
+        for net in PRESET_NETS:
+            node = f"xdut.{net}"
+            level = f"preset_{net.replace('.', '_')}"
+            lines += [
+                f"bsample_{level} {level} 0 i = v(sample_window) * (v({level}) - v({node})) * 1e-3",
+                f"c{level} {level} 0 1p",
+                f"bhold_{level} {node} 0 i = v(preset_window) * (v({node}) - v({level})) * {PRESET_SIEMENS:g}",
+            ]
+        return lines
 
     def _supplies(self):
         if self.ramp_ns is None:
@@ -481,7 +494,7 @@ def interrupted_sequence(access):
     sequence.mark("edge_sleep", edge)
     sequence.idle(2, check=False)
 
-    # preset and settle with the clock stopped, wake, and read back every word
+    # preset, settle with the clock stopped, wake and read back every word
     start = sequence.time - PERIOD / 2
     sequence.preset(start + PRESET_AFTER, start + PRESET_AFTER + PRESET_SPAN)
     sequence.stop_clock(SETTLE)

@@ -92,8 +92,11 @@ def test_preset_window_spans_each_preset_and_needs_a_start_asleep():
     assert window == "vpreset_window preset_window 0 pwl(0.0000n 0 1000.0000n 0 1000.2000n 1 2000.0000n 1 2000.2000n 0 5000.0000n 0 5000.2000n 1 5500.0000n 1 5500.2000n 0)"
     sample = next(line for line in lines if line.startswith("vsample_window "))
     assert sample == "vsample_window sample_window 0 pwl(0.0000n 1 1.0000n 1 1.2000n 0)"
-    hold = next(line for line in lines if line.startswith("bpreset "))
-    assert "v(preset_window) * (v(xdut.vvss) - v(preset_level))" in hold
+    hold = next(line for line in lines if line.startswith("bhold_preset_vvss "))
+    assert hold.startswith("bhold_preset_vvss xdut.vvss 0 i = v(preset_window) * (v(xdut.vvss) - v(preset_vvss))")
+    sample = next(line for line in lines if line.startswith("bsample_preset_xcolumn15_blb "))
+    assert "(v(preset_xcolumn15_blb) - v(xdut.xcolumn15.blb))" in sample
+    assert sum(line.startswith("bhold_") for line in lines) == 1 + 2 * 16 + 2 * 16
     with pytest.raises(ValueError):
         stimulus.Sequence().preset(1000.0, 2000.0)
 
