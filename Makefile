@@ -1,7 +1,7 @@
 # bigkeep16 build and checks
 
 PYTHON ?= python3
-BENCHES := function read sleep supply wake powerup
+BENCHES := function read sleep sleep_parts supply wake powerup
 STIMULUS := $(BENCHES:%=build/stimulus/%.sp)
 GENERATED := cells/column.sp cells/row_decoder.sp cells/bigkeep16.sp
 
@@ -125,7 +125,15 @@ define logged
 	-$(1) -j $(3) >> $(2) 2>&1
 endef
 
-.PHONY: crossings read-mismatch wake-phase sleep-phase flip-rerun
+.PHONY: crossings read-mismatch wake-phase sleep-phase flip-rerun sleep-parts
+
+# sleep current by part at every corner
+SLEEP_PARTS_CORNERS ?= ff_hot,tt,ss_cold,sf_cold,fs_hot
+SLEEP_PARTS_RUN = signoff sim $(RECORDS) sleep_parts --corner $(SLEEP_PARTS_CORNERS) --out build/signoff/records.sleep_parts
+
+sleep-parts: all
+	$(call logged,$(SLEEP_PARTS_RUN),build/records/sleep_parts.log,$(CORES))
+	$(PYTHON) benches/sim_record.py sleep-parts build/records/sleep_parts.log --commit $(COMMIT) --out doc/sleep_parts.rst
 
 crossings: all
 	$(call logged,$(CROSSINGS_BLOCKS),build/records/crossings_blocks.log,$(CORES))

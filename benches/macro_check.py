@@ -130,17 +130,26 @@ def sleep_parts(data, window):
 
 
 def check_sleep(data, expected, vdd, run=None):
-    """Sleep current, the larger of the clock-running and clock-stopped means, and its parts"""
+    """Sleep current, the larger of the clock-running and clock-stopped means"""
     require_every_bit(data, expected, vdd, "sleep current")
     clocked = average_current(data, "vsupply", expected["windows"]["measure"])
     start, end = expected["windows"]["settle"]
-    parts = sleep_parts(data, (end - STOPPED_SHARE * (end - start), end))
+    stopped = average_current(data, "vsupply", (end - STOPPED_SHARE * (end - start), end))
+    vvss = mean_of(data, "xdut.vvss", (end - STOPPED_SHARE * (end - start), end))
     print(f"i_sleep_clocked_ua = {clocked * 1e6:.4g}")
+    print(f"i_sleep_stopped_ua = {stopped * 1e6:.4g}")
+    print(f"vvss_sleep_mv = {vvss * 1e3:.4g}")
+    print(f"i_sleep_ua = {max(clocked, stopped) * 1e6:.4g}")
+
+
+def check_sleep_parts(data, expected, vdd, run=None):
+    """Pin current of the clock-stopped sleep and its parts"""
+    start, end = expected["windows"]["settle"]
+    parts = sleep_parts(data, (end - STOPPED_SHARE * (end - start), end))
     print(f"i_sleep_stopped_ua = {parts['pin'] * 1e6:.4g}")
     for name in ("array", "header", "always_on", "footer", "clamp", "discharge"):
         print(f"i_{name}_na = {parts[name] * 1e9:.4g}")
     print(f"vvss_sleep_mv = {parts['vvss'] * 1e3:.4g}")
-    print(f"i_sleep_ua = {max(clocked, parts['pin']) * 1e6:.4g}")
 
 
 def check_supply(data, expected, vdd, run=None):
@@ -161,7 +170,7 @@ def check_powerup(data, expected, vdd, run):
     print(f"wordline_peak_v = {peak(asleep, [f'xdut.wl{row}' for row in range(WORDS)]):.4g}")
 
 
-CHECKS = {"function": check_function, "sleep": check_sleep, "supply": check_supply, "powerup": check_powerup}
+CHECKS = {"function": check_function, "sleep": check_sleep, "sleep_parts": check_sleep_parts, "supply": check_supply, "powerup": check_powerup}
 
 
 def main():

@@ -298,7 +298,43 @@ def sleep_phase(logs, commit):
     return lines + run_section(logs, commit, "sleep-phase")
 
 
-KINDS = {"crossings": crossings, "read-mismatch": read_mismatch, "wake-phase": wake_phase, "sleep-phase": sleep_phase}
+# sleep current by part
+
+SLEEP_PARTS = [("vvss_sleep_mv", "VVSS (mV)"), ("i_sleep_stopped_ua", "Pin (nA)"), ("i_array_na", "Array (nA)"),
+               ("i_header_na", "Headers (nA)"), ("i_always_on_na", "Always-on logic (nA)"), ("i_footer_na", "Footer (nA)"),
+               ("i_clamp_na", "Clamp (nA)"), ("i_discharge_na", "VDDP discharge (nA)")]
+
+
+def sleep_parts(logs, commit):
+    lines = [
+        "Sleep current by part", "=====================", "",
+        "Each run starts asleep at the DC solution of the sleeping macro, with every",
+        "row holding its checkerboard word, and keeps the clock stopped for 2 us. The",
+        "currents are the means over the last microsecond. The macro is the rails",
+        "variant of the top, in which each block's VDD and each power device's rail",
+        "pass through a 0 V source, so the circuit is the product's.", "",
+        "The pin current splits into the array (the cells and the column wells on",
+        "VDD), the headers, and the always-on logic (the power block less its",
+        "headers, with the gate leakage of the timing and decoder blocks). The array's",
+        "current reaches VSS through VVSS, the footer and the clamp, and through the",
+        "bitlines, the precharge devices, VDDP and its discharge device.", "",
+    ]
+    rows = []
+    for log in logs:
+        for run in log["runs"]:
+            if run["bench"] != "sleep_parts" or not run["figures"]:
+                continue
+            values = [figure(run, name) for name, _ in SLEEP_PARTS]
+            if values[1] is not None:
+                values[1] *= 1e3
+            rows.append([run["corner"], *(shown(value, 3) for value in values)])
+    if rows:
+        lines += table(["Corner", *(label for _, label in SLEEP_PARTS)], rows)
+    lines += ["Results", "-------", ""] + run_lines(logs)
+    return lines + run_section(logs, commit, "sleep-parts")
+
+
+KINDS = {"crossings": crossings, "read-mismatch": read_mismatch, "wake-phase": wake_phase, "sleep-phase": sleep_phase, "sleep-parts": sleep_parts}
 
 
 def main(argv=None):

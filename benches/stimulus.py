@@ -402,6 +402,14 @@ def sleep_sequence():
     return sequence
 
 
+def sleep_parts_sequence():
+    """The checkerboard words kept through a sleep that starts from its settled rails, with the clock stopped"""
+    sequence = Sequence(asleep=True)
+    sequence.stop_clock(SLEEP_CHECK)
+    sequence.window("settle", 0.0, sequence.time - PERIOD / 2)
+    return sequence
+
+
 def supply_sequence():
     sequence = Sequence()
     sequence.start()
@@ -597,6 +605,7 @@ SEQUENCES = {
     "smoke": smoke_sequence,
     "read": read_sequence,
     "sleep": sleep_sequence,
+    "sleep_parts": sleep_parts_sequence,
     "supply": supply_sequence,
     "wake": wake_sequence,
     "powerup": powerup_sequence,

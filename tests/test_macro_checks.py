@@ -438,3 +438,64 @@ def test_peak_missing_node_or_empty_window_fails():
         macro_check.peak(data, ["a", "b"])
     with pytest.raises(waves.WaveError):
         macro_check.peak(data, ["a"], after=20e-9)
+
+
+def sleep_data(clocked_na, stopped_na, vvss=0.139):
+    """Sleep run with the pin current at one level with the clock stopped and another with it running"""
+    time = np.linspace(0, 3000e-9, 30001)
+    data = {"time": time, **quiet_q(time, 0)}
+    data["i(vsupply)"] = -np.where(time < 2000e-9, stopped_na, clocked_na) * 1e-9
+    data["xdut.vvss"] = np.full_like(time, vvss)
+    data["xdut.vddp"] = np.zeros_like(time)
+    return data
+
+
+SLEEP_EXPECTED = {"checks": [], "windows": {"settle": [0.0, 2000.0], "measure": [2000.0, 2080.0]}}
+
+
+@pytest.mark.parametrize("clocked, stopped", [(5.0, 8.0), (8.0, 5.0)])
+def test_sleep_current_takes_the_larger_window_either_way(capsys, clocked, stopped):
+    macro_check.check_sleep(sleep_data(clocked, stopped), SLEEP_EXPECTED, VDD)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["i_sleep_ua"]) == pytest.approx(0.008, rel=1e-3)
+    assert float(printed["i_sleep_clocked_ua"]) == pytest.approx(clocked * 1e-3, rel=1e-3)
+    assert float(printed["i_sleep_stopped_ua"]) == pytest.approx(stopped * 1e-3, rel=1e-3)
+    assert float(printed["vvss_sleep_mv"]) == pytest.approx(139.0, rel=1e-3)
+
+
+def test_sleep_current_without_vvss_fails():
+    data = sleep_data(5.0, 8.0)
+    del data["xdut.vvss"]
+    with pytest.raises(waves.WaveError):
+        macro_check.check_sleep(data, SLEEP_EXPECTED, VDD)
+
+
+def parts_data(window_end=2000e-9):
+    """Rails-variant run with known block and device currents, in amperes"""
+    time = np.linspace(0, window_end, 2001)
+    flat = {
+        "i(vsupply)": -9e-9, "i(v.xdut.vrail_array)": 6e-9, "i(v.xdut.vrail_power)": 2.5e-9,
+        "i(v.xdut.vrail_timing)": 0.25e-9, "i(v.xdut.vrail_decoder)": 0.25e-9,
+        "i(v.xdut.xpower.vpart_header)": 1e-9, "i(v.xdut.xpower.vpart_footer)": 0.01e-9,
+        "i(v.xdut.xpower.vpart_clamp)": 4.5e-9, "i(v.xdut.xpower.vpart_discharge)": 1.7e-9, "xdut.vvss": 0.139,
+    }
+    return {"time": time, **{name: np.full_like(time, value) for name, value in flat.items()}}
+
+
+def test_sleep_parts_known_answer():
+    parts = macro_check.sleep_parts(parts_data(), (1000.0, 2000.0))
+    assert parts["pin"] == pytest.approx(9e-9)
+    assert parts["array"] == pytest.approx(6e-9)
+    assert parts["header"] == pytest.approx(1e-9)
+    assert parts["always_on"] == pytest.approx(2.5e-9 - 1e-9 + 0.5e-9)
+    assert parts["clamp"] == pytest.approx(4.5e-9)
+    assert parts["vvss"] == pytest.approx(0.139)
+
+
+def test_sleep_parts_without_a_source_or_outside_the_run_fails():
+    data = parts_data()
+    del data["i(v.xdut.xpower.vpart_clamp)"]
+    with pytest.raises(waves.WaveError):
+        macro_check.sleep_parts(data, (1000.0, 2000.0))
+    with pytest.raises(waves.WaveError):
+        macro_check.sleep_parts(parts_data(), (1000.0, 3000.0))

@@ -150,3 +150,18 @@ def test_label_of_a_missing_release_fails():
     with pytest.raises(sim_record.RecordError):
         sim_record.label_of({"0": 0.3, "1": 1.3}, 2.3)
     assert sim_record.label_of({"0": 0.3, "1": 1.3}, 1.3) == "1"
+
+
+def test_sleep_parts_table_gives_nanoamperes(tmp_path):
+    log = tmp_path / "sim.log"
+    log.write_text(
+        "$ signoff sim corners/records.toml sleep_parts --corner ff_hot,ss_cold\n"
+        "sleep_parts ff_hot: i_sleep_stopped_ua=0.0081, i_array_na=6.8, i_header_na=1.05, i_always_on_na=0.25, "
+        "i_footer_na=0.011, i_clamp_na=4.6, i_discharge_na=1.7, vvss_sleep_mv=138.8\n"
+        "sleep_parts ss_cold: ngspice: Timestep too small; see run.log\n"
+        "Not a sign-off. Schematic of power\n")
+    out = tmp_path / "record.rst"
+    assert sim_record.main(["sleep-parts", str(log), "--commit", "abc", "--out", str(out)]) == 1
+    text = out.read_text()
+    assert "   * - ff_hot\n     - 139\n     - 8.1\n     - 6.8\n     - 1.05\n" in text
+    assert "Timestep too small" in text

@@ -156,3 +156,49 @@ def test_current_variant_puts_the_mirrored_cell_in_column_zero():
     text = variants.column_variant(variants.COLUMN.read_text(), column, cell, mirrored)
     first = next(line.split() for line in text.splitlines() if line.startswith("xcell0 "))
     assert first[1:3] == ["blb", "bl"] and first[-1] == "bitcell_current3s"
+
+
+def test_stored_cells_high_only_hold_the_high_node_alone():
+    lines = [line for line in variants.stored_cells([0x0001], high_only=True).splitlines() if line.startswith(".ic")]
+    assert len(lines) == 16
+    assert lines[0] == ".ic v(xdut.xcolumn0.xcell0_q)={vdd}"
+    assert lines[1] == ".ic v(xdut.xcolumn1.xcell0_qb)={vdd}"
+
+
+# rails variant
+
+def test_rails_variant_moves_only_the_vdd_of_the_listed_blocks():
+    text = variants.rails_variant(variants.TOP.read_text())
+    lines = [line.split() for line in text.splitlines()]
+    power = next(words for words in lines if words[:1] == ["xpower"])
+    assert power[2] == "vdd_power" and power[-1] == "power_rails"
+    columns = [words for words in lines if words[:1] and words[0].startswith("xcolumn")]
+    assert len(columns) == 16 and all("vdd_array" in words and "vdd" not in words for words in columns)
+    sources = [words for words in lines if words[:1] and words[0].startswith("vrail_")]
+    assert sorted(words[0] for words in sources) == ["vrail_array", "vrail_decoder", "vrail_power", "vrail_timing"]
+    assert all(words[1] == "vdd" and words[3] == "0" for words in sources)
+    io = [words for words in lines if words[:1] and words[0].startswith("xio")]
+    assert len(io) == 16 and all("vdd" not in words for words in io)
+
+
+def test_rails_variant_rejects_a_top_without_its_blocks():
+    text = "\n".join(line for line in variants.TOP.read_text().splitlines() if not line.startswith("xdecoder"))
+    with pytest.raises(variants.VariantError):
+        variants.rails_variant(text)
+
+
+def test_power_rails_puts_each_part_on_its_own_source():
+    text = variants.power_rails((ROOT / "cells" / "power.sp").read_text())
+    lines = [line.split() for line in text.splitlines()]
+    assert ["vpart_header", "vdd", "vdd_header", "0"] in lines
+    assert ["vpart_clamp", "vss_clamp", "vss", "0"] in lines
+    headers = [words for words in lines if words[:1] and words[0].startswith("xheader")]
+    assert len(headers) == 9 and all(words[3] == "vdd_header" and words[4] == "vdd" for words in headers)
+    assert any(words[:2] == [".subckt", "sleep_delay"] for words in lines)
+    assert not any(words[:2] == [".subckt", "power"] for words in lines)
+
+
+def test_power_rails_rejects_a_part_on_another_rail():
+    text = (ROOT / "cells" / "power.sp").read_text().replace("xclamp vvss vvss vss vss", "xclamp vvss vvss vdd vss")
+    with pytest.raises(variants.VariantError):
+        variants.power_rails(text)
