@@ -11,6 +11,13 @@ bigkeep16 sleep current
 * alone, the solution at ff_hot left 40 cells balanced between their states.
 .include ../build/variants/cells_checkerboard_high.sp
 
+* shunt each junction with 1e-15 S
+* ngspice's default gmin of 1e-12 S across every junction passed about 1.5 nA
+* in the sleeping macro at every corner, nearly all of the 1.24 nA at ss_cold, where
+* the leakage itself is 22 pA (sleep-parts deck of commit 4a2ac00, run with
+* and without this option).
+.option gmin=1e-15
+
 .control
 set num_threads=1
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.vvss) v(xdut.vddp) i(vsupply)

@@ -4,11 +4,11 @@ bigkeep16 sleep current by part
 .include ../build/stimulus/sleep_parts.sp
 .include ../build/variants/cells_checkerboard_high.sp
 
-* solve with the sparse solver
+* solve with the sparse solver and a small gmin
 * With KLU, the 0 V sources of the rails variant slowed each time point of the
 * sleep about thirtyfold at ff_hot (17 ns of sleep in five minutes); the sparse
-* solver ran the 2 us sleep in 2.3 s.
-.option sparse
+* solver ran the 2 us sleep in 2.3 s. The sleep bench sets gmin as here.
+.option sparse gmin=1e-15
 
 .control
 set num_threads=1

@@ -14,7 +14,7 @@ cells. Each column has a three-PMOS precharge and equalize, an NMOS write
 pair and a latch sense amplifier with PMOS bitline isolation. A static NAND
 decoder drives inverter wordline drivers, and an always-on clamp holds each
 wordline low in sleep. A dummy wordline and a replica bitline time the
-read wordline and the sense amplifier. The always-on power block sequences the footer, the retention bias and the
+read wordline and the sense amplifier. The always-on power block sequences the footer, the diode clamp and the
 two-step header.
 
 Block diagram
@@ -23,7 +23,7 @@ Block diagram
 ::
 
    VDD --+-- always-on: cell pull-ups, sleep delays, access inhibit, hold,
-         |              wordline clamps, VVSS bias
+         |              wordline clamps
          +-- small header --+
          +-- main header ---+-- VDDP: latches, timing, decoder, drivers,
                                       precharge, sense amplifiers, I/O
@@ -35,7 +35,7 @@ Block diagram
    A[3:0] --> address latch --> predecode --> 16 NAND3 --> 16 drivers --> WL[15:0]
    D[15:0] --> data latch --> write gating --> write pair of each column
    16 columns: 16 cells, precharge, write pair, sense amplifier --> output latch --> Q[15:0]
-   VVSS --> footer and diode clamp --> VSS, retention bias from VDD in sleep
+   VVSS --> footer and diode clamp --> VSS
    SLEEP --> access inhibit at once --> entry delay --> footer and headers off, hold
 
 Pins
@@ -124,8 +124,9 @@ Lower CE for the rising edge before you raise SLEEP (the sequencer does
 this). SLEEP first raises the access inhibit, which blocks a new access at the
 CE latch, while an access that is already latched runs to its self-timed end.
 After an always-on entry delay the footer and both headers turn off, VDDP is
-pulled to VSS, the retention bias sets VVSS at the clamp's level within
-microseconds, and Q is cleared. The bitlines float, and each wordline is held
+pulled to VSS, VVSS floats up to where the diode clamp sinks what the array
+leaks, and Q is cleared. No bias current flows, so at cold corners VVSS takes
+milliseconds to get there. The bitlines float, and each wordline is held
 low by its clamp. A running clock costs nothing in sleep, because no always-on
 gate is clocked.
 

@@ -650,3 +650,65 @@ stepping all failed, and the solver's fallback left that cell's initial
 condition unenforced. The read bench now starts from initial conditions of
 every cell and output latch without an operating point, as the wake bench
 does, and the record was rerun.
+
+Retention bias that cost twenty times the leakage
+-------------------------------------------------
+
+The long-channel PMOS bias that settled VVSS within microseconds (see Rails
+still moving when the bench woke the macro) drew 0.169 uA at ff_hot, about
+twenty times the leakage of the array, header and footer, so a lane paid it
+for every idle second only so that a bench could wake the macro after 40 us.
+The bias is gone, and VVSS settles where the diode clamp sinks what the array
+leaks. The benches no longer wait for it. Each starts asleep at the DC
+solution of the sleeping macro, which puts VVSS at 139 mV at ff_hot and
+256 mV at ss_cold (`signoff sim` of the sleep bench at commit 533a426), and
+the sleep bench at ff_hot then gave 0.0081 uA with the clock stopped
+(commit 4a2ac00).
+
+Operating point with balanced cells
+-----------------------------------
+
+Guided by a .nodeset on both nodes of every cell, the DC solution of the
+sleeping macro at ff_hot came from dynamic gmin stepping with 40 cells at
+1.24 V on both nodes, VVSS at 0.62 V and 61 uA from the pin. A held initial
+condition on both nodes would pin the low node at 0 V, below the virtual
+ground. The benches now hold only each cell's high node at VDD while the
+solution is found, where its pull-up keeps it in sleep, and the low node
+settles at VVSS. The solution then put every cell in its state at 2.5 nA.
+
+A preset of VVSS alone that did not settle
+------------------------------------------
+
+The function bench enters its sleeps inside accesses, so it cannot start
+them at a DC solution. It holds the floating nets at the levels that its own
+settled start gave, sampled at t = 0, for 1 us of each sleep, and then lets
+them go for 4 us. With VVSS alone held, VVSS fell 0.46 mV/us at ss_cold after
+release, because the bitlines and the amplifier nodes behind the isolation
+devices were still discharging from their levels before the sleep, and the
+bench's settle check failed (`signoff sim` of the function bench at ss_cold,
+commit 533a426 with its stimulus). With VVSS, the 32 bitlines and the 32
+amplifier nodes held, the rails moved 6 mV/ms at ss_cold and ff_hot at the
+end of each sleep, against the 100 mV/ms of the check, and every word was
+read back (commit 23836cf).
+
+Sources that slowed the solver thirtyfold
+-----------------------------------------
+
+To read the parts of the sleep current, the sleep bench was first run on a
+variant of the top in which each block's VDD passes through a 0 V source.
+With KLU, every time point of the quiet sleep then cost seconds: 17 ns of
+sleep took five minutes at ff_hot, against 2 us in 1.3 s on the product top.
+Saving the drain currents of the power devices as device parameters slowed
+the run in the same way. The CI sleep bench stays on the product top, and the
+parts come from a separate run of the rails variant with the sparse solver,
+which ran its 2 us sleep in 2.3 s (`make sleep-parts`).
+
+Sleep current that was mostly gmin
+----------------------------------
+
+Without the bias, the sleep-parts record at commit 4a2ac00 gave 1.24 nA at
+ss_cold and 1.54 nA at tt, little below the 8.1 nA at ff_hot. ngspice puts
+its gmin of 1e-12 S across every junction, some 3000 in the array, and the
+same deck with gmin at 1e-15 S gave 22 pA at ss_cold and 6.6 nA at ff_hot.
+The sleep bench and the sleep-parts deck now set gmin to 1e-15 S, as the
+devices bench does, so that their figures are the leakage of the macro.

@@ -1,13 +1,13 @@
 # bigkeep16
 
-bigkeep16 is a 16-word by 16-bit synchronous SRAM hard macro for SKY130 with a retention sleep mode. It stores per-lane equalizer settings in an optical-link transceiver whose lanes idle for long stretches. In sleep the array ground floats up to a biased and clamped virtual ground (VVSS) and the periphery supply (VDDP) is cut and pulled to VSS, so every bit is kept at a fraction of a microampere. On wake the first correct read comes within ten clock cycles at 100 MHz.
+bigkeep16 is a 16-word by 16-bit synchronous SRAM hard macro for SKY130 with a retention sleep mode. It stores per-lane equalizer settings in an optical-link transceiver whose lanes idle for long stretches. In sleep the array ground floats up to a clamped virtual ground (VVSS) and the periphery supply (VDDP) is cut and pulled to VSS, so every bit is kept at the leakage of the array, some nanoamperes when hot. On wake the first correct read comes within ten clock cycles at 100 MHz.
 
-The macro is hand-written SPICE on the kit's 1.8 V devices: a 16 by 16 array of 6T cells, a three-PMOS precharge and equalize and an NMOS write pair on each column, a static NAND decoder with inverter wordline drivers and always-on wordline clamps, a latch sense amplifier with PMOS isolation on each column, self-timing from a dummy wordline and a replica bitline, and the sleep sequencing with footer, retention bias, diode clamp and two-step header. One column (sixteen cells, precharge, write pair and sense amplifier) is drawn in Magic from the kit's device generators, and every macro bench simulates its extraction in place of the schematic column.
+The macro is hand-written SPICE on the kit's 1.8 V devices: a 16 by 16 array of 6T cells, a three-PMOS precharge and equalize and an NMOS write pair on each column, a static NAND decoder with inverter wordline drivers and always-on wordline clamps, a latch sense amplifier with PMOS isolation on each column, self-timing from a dummy wordline and a replica bitline, and the sleep sequencing with footer, diode clamp and two-step header. One column (sixteen cells, precharge, write pair and sense amplifier) is drawn in Magic from the kit's device generators, and every macro bench simulates its extraction in place of the schematic column.
 
 ## Block diagram
 
 ```
-VDD ──┬─ always-on: cell pull-ups, sleep delays, access inhibit, hold, wordline clamps, VVSS bias
+VDD ──┬─ always-on: cell pull-ups, sleep delays, access inhibit, hold, wordline clamps
       ├─ small header ─┐
       └─ main header ──┴─ VDDP: latches, timing, decoder, drivers, precharge, SA, I/O
 
@@ -21,7 +21,7 @@ access phase and WE ─► ISO high through every write, so the amplifier stays 
 A[3:0] ─► address latch ─► predecode ─► 16 NAND3 ─► 16 drivers ─► WL[15:0] (clamp on each)
 D[15:0] ─► data latch ─► write gating ─► WBL/WBLB
            16 columns (drawn): 16 cells, precharge, write pair, latch SA ─► output latch ─► Q[15:0]
-array VVSS ─► footer (nfet_01v8, 50 um) ∥ diode clamp ─► VSS, bias from VDD in sleep
+array VVSS ─► footer (nfet_01v8, 50 um) ∥ diode clamp ─► VSS
 SLEEP ─► access inhibit at once ─► entry delay ─► footer, headers off, hold
 hold ─► clears the CE latch and the output latch
 ```
