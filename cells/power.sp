@@ -33,9 +33,9 @@ xfooter_2 vvss foot_on vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.15 ad=3.63 as=3.
 
 * retention clamp
 * Diode-connected, so VVSS settles where it sinks what the array leaks, with no
-* bias current. The DC solution of the sleeping macro puts VVSS at 139 mV at
-* ff_hot and 256 mV at ss_cold (sleep bench), which leaves the cells 1.84 V and
-* 1.36 V to hold their data.
+* bias current. The DC solution of the sleeping macro puts VVSS at 136 mV at
+* ff_hot and 212 mV at ss_cold (sleep-parts deck, gmin 1e-15 S), which leaves
+* the cells 1.84 V and 1.41 V to hold their data.
 xclamp vvss vvss vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * small header

@@ -133,7 +133,22 @@ These off currents (|Vgs| = 0, |Vds| = VDD) at ff_hot and on currents (|Vgs| = |
 | pfet_01v8 | 1 / 0.50 | 2.11 | 24.2 |
 | nfet_01v8 | 1 / 0.15 | 44.7 | 354 |
 
-The cell pull-up is therefore 0.42 by 0.35 um, which leaks 700 times less than a 0.15 um device, and the 200 um main header is pfet_01v8_hvt at 0.15 um, which leaks about 15 nA at ff_hot where a standard-threshold header of the same width would leak over 10 uA. The sleep current is then set mostly by the retention bias of about 170 nA at ff_hot, which holds VVSS at a defined level within microseconds at every corner.
+The cell pull-up is therefore 0.42 by 0.35 um, which leaks 700 times less than a 0.15 um device, and the 200 um main header is pfet_01v8_hvt at 0.15 um, where a standard-threshold header of the same width would leak over 10 uA at ff_hot.
+
+No bias current flows into VVSS in sleep, so the sleep current is the leakage of the macro itself. VVSS floats up to where the diode clamp sinks what the array leaks. `make sleep-parts` (`doc/sleep_parts.rst`, commit 47e1725, schematic periphery with the extracted column, gmin 1e-15 S) splits the pin current at each corner from a run in which every block's VDD and every power device's rail pass through a 0 V source:
+
+| Part (nA) | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| Pin, clock stopped | 0.188 | 0.022 | 6.64 | 0.033 | 2.46 |
+| Array (cells and column wells) | 0.170 | 0.019 | 5.40 | 0.028 | 1.59 |
+| Headers | 0.0003 | 0.0000 | 1.05 | 0.0000 | 0.78 |
+| Always-on logic | 0.017 | 0.003 | 0.195 | 0.004 | 0.084 |
+| Clamp (VVSS to VSS) | 0.166 | 0.019 | 4.38 | 0.025 | 1.09 |
+| Footer (VVSS to VSS) | 0.0003 | 0.0000 | 0.011 | 0.0000 | 0.007 |
+| VDDP discharge device | 0.016 | 0.002 | 1.66 | 0.004 | 0.85 |
+| VVSS (mV) | 132 | 212 | 136 | 162 | 138 |
+
+The array's current reaches VSS mostly through the clamp; the rest leaves each cell's high node through its access device and reaches VSS through the bitlines, the precharge devices, VDDP and the discharge device, which also carries the headers' current. The footer carries almost nothing, because its gate is at VSS while the clamp's gate sits at VVSS. At ngspice's default gmin of 1e-12 S the same runs gave about 1.5 nA more at every corner (see Design failures, Sleep current that was mostly gmin).
 
 ## Bench CPU times
 
@@ -186,6 +201,7 @@ Only `make read-mismatch` has been rerun since the read wordline became full-swi
 | `make read-mismatch` | the read bench with 20 samples and the offset with 40 at sf_cold | run at commit 95b4835, `doc/read_mismatch.rst`: least dv_sae 401.3 mV (52.9 mV at f48c392 with the runt read wordline), column means 434.2 to 470.6 mV (102 to 534 mV before), longest access 1.93 ns, offset sigma 6.30 mV; the read-current 3-sigma cell's 432.4 mV without mismatch does not bound the least sample, because the differential at SAE is set by the amplifier node behind its isolation PMOS |
 | `make wake-phase` | the wake bench with the release in 1 ns steps over a period at fs_hot, in three parts side by side | run at commit 36c316f, `doc/wake_phase.rst`: the longest wake, 40.09 ns, came where the inhibit ended 0.13 ns after an edge, so CI now times that phase |
 | `make sleep-phase` | SLEEP at six phases of a read (fs_hot) and of a write (sf_cold), every word read back, in three parts each | run at commits d3b89d0 (read) and b10eace (write), `doc/sleep_phase.rst`: no wrong bit at any of the twelve phases, and every interrupted write completed |
+| `make sleep-parts` | the sleeping macro at every corner from its DC solution, 2 us with the clock stopped, each block's VDD and each power device's rail through a 0 V source | run at commit 47e1725, `doc/sleep_parts.rst`: 6.64 nA at ff_hot, of which the array draws 5.40 nA, and 22 pA at ss_cold |
 | `make flip-rerun` | the wake bench at sf_cold without the solver guide, with its own settings (FLIP_MODE=0), a 0.1 ns step limit (1) or reltol 1e-4 (2), every cell compared across both sleeps | run at commit 90d3de1 in all three modes: no cell changed state (see `doc/failures.rst`, which also gives a run without device bypass that lost 160 cells) |
 | `make model-records` | the model bench at fs_hot and at tt from 1.62 to 1.98 V, the sleep bench at ff_hot at 25 and 55 C, then the timed model over the release phase, the supply and the temperature; 25 CPU-minutes, 15 minutes of wall time on two cores | run at commit 673b211, `doc/model_records.rst`: the model wake is within 0.29 % of the transistor sweep at all ten releases and is longest, 40.98 ns, at 0.5 ns after the edge; the access time is within 2.9 % from 1.62 to 1.98 V; the sleep current falls from 0.1727 to 0.1691 uA between 25 and 55 C, so the fitted doubling interval is negative (check failed), and the fit gives 0.1656 uA at 85 C, 2.3 % under the CI figure |
 
