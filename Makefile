@@ -167,16 +167,17 @@ flip-rerun: all
 	@grep -h "flip_check\|flipped_cells" build/records/flip_rerun_$(FLIP_MODE).log || true
 
 # Timed model records
-# The model bench at fs_hot and across the tt supplies runs beside the sleep bench at ff, so at most two
-# macro transients run at a time. MODEL_RUNS= writes the record from the saved logs and run folders alone.
+# Two chains run side by side, so at most two macro transients run at a time: the model bench at fs_hot and
+# across the tt supplies, and the model bench at ff_hot with the sleep bench at ff over temperature.
+# MODEL_RUNS= writes the record from the saved logs and run folders alone.
 MODEL_SUPPLIES ?= 1.62,1.71,1.8,1.89,1.98
-SLEEP_FIT_TEMPS ?= 25,55
-SLEEP_CI_UA ?= 0.1695
+SLEEP_TEMPS ?= 25,55,85
 MODEL_RUNS ?= yes
 MODEL_WAKE = signoff sim signoff/bigkeep16.toml model --corner fs_hot --out build/signoff/model_records.fs_hot
 MODEL_SUPPLY = signoff sim signoff/bigkeep16.toml model --corner tt --at vdd=$(MODEL_SUPPLIES) --out build/signoff/model_records.supply
-MODEL_SLEEP = signoff sim signoff/bigkeep16.toml sleep --corner ff_hot --at temp=$(SLEEP_FIT_TEMPS) --out build/signoff/model_records.sleep
-MODEL_LOGS = build/records/model_wake.log build/records/model_supply.log build/records/model_sleep.log
+MODEL_HOT = signoff sim signoff/bigkeep16.toml model --corner ff_hot --out build/signoff/model_records.ff_hot
+MODEL_SLEEP = signoff sim signoff/bigkeep16.toml sleep --corner ff_hot --at temp=$(SLEEP_TEMPS) --out build/signoff/model_records.sleep
+MODEL_LOGS = build/records/model_wake.log build/records/model_supply.log build/records/model_hot.log build/records/model_sleep.log
 
 .PHONY: model-records
 
@@ -185,11 +186,12 @@ ifneq ($(MODEL_RUNS),)
 	mkdir -p build/records
 	printf '$$ %s\n# commit %s\n' '$(MODEL_WAKE)' '$(COMMIT)' > build/records/model_wake.log
 	printf '$$ %s\n# commit %s\n' '$(MODEL_SUPPLY)' '$(COMMIT)' > build/records/model_supply.log
+	printf '$$ %s\n# commit %s\n' '$(MODEL_HOT)' '$(COMMIT)' > build/records/model_hot.log
 	printf '$$ %s\n# commit %s\n' '$(MODEL_SLEEP)' '$(COMMIT)' > build/records/model_sleep.log
 	(($(MODEL_WAKE) -j 1 >> build/records/model_wake.log 2>&1; $(MODEL_SUPPLY) -j 1 >> build/records/model_supply.log 2>&1) || true) & \
-		($(MODEL_SLEEP) -j 1 >> build/records/model_sleep.log 2>&1 || true) & wait
+		(($(MODEL_HOT) -j 1 >> build/records/model_hot.log 2>&1; $(MODEL_SLEEP) -j 1 >> build/records/model_sleep.log 2>&1) || true) & wait
 endif
 	$(PYTHON) benches/model_records.py --wake-run build/signoff/model_records.fs_hot/spec/model/fs_hot \
 		--wake-doc doc/wake_phase.rst --supply-run build/signoff/model_records.supply --supplies $(MODEL_SUPPLIES) \
-		--sleep-log build/records/model_sleep.log --sleep-ci-ua $(SLEEP_CI_UA) --logs $(MODEL_LOGS) \
-		--commit $(COMMIT) --out doc/model_records.rst
+		--sleep-run build/signoff/model_records.ff_hot/spec/model/ff_hot --sleep-log build/records/model_sleep.log \
+		--logs $(MODEL_LOGS) --commit $(COMMIT) --out doc/model_records.rst

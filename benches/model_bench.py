@@ -18,7 +18,10 @@ import waves  # noqa: E402
 SIMULATION_LIMIT_S = 1800
 AMP_WIDE_MV = 100
 AMP_NARROW_MV = 25
+CHARGE_WINDOWS = ["sleep", "wake", "wake_short"]  # windows over which the model's own supply charge is taken
 MODEL_ACCESSES = 2  # reads, and writes, in each current window of the model sequence
+SECOND_TEMP_STEP = 30.0  # C between the two temperatures of the sleep current
+HOT_FROM = 40.0  # C, a corner above this takes its second sleep temperature below its own
 KIT_CELLS = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_6", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_6", "sky130_fd_sc_hd__and2_1"]
 BLOCKS = ["column", "replica", "nor3", "power", "timing", "row_decoder", "io"]
 SPICE_INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set ngbehavior=hsa"]
@@ -66,10 +69,11 @@ def top_netlist(run):
 
 
 def stored_state(run, vdd, sequence):
-    """Initial conditions of every cell and of every output latch (low).
+    """Initial conditions on the high node of every cell, for the DC solution of the sleeping macro.
 
     A row that the sequence writes holds the inverse of its first word, so that
     every write flips every cell, and the other rows hold the checkerboard words.
+    The low nodes are left to the solution, which puts them at VVSS.
     """
     words = {row: stimulus.checkerboard(row) for row in range(stimulus.WORDS)}
     for _, enable, write, address, data, _ in reversed(sequence.cycles):
@@ -77,20 +81,25 @@ def stored_state(run, vdd, sequence):
             words[address] = data ^ 0xFFFF
     lines = ["* macro state at 0 s"]
     for row in range(stimulus.WORDS):
-        word = words[row]
         for column in range(stimulus.BITS):
-            high = word >> column & 1
-            lines.append(f".ic v(xdut.xcolumn{column}.xcell{row}_q)={vdd * high:g} v(xdut.xcolumn{column}.xcell{row}_qb)={vdd * (1 - high):g}")
-    for bit in range(stimulus.BITS):
-        lines.append(f".ic v(xdut.xio{bit}.data)=0 v(xdut.xio{bit}.data_n)={vdd:g}")
+            high = "_q" if words[row] >> column & 1 else "_qb"
+            lines.append(f".ic v(xdut.xcolumn{column}.xcell{row}{high})={vdd:g}")
     path = run / "stored_state.sp"
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
-def write_stimulus(run, name, sequence, start=""):
+def second_temperature(temperature):
+    """The other temperature at which the macro run takes its sleep current"""
+    if temperature > HOT_FROM:
+        return temperature - SECOND_TEMP_STEP
+    return temperature + SECOND_TEMP_STEP
+
+
+def write_stimulus(run, name, sequence, extra=()):
     lines = [f"* {name} stimulus", ""] + sequence.sources()
-    lines.append(f".tran 20p {sequence.end():.4f}n 0 {stimulus.MAX_STEP}n {start}".rstrip())
+    lines.append(f".tran 20p {sequence.end():.4f}n 0 {stimulus.MAX_STEP}n")
+    lines += list(extra)
     path = run / f"{name}_stimulus.sp"
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -162,23 +171,40 @@ def characterise(corner, run, vdd):
 
 
 def transistor_macro(corner, run, vdd, sequence):
-    """The full-macro transient on the model sequence, as a trace"""
+    """The full-macro transient on the model sequence, as a trace, and the same start at a second temperature"""
     benches = ROOT / "benches"
+    temperature = float(corner["SIGNOFF_TEMP"])
+    second = second_temperature(temperature)
+    stop = sequence.windows["sleep"][1]
+    extra = [f".csparam second_temp={second:g}", f".csparam second_stop={stop * 1e-9:.6e}"]
     includes = [
         corner["SIGNOFF_HEADER"], corner["SIGNOFF_NETLIST"], top_netlist(run), benches / "harness.sp",
-        write_stimulus(run, "macro", sequence, "uic"), stored_state(run, vdd, sequence), benches / "model_macro.sp",
+        write_stimulus(run, "macro", sequence, extra), stored_state(run, vdd, sequence), benches / "model_macro.sp",
     ]
-    (data,) = simulate(run, "macro", includes, ["macro.raw"])
+    data, second_data = simulate(run, "macro", includes, ["macro.raw", "macro_second.raw"])
     figures = {"t_inhibit_macro_ns": model_check.inhibit(data, sequence.marks["release"] * 1e-9, vdd, "xdut.inh")}
     clock = model_check.clock_edge(data, sequence.marks["access"] * 1e-9, vdd)
     figures["dv_transistor_mv"] = model_check.sense_differential(data, clock, vdd)
     figures.update(model_check.supply(data, sequence.windows, MODEL_ACCESSES, vdd))
+
+    # sleep current at both temperatures, and the charge of each wake above the idle current
+    window = sequence.windows["sleep"]
+    figures["i_sleep_ua"] = model_check.sleep_current(data, window)
+    figures["vvss_sleep_mv"] = model_check.mean_level(data, "xdut.vvss", window) * 1e3
+    figures["i_sleep_second_ua"] = model_check.sleep_current(second_data, window)
+    figures["temp_second_c"] = second
+    figures["sleep_temp_c"] = temperature
+    figures["sleep_doubling_c"] = model_check.doubling_interval([(temperature, figures["i_sleep_ua"]), (second, figures["i_sleep_second_ua"])])
+    figures["q_wake_pc"] = model_check.wake_charge(data, sequence.windows["wake"], figures["i_idle_ua"])
+    figures["q_wake_short_transistor_pc"] = model_check.wake_charge(data, sequence.windows["wake_short"], figures["i_idle_ua"])
     return model_check.macro_trace(data, vdd), figures
 
 
 def model_replay(run, sequence):
-    """The timed model in Icarus on the same pin states, as a trace"""
+    """The timed model in Icarus on the same pin states, as a trace, its figures and its supply charge at each window edge"""
     (run / "replay.txt").write_text("\n".join(model_check.replay_states(sequence.events())) + "\n")
+    instants = sorted({edge for name in CHARGE_WINDOWS for edge in sequence.windows[name]})
+    (run / "charges.txt").write_text("".join(f"{instant:.4f}\n" for instant in instants))
     image = run / "replay.vvp"
     image.unlink(missing_ok=True)
     sources = [ROOT / "model" / "replay_tb.sv", ROOT / "model" / "bigkeep16.sv"]
@@ -187,7 +213,7 @@ def model_replay(run, sequence):
         raise BenchError(f"missing {', '.join(missing)}")
     commands = [
         ["iverilog", "-g2012", "-o", str(image), "-s", "replay_tb"] + [str(source) for source in sources],
-        ["vvp", "-n", str(image), f"+bigkeep16_params={run / 'params.txt'}", f"+replay={run / 'replay.txt'}"],
+        ["vvp", "-n", str(image), f"+bigkeep16_params={run / 'params.txt'}", f"+replay={run / 'replay.txt'}", f"+charges={run / 'charges.txt'}"],
     ]
     for command in commands:
         log(" ".join(command))
@@ -200,7 +226,7 @@ def model_replay(run, sequence):
                 log(f"{command[0]}: {line}")
             raise BenchError(f"{command[0]} failed with exit code {result.returncode}")
     (run / "replay.log").write_text(result.stdout)
-    return model_check.model_trace(result.stdout), model_check.model_figures(result.stdout)
+    return model_check.model_trace(result.stdout), model_check.model_figures(result.stdout), model_check.model_charges(result.stdout)
 
 
 def report(name, value):
@@ -225,7 +251,7 @@ def main():
         # place the release by the block inhibit, then run the macro and take its currents
         sequence = stimulus.model_sequence(figures["t_inhibit_ns"])
         trace, macro = transistor_macro(corner, run, vdd, sequence)
-        for name in ("i_idle_ua", "e_read_pj", "e_write_pj"):
+        for name in ("i_idle_ua", "e_read_pj", "e_write_pj", "i_sleep_ua", "sleep_temp_c", "sleep_doubling_c", "q_wake_pc"):
             figures[name] = macro[name]
 
         # write the model's parameters and replay the same pins on it
@@ -234,7 +260,9 @@ def main():
         for name in model_check.PARAMETERS:
             report(name, figures[name])
         report("wordline_peak_v", figures["wordline_peak_v"])
-        model_trace, model = model_replay(run, sequence)
+        for name in ("temp_second_c", "i_sleep_second_ua", "vvss_sleep_mv"):
+            report(name, macro[name])
+        model_trace, model, charges = model_replay(run, sequence)
         reads = [cycle[0] for cycle in sequence.cycles if cycle[1] and not cycle[2]]
         access, wake = model_check.comparison(trace, sequence.marks, reads, stimulus.MODEL_TIMED_WORD, stimulus.MODEL_WAKE_WORD)
         model_access, model_wake = model_check.comparison(model_trace, sequence.marks, reads, stimulus.MODEL_TIMED_WORD, stimulus.MODEL_WAKE_WORD)
@@ -250,6 +278,14 @@ def main():
         report("t_wake_transistor_ns", wake)
         report("t_wake_model_ns", model_wake)
         report("wake_error_pct", model_check.error_pct(model_wake, wake))
+
+        # the model's own bill over the sleep and wake windows
+        idle = figures["i_idle_ua"]
+        report("i_sleep_model_ua", model_check.model_window_charge(charges, sequence.windows["sleep"]) / model_check.duration_us(sequence.windows["sleep"]))
+        report("q_wake_transistor_pc", macro["q_wake_pc"])
+        report("q_wake_model_pc", model_check.model_wake_charge(charges, sequence.windows["wake"], idle))
+        report("q_wake_short_transistor_pc", macro["q_wake_short_transistor_pc"])
+        report("q_wake_short_model_pc", model_check.model_wake_charge(charges, sequence.windows["wake_short"], idle))
     except (BenchError, model_check.MeasureError, waves.WaveError) as error:
         log(f"failed: {error}")
         sys.exit(1)

@@ -37,6 +37,7 @@ PARAMETERS = [
     "setup_ce_ns", "hold_ce_ns", "setup_we_ns", "hold_we_ns",
     "setup_a_ns", "hold_a_ns", "setup_d_ns", "hold_d_ns",
     "i_idle_ua", "e_read_pj", "e_write_pj",
+    "i_sleep_ua", "sleep_temp_c", "sleep_doubling_c", "q_wake_pc",
 ]
 
 
@@ -274,6 +275,53 @@ def supply(data, windows, accesses, vdd):
     return figures
 
 
+def sleep_current(data, window):
+    """Mean VDD pin current over a window of the sleep, in uA"""
+    start, end = window
+    current = 1e3 * window_charge(data, window) / (end - start)
+    if current <= 0:
+        raise MeasureError(f"the sleep current from {start:.1f} to {end:.1f} ns is {current:.4g} uA")
+    return current
+
+
+def mean_level(data, node, window):
+    """Mean level of a node over a window in ns, in V"""
+    time = data["time"]
+    start, end = (value * 1e-9 for value in window)
+    if start < time[0] or end > time[-1] or end <= start:
+        raise MeasureError(f"window {window[0]:.1f} to {window[1]:.1f} ns lies outside the run")
+    grid = np.linspace(start, end, 20001)
+    return float(np.trapezoid(np.interp(grid, time, waves.signal(data, node)), grid) / (end - start))
+
+
+def doubling_interval(points):
+    """Temperature interval in C over which the current of two (temp_c, uA) points doubles.
+
+    A current that falls with temperature gives a negative interval, which the
+    model takes as a halving interval.
+    """
+    if len(points) != 2:
+        raise MeasureError(f"the interval needs two temperatures, got {len(points)}")
+    for temperature, current in points:
+        if current is None or not current > 0:
+            raise MeasureError(f"no positive sleep current at {temperature:g} C")
+    (cold, cold_ua), (hot, hot_ua) = sorted(points)
+    if hot - cold < 1.0:
+        raise MeasureError(f"the interval needs two temperatures, got {cold:g} and {hot:g} C")
+    if hot_ua == cold_ua:
+        raise MeasureError(f"the sleep current is {cold_ua:.4g} uA at both {cold:g} and {hot:g} C")
+    return (hot - cold) * math.log(2.0) / math.log(hot_ua / cold_ua)
+
+
+def wake_charge(data, window, idle_ua):
+    """VDD pin charge from SLEEP falling to the first access, less the idle current over that time, in pC"""
+    start, end = window
+    charge = window_charge(data, window) - idle_ua * (end - start) * 1e-3
+    if charge <= 0:
+        raise MeasureError(f"the wake from {start:.1f} ns draws no charge above the idle current")
+    return charge
+
+
 # pin traces of either simulation
 # A trace maps a pin or Q bit to its level changes, [(time, level)], the first
 # at the start of the run. A level of None is X in the model.
@@ -297,6 +345,7 @@ def macro_trace(data, vdd):
 REPLAY_LINE = re.compile(r"(clk|sleep|q) (-?\d+(?:\.\d*)?) ([01xzXZ]+)")
 FIGURE_LINE = re.compile(r"replay: (differential_mv|supply_ua) (-?\d+(?:\.\d*)?)")
 MODEL_FIGURES = ["differential_mv", "supply_ua"]
+CHARGE_LINE = re.compile(r"replay: charge_pc (-?\d+(?:\.\d*)?) (\S+)")
 FINISH_LINE = re.compile(r"\S+:\d+: \$finish called at \d+ \(\d+\w*\)")
 END_LINE = re.compile(r"replay: end at (\d+(?:\.\d*)?)")
 
@@ -312,7 +361,7 @@ def model_trace(text):
         if END_LINE.fullmatch(line):
             ended = True
             continue
-        if FIGURE_LINE.fullmatch(line):
+        if FIGURE_LINE.fullmatch(line) or CHARGE_LINE.fullmatch(line):
             continue
         match = REPLAY_LINE.fullmatch(line)
         if not match:
@@ -349,6 +398,49 @@ def model_figures(text):
     if missing:
         raise MeasureError(f"the model log gives no {', '.join(missing)}")
     return figures
+
+
+def model_charges(text):
+    """The model's supply charge at each instant that the replay samples, as {time_ns: pC}"""
+    charges = {}
+    for line in text.splitlines():
+        match = CHARGE_LINE.fullmatch(line.strip())
+        if not match:
+            if line.strip().startswith("replay: charge_pc"):
+                raise MeasureError(f"model log line is not read: {line.strip()!r}")
+            continue
+        at = round(float(match.group(1)), 4)
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise MeasureError(f"the model's charge at {at} ns is {match.group(2)!r}") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"the model's charge at {at} ns is {match.group(2)!r}")
+        if at in charges:
+            raise MeasureError(f"the model log gives the charge at {at} ns twice")
+        charges[at] = value
+    return charges
+
+
+def duration_us(window):
+    start, end = window
+    return (end - start) * 1e-3
+
+
+def model_window_charge(charges, window):
+    """The model's supply charge over a window in ns, in pC"""
+    found = []
+    for edge in window:
+        key = round(edge, 4)
+        if key not in charges:
+            raise MeasureError(f"the model log gives no charge at {edge:.4f} ns")
+        found.append(charges[key])
+    return found[1] - found[0]
+
+
+def model_wake_charge(charges, window, idle_ua):
+    """The model's supply charge over a wake window, less its idle current, in pC"""
+    return model_window_charge(charges, window) - idle_ua * duration_us(window)
 
 
 def change(changes, at, level):

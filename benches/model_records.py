@@ -246,25 +246,6 @@ def error_pct(model, transistor):
 
 # sleep current over temperature
 
-def fit_doubling(points):
-    """Reference temperature, current there and doubling interval from two (temp, current) points
-
-    A current that falls with temperature gives a negative interval, which the
-    model's function takes as a halving interval.
-    """
-    if len(points) != 2:
-        raise RecordError(f"the fit needs two temperatures, got {len(points)}")
-    (cold, cold_ua), (hot, hot_ua) = sorted(points)
-    for temperature, current in points:
-        if current is None or current <= 0:
-            raise RecordError(f"no positive sleep current at {temperature:g} C")
-    if hot - cold < 1.0:
-        raise RecordError(f"the fit needs two temperatures, got {cold:g} and {hot:g} C")
-    if hot_ua == cold_ua:
-        raise RecordError(f"the sleep current is {cold_ua:.4g} uA at both {cold:g} and {hot:g} C, so no interval fits")
-    return cold, cold_ua, (hot - cold) * math.log(2.0) / math.log(hot_ua / cold_ua)
-
-
 def sleep_points(logs):
     """Sleep current of every sleep run in the logs as {temperature: uA}, failures as None"""
     points = {}
@@ -437,66 +418,73 @@ def supply_record(run, supplies, checks, folder):
     return lines
 
 
-def sleep_record(saved, ci_ua, ci_temp, checks, folder, work):
-    """Sleep current over temperature from two transistor runs"""
+def sleep_record(saved, run, checks, folder):
+    """Sleep current over temperature, the model on one corner's figures against the sleep bench"""
     lines = ["Sleep current over temperature", "------------------------------", ""]
-    lines += [
-        "The model's sleep current is i_sleep_ua at temp_c, and it doubles every",
-        "sleep_doubling_c. These two figures were fitted to the sleep bench at the ff_hot",
-        "corner (ff, 1.98 V, low R and C) with its temperature set to two values below",
-        "85 C by ``--at temp``, so that the CI figure at 85 C is a check",
-        "of the fit and not one of its inputs. Note that the fitted figures are given",
-        "here only, and the model's defaults are unchanged.", "",
-    ]
+    params = pathlib.Path(run) / "params.txt"
     try:
-        points = sleep_points(saved)
-        rows = [[f"{temperature:g}", shown(current)] for temperature, current in sorted(points.items())]
-        lines += sim_record.table(["Temperature (C)", "i_sleep_ua, transistor (uA)"], rows)
-        reference, current, doubling = fit_doubling(list(points.items()))
-    except RecordError as error:
-        checks.failed("sleep current fit", str(error))
-        return lines + [f"No fit was made: {error}.", ""]
-    params = pathlib.Path(work) / "sleep_fit.txt"
-    params.write_text(f"temp_c {reference:g}\ni_sleep_ua {current:.6g}\nsleep_doubling_c {doubling:.6g}\n")
-    try:
+        if not params.is_file():
+            raise RecordError(f"no {params}")
+        figures = read_params(params)
+        current = need(figures, "i_sleep_ua", params)
+        fitted = need(figures, "sleep_temp_c", params)
+        doubling = need(figures, "sleep_doubling_c", params)
+        bench_log = params.parent / "command.log"
+        bench = read_figures(bench_log.read_text()) if bench_log.is_file() else {}
+        second = need(bench, "temp_second_c", bench_log)
+        second_ua = need(bench, "i_sleep_second_ua", bench_log)
         _, curve = model_figures(params)
-    except RecordError as error:
+    except (OSError, RecordError) as error:
         checks.failed("sleep current of the model", str(error))
         return lines + [f"The model gave no sleep current: {error}.", ""]
-    lines += ["The fit gives:", ""]
-    lines += sim_record.table(["Figure", "Value"], [["temp_c", f"{reference:g}"], ["i_sleep_ua", f"{current:.4g}"],
-                                                   ["sleep_doubling_c", f"{doubling:.3g}"]])
-    checks.add("sleep current rises with temperature", f"sleep_doubling_c {doubling:.3g} C",
-               "positive, as for leakage", doubling > 0)
-    at_ci = curve.get(ci_temp)
-    error = error_pct(at_ci, ci_ua)
-    if at_ci is None:
-        checks.failed(f"sleep current at {ci_temp:g} C", "the model gave no figure at this temperature")
-    else:
-        checks.add(f"sleep current at {ci_temp:g} C", f"{at_ci:.4g} against {ci_ua:g} uA, {error:.1f} %",
-                   f"at most {AGREEMENT_PCT:g} %", error <= AGREEMENT_PCT)
-    shown_temperatures = [temperature for temperature in sorted(curve) if temperature % 25 == 10 or temperature in points or temperature == ci_temp]
-    lines += ["With these figures the model gives:", ""]
-    lines += sim_record.table(["Temperature (C)", "sleep_ua, model (uA)"], [[f"{temperature:g}", f"{curve[temperature]:.4g}"] for temperature in shown_temperatures])
-    if at_ci is not None:
-        direction = "above" if at_ci > ci_ua else "below"
-        lines += [
-            f"At {ci_temp:g} C the model gives {at_ci:.4g} uA, {error:.1f} % {direction} the CI figure of {ci_ua:g} uA",
-            "(README, Results, sleep current at ff_hot).", "",
-        ]
-    if doubling <= 0:
-        lines += [
-            "Note that the current falls slightly with temperature, so the fitted interval is",
-            f"negative and the model halves the current every {-doubling:.3g} C. The sleep current",
-            "is set mostly by the retention bias (README, Device currents) and not by leakage,",
-            "so the model's doubling form, which assumes leakage, does not describe it. The",
-            "check that the current rises is written down as failed for that reason.", "",
-        ]
     lines += [
-        f"The model's figures outside {min(points):g} to {max(points):g} C are extrapolations, and no",
-        "transistor run was made at -40 C.", "",
+        f"The model bench at this corner took the sleep current of the macro at {fitted:g} C,",
+        f"its own temperature, and at {second:g} C, each from the DC solution of the sleeping",
+        "macro, and the model doubles it every sleep_doubling_c. The sleep bench ran at",
+        "the same corner (ff, 1.98 V, low R and C) with its temperature set by ``--at temp``.",
+        "It gives the larger of its clock-running and clock-stopped means.", "",
     ]
-    plot_sleep(folder, curve, points, ci_temp, ci_ua)
+    lines += sim_record.table(["Figure", "Value"], [
+        ["i_sleep_ua", f"{current:.4g} uA at {fitted:g} C"],
+        ["Sleep current at the second temperature", f"{second_ua:.4g} uA at {second:g} C"],
+        ["sleep_doubling_c", f"{doubling:.3g} C"],
+    ])
+    checks.add("model sleep current rises with temperature", f"sleep_doubling_c {doubling:.3g} C",
+               "positive, as for leakage", doubling > 0)
+    try:
+        points = sleep_points(saved)
+    except RecordError as error:
+        checks.failed("sleep current of the sleep bench", str(error))
+        points = {}
+    rows = []
+    for temperature in sorted(points):
+        transistor = points[temperature]
+        model = curve.get(temperature)
+        error = error_pct(model, transistor)
+        if transistor is None:
+            checks.failed(f"sleep current at {temperature:g} C", "the sleep bench gave no figure")
+        elif model is None:
+            checks.failed(f"sleep current at {temperature:g} C", "the model gave no figure at this temperature")
+        else:
+            checks.add(f"sleep current at {temperature:g} C", f"{model:.4g} against {transistor:.4g} uA, {error:.1f} %",
+                       f"at most {AGREEMENT_PCT:g} %", error <= AGREEMENT_PCT)
+        rows.append([f"{temperature:g}", shown(transistor), shown(model), shown(error, 2)])
+    measured = [points[temperature] for temperature in sorted(points) if points[temperature] is not None]
+    if len(measured) >= 2:
+        rising = all(later > earlier for earlier, later in zip(measured, measured[1:]))
+        checks.add("sleep bench current rises with temperature", " < ".join(f"{value:.4g}" for value in measured) + " uA",
+                   "rising at every step", rising)
+    if rows:
+        lines += ["The model against the sleep bench:", ""]
+        lines += sim_record.table(["Temperature (C)", "i_sleep_ua, sleep bench (uA)", "sleep_ua, model (uA)", "Error (%)"], rows)
+    shown_temperatures = [temperature for temperature in sorted(curve) if temperature % 25 == 10 or temperature in points]
+    lines += ["Over the whole range the model gives:", ""]
+    lines += sim_record.table(["Temperature (C)", "sleep_ua, model (uA)"], [[f"{temperature:g}", f"{curve[temperature]:.4g}"] for temperature in shown_temperatures])
+    low, high = sorted((fitted, second))
+    lines += [
+        f"The model's figures outside {low:g} to {high:g} C are extrapolations of its two points.", "",
+    ]
+    plot_sleep(folder, curve, points, {fitted: current, second: second_ua})
     return lines
 
 
@@ -537,11 +525,12 @@ def plot_supply(folder, supplies, found):
     save(plt, figure, axes, pathlib.Path(folder) / "model_supply.png")
 
 
-def plot_sleep(folder, curve, points, ci_temp, ci_ua):
+def plot_sleep(folder, curve, points, fit):
     plt, figure, axes = figure_axes("Temperature (C)", "Sleep current (uA)")
-    axes.semilogy(sorted(curve), [curve[temperature] for temperature in sorted(curve)], "-", label="model, fitted")
-    axes.semilogy(sorted(points), [points[temperature] for temperature in sorted(points)], "o", label="transistor, fit points")
-    axes.semilogy([ci_temp], [ci_ua], "s", label="transistor, CI figure")
+    axes.semilogy(sorted(curve), [curve[temperature] for temperature in sorted(curve)], "-", label="model, ff_hot figures")
+    axes.semilogy(sorted(fit), [fit[temperature] for temperature in sorted(fit)], "s", label="transistor, model bench")
+    measured = [temperature for temperature in sorted(points) if points[temperature] is not None]
+    axes.semilogy(measured, [points[temperature] for temperature in measured], "o", label="transistor, sleep bench")
     save(plt, figure, axes, pathlib.Path(folder) / "model_sleep.png")
 
 
@@ -556,8 +545,8 @@ def run_section(commit, logs):
     lines += [
         "",
         "Every curve comes from the timed model in Icarus on the block figures of those",
-        "runs. The transistor figures are the model bench's access times, the sleep",
-        "bench's currents and, for the wake, the table of the record Wake release phase,",
+        "runs. The transistor figures are the model bench's access times and sleep",
+        "currents, the sleep bench's currents and, for the wake, the table of the record Wake release phase,",
         "whose own run is named there. Each transistor run simulates the extracted column",
         "with the schematics of the other blocks.", "",
     ]
@@ -570,19 +559,15 @@ def main():
     parser.add_argument("--wake-doc", required=True, help="record of the transistor wake sweep")
     parser.add_argument("--supply-run", required=True, help="model bench output folder of the supply sweep")
     parser.add_argument("--supplies", required=True, help="comma-separated supplies in V")
+    parser.add_argument("--sleep-run", required=True, help="model bench folder of the corner of the sleep runs, holding params.txt")
     parser.add_argument("--sleep-log", required=True, help="saved signoff sim log of the sleep runs")
-    parser.add_argument("--sleep-ci-ua", type=float, required=True)
-    parser.add_argument("--sleep-ci-temp", type=float, default=85.0)
     parser.add_argument("--logs", nargs="+", required=True, help="saved logs of every transistor run")
     parser.add_argument("--commit", required=True)
-    parser.add_argument("--work", default="build/records")
     parser.add_argument("--out", required=True)
     arguments = parser.parse_args()
 
     out = pathlib.Path(arguments.out)
-    work = pathlib.Path(arguments.work)
     out.parent.mkdir(parents=True, exist_ok=True)
-    work.mkdir(parents=True, exist_ok=True)
     checks = Checks()
     lines = [
         "Timed model records", "===================", "",
@@ -608,10 +593,9 @@ def main():
     try:
         saved = [sim_record.read_log(arguments.sleep_log)]
     except sim_record.RecordError as error:
-        checks.failed("sleep current fit", str(error))
+        checks.failed("sleep current of the sleep bench", str(error))
         saved = []
-    sleep_lines = sleep_record(saved, arguments.sleep_ci_ua, arguments.sleep_ci_temp, checks, out.parent, work) if saved else [
-        "Sleep current over temperature", "------------------------------", "", "The sleep runs left no log.", ""]
+    sleep_lines = sleep_record(saved, arguments.sleep_run, checks, out.parent)
 
     lines += wake_lines + supply_lines + sleep_lines
     lines += ["Checks", "------", "", f"Each agreement check allows {AGREEMENT_PCT:g} %, the bound of the model bench's rows in CI.", ""]

@@ -53,7 +53,9 @@ module bigkeep16 (
     real e_read_pj          = 4.455;
     real e_write_pj         = 4.309;
     real i_sleep_ua         = 0.1727;
+    real sleep_temp_c       = 25.0;
     real sleep_doubling_c   = -987.0;
+    real q_wake_pc          = 4.0;
 
     // load the corner's figures
     initial begin : load
@@ -107,7 +109,9 @@ module bigkeep16 (
             "e_read_pj":         e_read_pj = value;
             "e_write_pj":        e_write_pj = value;
             "i_sleep_ua":        i_sleep_ua = value;
+            "sleep_temp_c":      sleep_temp_c = value;
             "sleep_doubling_c":  sleep_doubling_c = value;
+            "q_wake_pc":         q_wake_pc = value;
             "bitline_slope_v_per_ns", "t_access_transistor_ns", "t_wake_transistor_ns": ;
             default:             $fatal(1, "bigkeep16: unknown figure %0s", name);
         endcase
@@ -155,8 +159,9 @@ module bigkeep16 (
     endfunction
 
     // currents
+    // i_sleep_ua holds at sleep_temp_c, and the model bills sleep_ua(temp_c).
     function automatic real sleep_ua(input real temperature_c);
-        return i_sleep_ua * 2.0 ** ((temperature_c - temp_c) / sleep_doubling_c);
+        return i_sleep_ua * 2.0 ** ((temperature_c - sleep_temp_c) / sleep_doubling_c);
     endfunction
 
     function automatic real supply_ua(input real reads_per_ns, input real writes_per_ns);
@@ -216,35 +221,45 @@ module bigkeep16 (
     endfunction
 
     // sleep state
+    localparam real NEVER = 1.0e15;
     logic [15:0] memory [0:15];
     real         sleep_fell = -1.0e9;
+    real         cut_at = NEVER;
     real         charge_pc = 0.0;
     real         charge_at = 0.0;
-    logic        asleep = 1'b0;
 
     initial begin
         for (int word = 0; word < 16; word++) memory[word] = 'x;
         Q = '0;
     end
 
-    // Adds the static current since the last event to the supply charge.
-    task automatic account(input real extra_pc);
-        real now;
+    // Supply charge to now: the charge billed at the last event, then the idle
+    // current until the periphery is cut and the sleep current after it.
+    function automatic real supply_charge_pc();
+        real now, cut;
         now = $realtime;
-        charge_pc = charge_pc + (asleep ? sleep_ua(temp_c) : i_idle_ua) * (now - charge_at) * 1.0e-3 + extra_pc;
-        charge_at = now;
+        cut = cut_at < charge_at ? charge_at : (cut_at > now ? now : cut_at);
+        return charge_pc + (i_idle_ua * (cut - charge_at) + sleep_ua(temp_c) * (now - cut)) * 1.0e-3;
+    endfunction
+
+    task automatic account(input real extra_pc);
+        charge_pc = supply_charge_pc() + extra_pc;
+        charge_at = $realtime;
     endtask
 
+    // A SLEEP that is high at 0 ns is a power-up asleep, in which the periphery never turns on.
     always @(posedge SLEEP) begin
         account(0.0);
-        asleep = 1'b1;
+        cut_at = $realtime == 0.0 ? 0.0 : $realtime + t_entry_ns;
         #(t_entry_ns);
         if (SLEEP) Q = '0;
     end
 
+    // A wake after the cut recharges VDDP and the bitlines, billed whole at the release.
     always @(negedge SLEEP) begin
         account(0.0);
-        asleep = 1'b0;
+        if ($realtime >= cut_at) account(q_wake_pc);
+        cut_at = NEVER;
         sleep_fell = $realtime;
     end
 

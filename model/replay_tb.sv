@@ -52,6 +52,23 @@ module replay_tb;
         $finish;
     end
 
+    // sample the model's supply charge at each instant of the +charges file, one a line in ns
+    initial begin : charges
+        reg [8*256-1:0] path;
+        integer         file;
+        real            at;
+
+        if ($value$plusargs("charges=%s", path)) begin
+            file = $fopen(path, "r");
+            if (file == 0) $fatal(1, "replay: cannot open %0s", path);
+            while ($fscanf(file, "%f\n", at) == 1) begin
+                if (at > $realtime) #(at - $realtime);
+                $display("replay: charge_pc %0.4f %0.9e", at, dut.supply_charge_pc());
+            end
+            $fclose(file);
+        end
+    end
+
     // report the pins that the measures read
     initial begin
         $display("clk %0.4f %b", $realtime, CLK);

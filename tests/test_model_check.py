@@ -341,9 +341,14 @@ def test_sequence_events_follow_the_sources():
     sequence = stimulus.model_sequence()
     events = sequence.events()
     clock = [at for at, pin, level in events if pin == "clk" and level == 1]
-    assert clock[0] == pytest.approx(stimulus.FIRST_EDGE + stimulus.EDGE / 2)
-    sleep = [(at, level) for at, pin, level in events if pin == "sleep" and at > 0]
-    assert sleep == [(pytest.approx(sequence.marks["entry"] + stimulus.EDGE / 2), 1), (pytest.approx(sequence.marks["release"] + stimulus.EDGE / 2), 0)]
+    assert clock[0] == pytest.approx(sequence.marks["wake"] + stimulus.PERIOD / 2 + stimulus.EDGE / 2)
+    sleep = [(at, level) for at, pin, level in events if pin == "sleep"]
+    assert sleep == [
+        (0.0, 1),
+        (pytest.approx(sequence.marks["wake"] + stimulus.EDGE / 2), 0),
+        (pytest.approx(sequence.marks["entry"] + stimulus.EDGE / 2), 1),
+        (pytest.approx(sequence.marks["release"] + stimulus.EDGE / 2), 0),
+    ]
 
 
 def test_sequence_events_refuse_a_movable_edge():
@@ -484,15 +489,41 @@ def test_model_sequence_windows():
     assert sequence.windows["reads"][1] <= start and end <= sequence.marks["entry"]
 
 
+@pytest.mark.parametrize("inhibit", [21.7, 28.8, 33.0, 44.9])
+def test_model_sequence_wakes_from_its_start_before_the_first_write(inhibit):
+    sequence = stimulus.model_sequence(inhibit)
+    wake = sequence.marks["wake"]
+    start, end = sequence.windows["wake"]
+    edges = [cycle[0] for cycle in sequence.cycles]
+    first_access = min(cycle[0] for cycle in sequence.cycles if cycle[1])
+    print(f"model sequence: wake at {wake} ns, window to {end} ns, first write at {first_access} ns, inhibit {inhibit} ns")
+    assert sequence.sleep_edges[0][1] == 1
+    assert sequence.windows["sleep"] == (stimulus.MODEL_SLEEP_FROM, wake - stimulus.GUIDE_RAMP)
+    assert (start, end) == (wake, first_access - stimulus.PERIOD / 2)
+    assert stimulus.PERIOD / 2 <= first_access - (wake + inhibit) < 1.5 * stimulus.PERIOD
+    assert all(edge > wake for edge in edges)
+    start, end = sequence.windows["wake_short"]
+    assert (start, end) == (sequence.marks["release"], sequence.marks["first_access"] - stimulus.PERIOD / 2)
+
+
 def test_stored_state_inverts_the_written_rows(tmp_path):
     import model_bench
 
     sequence = stimulus.model_sequence()
-    text = model_bench.stored_state(tmp_path, VDD, sequence).read_text()
+    lines = model_bench.stored_state(tmp_path, VDD, sequence).read_text().splitlines()
+    assert len(lines) == 1 + 16 * 16
     for row, word in ((0, stimulus.MODEL_WAKE_WORD ^ 0xFFFF), (15, stimulus.MODEL_TIMED_WORD ^ 0xFFFF), (1, stimulus.checkerboard(1))):
-        print(f"stored state: row {row} holds {word:04x}")
+        print(f"stored state: row {row} holds {word:04x}, held on its high nodes")
         for column in range(16):
-            assert f"v(xdut.xcolumn{column}.xcell{row}_q)={VDD * (word >> column & 1):g} " in text
+            high = "_q" if word >> column & 1 else "_qb"
+            assert f".ic v(xdut.xcolumn{column}.xcell{row}{high})={VDD:g}" in lines
+
+
+@pytest.mark.parametrize("temperature, second", [(85.0, 55.0), (25.0, 55.0), (-40.0, -10.0)])
+def test_second_temperature_lies_30_degrees_toward_the_middle(temperature, second):
+    import model_bench
+
+    assert model_bench.second_temperature(temperature) == second
 
 
 def test_netlist_needs_the_replica_and_its_gates(tmp_path):
@@ -507,3 +538,112 @@ def test_netlist_needs_the_replica_and_its_gates(tmp_path):
         path.write_text("".join(f".subckt {name} a b\n.ends {name}\n" for name in names if name != missing))
         with pytest.raises(model_bench.BenchError, match=missing):
             model_bench.check_netlist(path)
+
+
+# sleep current and wake charge
+
+def sleep_run(sleep_na, wake_pc, idle_ua):
+    """A 20 ns sleep at sleep_na, then idle_ua, and a wake from 21 ns that draws wake_pc in 2 ns"""
+    time = time_axis()
+    current = np.where(time < 20e-9, sleep_na * 1e-9, idle_ua * 1e-6)
+    current += np.where((time >= 21e-9) & (time < 23e-9), wake_pc * 1e-12 / 2e-9, 0.0)
+    data = {"time": time, "i(vsupply)": -current, "v(xdut.vvss)": np.where(time < 20e-9, 0.139, 0.0)}
+    for bit in range(16):
+        data[f"i(vload_q{bit})"] = np.zeros(len(time))
+    return data
+
+
+def test_sleep_current_known_answer():
+    data = sleep_run(8.0, 4.0, 15.0)
+    print("sleep current: 8 nA from 0 to 20 ns, 15 uA after it")
+    assert model_check.sleep_current(data, (5.0, 19.0)) == pytest.approx(0.008, rel=1e-3)
+    assert model_check.mean_level(data, "xdut.vvss", (5.0, 19.0)) == pytest.approx(0.139, rel=1e-3)
+
+
+def test_sleep_current_outside_the_run_or_not_positive_fails():
+    with pytest.raises(model_check.MeasureError):
+        model_check.sleep_current(sleep_run(8.0, 4.0, 15.0), (5.0, 40.0))
+    with pytest.raises(model_check.MeasureError):
+        model_check.sleep_current(sleep_run(-8.0, 4.0, 15.0), (5.0, 20.0))
+    with pytest.raises(model_check.MeasureError):
+        model_check.mean_level(sleep_run(8.0, 4.0, 15.0), "xdut.vvss", (-5.0, 20.0))
+    data = sleep_run(8.0, 4.0, 15.0)
+    del data["i(vsupply)"]
+    with pytest.raises(waves.WaveError):
+        model_check.sleep_current(data, (5.0, 20.0))
+
+
+def test_wake_charge_known_answer():
+    print("wake charge: 4 pC in 2 ns after the release at 20 ns, above 15 uA")
+    assert model_check.wake_charge(sleep_run(8.0, 4.0, 15.0), (20.0, 28.0), 15.0) == pytest.approx(4.0, rel=2e-3)
+    assert model_check.wake_charge(sleep_run(8.0, 2.0, 15.0), (20.0, 28.0), 15.0) == pytest.approx(2.0, rel=2e-3)
+
+
+def test_wake_charge_under_the_idle_current_fails():
+    with pytest.raises(model_check.MeasureError):
+        model_check.wake_charge(sleep_run(8.0, 0.0, 15.0), (20.0, 28.0), 15.0)
+
+
+def test_doubling_interval_known_answer_in_either_order():
+    print("doubling interval: 8 nA at 85 C and 2 nA at 55 C double every 15 C")
+    assert model_check.doubling_interval([(85.0, 0.008), (55.0, 0.002)]) == pytest.approx(15.0)
+    assert model_check.doubling_interval([(55.0, 0.002), (85.0, 0.008)]) == pytest.approx(15.0)
+    assert model_check.doubling_interval([(-40.0, 0.004), (-10.0, 0.008)]) == pytest.approx(30.0)
+
+
+def test_falling_current_gives_a_negative_interval_in_either_order():
+    assert model_check.doubling_interval([(55.0, 0.008), (85.0, 0.002)]) == pytest.approx(-15.0)
+    assert model_check.doubling_interval([(85.0, 0.002), (55.0, 0.008)]) == pytest.approx(-15.0)
+
+
+@pytest.mark.parametrize("points", [
+    [(85.0, 0.008)],
+    [(85.0, 0.008), (55.0, 0.002), (25.0, 0.001)],
+    [(85.0, 0.008), (85.0, 0.002)],
+    [(85.0, 0.008), (55.0, 0.008)],
+    [(85.0, 0.008), (55.0, 0.0)],
+    [(85.0, None), (55.0, 0.002)],
+    [(85.0, float("nan")), (55.0, 0.002)],
+])
+def test_bad_doubling_interval_fails(points):
+    with pytest.raises(model_check.MeasureError):
+        model_check.doubling_interval(points)
+
+
+CHARGES = """replay: charge_pc 5.0000 5.000000000e-05
+replay: charge_pc 20.0000 2.000000000e-04
+replay: charge_pc 50.0000 4.300000000e+00
+replay: differential_mv 709.4478
+"""
+
+
+def test_model_charges_known_answer():
+    charges = model_check.model_charges(CHARGES)
+    assert charges == {5.0: pytest.approx(5e-5), 20.0: pytest.approx(2e-4), 50.0: pytest.approx(4.3)}
+    print("model charges: 0.15 pC over 15 ns of sleep is 10 nA; 4.3 pC over 30 ns less 10 uA idle is 4.0 pC")
+    assert model_check.model_window_charge(charges, (5.0, 20.0)) / model_check.duration_us((5.0, 20.0)) == pytest.approx(0.01)
+    assert model_check.model_wake_charge(charges, (20.0, 50.0), 10.0) == pytest.approx(4.0, rel=1e-4)
+
+
+@pytest.mark.parametrize("text", [
+    CHARGES + "replay: charge_pc 50.0000 4.4\n",
+    CHARGES.replace("4.300000000e+00", "nan"),
+    CHARGES.replace("4.300000000e+00", "4.3pC"),
+    CHARGES.replace("charge_pc 20.0000", "charge_pc twenty"),
+])
+def test_model_charges_garbled_or_twice_fails(text):
+    with pytest.raises(model_check.MeasureError):
+        model_check.model_charges(text)
+
+
+def test_model_charge_at_a_missing_instant_fails():
+    charges = model_check.model_charges(CHARGES)
+    with pytest.raises(model_check.MeasureError):
+        model_check.model_window_charge(charges, (20.0, 60.0))
+
+
+def test_model_trace_skips_the_charge_lines():
+    text = (CASES / "model_replay.log").read_text()
+    lines = text.splitlines()
+    with_charges = "\n".join(lines[:4] + CHARGES.splitlines()[:3] + lines[4:]) + "\n"
+    assert model_check.model_trace(with_charges) == model_check.model_trace(text)

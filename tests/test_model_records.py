@@ -80,33 +80,6 @@ def test_taking_edge_and_error():
         model_records.error_pct(1.0, 0.0)
 
 
-def test_fit_known_answer_in_either_order():
-    print("fitting three doublings over 30 C")
-    expected = (25.0, 0.05, 10.0)
-    assert model_records.fit_doubling([(25.0, 0.05), (55.0, 0.4)]) == pytest.approx(expected)
-    assert model_records.fit_doubling([(55.0, 0.4), (25.0, 0.05)]) == pytest.approx(expected)
-    reference, current, doubling = model_records.fit_doubling([(25.0, 0.05), (55.0, 0.1)])
-    assert doubling == pytest.approx(30.0)
-    assert current * 2 ** ((85.0 - reference) / doubling) == pytest.approx(0.2)
-
-
-def test_falling_current_fits_a_negative_interval_in_either_order():
-    expected = (25.0, 0.4, -10.0)
-    assert model_records.fit_doubling([(25.0, 0.4), (55.0, 0.05)]) == pytest.approx(expected)
-    assert model_records.fit_doubling([(55.0, 0.05), (25.0, 0.4)]) == pytest.approx(expected)
-
-
-@pytest.mark.parametrize("points, message", [
-    ([(25.0, 0.1), (55.0, 0.1)], "no interval"),
-    ([(25.0, 0.05), (25.0, 0.1)], "two temperatures"),
-    ([(25.0, None), (55.0, 0.1)], "no positive"),
-    ([(25.0, 0.05)], "two temperatures"),
-])
-def test_bad_fit_fails(points, message):
-    with pytest.raises(model_records.RecordError, match=message):
-        model_records.fit_doubling(points)
-
-
 def test_sleep_points_from_a_log():
     saved = model_records.sim_record.read_log(CASES / "model_sleep.log")
     assert model_records.sleep_points([saved]) == {25.0: pytest.approx(0.05012), 55.0: pytest.approx(0.09871)}
@@ -117,8 +90,6 @@ def test_failed_sleep_run_gives_no_figure(tmp_path):
     path.write_text("$ signoff sim x sleep\nsleep ff_hot temp=25.0: 1 of 1 runs failed: ngspice: Timestep too small\n")
     points = model_records.sleep_points([model_records.sim_record.read_log(path)])
     assert points == {25.0: None}
-    with pytest.raises(model_records.RecordError, match="no positive"):
-        model_records.fit_doubling(list(points.items()) + [(55.0, 0.1)])
 
 
 def test_params_file(tmp_path):
@@ -136,7 +107,7 @@ def test_params_file(tmp_path):
 def test_model_functions_on_a_fit(tmp_path):
     print("running the figures testbench in Icarus")
     path = tmp_path / "fit.txt"
-    path.write_text("temp_c 25\ni_sleep_ua 0.05\nsleep_doubling_c 10\n")
+    path.write_text("temp_c 85\ni_sleep_ua 0.05\nsleep_temp_c 25\nsleep_doubling_c 10\n")
     figures, sleep = model_records.model_figures(path)
     assert sleep[85.0] == pytest.approx(0.05 * 64, rel=1e-4)
     assert sleep[-15.0] == pytest.approx(0.05 / 16, rel=1e-4)
@@ -151,3 +122,82 @@ def test_checks_fail_when_empty_or_any_failed():
     checks.failed("two", "no figure")
     assert not checks.all_met
     assert checks.rows[-1] == ["two", "none", "no figure", "failed"]
+
+
+# sleep current over temperature
+
+def sleep_corner(tmp_path, params=True, bench=True):
+    """A model bench folder at 85 C: 8 nA doubling every 15 C, and 2 nA at 55 C"""
+    run = tmp_path / "ff_hot"
+    run.mkdir()
+    if params:
+        (run / "params.txt").write_text("temp_c 85\ni_sleep_ua 0.008\nsleep_temp_c 85\nsleep_doubling_c 15\n")
+    if bench:
+        (run / "command.log").write_text("model: corner ff_hot\ntemp_second_c = 55\ni_sleep_second_ua = 0.002\n")
+    return run
+
+
+def sleep_log(tmp_path, currents):
+    lines = ["$ signoff sim signoff/bigkeep16.toml sleep --corner ff_hot --at temp=25,55,85"]
+    for temperature, current in currents:
+        if current is None:
+            lines.append(f"sleep ff_hot temp={temperature:.1f}: 1 of 1 runs failed: ngspice: Timestep too small")
+        else:
+            lines.append(f"sleep ff_hot temp={temperature:.1f}: settle_vvss_mv_per_ms=0.0007, i_sleep_ua={current}")
+    path = tmp_path / "sleep.log"
+    path.write_text("\n".join(lines) + "\n")
+    return [model_records.sim_record.read_log(path)]
+
+
+def check_results(checks):
+    return {row[0]: row[3] for row in checks.rows}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_sleep_record_known_answer_in_either_order(tmp_path, order):
+    print("the model gives 0.5, 2 and 8 nA at 25, 55 and 85 C; the sleep bench 0.4, 2.1 and 7.9 nA")
+    currents = [(25.0, 0.0004), (55.0, 0.0021), (85.0, 0.0079)][::order]
+    checks = model_records.Checks()
+    lines = model_records.sleep_record(sleep_log(tmp_path, currents), sleep_corner(tmp_path), checks, tmp_path)
+    assert check_results(checks) == {
+        "model sleep current rises with temperature": "met",
+        "sleep current at 25 C": "failed",
+        "sleep current at 55 C": "met",
+        "sleep current at 85 C": "met",
+        "sleep bench current rises with temperature": "met",
+    }
+    text = "\n".join(lines)
+    assert "0.0005" in text and "25" in text and "- 0.0004" in text
+    assert (tmp_path / "model_sleep.png").is_file()
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_sleep_record_with_a_falling_bench_current_fails_in_either_order(tmp_path, order):
+    currents = [(25.0, 0.0005), (55.0, 0.0021), (85.0, 0.0019)][::order]
+    checks = model_records.Checks()
+    model_records.sleep_record(sleep_log(tmp_path, currents), sleep_corner(tmp_path), checks, tmp_path)
+    assert check_results(checks)["sleep bench current rises with temperature"] == "failed"
+    assert check_results(checks)["sleep current at 25 C"] == "met"
+
+
+def test_sleep_record_with_a_failed_sleep_run_fails(tmp_path):
+    checks = model_records.Checks()
+    model_records.sleep_record(sleep_log(tmp_path, [(25.0, None), (85.0, 0.008)]), sleep_corner(tmp_path), checks, tmp_path)
+    assert check_results(checks)["sleep current at 25 C"] == "failed"
+    assert not checks.all_met
+
+
+@pytest.mark.parametrize("params, bench", [(False, True), (True, False)])
+def test_sleep_record_without_the_model_figures_fails(tmp_path, params, bench):
+    checks = model_records.Checks()
+    lines = model_records.sleep_record(sleep_log(tmp_path, [(85.0, 0.008)]), sleep_corner(tmp_path, params, bench), checks, tmp_path)
+    assert check_results(checks) == {"sleep current of the model": "failed"}
+    assert any("no sleep current" in line for line in lines)
+
+
+def test_sleep_record_with_a_garbled_model_figure_fails(tmp_path):
+    run = sleep_corner(tmp_path)
+    (run / "params.txt").write_text("temp_c 85\ni_sleep_ua 8nA\nsleep_temp_c 85\nsleep_doubling_c 15\n")
+    checks = model_records.Checks()
+    model_records.sleep_record(sleep_log(tmp_path, [(85.0, 0.008)]), run, checks, tmp_path)
+    assert check_results(checks) == {"sleep current of the model": "failed"}
