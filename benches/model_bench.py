@@ -18,7 +18,7 @@ import waves  # noqa: E402
 SIMULATION_LIMIT_S = 1800
 AMP_WIDE_MV = 100
 AMP_NARROW_MV = 25
-CHARGE_WINDOWS = ["sleep", "wake", "wake_short"]  # windows over which the model's own supply charge is taken
+CHARGE_WINDOWS = ["sleep", "wake"]  # windows over which the model's own supply charge is taken
 MODEL_ACCESSES = 2  # reads, and writes, in each current window of the model sequence
 SECOND_TEMP_STEP = 30.0  # C between the two temperatures of the sleep current
 HOT_FROM = 40.0  # C, a corner above this takes its second sleep temperature below its own
@@ -68,17 +68,25 @@ def top_netlist(run):
     return path
 
 
-def stored_state(run, vdd, sequence):
-    """Initial conditions on the high node of every cell, for the DC solution of the sleeping macro.
+def stored_words(sequence):
+    """Word of every row at the start of the macro run, {row: word}.
 
     A row that the sequence writes holds the inverse of its first word, so that
     every write flips every cell, and the other rows hold the checkerboard words.
-    The low nodes are left to the solution, which puts them at VVSS.
     """
     words = {row: stimulus.checkerboard(row) for row in range(stimulus.WORDS)}
     for _, enable, write, address, data, _ in reversed(sequence.cycles):
         if enable and write:
             words[address] = data ^ 0xFFFF
+    return words
+
+
+def stored_state(run, vdd, sequence):
+    """Initial conditions on the high node of every cell, for the DC solution of the sleeping macro.
+
+    The low nodes are left to the solution, which puts them at VVSS.
+    """
+    words = stored_words(sequence)
     lines = ["* macro state at 0 s"]
     for row in range(stimulus.WORDS):
         for column in range(stimulus.BITS):
@@ -196,7 +204,6 @@ def transistor_macro(corner, run, vdd, sequence):
     figures["sleep_temp_c"] = temperature
     figures["sleep_doubling_c"] = model_check.doubling_interval([(temperature, figures["i_sleep_ua"]), (second, figures["i_sleep_second_ua"])])
     figures["q_wake_pc"] = model_check.wake_charge(data, sequence.windows["wake"], figures["i_idle_ua"])
-    figures["q_wake_short_transistor_pc"] = model_check.wake_charge(data, sequence.windows["wake_short"], figures["i_idle_ua"])
     return model_check.macro_trace(data, vdd), figures
 
 
@@ -205,6 +212,8 @@ def model_replay(run, sequence):
     (run / "replay.txt").write_text("\n".join(model_check.replay_states(sequence.events())) + "\n")
     instants = sorted({edge for name in CHARGE_WINDOWS for edge in sequence.windows[name]})
     (run / "charges.txt").write_text("".join(f"{instant:.4f}\n" for instant in instants))
+    words = stored_words(sequence)
+    (run / "memory.txt").write_text("".join(f"{words[row]:04x}\n" for row in range(stimulus.WORDS)))
     image = run / "replay.vvp"
     image.unlink(missing_ok=True)
     sources = [ROOT / "model" / "replay_tb.sv", ROOT / "model" / "bigkeep16.sv"]
@@ -213,7 +222,7 @@ def model_replay(run, sequence):
         raise BenchError(f"missing {', '.join(missing)}")
     commands = [
         ["iverilog", "-g2012", "-o", str(image), "-s", "replay_tb"] + [str(source) for source in sources],
-        ["vvp", "-n", str(image), f"+bigkeep16_params={run / 'params.txt'}", f"+replay={run / 'replay.txt'}", f"+charges={run / 'charges.txt'}"],
+        ["vvp", "-n", str(image), f"+bigkeep16_params={run / 'params.txt'}", f"+replay={run / 'replay.txt'}", f"+charges={run / 'charges.txt'}", f"+memory={run / 'memory.txt'}"],
     ]
     for command in commands:
         log(" ".join(command))
@@ -284,8 +293,6 @@ def main():
         report("i_sleep_model_ua", model_check.model_window_charge(charges, sequence.windows["sleep"]) / model_check.duration_us(sequence.windows["sleep"]))
         report("q_wake_transistor_pc", macro["q_wake_pc"])
         report("q_wake_model_pc", model_check.model_wake_charge(charges, sequence.windows["wake"], idle))
-        report("q_wake_short_transistor_pc", macro["q_wake_short_transistor_pc"])
-        report("q_wake_short_model_pc", model_check.model_wake_charge(charges, sequence.windows["wake_short"], idle))
     except (BenchError, model_check.MeasureError, waves.WaveError) as error:
         log(f"failed: {error}")
         sys.exit(1)

@@ -18,6 +18,7 @@ WORDLINE_FULL = 0.9  # share of VDD the held wordline must reach before the slop
 ISOLATE_LEVEL = 0.1  # share of VDD on ISO at which the latch nodes stop following the bitlines
 FLOOR_AFTER = 0.5e-9  # wordline rise to the sample of the released latch node
 CELL_SIDE_RATIO = 100.0  # the reading side must draw this many times the other side's leakage
+SLEEP_STEADY = 0.05  # share by which the sleep current may differ between the halves of its window
 REPLICA_KILL = "xtiming.read_kill"
 INPUT_LATCHES = {
     "ce": "xtiming.xce_latch",
@@ -276,11 +277,19 @@ def supply(data, windows, accesses, vdd):
 
 
 def sleep_current(data, window):
-    """Mean VDD pin current over a window of the sleep, in uA"""
+    """Mean VDD pin current over a window of the sleep, in uA, the same over both halves.
+
+    A start whose operating point failed runs from another state, whose current
+    still moves in the window.
+    """
     start, end = window
-    current = 1e3 * window_charge(data, window) / (end - start)
+    middle = (start + end) / 2
+    halves = [1e3 * window_charge(data, part) / (part[1] - part[0]) for part in ((start, middle), (middle, end))]
+    current = sum(halves) / 2
     if current <= 0:
         raise MeasureError(f"the sleep current from {start:.1f} to {end:.1f} ns is {current:.4g} uA")
+    if abs(halves[1] - halves[0]) > SLEEP_STEADY * current:
+        raise MeasureError(f"the sleep current moves from {halves[0]:.4g} to {halves[1]:.4g} uA between the halves of {start:.1f} to {end:.1f} ns")
     return current
 
 
@@ -519,10 +528,13 @@ def wake_time(trace, sleep_fall, reads, word):
 
 
 def comparison(trace, marks, reads, timed_word, wake_word):
-    """Access and wake times of one run, in ns, on the stimulus instants of the sequence"""
+    """Access and wake times of one run, in ns, on the stimulus instants of the sequence.
+
+    The wake reads are those after the release and before the wake_end mark, if the sequence has one.
+    """
     clock = edge(trace, "clk", marks["access"] * 1e-9, True)
     sleep_fall = edge(trace, "sleep", marks["release"] * 1e-9, False)
-    wake_reads = [edge(trace, "clk", read * 1e-9, True) for read in reads if read > marks["release"]]
+    wake_reads = [edge(trace, "clk", read * 1e-9, True) for read in reads if marks["release"] < read < marks.get("wake_end", math.inf)]
     return access_time(trace, clock, timed_word) * 1e9, wake_time(trace, sleep_fall, wake_reads, wake_word) * 1e9
 
 

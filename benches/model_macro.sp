@@ -7,6 +7,12 @@
 * held node takes its leakage from the hold during the solution rather than from
 * its pull-up, so the sleep current is read after the transient has released it.
 
+* operating point
+* Plain Newton iteration gives up after 25 steps and hands over to gmin stepping.
+* At tt it failed after the default 100 steps, and the operating point took 30 s
+* against 13 s when gmin stepping started at once (same run).
+.option itl1=25
+
 .control
 set num_threads=1
 set filetype=binary

@@ -510,12 +510,12 @@ def smoke_sequence():
     return sequence
 
 
-MODEL_SLEEP = 400.0  # ns of the model bench's sleep, past the settling of the always-on delays
 MODEL_START_SLEEP = 20.0  # ns of the settled sleep that the model run starts in
-MODEL_SLEEP_FROM = 5.0  # ns, start of the sleep-current window, past the release of the stored cells
+MODEL_SLEEP_FROM = 5.0  # ns, start of the sleep-current window, past the release of the held cell nodes
 MODEL_INHIBIT = 22.0  # ns, a typical end of the access inhibit, for the stored stimulus only
-MODEL_TIMED_WORD = 0xAAAA  # word of the last row, read with every Q bit toggling
-MODEL_WAKE_WORD = 0x5555  # word of row 0, read after the wake
+MODEL_TIMED_WORD = 0xAAAA  # word written to the last row, read with every Q bit toggling
+MODEL_WRITTEN_WORD = 0x5555  # word written to row 0 after the wake
+MODEL_WAKE_WORD = MODEL_WRITTEN_WORD ^ 0xFFFF  # word that row 0 holds from the start, read after the wake
 MODEL_WAKE_READS = 3  # reads from the first one that the inhibit lets through
 
 
@@ -539,43 +539,16 @@ def slice_sequence(sleep_ns=PROBE_SLEEP):
     return sequence
 
 
-def model_sequence(inhibit_ns=MODEL_INHIBIT, sleep_ns=MODEL_SLEEP):
-    """A wake from a settled sleep, writes, a timed read, a short sleep, and reads from the release on.
+def model_sequence(inhibit_ns=MODEL_INHIBIT):
+    """A wake from a settled sleep with reads from the release on, then writes and a timed read.
 
     The run starts asleep at the DC solution of the sleeping macro, which gives
-    the sleep current and the charge of a wake from a long sleep. The clock
-    runs idle from the release until the first write, whose edge comes at least
-    half a period after the end of the inhibit. The writes and the reads each
-    take a current window that closes one idle cycle after them, because the
-    precharge of an access runs after CLK falls.
+    the sleep current and the charge of a wake from a long sleep. The writes and
+    the reads each take a current window that closes one idle cycle after them,
+    because the precharge of an access runs after CLK falls.
     """
     sequence = Sequence(asleep=True)
     sequence.stop_clock(MODEL_START_SLEEP)
-    wake = sequence.time - PERIOD / 2
-    sequence.sleep(0, wake)
-    sequence.window("sleep", MODEL_SLEEP_FROM, wake - GUIDE_RAMP)
-    sequence.mark("wake", wake)
-    sequence.idle(math.ceil(inhibit_ns / PERIOD), check=False)
-
-    # two writes and two reads, each pair with its supply window
-    first = sequence.write(0, MODEL_WAKE_WORD)
-    sequence.window("wake", wake, first - PERIOD / 2)
-    sequence.write(WORDS - 1, MODEL_TIMED_WORD)
-    sequence.idle(1, check=False)
-    sequence.window("writes", first - PERIOD / 2, sequence.time - PERIOD / 2)
-    first = sequence.read(0, MODEL_WAKE_WORD)
-    sequence.mark("access", sequence.read(WORDS - 1, MODEL_TIMED_WORD))
-    sequence.idle(1, check=False)
-    sequence.window("reads", first - PERIOD / 2, sequence.time - PERIOD / 2)
-
-    # an idle cycle clear of the precharge, for the idle current
-    sequence.idle(1, check=False)
-    sequence.window("idle", sequence.time - 3 * PERIOD / 2, sequence.time - PERIOD / 2)
-
-    # sleep from a falling edge with the clock stopped
-    sequence.mark("entry", sequence.time - PERIOD / 2)
-    sequence.sleep(1, sequence.time - PERIOD / 2)
-    sequence.stop_clock(sleep_ns)
 
     # release so that the inhibit ends in the middle of a clock low phase
     # The reads before that phase must make no access, and the next edge starts the first one.
@@ -586,10 +559,27 @@ def model_sequence(inhibit_ns=MODEL_INHIBIT, sleep_ns=MODEL_SLEEP):
     sequence.sleep(0, release)
     sequence.mark("release", release)
     sequence.mark("first_access", first_edge + (blocked + 1) * PERIOD)
-    sequence.window("wake_short", release, sequence.marks["first_access"] - PERIOD / 2)
+
+    # sleep current until the clock or the release and its solver guide start, wake charge until the first access
+    sequence.window("sleep", MODEL_SLEEP_FROM, min(first_edge, release) - GUIDE_RAMP)
+    sequence.window("wake", release, sequence.marks["first_access"] - PERIOD / 2)
     for _ in range(blocked + 1 + MODEL_WAKE_READS):
         sequence.read(0, MODEL_WAKE_WORD)
+    sequence.mark("wake_end", sequence.time)
+
+    # two writes and two reads, each pair with its supply window
+    first = sequence.write(0, MODEL_WRITTEN_WORD)
+    sequence.write(WORDS - 1, MODEL_TIMED_WORD)
     sequence.idle(1, check=False)
+    sequence.window("writes", first - PERIOD / 2, sequence.time - PERIOD / 2)
+    first = sequence.read(0, MODEL_WRITTEN_WORD)
+    sequence.mark("access", sequence.read(WORDS - 1, MODEL_TIMED_WORD))
+    sequence.idle(1, check=False)
+    sequence.window("reads", first - PERIOD / 2, sequence.time - PERIOD / 2)
+
+    # an idle cycle clear of the precharge, for the idle current
+    sequence.idle(1, check=False)
+    sequence.window("idle", sequence.time - 3 * PERIOD / 2, sequence.time - PERIOD / 2)
     return sequence
 
 

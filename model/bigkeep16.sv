@@ -16,13 +16,11 @@ module bigkeep16 (
     // The defaults are the typical corner (tt, 1.8 V, 25 C), from the model
     // bench run as "signoff sim signoff/bigkeep16.toml model --corner tt": the
     // read path and the supply figures at commit 7284723, the input latches,
-    // sleep entry and inhibit at commit 993276d. A characterisation run
-    // replaces them through +bigkeep16_params=FILE, one "name value" line a
-    // figure. Three figures are stated, not characterised by the bench: the
-    // offset sigma is the largest of the CI run of 6e464bb (6.69 mV at
-    // fs_hot), and the sleep current and its temperature interval are the fit
-    // of the sleep-current record at ff and 1.98 V (0.1727 uA at 25 C, halving
-    // every 987 C), because the retention bias, not leakage, sets that current.
+    // sleep entry and inhibit at commit 993276d, the sleep current and the wake
+    // charge at commit 4b12eae. A characterisation run replaces them through
+    // +bigkeep16_params=FILE, one "name value" line a figure. The offset sigma
+    // is stated, not characterised by the bench: it is the largest of the CI
+    // run of 6e464bb (6.69 mV at fs_hot).
     real vdd_v              = 1.8;
     real temp_c             = 25.0;
     real t_wordline_ns      = 0.6015;
@@ -52,10 +50,10 @@ module bigkeep16 (
     real i_idle_ua          = 14.50;
     real e_read_pj          = 4.455;
     real e_write_pj         = 4.309;
-    real i_sleep_ua         = 0.1727;
+    real i_sleep_ua         = 0.001543;
     real sleep_temp_c       = 25.0;
-    real sleep_doubling_c   = -987.0;
-    real q_wake_pc          = 4.0;
+    real sleep_doubling_c   = 165.4;
+    real q_wake_pc          = 6.028;
 
     // load the corner's figures
     initial begin : load

@@ -52,6 +52,25 @@ module replay_tb;
         $finish;
     end
 
+    // start with the words of the transistor run, one hex word a line from row 0
+    // The words are set after a zero delay, so that the model's own initial block has cleared its memory first.
+    initial begin : memory
+        reg [8*256-1:0] path;
+        integer         file;
+        logic [15:0]    word;
+
+        #0;
+        if ($value$plusargs("memory=%s", path)) begin
+            file = $fopen(path, "r");
+            if (file == 0) $fatal(1, "replay: cannot open %0s", path);
+            for (int row = 0; row < 16; row++) begin
+                if ($fscanf(file, "%h\n", word) != 1) $fatal(1, "replay: %0s holds no word for row %0d", path, row);
+                dut.memory[row] = word;
+            end
+            $fclose(file);
+        end
+    end
+
     // sample the model's supply charge at each instant of the +charges file, one a line in ns
     initial begin : charges
         reg [8*256-1:0] path;

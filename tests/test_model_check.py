@@ -262,6 +262,13 @@ def test_model_log_losing_the_word_after_the_wake_fails():
         model_check.comparison(trace, REPLAY_MARKS, REPLAY_READS, 0xAAAA, 0x5555)
 
 
+def test_model_log_wake_reads_end_at_the_wake_end_mark():
+    print("model log: the read at 125 ns loses the word, but the wake reads end at 120 ns")
+    trace = model_check.model_trace((CASES / "model_replay_lost.log").read_text())
+    _, wake = model_check.comparison(trace, {**REPLAY_MARKS, "wake_end": 120.0}, REPLAY_READS, 0xAAAA, 0x5555)
+    assert wake == pytest.approx(15.7, abs=1e-6)
+
+
 def bit_trace(late_bit, late_ns):
     """Q moves from 0x5555 to 0xAAAA 1.0 ns after a clock at 10 ns, one bit later"""
     trace = {"clk": [(0.0, 0), (10e-9, 1)], "sleep": [(0.0, 0)]}
@@ -332,7 +339,7 @@ def test_model_sequence_ends_the_inhibit_in_a_low_phase():
         end = sequence.marks["release"] + inhibit
         print(f"model sequence: inhibit {inhibit} ns ends {sequence.marks['first_access'] - end:.2f} ns before the first access")
         assert sequence.marks["first_access"] - end == pytest.approx(0.25 * stimulus.PERIOD)
-        reads = [cycle[0] for cycle in sequence.cycles if cycle[1] and not cycle[2]]
+        reads = [cycle[0] for cycle in sequence.cycles if cycle[1] and not cycle[2] and cycle[0] < sequence.marks["wake_end"]]
         assert sequence.marks["first_access"] in reads
         assert reads[-1] == sequence.marks["first_access"] + (stimulus.MODEL_WAKE_READS - 1) * stimulus.PERIOD
 
@@ -341,14 +348,9 @@ def test_sequence_events_follow_the_sources():
     sequence = stimulus.model_sequence()
     events = sequence.events()
     clock = [at for at, pin, level in events if pin == "clk" and level == 1]
-    assert clock[0] == pytest.approx(sequence.marks["wake"] + stimulus.PERIOD / 2 + stimulus.EDGE / 2)
+    assert clock[0] == pytest.approx(stimulus.FIRST_EDGE + stimulus.MODEL_START_SLEEP + stimulus.EDGE / 2)
     sleep = [(at, level) for at, pin, level in events if pin == "sleep"]
-    assert sleep == [
-        (0.0, 1),
-        (pytest.approx(sequence.marks["wake"] + stimulus.EDGE / 2), 0),
-        (pytest.approx(sequence.marks["entry"] + stimulus.EDGE / 2), 1),
-        (pytest.approx(sequence.marks["release"] + stimulus.EDGE / 2), 0),
-    ]
+    assert sleep == [(0.0, 1), (pytest.approx(sequence.marks["release"] + stimulus.EDGE / 2), 0)]
 
 
 def test_sequence_events_refuse_a_movable_edge():
@@ -486,24 +488,34 @@ def test_model_sequence_windows():
         assert inside == [kind, kind, (0, 0)]
     start, end = sequence.windows["idle"]
     assert [accesses[edge] for edge in accesses if start < edge < end] == [(0, 0)]
-    assert sequence.windows["reads"][1] <= start and end <= sequence.marks["entry"]
+    assert sequence.windows["reads"][1] <= start and sequence.marks["wake_end"] <= sequence.windows["writes"][0] + stimulus.PERIOD / 2
 
 
 @pytest.mark.parametrize("inhibit", [21.7, 28.8, 33.0, 44.9])
-def test_model_sequence_wakes_from_its_start_before_the_first_write(inhibit):
+def test_model_sequence_wakes_from_its_settled_start(inhibit):
     sequence = stimulus.model_sequence(inhibit)
-    wake = sequence.marks["wake"]
-    start, end = sequence.windows["wake"]
-    edges = [cycle[0] for cycle in sequence.cycles]
-    first_access = min(cycle[0] for cycle in sequence.cycles if cycle[1])
-    print(f"model sequence: wake at {wake} ns, window to {end} ns, first write at {first_access} ns, inhibit {inhibit} ns")
+    release = sequence.marks["release"]
+    first_edge = sequence.cycles[0][0]
+    start, end = sequence.windows["sleep"]
+    print(f"model sequence: inhibit {inhibit} ns, sleep window {start} to {end} ns, release at {release} ns, first edge at {first_edge} ns")
     assert sequence.sleep_edges[0][1] == 1
-    assert sequence.windows["sleep"] == (stimulus.MODEL_SLEEP_FROM, wake - stimulus.GUIDE_RAMP)
-    assert (start, end) == (wake, first_access - stimulus.PERIOD / 2)
-    assert stimulus.PERIOD / 2 <= first_access - (wake + inhibit) < 1.5 * stimulus.PERIOD
-    assert all(edge > wake for edge in edges)
-    start, end = sequence.windows["wake_short"]
-    assert (start, end) == (sequence.marks["release"], sequence.marks["first_access"] - stimulus.PERIOD / 2)
+    assert (start, end) == (stimulus.MODEL_SLEEP_FROM, min(first_edge, release) - stimulus.GUIDE_RAMP)
+    assert end - start >= 10.0
+    assert sequence.windows["wake"] == (release, sequence.marks["first_access"] - stimulus.PERIOD / 2)
+    wake_reads = [cycle for cycle in sequence.cycles if release < cycle[0] < sequence.marks["wake_end"]]
+    assert all(cycle[1:5] == [1, 0, 0, cycle[4]] for cycle in wake_reads)
+    assert len([cycle for cycle in wake_reads if cycle[0] >= sequence.marks["first_access"]]) == stimulus.MODEL_WAKE_READS
+    writes = [cycle for cycle in sequence.cycles if cycle[2]]
+    assert writes[0][0] == sequence.marks["wake_end"]
+
+
+def test_model_wake_word_is_the_stored_word_of_row_0():
+    import model_bench
+
+    words = model_bench.stored_words(stimulus.model_sequence())
+    assert words[0] == stimulus.MODEL_WAKE_WORD == stimulus.MODEL_WRITTEN_WORD ^ 0xFFFF
+    assert words[15] == stimulus.MODEL_TIMED_WORD ^ 0xFFFF
+    assert words[1] == stimulus.checkerboard(1)
 
 
 def test_stored_state_inverts_the_written_rows(tmp_path):
@@ -512,7 +524,7 @@ def test_stored_state_inverts_the_written_rows(tmp_path):
     sequence = stimulus.model_sequence()
     lines = model_bench.stored_state(tmp_path, VDD, sequence).read_text().splitlines()
     assert len(lines) == 1 + 16 * 16
-    for row, word in ((0, stimulus.MODEL_WAKE_WORD ^ 0xFFFF), (15, stimulus.MODEL_TIMED_WORD ^ 0xFFFF), (1, stimulus.checkerboard(1))):
+    for row, word in ((0, stimulus.MODEL_WRITTEN_WORD ^ 0xFFFF), (15, stimulus.MODEL_TIMED_WORD ^ 0xFFFF), (1, stimulus.checkerboard(1))):
         print(f"stored state: row {row} holds {word:04x}, held on its high nodes")
         for column in range(16):
             high = "_q" if word >> column & 1 else "_qb"
@@ -571,6 +583,15 @@ def test_sleep_current_outside_the_run_or_not_positive_fails():
     del data["i(vsupply)"]
     with pytest.raises(waves.WaveError):
         model_check.sleep_current(data, (5.0, 20.0))
+
+
+def test_sleep_current_still_moving_fails():
+    data = sleep_run(8.0, 4.0, 15.0)
+    time = data["time"]
+    data["i(vsupply)"] = np.where(time < 20e-9, -8e-9 * time / 10e-9, data["i(vsupply)"])
+    print("sleep current ramping from 4 to 15 nA over the window")
+    with pytest.raises(model_check.MeasureError, match="moves"):
+        model_check.sleep_current(data, (5.0, 19.0))
 
 
 def test_wake_charge_known_answer():
