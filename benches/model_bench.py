@@ -22,6 +22,7 @@ CHARGE_WINDOWS = ["sleep", "wake"]  # windows over which the model's own supply 
 MODEL_ACCESSES = 2  # reads, and writes, in each current window of the model sequence
 SECOND_TEMP_STEP = 30.0  # C between the two temperatures of the sleep current
 HOT_FROM = 40.0  # C, a corner above this takes its second sleep temperature below its own
+SECOND_PAST_WINDOW = 0.5  # ns that the run at the second temperature goes on past the sleep window, short of the release
 KIT_CELLS = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_6", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_6", "sky130_fd_sc_hd__and2_1"]
 BLOCKS = ["column", "replica", "nor3", "power", "timing", "row_decoder", "io"]
 SPICE_INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set ngbehavior=hsa"]
@@ -183,7 +184,7 @@ def transistor_macro(corner, run, vdd, sequence):
     benches = ROOT / "benches"
     temperature = float(corner["SIGNOFF_TEMP"])
     second = second_temperature(temperature)
-    stop = sequence.windows["sleep"][1]
+    stop = sequence.windows["sleep"][1] + SECOND_PAST_WINDOW
     extra = [f".csparam second_temp={second:g}", f".csparam second_stop={stop * 1e-9:.6e}"]
     includes = [
         corner["SIGNOFF_HEADER"], corner["SIGNOFF_NETLIST"], top_netlist(run), benches / "harness.sp",

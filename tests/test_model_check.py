@@ -531,6 +531,12 @@ def test_stored_state_inverts_the_written_rows(tmp_path):
             assert f".ic v(xdut.xcolumn{column}.xcell{row}{high})={VDD:g}" in lines
 
 
+def test_second_run_stops_inside_the_sleep():
+    import model_bench
+
+    assert 0 < model_bench.SECOND_PAST_WINDOW < stimulus.GUIDE_RAMP
+
+
 @pytest.mark.parametrize("temperature, second", [(85.0, 55.0), (25.0, 55.0), (-40.0, -10.0)])
 def test_second_temperature_lies_30_degrees_toward_the_middle(temperature, second):
     import model_bench

@@ -223,9 +223,9 @@ Times run from the 50 % rise of the CLK pin unless the table says otherwise.
 | setup_X_ns, hold_X_ns | For CE, WE, A and D, the worse of a rising and a falling input: set-up is the pin to the latch's store node less CLK to lat, and hold is CLK to lat less the pin to the latch's d_n |
 | i_idle_ua | Mean VDD pin current of the macro run over an idle clock cycle (CE low) |
 | e_read_pj, e_write_pj | VDD pin charge of the macro run over two reads or two inverting writes and the idle cycle after them, less the idle current over that window, times VDD, for one access |
-| i_sleep_ua, sleep_temp_c | Mean VDD pin current of the macro run from 5 to 19 ns of the sleep that it starts in, and the corner's temperature at which it was taken |
+| i_sleep_ua, sleep_temp_c | Mean VDD pin current of the macro run from 5 ns of the sleep that it starts in until 1 ns before the first clock edge or the release, and the corner's temperature at which it was taken |
 | sleep_doubling_c | Temperature interval over which the sleep current doubles, from i_sleep_ua and the same start solved again 30 C nearer the middle of the range (55 C for tt and the hot corners, -10 C for the cold ones) |
-| q_wake_pc | VDD pin charge of the macro run from SLEEP falling at the end of that sleep to the CLK fall before the first write, less the idle current over that time |
+| q_wake_pc | VDD pin charge of the macro run from SLEEP falling at the end of that sleep to the CLK fall before the first access, less the idle current over that time |
 
 The read path follows these equations, in which s = i_cell_ua / c_bitline_ff is the bitline slope in V/ns:
 
@@ -238,13 +238,13 @@ access = t_sense_ns + amp_delay_ns + amp_tau_ns * ln(amp_dv_ref_mv / dv_mv) + t_
 
 The latch nodes follow the bitlines through the PMOS isolation devices, which pass a falling bitline only while the latch node stays a threshold above ISO. A latch node therefore slows down and settles near latch_floor_v while its bitline goes on towards VSS, and it stops as soon as ISO starts to rise, which is why t_isolate_ns is taken at 10 % of VDD. For a short window the differential is the bitline swing s * window, and for a long one it saturates at the swing down to the floor. A read whose differential is under six offset sigmas returns X. The bench also prints the peak of the slice's read wordline (wordline_peak_v) and stops if it is under 90 % of VDD, because the model takes the cell current with the wordline fully up.
 
-The model bills the idle current from the rise of SLEEP until the entry delay (t_entry_ns) has cut the periphery, and the sleep current after that. The sleep current at the model's own temperature temp_c is i_sleep_ua * 2^((temp_c - sleep_temp_c) / sleep_doubling_c), so you can set temp_c to run one corner's figures at another temperature. A SLEEP that is high at 0 ns is taken as a power-up asleep, whose periphery never turns on. At each release after the cut the model bills q_wake_pc, which recharges VDDP with its decoupling and the bitlines. The macro run takes both sleep figures at the DC solution of the sleeping macro, where VVSS stands where the clamp sinks what the array leaks. It reads the current only after the transient has released the held cell nodes, because during the solution each held node takes its leakage from the hold and not from its pull-up (0.60 nA against 1.54 nA at tt). The wake charge is taken from that settled sleep, because a short sleep leaves VDDP and the bitlines partly charged, so the model overstates the wake charge of a short sleep (at tt, 5.37 pC after the 400 ns sleep of the run against 6.03 pC after the settled one). The currents come from the macro run and exclude the charge of the Q loads, as the supply bench does. Each window starts at a CLK fall and ends one idle cycle after its accesses, because the precharge of an access runs after CLK falls.
+The model bills the idle current from the rise of SLEEP until the entry delay (t_entry_ns) has cut the periphery, and the sleep current after that. The sleep current at the model's own temperature temp_c is i_sleep_ua * 2^((temp_c - sleep_temp_c) / sleep_doubling_c), so you can set temp_c to run one corner's figures at another temperature. A SLEEP that is high at 0 ns is taken as a power-up asleep, whose periphery never turns on. At each release after the cut the model bills q_wake_pc, which recharges VDDP with its decoupling and the bitlines. The macro run takes both sleep figures at the DC solution of the sleeping macro, where VVSS stands where the clamp sinks what the array leaks. It reads the current only after the transient has released the held cell nodes, because during the solution each held node takes its leakage from the hold and not from its pull-up (0.60 nA against 1.54 nA at tt). The wake charge is taken from that settled sleep, because a short sleep leaves VDDP and the bitlines partly charged, so the model overstates the wake charge of a short sleep. At commit 4b12eae, whose run also slept 400 ns after its reads, that wake drew 5.37 pC at tt against 6.03 pC after the settled sleep. The currents come from the macro run and exclude the charge of the Q loads, as the supply bench does. Each window starts at a CLK fall and ends one idle cycle after its accesses, because the precharge of an access runs after CLK falls.
 
 ### Comparison
 
-The bench builds one pin sequence (`model_sequence` in `benches/stimulus.py`): 20 ns of sleep from the start, a release followed by idle cycles until the first edge at least half a period after the slice's t_inhibit_ns, writes of 0x5555 to row 0 and 0xAAAA to row 15, an idle cycle, a read of each, so that the second one toggles every Q bit, two idle cycles and a 400 ns sleep. Rows 0 and 15 start with the inverse of their words, so that every write flips every cell. The release is placed by the slice's t_inhibit_ns so that the inhibit ends in the middle of a clock low phase, and row 0 is read every cycle from the release on. The transistor macro runs this sequence through the harness's kit buffers, and `model/replay_tb.sv` replays the same pin changes on the model in Icarus. The access time runs from the CLK pin to the last Q bit of the timed read, and the wake time from SLEEP falling to the last Q bit of the first read that shows the retained word. Every later read must show it too. The rows model_agreement (access) and model_wake_agreement (wake) hold each error at 15 % or less. For comparison only, the bench also prints the smallest sat to sab differential of the timed read at SAE in the macro (dv_transistor_mv) beside the model's (dv_model_mv), and the model's supply current with one read and one write every 20 ns (i_supply_model_ua). The macro run does not take that pattern, so no transistor figure stands beside it. The supply bench gave 284 uA at tt for it at commit 673b211, before the replica timing. The bench also prints the model's own bill over the sleep window (i_sleep_model_ua) and over the wake window less its idle current (q_wake_model_pc, beside q_wake_transistor_pc), and the same for the wake from the 400 ns sleep (q_wake_short_model_pc beside q_wake_short_transistor_pc).
+The bench builds one pin sequence (`model_sequence` in `benches/stimulus.py`): about 20 ns of sleep from the start, a release, reads of row 0 in every cycle from the release until three of them have been taken, writes of 0x5555 to row 0 and 0xAAAA to row 15, an idle cycle, a read of each, so that the second one toggles every Q bit, and two idle cycles. Rows 0 and 15 start with the inverse of their words, so that every write flips every cell, and `model/replay_tb.sv` loads the model's memory with the same words. The release is placed by the slice's t_inhibit_ns so that the inhibit ends in the middle of a clock low phase. The transistor macro runs this sequence through the harness's kit buffers, and `model/replay_tb.sv` replays the same pin changes on the model in Icarus. The access time runs from the CLK pin to the last Q bit of the timed read, and the wake time from SLEEP falling to the last Q bit of the first read that shows the retained word (0xAAAA). Every later read of the wake must show it too. The rows model_agreement (access) and model_wake_agreement (wake) hold each error at 15 % or less. For comparison only, the bench also prints the smallest sat to sab differential of the timed read at SAE in the macro (dv_transistor_mv) beside the model's (dv_model_mv), and the model's supply current with one read and one write every 20 ns (i_supply_model_ua). The macro run does not take that pattern, so no transistor figure stands beside it. The supply bench gave 284 uA at tt for it at commit 673b211, before the replica timing. The bench also prints the model's own bill over the sleep window (i_sleep_model_ua) and over the wake window less its idle current (q_wake_model_pc), beside the macro's q_wake_transistor_pc.
 
-The macro's run starts asleep at the DC solution of the sleeping macro, with the high node of every cell held by an initial condition while the solution is found, as the sleep bench does. With SLEEP low and both nodes of every cell held, the operating point had taken longer than the whole transient at ss_cold, so the run used to start from initial conditions without one. After the transient the control block sets the second temperature and solves the same start again, in the same ngspice process, so the macro is loaded once.
+The macro's run starts asleep at the DC solution of the sleeping macro, with the high node of every cell held by an initial condition while the solution is found, as the sleep bench does. With SLEEP low and both nodes of every cell held, the operating point had taken longer than the whole transient at ss_cold, so the run used to start from initial conditions without one. After the transient the control block sets the second temperature and solves the same start again, in the same ngspice process, so the macro is loaded once. The run used to sleep for 400 ns after its reads and wake from there, and it now wakes only from the start. Dropping that sleep saves about as much transient as the two operating points cost.
 
 ### Results
 
