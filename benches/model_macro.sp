@@ -8,10 +8,11 @@
 * its pull-up, so the sleep current is read after the transient has released it.
 
 * operating point
-* Plain Newton iteration gives up after 25 steps and hands over to gmin stepping.
-* At tt it failed after the default 100 steps, and the operating point took 30 s
-* against 13 s when gmin stepping started at once (same run).
-.option itl1=25
+* Start with gmin stepping and skip plain Newton iteration. Newton failed at tt
+* after its default 100 steps, and after 25 at ss_cold and ff_hot. At tt the two
+* operating points took 30 s and 45 s after the failed steps, and 13 s and 24 s
+* with gmin stepping at once.
+.option noopiter
 
 .control
 set num_threads=1

@@ -567,6 +567,9 @@ def model_sequence(inhibit_ns=MODEL_INHIBIT):
         sequence.read(0, MODEL_WAKE_WORD)
     sequence.mark("wake_end", sequence.time)
 
+    # an idle cycle, so that the precharge of the last read stays out of the write window
+    sequence.idle(1, check=False)
+
     # two writes and two reads, each pair with its supply window
     first = sequence.write(0, MODEL_WRITTEN_WORD)
     sequence.write(WORDS - 1, MODEL_TIMED_WORD)

@@ -506,7 +506,9 @@ def test_model_sequence_wakes_from_its_settled_start(inhibit):
     assert all(cycle[1:5] == [1, 0, 0, cycle[4]] for cycle in wake_reads)
     assert len([cycle for cycle in wake_reads if cycle[0] >= sequence.marks["first_access"]]) == stimulus.MODEL_WAKE_READS
     writes = [cycle for cycle in sequence.cycles if cycle[2]]
-    assert writes[0][0] == sequence.marks["wake_end"]
+    between = [cycle for cycle in sequence.cycles if sequence.marks["wake_end"] <= cycle[0] < writes[0][0]]
+    assert [cycle[1] for cycle in between] == [0]
+    assert sequence.windows["writes"][0] > between[0][0]
 
 
 def test_model_wake_word_is_the_stored_word_of_row_0():
