@@ -8,11 +8,11 @@
 * its pull-up, so the sleep current is read after the transient has released it.
 
 * operating point
-* Start with gmin stepping and skip plain Newton iteration. Newton failed at tt
-* after its default 100 steps, and after 25 at ss_cold and ff_hot. At tt the two
-* operating points took 30 s and 45 s after the failed steps, and 13 s and 24 s
-* with gmin stepping at once.
-.option noopiter
+* Start with gmin stepping and skip plain Newton iteration, which failed at tt
+* after its default 100 steps and at ss_cold and ff_hot after 25. Each gmin step
+* divides gmin by 100, not 10. At tt the two operating points took 22 s and 45 s
+* with a factor of 10 and 7 s each with 100, and gave the same sleep currents.
+.option noopiter gminfactor=100
 
 .control
 set num_threads=1
