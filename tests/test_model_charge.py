@@ -1,4 +1,4 @@
-"""Timed model supply charge"""
+"""Timed model replay: supply charge and stored words"""
 import pathlib
 import subprocess
 import sys
@@ -17,22 +17,30 @@ FIGURES = {
 }
 
 
-def replay(tmp_path, sleep_edges, instants, **changes):
-    """The model's supply charge at each instant, with SLEEP set at each (time_ns, level) and the clock stopped"""
+def run_replay(tmp_path, lines, arguments=(), **changes):
+    """Output of the replay testbench on "time clk ce we sleep A D" lines"""
     (tmp_path / "params.txt").write_text("".join(f"{name} {value}\n" for name, value in {**FIGURES, **changes}.items()))
-    # the replay ends 20 ns after its last line, so the last state is repeated past the last instant
-    lines = sleep_edges + [(max(instants), sleep_edges[-1][1])]
-    (tmp_path / "replay.txt").write_text("".join(f"{at:.4f} 0 0 0 {level} 0 0000\n" for at, level in lines))
-    (tmp_path / "charges.txt").write_text("".join(f"{at:.4f}\n" for at in instants))
+    (tmp_path / "replay.txt").write_text("".join(line + "\n" for line in lines))
     image = tmp_path / "replay.vvp"
     commands = [
         ["iverilog", "-g2012", "-o", str(image), "-s", "replay_tb", str(ROOT / "model" / "replay_tb.sv"), str(ROOT / "model" / "bigkeep16.sv")],
-        ["vvp", "-n", str(image), f"+bigkeep16_params={tmp_path / 'params.txt'}", f"+replay={tmp_path / 'replay.txt'}", f"+charges={tmp_path / 'charges.txt'}"],
+        ["vvp", "-n", str(image), f"+bigkeep16_params={tmp_path / 'params.txt'}", f"+replay={tmp_path / 'replay.txt'}", *arguments],
     ]
     for command in commands:
         result = subprocess.run(command, capture_output=True, text=True, timeout=60)
-        assert result.returncode == 0 and not result.stderr.strip(), result.stdout + result.stderr
-    return model_check.model_charges(result.stdout)
+        if result.returncode != 0 or result.stderr.strip():
+            return None, result.stdout + result.stderr
+    return result.stdout, ""
+
+
+def replay(tmp_path, sleep_edges, instants, **changes):
+    """The model's supply charge at each instant, with SLEEP set at each (time_ns, level) and the clock stopped"""
+    # the replay ends 20 ns after its last line, so the last state is repeated past the last instant
+    edges = sleep_edges + [(max(instants), sleep_edges[-1][1])]
+    (tmp_path / "charges.txt").write_text("".join(f"{at:.4f}\n" for at in instants))
+    output, error = run_replay(tmp_path, [f"{at:.4f} 0 0 0 {level} 0 0000" for at, level in edges], [f"+charges={tmp_path / 'charges.txt'}"], **changes)
+    assert output is not None, error
+    return model_check.model_charges(output)
 
 
 def between(charges, start, end):
@@ -64,3 +72,33 @@ def test_start_asleep_bills_sleep_from_0_ns(tmp_path):
     charges = replay(tmp_path, [(0.0, 1), (100.0, 0)], [10.0, 90.0, 99.0, 110.0])
     assert between(charges, 10.0, 90.0) == pytest.approx(80e-3 * 0.02, rel=1e-6)
     assert between(charges, 99.0, 110.0) == pytest.approx(1e-3 * 0.02 + 4.0 + 10e-3 * 10.0, rel=1e-6)
+
+
+# stored words
+
+READ_ROW_3 = ["0.0000 0 1 0 0 3 0000", "10.0000 1 1 0 0 3 0000", "15.0000 0 0 0 0 0 0000"]
+
+
+def test_replay_loads_the_stored_words(tmp_path):
+    words = [f"{0x1111 * (row % 15 + 1):04x}" for row in range(16)]
+    (tmp_path / "memory.txt").write_text("\n".join(words) + "\n")
+    print(f"a read of row 3 with the stored words returns {words[3]}")
+    output, error = run_replay(tmp_path, READ_ROW_3, [f"+memory={tmp_path / 'memory.txt'}"], t_inhibit_ns=0.0)
+    assert output is not None, error
+    shown = [line.split()[2] for line in output.splitlines() if line.startswith("q ")]
+    assert shown[-1] == format(0x4444, "016b")
+
+
+def test_replay_without_stored_words_reads_x(tmp_path):
+    output, error = run_replay(tmp_path, READ_ROW_3, t_inhibit_ns=0.0)
+    assert output is not None, error
+    shown = [line.split()[2] for line in output.splitlines() if line.startswith("q ")]
+    assert shown[-1] == "x" * 16
+
+
+@pytest.mark.parametrize("text", ["aaaa\n5555\n", "aaaa\n" * 5 + "words\n" + "5555\n" * 10])
+def test_replay_with_a_short_or_garbled_memory_file_fails(tmp_path, text):
+    (tmp_path / "memory.txt").write_text(text)
+    output, error = run_replay(tmp_path, READ_ROW_3, [f"+memory={tmp_path / 'memory.txt'}"], t_inhibit_ns=0.0)
+    assert output is None or "fatal" in output.lower()
+    assert "holds no word" in (output or error)

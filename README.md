@@ -238,7 +238,11 @@ access = t_sense_ns + amp_delay_ns + amp_tau_ns * ln(amp_dv_ref_mv / dv_mv) + t_
 
 The latch nodes follow the bitlines through the PMOS isolation devices, which pass a falling bitline only while the latch node stays a threshold above ISO. A latch node therefore slows down and settles near latch_floor_v while its bitline goes on towards VSS, and it stops as soon as ISO starts to rise, which is why t_isolate_ns is taken at 10 % of VDD. For a short window the differential is the bitline swing s * window, and for a long one it saturates at the swing down to the floor. A read whose differential is under six offset sigmas returns X. The bench also prints the peak of the slice's read wordline (wordline_peak_v) and stops if it is under 90 % of VDD, because the model takes the cell current with the wordline fully up.
 
-The model bills the idle current from the rise of SLEEP until the entry delay (t_entry_ns) has cut the periphery, and the sleep current after that. The sleep current at the model's own temperature temp_c is i_sleep_ua * 2^((temp_c - sleep_temp_c) / sleep_doubling_c), so you can set temp_c to run one corner's figures at another temperature. A SLEEP that is high at 0 ns is taken as a power-up asleep, whose periphery never turns on. At each release after the cut the model bills q_wake_pc, which recharges VDDP with its decoupling and the bitlines. The macro run takes both sleep figures at the DC solution of the sleeping macro, where VVSS stands where the clamp sinks what the array leaks. It reads the current only after the transient has released the held cell nodes, because during the solution each held node takes its leakage from the hold and not from its pull-up (0.60 nA against 1.54 nA at tt). At ff_hot the sleep current doubles every 21 C (8.12 nA at 85 C and 3.08 nA at 55 C, VVSS at 139 mV), but at tt and ss_cold it hardly moves with temperature (1.54 and 1.75 nA at 25 and 55 C, 1.24 and 1.26 nA at -40 and -10 C). There the current is mostly the simulator's own conductance gmin, which ngspice places across every junction (1e-12 S by default), and not leakage. With gmin at 1e-15 S the same start at tt drew 0.19 nA at 25 C and 0.40 nA at 55 C. The sleep bench uses the default too, so at tt and the cold corners both benches give mostly the gmin current. The wake charge is taken from that settled sleep, because a short sleep leaves VDDP and the bitlines partly charged, so the model overstates the wake charge of a short sleep. At commit 4b12eae, whose run also slept 400 ns after its reads, that wake drew 5.37 pC at tt against 6.03 pC after the settled sleep. The currents come from the macro run and exclude the charge of the Q loads, as the supply bench does. Each window starts at a CLK fall and ends one idle cycle after its accesses, because the precharge of an access runs after CLK falls.
+The model bills the idle current from the rise of SLEEP until the entry delay (t_entry_ns) has cut the periphery, and the sleep current after that. The sleep current at the model's own temperature temp_c is i_sleep_ua * 2^((temp_c - sleep_temp_c) / sleep_doubling_c), so you can set temp_c to run one corner's figures at another temperature. A SLEEP that is high at 0 ns is taken as a power-up asleep, whose periphery never turns on. At each release after the cut the model bills q_wake_pc, which recharges VDDP with its decoupling and the bitlines.
+
+The macro run takes both sleep figures at the DC solution of the sleeping macro, where VVSS stands where the clamp sinks what the array leaks. It reads the current only after the transient has released the held cell nodes, because during the solution each held node takes its leakage from the hold and not from its pull-up (0.60 nA against 1.54 nA at tt). At ff_hot the sleep current doubles every 21 C (8.12 nA at 85 C and 3.08 nA at 55 C, VVSS at 139 mV), but at tt and ss_cold it hardly moves with temperature (1.54 and 1.75 nA at 25 and 55 C, 1.24 and 1.26 nA at -40 and -10 C). There the current is mostly the simulator's own conductance gmin, which ngspice places across every junction (1e-12 S by default), and not leakage. In a run of the same deck at tt with gmin at 1e-15 S, the sleeping macro drew 0.19 nA at 25 C and 0.40 nA at 55 C. The sleep bench uses the default too, so at tt and the cold corners both benches give mostly the gmin current.
+
+The wake charge is taken from the settled sleep, because a short sleep leaves VDDP and the bitlines partly charged, so the model overstates the wake charge of a short sleep. At commit 4b12eae, whose run also slept 400 ns after its reads, that wake drew 5.37 pC at tt against 6.03 pC after the settled sleep. The currents come from the macro run and exclude the charge of the Q loads, as the supply bench does. Each window of e_read_pj and e_write_pj starts at a CLK fall and ends one idle cycle after its accesses, because the precharge of an access runs after CLK falls.
 
 ### Comparison
 
