@@ -291,7 +291,7 @@ The figures below come from `signoff sim signoff/bigkeep16.toml model --corner C
 | Wake error (%), at most 15 | 0.43 | 0.55 | 0.31 | 0.65 | 0.34 |
 | Bench CPU time (s) | 235 | 250 | 245 | 268 | 206 |
 
-Isolation comes 0.14 to 0.21 ns before the wordline end at every corner, so ISO closes the window. Both follow the replica bitline, ISO through its second detector and the inverter chain. The model's differential lies 2 to 20 % above the macro's. The cell deck drives its wordline from a kit buffer, which rises faster than the decoded wordline of the slice and of the macro, so the deck's latch node runs ahead of theirs. An error of 20 % moves the access time by amp_tau_ns * ln(1.2), under 4 ps. The model's built-in defaults are the tt figures above for the read path and the supply, and those of commit 993276d for the input latches, sleep entry and inhibit.
+Isolation comes 0.14 to 0.21 ns before the wordline end at every corner, so ISO closes the window. Both follow the replica bitline, ISO through its second detector and the inverter chain. The model's differential lies 2 to 20 % above the macro's. The cell deck drives its wordline from a kit buffer, which rises faster than the decoded wordline of the slice and of the macro, so the deck's latch node runs ahead of theirs. An error of 20 % moves the access time by amp_tau_ns * ln(1.2), under 4 ps. The model's built-in defaults are the tt figures above for the read path and the supply, those of commit 993276d for the input latches, sleep entry and inhibit, and those of commit a35e159 for the sleep current and the wake charge.
 
 ISO now also rises through a write, so a write no longer leaves the amplifier nodes half on, and e_write_pj follows the square of the supply. e_write_pj / VDD^2 lies between 1.20 and 1.47 pJ/V^2 over the corners, where the runs of commits 993276d and 8362818, before the replica timing, gave 1.27 to 2.19 pJ/V^2. What is left of the spread follows the temperature, with ff_hot and fs_hot highest and the cold corners lowest.
 
