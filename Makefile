@@ -168,16 +168,18 @@ flip-rerun: all
 
 # Timed model records
 # Two chains run side by side, so at most two macro transients run at a time: the model bench at fs_hot and
-# across the tt supplies, and the model bench at ff_hot with the sleep bench at ff over temperature.
+# across the tt supplies, and the model bench at ff_hot with the sleep bench at ff, one run a temperature.
+# Each sleep run has the bench's own time limit, which the run at 25 C did not finish within at commit b83ecab.
 # MODEL_RUNS= writes the record from the saved logs and run folders alone.
 MODEL_SUPPLIES ?= 1.62,1.71,1.8,1.89,1.98
-SLEEP_TEMPS ?= 25,55,85
+SLEEP_TEMPS ?= 85 55 25
 MODEL_RUNS ?= yes
 MODEL_WAKE = signoff sim signoff/bigkeep16.toml model --corner fs_hot --out build/signoff/model_records.fs_hot
 MODEL_SUPPLY = signoff sim signoff/bigkeep16.toml model --corner tt --at vdd=$(MODEL_SUPPLIES) --out build/signoff/model_records.supply
 MODEL_HOT = signoff sim signoff/bigkeep16.toml model --corner ff_hot --out build/signoff/model_records.ff_hot
-MODEL_SLEEP = signoff sim signoff/bigkeep16.toml sleep --corner ff_hot --at temp=$(SLEEP_TEMPS) --out build/signoff/model_records.sleep
-MODEL_LOGS = build/records/model_wake.log build/records/model_supply.log build/records/model_hot.log build/records/model_sleep.log
+MODEL_SLEEP = signoff sim signoff/bigkeep16.toml sleep --corner ff_hot --at temp=$(1) --out build/signoff/model_records.sleep_$(1)
+MODEL_SLEEP_LOGS = $(foreach temp,$(SLEEP_TEMPS),build/records/model_sleep_$(temp).log)
+MODEL_LOGS = build/records/model_wake.log build/records/model_supply.log build/records/model_hot.log $(MODEL_SLEEP_LOGS)
 
 .PHONY: model-records
 
@@ -187,11 +189,12 @@ ifneq ($(MODEL_RUNS),)
 	printf '$$ %s\n# commit %s\n' '$(MODEL_WAKE)' '$(COMMIT)' > build/records/model_wake.log
 	printf '$$ %s\n# commit %s\n' '$(MODEL_SUPPLY)' '$(COMMIT)' > build/records/model_supply.log
 	printf '$$ %s\n# commit %s\n' '$(MODEL_HOT)' '$(COMMIT)' > build/records/model_hot.log
-	printf '$$ %s\n# commit %s\n' '$(MODEL_SLEEP)' '$(COMMIT)' > build/records/model_sleep.log
+	$(foreach temp,$(SLEEP_TEMPS),printf '$$ %s\n# commit %s\n' '$(call MODEL_SLEEP,$(temp))' '$(COMMIT)' > build/records/model_sleep_$(temp).log;)
 	(($(MODEL_WAKE) -j 1 >> build/records/model_wake.log 2>&1; $(MODEL_SUPPLY) -j 1 >> build/records/model_supply.log 2>&1) || true) & \
-		(($(MODEL_HOT) -j 1 >> build/records/model_hot.log 2>&1; $(MODEL_SLEEP) -j 1 >> build/records/model_sleep.log 2>&1) || true) & wait
+		(($(MODEL_HOT) -j 1 >> build/records/model_hot.log 2>&1; \
+		$(foreach temp,$(SLEEP_TEMPS),$(call MODEL_SLEEP,$(temp)) -j 1 >> build/records/model_sleep_$(temp).log 2>&1;)) || true) & wait
 endif
 	$(PYTHON) benches/model_records.py --wake-run build/signoff/model_records.fs_hot/spec/model/fs_hot \
 		--wake-doc doc/wake_phase.rst --supply-run build/signoff/model_records.supply --supplies $(MODEL_SUPPLIES) \
-		--sleep-run build/signoff/model_records.ff_hot/spec/model/ff_hot --sleep-log build/records/model_sleep.log \
+		--sleep-run build/signoff/model_records.ff_hot/spec/model/ff_hot --sleep-logs $(MODEL_SLEEP_LOGS) \
 		--logs $(MODEL_LOGS) --commit $(COMMIT) --out doc/model_records.rst

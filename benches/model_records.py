@@ -247,7 +247,11 @@ def error_pct(model, transistor):
 # sleep current over temperature
 
 def sleep_points(logs):
-    """Sleep current of every sleep run in the logs as {temperature: uA}, failures as None"""
+    """Sleep current of every sleep run in the logs as {temperature: uA}, failures as None.
+
+    A temperature takes the figure of the last log that gives one, so a failed
+    run does not hide one that finished.
+    """
     points = {}
     for saved in logs:
         for run in saved["runs"]:
@@ -256,7 +260,10 @@ def sleep_points(logs):
             match = re.search(r"temp=(\S+)", run["at"])
             if not match:
                 raise RecordError(f"the sleep run at {run['corner']} {run['at']} names no temperature")
-            points[number(match[1], "temperature")] = sim_record.figure(run, "i_sleep_ua")
+            temperature = number(match[1], "temperature")
+            current = sim_record.figure(run, "i_sleep_ua")
+            if current is not None or temperature not in points:
+                points[temperature] = current
     if not points:
         raise RecordError("no sleep run in the logs")
     return points
@@ -560,7 +567,7 @@ def main():
     parser.add_argument("--supply-run", required=True, help="model bench output folder of the supply sweep")
     parser.add_argument("--supplies", required=True, help="comma-separated supplies in V")
     parser.add_argument("--sleep-run", required=True, help="model bench folder of the corner of the sleep runs, holding params.txt")
-    parser.add_argument("--sleep-log", required=True, help="saved signoff sim log of the sleep runs")
+    parser.add_argument("--sleep-logs", nargs="+", required=True, help="saved signoff sim logs of the sleep runs")
     parser.add_argument("--logs", nargs="+", required=True, help="saved logs of every transistor run")
     parser.add_argument("--commit", required=True)
     parser.add_argument("--out", required=True)
@@ -590,11 +597,12 @@ def main():
         parser.error(str(error))
     supply_lines = supply_record(arguments.supply_run, supplies, checks, out.parent)
     log("sleep record")
-    try:
-        saved = [sim_record.read_log(arguments.sleep_log)]
-    except sim_record.RecordError as error:
-        checks.failed("sleep current of the sleep bench", str(error))
-        saved = []
+    saved = []
+    for path in arguments.sleep_logs:
+        try:
+            saved.append(sim_record.read_log(path))
+        except sim_record.RecordError as error:
+            checks.failed("sleep current of the sleep bench", str(error))
     sleep_lines = sleep_record(saved, arguments.sleep_run, checks, out.parent)
 
     lines += wake_lines + supply_lines + sleep_lines

@@ -149,6 +149,16 @@ def sleep_log(tmp_path, currents):
     return [model_records.sim_record.read_log(path)]
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_failed_sleep_run_does_not_hide_a_finished_one_in_either_order(tmp_path, order):
+    (tmp_path / "first").mkdir()
+    (tmp_path / "second").mkdir()
+    failed = sleep_log(tmp_path / "first", [(25.0, None), (85.0, None)])
+    finished = sleep_log(tmp_path / "second", [(85.0, 0.0081)])
+    points = model_records.sleep_points((failed + finished)[::order])
+    assert points == {25.0: None, 85.0: pytest.approx(0.0081)}
+
+
 def check_results(checks):
     return {row[0]: row[3] for row in checks.rows}
 
