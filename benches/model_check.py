@@ -18,6 +18,7 @@ WORDLINE_FULL = 0.9  # share of VDD the held wordline must reach before the slop
 ISOLATE_LEVEL = 0.1  # share of VDD on ISO at which the latch nodes stop following the bitlines
 FLOOR_AFTER = 0.5e-9  # wordline rise to the sample of the released latch node
 CELL_SIDE_RATIO = 100.0  # the reading side must draw this many times the other side's leakage
+SLEEP_STEADY = 0.05  # share by which the sleep current may differ between the halves of its window
 REPLICA_KILL = "xtiming.read_kill"
 INPUT_LATCHES = {
     "ce": "xtiming.xce_latch",
@@ -37,6 +38,7 @@ PARAMETERS = [
     "setup_ce_ns", "hold_ce_ns", "setup_we_ns", "hold_we_ns",
     "setup_a_ns", "hold_a_ns", "setup_d_ns", "hold_d_ns",
     "i_idle_ua", "e_read_pj", "e_write_pj",
+    "i_sleep_ua", "sleep_temp_c", "sleep_doubling_c", "q_wake_pc",
 ]
 
 
@@ -274,6 +276,61 @@ def supply(data, windows, accesses, vdd):
     return figures
 
 
+def sleep_current(data, window):
+    """Mean VDD pin current over a window of the sleep, in uA, the same over both halves.
+
+    A start whose operating point failed runs from another state, whose current
+    still moves in the window.
+    """
+    start, end = window
+    middle = (start + end) / 2
+    halves = [1e3 * window_charge(data, part) / (part[1] - part[0]) for part in ((start, middle), (middle, end))]
+    current = sum(halves) / 2
+    if current <= 0:
+        raise MeasureError(f"the sleep current from {start:.1f} to {end:.1f} ns is {current:.4g} uA")
+    if abs(halves[1] - halves[0]) > SLEEP_STEADY * current:
+        raise MeasureError(f"the sleep current moves from {halves[0]:.4g} to {halves[1]:.4g} uA between the halves of {start:.1f} to {end:.1f} ns")
+    return current
+
+
+def mean_level(data, node, window):
+    """Mean level of a node over a window in ns, in V"""
+    time = data["time"]
+    start, end = (value * 1e-9 for value in window)
+    if start < time[0] or end > time[-1] or end <= start:
+        raise MeasureError(f"window {window[0]:.1f} to {window[1]:.1f} ns lies outside the run")
+    grid = np.linspace(start, end, 20001)
+    return float(np.trapezoid(np.interp(grid, time, waves.signal(data, node)), grid) / (end - start))
+
+
+def doubling_interval(points):
+    """Temperature interval in C over which the current of two (temp_c, uA) points doubles.
+
+    A current that falls with temperature gives a negative interval, which the
+    model takes as a halving interval.
+    """
+    if len(points) != 2:
+        raise MeasureError(f"the interval needs two temperatures, got {len(points)}")
+    for temperature, current in points:
+        if current is None or not current > 0:
+            raise MeasureError(f"no positive sleep current at {temperature:g} C")
+    (cold, cold_ua), (hot, hot_ua) = sorted(points)
+    if hot - cold < 1.0:
+        raise MeasureError(f"the interval needs two temperatures, got {cold:g} and {hot:g} C")
+    if hot_ua == cold_ua:
+        raise MeasureError(f"the sleep current is {cold_ua:.4g} uA at both {cold:g} and {hot:g} C")
+    return (hot - cold) * math.log(2.0) / math.log(hot_ua / cold_ua)
+
+
+def wake_charge(data, window, idle_ua):
+    """VDD pin charge from SLEEP falling to the first access, less the idle current over that time, in pC"""
+    start, end = window
+    charge = window_charge(data, window) - idle_ua * (end - start) * 1e-3
+    if charge <= 0:
+        raise MeasureError(f"the wake from {start:.1f} ns draws no charge above the idle current")
+    return charge
+
+
 # pin traces of either simulation
 # A trace maps a pin or Q bit to its level changes, [(time, level)], the first
 # at the start of the run. A level of None is X in the model.
@@ -297,6 +354,7 @@ def macro_trace(data, vdd):
 REPLAY_LINE = re.compile(r"(clk|sleep|q) (-?\d+(?:\.\d*)?) ([01xzXZ]+)")
 FIGURE_LINE = re.compile(r"replay: (differential_mv|supply_ua) (-?\d+(?:\.\d*)?)")
 MODEL_FIGURES = ["differential_mv", "supply_ua"]
+CHARGE_LINE = re.compile(r"replay: charge_pc (-?\d+(?:\.\d*)?) (\S+)")
 FINISH_LINE = re.compile(r"\S+:\d+: \$finish called at \d+ \(\d+\w*\)")
 END_LINE = re.compile(r"replay: end at (\d+(?:\.\d*)?)")
 
@@ -312,7 +370,7 @@ def model_trace(text):
         if END_LINE.fullmatch(line):
             ended = True
             continue
-        if FIGURE_LINE.fullmatch(line):
+        if FIGURE_LINE.fullmatch(line) or CHARGE_LINE.fullmatch(line):
             continue
         match = REPLAY_LINE.fullmatch(line)
         if not match:
@@ -349,6 +407,49 @@ def model_figures(text):
     if missing:
         raise MeasureError(f"the model log gives no {', '.join(missing)}")
     return figures
+
+
+def model_charges(text):
+    """The model's supply charge at each instant that the replay samples, as {time_ns: pC}"""
+    charges = {}
+    for line in text.splitlines():
+        match = CHARGE_LINE.fullmatch(line.strip())
+        if not match:
+            if line.strip().startswith("replay: charge_pc"):
+                raise MeasureError(f"model log line is not read: {line.strip()!r}")
+            continue
+        at = round(float(match.group(1)), 4)
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise MeasureError(f"the model's charge at {at} ns is {match.group(2)!r}") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"the model's charge at {at} ns is {match.group(2)!r}")
+        if at in charges:
+            raise MeasureError(f"the model log gives the charge at {at} ns twice")
+        charges[at] = value
+    return charges
+
+
+def duration_us(window):
+    start, end = window
+    return (end - start) * 1e-3
+
+
+def model_window_charge(charges, window):
+    """The model's supply charge over a window in ns, in pC"""
+    found = []
+    for edge in window:
+        key = round(edge, 4)
+        if key not in charges:
+            raise MeasureError(f"the model log gives no charge at {edge:.4f} ns")
+        found.append(charges[key])
+    return found[1] - found[0]
+
+
+def model_wake_charge(charges, window, idle_ua):
+    """The model's supply charge over a wake window, less its idle current, in pC"""
+    return model_window_charge(charges, window) - idle_ua * duration_us(window)
 
 
 def change(changes, at, level):
@@ -427,10 +528,13 @@ def wake_time(trace, sleep_fall, reads, word):
 
 
 def comparison(trace, marks, reads, timed_word, wake_word):
-    """Access and wake times of one run, in ns, on the stimulus instants of the sequence"""
+    """Access and wake times of one run, in ns, on the stimulus instants of the sequence.
+
+    The wake reads are those after the release and before the wake_end mark, if the sequence has one.
+    """
     clock = edge(trace, "clk", marks["access"] * 1e-9, True)
     sleep_fall = edge(trace, "sleep", marks["release"] * 1e-9, False)
-    wake_reads = [edge(trace, "clk", read * 1e-9, True) for read in reads if read > marks["release"]]
+    wake_reads = [edge(trace, "clk", read * 1e-9, True) for read in reads if marks["release"] < read < marks.get("wake_end", math.inf)]
     return access_time(trace, clock, timed_word) * 1e9, wake_time(trace, sleep_fall, wake_reads, wake_word) * 1e9
 
 
