@@ -193,3 +193,14 @@ endif
 		--wake-doc doc/wake_phase.rst --supply-run build/signoff/model_records.supply --supplies $(MODEL_SUPPLIES) \
 		--sleep-log build/records/model_sleep.log --sleep-ci-ua $(SLEEP_CI_UA) --logs $(MODEL_LOGS) \
 		--commit $(COMMIT) --out doc/model_records.rst
+
+# Retention margin
+# Each corner's sleep run gives its settled VVSS, at which the hold margin of the
+# retention 3-sigma cell is then measured. CORES sleep runs go side by side.
+RETENTION_CORNERS ?= tt,ss_cold,ff_hot,sf_cold,fs_hot
+
+.PHONY: retention-margin
+
+retention-margin: all
+	$(PYTHON) benches/retention_margin.py --corners $(RETENTION_CORNERS) --cores $(CORES) \
+		--commit $(COMMIT) --out doc/retention_margin.rst

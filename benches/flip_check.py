@@ -12,36 +12,36 @@ BEFORE = 1e-9  # s before the first SLEEP rise, where the reference states are r
 
 
 def sleep_edges(data):
-    """Rising and falling SLEEP crossings of half supply, in order"""
+    """Rising and falling SLEEP crossings of half supply, in order, and whether SLEEP starts high"""
     time = data["time"]
     wave = waves.signal(data, "sleep") - waves.signal(data, "half")
-    rises, falls = [], []
-    after = 0.0
-    while True:
-        rise = waves.crossing(time, wave, 0.0, True, after)
-        if rise is None:
-            break
-        rises.append(rise)
-        fall = waves.crossing(time, wave, 0.0, False, rise)
-        if fall is None:
-            break
-        falls.append(fall)
-        after = fall
-    if not rises:
+    edges = {True: [], False: []}
+    for rising, found in edges.items():
+        after = time[0]
+        while (edge := waves.crossing(time, wave, 0.0, rising, after)) is not None:
+            found.append(edge)
+            after = edge
+    asleep = waves.value_at(time, wave, time[0]) > 0
+    if not edges[True] and not asleep:
         raise waves.WaveError("SLEEP never rises")
-    return rises, falls
+    return edges[True], edges[False], asleep
 
 
 def sample_times(data):
-    """Instants of comparison: after each entry, before each release and at the end"""
+    """Instants of comparison: after each entry, before each release and at the end.
+
+    The reference states are read before the first entry, or at the start of a
+    run that starts asleep.
+    """
     time = data["time"]
-    rises, falls = sleep_edges(data)
+    rises, falls, asleep = sleep_edges(data)
     times = []
     for rise in rises:
         times += [(f"{delay * 1e9:.0f} ns after the entry at {rise * 1e9:.1f} ns", rise + delay) for delay in AFTER_ENTRY]
     times += [(f"1 ns before the release at {fall * 1e9:.1f} ns", fall - 1e-9) for fall in falls]
     times.append(("at the end of the run", float(time[-1])))
-    return rises[0] - BEFORE, [(label, at) for label, at in times if at <= time[-1]]
+    start = float(time[0]) if asleep else rises[0] - BEFORE
+    return start, [(label, at) for label, at in times if start < at <= time[-1]]
 
 
 def flipped(data, nodes):
@@ -66,7 +66,7 @@ def main():
     run = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         data = waves.read_raw(run / "flip_rerun.raw")
-        count = flipped(data, variants.cell_nodes())
+        count = flipped(data, variants.cell_nodes(schematic=tuple(variants.TOP_VARIANTS["bigkeep16_wake"])))
     except waves.WaveError as error:
         print(f"flip_check: {error}")
         sys.exit(1)

@@ -1,8 +1,8 @@
 bigkeep16 cell states across sleep without the solver guide
 * The wake bench's netlist and stimulus with the solver guide switched off, so the
 * solver takes the steps it chooses across every SLEEP edge. Every cell's q node is
-* saved, and flip_check compares each cell with its state before the first sleep.
-.include ../build/variants/bigkeep16_current3s.sp
+* saved, and flip_check compares each cell with its state at the start of the run.
+.include ../build/variants/bigkeep16_wake.sp
 .include harness.sp
 .include ../build/stimulus/wake.sp
 .include ../build/variants/cells_wake.sp
@@ -14,7 +14,7 @@ rhalf_bottom half 0 100k
 
 * solver settings of the rerun
 * 0: the bench's own, over the whole run; 1: a 0.1 ns step limit, and 2: reltol
-* 1e-4, both through the short sleep's release to 1.4 us.
+* 1e-4, both to 1.4 us, past the release and the reads.
 .param flip_mode=0
 .csparam flip_mode={flip_mode}
 

@@ -10,7 +10,8 @@ EDGE = 0.2  # ns, input edges
 FIRST_EDGE = 5.0  # ns, first rising clock edge
 INPUT_DELAY = 1.0  # ns after the falling edge, inputs change while the latches are open
 WAKE_QUIET = 70.0  # ns of stopped clock after SLEEP falls, past the inhibit at every corner
-PROBE_SLEEP = 1000.0  # ns of the short sleep that times the inhibit, past both delay ramps
+PROBE_SLEEP = 1000.0  # ns of the slice's sleep that times the inhibit, past both delay ramps
+PROBE_RELEASE = 20.0  # ns, release of the wake bench's power block copy, which times the inhibit
 POWER_RAMP = 1000.0  # ns for VDD to ramp from 0 V in the power-up bench
 SLEEP_CHECK = 2000.0  # ns of clock-stopped sleep from a settled start, over whose tail the rails must stand still
 PRESET_AFTER = 1000.0  # ns from SLEEP rising to the start of the VVSS preset, past the footer's cut and VDDP's discharge
@@ -52,6 +53,7 @@ class Sequence:
         self.cycles = []  # (edge_ns, ce, we, address, data, high_ns)
         self.launch_at_edge = launch_at_edge  # inputs change at the rising edge before their cycle, as a host flop launches them
         self.sleep_edges = [(0.0, int(asleep), None)]  # (time_ns, level, parameter of a movable edge); SLEEP starts high if asleep
+        self.probe_edges = []  # (time_ns, level) of the SLEEP input of a power block copy, which starts as SLEEP does
         self.checks = []  # (time_ns, bit, level, label)
         self.marks = {}
         self.windows = {}
@@ -108,6 +110,10 @@ class Sequence:
 
     def sleep(self, level, at, parameter=None):
         self.sleep_edges.append((at, level, parameter))
+
+    def probe_sleep(self, level, at):
+        """Edge of the SLEEP source of a power block copy beside the macro, a bench-only source"""
+        self.probe_edges.append((at, level))
 
     def preset(self, start, end):
         """Hold VVSS at the settled level of the start from start to end, a bench-only source"""
@@ -172,10 +178,17 @@ class Sequence:
         values = " ".join(f"{time if isinstance(time, str) else f'{time:.4f}n'} {'{vdd}' if level else '0'}" for time, level in points)
         return f"v{name} {node} 0 pwl({values})"
 
+    def _probe(self):
+        points = [(0.0, self.sleep_edges[0][1])]
+        for at, level in self.probe_edges:
+            points += [(at, points[-1][1]), (at + EDGE, level)]
+        return points
+
     def _guide(self):
         """Window that is 1 from each sleep edge until GUIDE_SPAN after it, and 0 elsewhere"""
         spans = []
-        for at, _, parameter in self.sleep_edges[1:]:
+        edges = self.sleep_edges[1:] + [(at, level, None) for at, level in self.probe_edges]
+        for at, _, parameter in sorted(edges, key=lambda edge: edge[0]):
             end = at + GUIDE_SPAN + (PERIOD if parameter else 0.0)
             if spans and at <= spans[-1][1] + 2 * GUIDE_RAMP:
                 spans[-1][1] = max(spans[-1][1], end)
@@ -251,6 +264,8 @@ class Sequence:
             lines.append(f"vsleep sleep_in 0 {{vdd*{self.sleep_parameter}}}")
         else:
             lines.append(self._pwl("sleep", "sleep_in", self._sleep()))
+        if self.probe_edges:
+            lines.append(self._pwl("probe_sleep", "probe_sleep_in", self._probe()))
         for bit in range(4):
             lines.append(self._pwl(f"a{bit}", f"a{bit}_in", self._input(lambda c, b=bit: c[3] >> b & 1)))
         for bit in range(BITS):
@@ -358,14 +373,6 @@ def read_sequence():
     return sequence
 
 
-def settled_sleep(sequence):
-    """SLEEP rises at a falling edge, then the rails settle with the clock stopped"""
-    start = sequence.time - PERIOD / 2
-    sequence.sleep(1, start)
-    sequence.stop_clock(SETTLE)
-    sequence.window("settle", start, sequence.time - PERIOD / 2)
-
-
 def sleep_sequence():
     """Checkerboard words kept through a sleep that starts from its settled rails, then wake and read-back.
 
@@ -408,33 +415,25 @@ def supply_sequence():
 
 
 def wake_sequence():
-    # The operating point of this macro variant with its cells held took up to
-    # nine minutes (ss_cold), so the run starts from the stored cells and output
-    # latches, and the idle cycles of the start let the periphery come up.
-    # Rows 0 and 1 start with their words stored (build/variants/cells_wake.sp),
-    # because the bench checks the retention and the wake, not the writes.
-    sequence = Sequence(from_initial_conditions=True)
-    sequence.start()
-    sequence.read(1, RETAINED ^ 0xFFFF)
-    sequence.idle(1, check=False)
+    """Timed wake from the DC solution of the sleeping macro, then a read of the retained word every cycle.
 
-    # short sleep that times the inhibit
-    # It follows a read, so that the output latch holds a defined state when it starts.
-    sequence.sleep(1, sequence.time - PERIOD / 2)
-    sequence.stop_clock(PROBE_SLEEP)
-    sequence.sleep(0, sequence.time - PERIOD / 2)
-    sequence.mark("probe_release", sequence.time - PERIOD / 2)
-    sequence.stop_clock(WAKE_QUIET)
-    sequence.mark("probe_end", sequence.time - PERIOD / 2)
+    SLEEP is high from the start, with rows 0 and 1 holding the retained word
+    and its inverse (build/variants/cells_wake.sp). A copy of the power block
+    beside the macro is released first, and the bench times the inhibit on it
+    before it moves the macro's release, so that release is the first one.
+    """
+    sequence = Sequence(asleep=True)
+    sequence.probe_sleep(0, PROBE_RELEASE)
+    sequence.mark("probe_release", PROBE_RELEASE)
+    sequence.mark("probe_end", PROBE_RELEASE + WAKE_QUIET)
 
-    # Q shows the inverse word before sleep
-    sequence.read(1, RETAINED ^ 0xFFFF)
-    sequence.idle(1, check=False)
-    settled_sleep(sequence)
+    # settled sleep with the clock stopped
+    sequence.stop_clock(START_SLEEP)
+    sequence.window("sleep", 0.0, sequence.time - PERIOD / 2)
 
     # release so the inhibit ends just after a rising edge, then read the retained word every cycle
     # The bench moves the release 0.45 to 10.45 ns after the first edge, so the clock
-    # restarts at that edge and the settle window ends before it.
+    # restarts at that edge and the sleep window ends before it.
     edge = sequence.idle(1, check=False) - PERIOD
     release = edge + RELEASE_AFTER_EDGE
     sequence.sleep(0, release, parameter="t_release")

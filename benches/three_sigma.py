@@ -21,10 +21,14 @@ DIRECTIONS = {
     "read": ("bitcell_read3s", "read static noise margin, q low"),
     "write": ("bitcell_write3s", "write trip voltage of blb, q low written high"),
     "current": ("bitcell_current3s", "read current that the cell sinks from bl, q low, wordline and bitlines at the supply"),
+    "hold": ("bitcell_hold3s", "hold static noise margin, q low, wordline and bitlines at VSS"),
 }
 
 # figure that the sensitivity bench prints for each direction, and its unit
-MARGINS = {"read": ("read_snm_v", "v"), "write": ("write_trip_v", "v"), "current": ("read_current_ua", "ua")}
+MARGINS = {"read": ("read_snm_v", "v"), "write": ("write_trip_v", "v"), "current": ("read_current_ua", "ua"), "hold": ("hold_snm_v", "v")}
+
+# cell supply of the hold direction, which holds its data between VDD and the settled VVSS of sleep
+HOLD_SUPPLY = {"vdd_v": "hold_vdd_v", "vvss_v": "hold_vvss_v"}
 
 # unit: scale to the printed unit, printed unit, sensitivity unit, sensitivity format
 UNITS = {"v": (1e3, "mV", "V/V", "+.4f"), "ua": (1.0, "uA", "uA/V", "+.2f")}
@@ -203,7 +207,7 @@ def number(text, where):
 
 def read_log(text, names):
     """Margins and sensitivities that the sensitivity bench printed."""
-    wanted = {"supply_v", *(figure for figure, _ in MARGINS.values())}
+    wanted = {"supply_v", *(figure for figure, _ in MARGINS.values()), *HOLD_SUPPLY.values()}
     wanted |= {f"s_{direction}_{name}" for direction in DIRECTIONS for name in names}
     found = {}
     for line in text.splitlines():
@@ -232,6 +236,10 @@ def read_log(text, names):
                 for name in names
             },
         }
+    for key, printed in HOLD_SUPPLY.items():
+        data["hold"][key] = number(found.get(printed, "missing"), f"run log {printed}")
+    if not 0 <= data["hold"]["vvss_v"] < data["hold"]["vdd_v"]:
+        raise InputError(f"run log: the hold supply runs from {data['hold']['vvss_v']:g} V to {data['hold']['vdd_v']:g} V")
     return data
 
 
@@ -248,7 +256,10 @@ def table_text(data):
     ]
     for direction in DIRECTIONS:
         key = f"margin_{MARGINS[direction][1]}"
-        lines += ["", f"[{direction}]", f"{key} = {data[direction][key]:g}", "", f"[{direction}.sensitivity]"]
+        lines += ["", f"[{direction}]", f"{key} = {data[direction][key]:g}"]
+        if direction == "hold":
+            lines += [f"{name} = {data[direction][name]:g}" for name in HOLD_SUPPLY]
+        lines += ["", f"[{direction}.sensitivity]"]
         lines += [f"{name} = {value:g}" for name, value in data[direction]["sensitivity"].items()]
     return "\n".join(lines) + "\n"
 
@@ -272,6 +283,10 @@ def read_table(text, names, where="table"):
         margin = table.get(key)
         if isinstance(margin, bool) or not isinstance(margin, (int, float)) or not math.isfinite(margin):
             raise InputError(f"{where}: [{direction}] has no number {key}")
+        for name in HOLD_SUPPLY if direction == "hold" else ():
+            value = table.get(name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise InputError(f"{where}: [hold] has no number {name}")
         values = table["sensitivity"]
         if set(values) != set(names):
             raise InputError(f"{where}: [{direction}.sensitivity] lists {sorted(values)}, the cell has {sorted(names)}")
@@ -341,7 +356,7 @@ def generate(table_text_in, cell=CELL, kit=None):
         "",
         "* worst direction",
         f"* Sensitivities s from benches/bitcell_sensitivity.sp at {data['corner']}, {data['temp_c']:g} C,"
-        f" {data['supply_v']:g} V; shift_i = -3 sigma_i (sigma_i s_i) / sqrt(sum (sigma_j s_j)^2).",
+        f" {data['supply_v']:g} V (hold at its own supply); shift_i = -3 sigma_i (sigma_i s_i) / sqrt(sum (sigma_j s_j)^2).",
         f"* Schematic cell, `{data['command']}` at commit {data['commit']}.",
     ]
 
@@ -352,6 +367,12 @@ def generate(table_text_in, cell=CELL, kit=None):
         shifts = worst_shifts(sigmas, sensitivity)
         loss = sum(sensitivity[device] * shifts[device] for device in names)
         comments = [f"{margin}, {data[direction][f'margin_{unit}'] * scale:.1f} {printed} without shifts"]
+        if direction == "hold":
+            vdd, vvss = (data["hold"][key] for key in HOLD_SUPPLY)
+            comments = [
+                f"{margin}, cell between VDD {vdd:g} V and VVSS {vvss:g} V, {data[direction][f'margin_{unit}'] * scale:.1f} {printed} without shifts",
+                "q low is the weak state: the shifts lower its margin and raise that of q high",
+            ]
         comments += [
             f"{device}: s = {sensitivity[device]:{style}} {per_volt}, shift = {shifts[device] * 1e3:+.2f} mV"
             for device in names

@@ -1,12 +1,20 @@
 bigkeep16 wake time
-.include ../build/variants/bigkeep16_current3s.sp
+.include ../build/variants/bigkeep16_wake.sp
 .include harness.sp
 .include ../build/stimulus/wake.sp
 
-* start every cell from a stored state
-* Rows 0 and 1 hold the retained word and its inverse, and every other cell
-* holds q low, because a cell left to the start would sit balanced.
+* store the words
+* SLEEP is high from the start, so the run begins at the DC solution of the
+* sleeping macro. Rows 0 and 1 hold the retained word and its inverse, and every
+* other cell holds q low. Only the high node of each cell is held while that
+* solution is found, so the low node settles at VVSS.
 .include ../build/variants/cells_wake.sp
+
+* power block copy that times the inhibit
+* It starts asleep with the macro and is released first, through a driver of its own.
+.include ../build/variants/power_probe.sp
+xdrive_probe probe_sleep_in 0 0 vdrv vdrv probe_sleep sky130_fd_sc_hd__buf_2
+xprobe probe_sleep vdd 0 probe_inh probe_hold power_probe
 
 * half-supply reference for the measures, on the driver supply
 rhalf_top vdrv half 100k
@@ -16,24 +24,22 @@ rhalf_bottom half 0 100k
 set num_threads=1
 set filetype=binary
 
-* time the inhibit on the short sleep after the first writes
-* The always-on delays alone set it, and their ramps are settled after 1 us of
-* sleep as after the full sleep, so the short sleep stands in for the full one.
-* The run pauses after it, moves the timed release and goes on, so the macro is
-* loaded and its operating point solved once. wake_check fails if the inhibits
-* of the two sleeps differ.
+* time the inhibit on the copy
+* The run pauses once the copy's inhibit has ended, moves the macro's release and
+* goes on, so the macro is loaded and its operating point solved once. wake_check
+* fails if the inhibits of the copy and the macro differ.
 let sleep_points = @vsleep[pwl]
-save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(sleep) v(clk) v(half) v(xdut.inh) v(xdut.sae) v(xdut.vvss) v(xdut.vddp)
+save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(sleep) v(clk) v(half) v(xdut.inh) v(xdut.sae) v(xdut.vvss) v(xdut.vddp) v(probe_sleep) v(probe_inh)
 let pause_at = probe_end
 stop when time > $&pause_at
 run
 rusage trantime
 if time[length(time) - 1] < probe_end
-  echo "Error: the run ended before the short sleep"
+  echo "Error: the run ended before the copy's inhibit"
   quit 1
 end
-meas tran sleep_fall when v(sleep)=v(half) fall=1 from=$&probe_release
-meas tran inhibit_end when v(xdut.inh)=v(half) fall=1 from=$&probe_release
+meas tran sleep_fall when v(probe_sleep)=v(half) fall=1 from=$&probe_release
+meas tran inhibit_end when v(probe_inh)=v(half) fall=1 from=$&probe_release
 let inhibit = inhibit_end - sleep_fall
 let lag = sleep_fall - probe_release
 
@@ -56,6 +62,6 @@ alter @vsleep[pwl] = moved_points
 delete all
 resume
 rusage trantime
-write wake_inhibit.raw v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(sleep) v(clk) v(half) v(xdut.inh) v(xdut.sae) v(xdut.vvss) v(xdut.vddp)
+write wake_inhibit.raw v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(sleep) v(clk) v(half) v(xdut.inh) v(xdut.sae) v(xdut.vvss) v(xdut.vddp) v(probe_sleep) v(probe_inh)
 .endc
 .end

@@ -11,7 +11,8 @@ import waves  # noqa: E402
 BITS = 16
 CHECK_AT = 6e-9  # after the rising edge, the access-time limit
 TIMED_BIT = 0  # Q bit of the 3-sigma cell, which must change at the first correct read
-PROBE_TOLERANCE = 0.5e-9  # largest gap between the inhibit of the short sleep and of the timed one
+PROBE_TOLERANCE = 0.5e-9  # largest gap between the inhibit of the power block copy and of the macro
+TRANSIENT_START = "transient op started"  # ngspice's note when the operating point fell back to a transient
 
 
 class WakeError(Exception):
@@ -39,6 +40,12 @@ def falling_edge(data, node, after):
     return found
 
 
+def accessed(data, edge):
+    """Whether the read at edge fired the sense amplifiers"""
+    wave = waves.signal(data, "xdut.sae") - waves.signal(data, "half")
+    return waves.crossing(data["time"], wave, 0.0, True, edge, edge + CHECK_AT) is not None
+
+
 def valid_time(data, edge, retained, vdd):
     """Instant the read at edge shows the retained word, or None if it made no access"""
     time = data["time"]
@@ -58,15 +65,30 @@ def valid_time(data, edge, retained, vdd):
 
 
 def probe_inhibit(data, release):
-    """SLEEP falling to the end of the inhibit in the short sleep"""
-    sleep_fall = falling_edge(data, "sleep", release - 1e-9)
-    return falling_edge(data, "xdut.inh", release - 1e-9) - sleep_fall
+    """SLEEP falling to the end of the inhibit in the power block copy"""
+    sleep_fall = falling_edge(data, "probe_sleep", release - 1e-9)
+    return falling_edge(data, "probe_inh", release - 1e-9) - sleep_fall
 
 
 def check_probe(probe, timed):
-    """The timed release rests on the probe's inhibit, so both must agree"""
+    """The timed release rests on the copy's inhibit, so both must agree"""
     if abs(probe - timed) > PROBE_TOLERANCE:
-        raise WakeError(f"the inhibit lasts {timed * 1e9:.2f} ns after the timed release but {probe * 1e9:.2f} ns after the short sleep")
+        raise WakeError(f"the inhibit lasts {timed * 1e9:.2f} ns in the macro but {probe * 1e9:.2f} ns in the power block copy")
+
+
+def check_operating_point(log):
+    """The run must start from the DC solution of the sleeping macro, not from ngspice's transient fallback"""
+    if "initial transient solution" not in log.lower():
+        raise WakeError("the run log shows no operating point")
+    if TRANSIENT_START in log.lower():
+        raise WakeError("the operating point fell back to a transient one, so the run does not start from the DC solution")
+
+
+def run_log(run):
+    try:
+        return (run / "run.log").read_text(errors="replace")
+    except OSError as error:
+        raise WakeError(f"no run log: {error}") from error
 
 
 def check_worst_phase(data, expected, inhibit_end):
@@ -101,6 +123,9 @@ def wake_time(data, expected, retained, vdd):
                 valid = valid_time(data, edge, retained, vdd)
                 if valid is not None:
                     first = valid
+            elif accessed(data, edge):
+                shown = "between the rails" if word is None else f"{word:04x}"
+                raise WakeError(f"the first access, at {edge * 1e9:.1f} ns, returns {shown}")
             continue
         if word != retained:
             shown = "between the rails" if word is None else f"{word:04x}"
@@ -116,6 +141,7 @@ def main():
     expected = json.loads(pathlib.Path("build/stimulus/wake.json").read_text())
     retained = expected["retained"]
     try:
+        check_operating_point(run_log(run))
         data = waves.read_raw(run / "wake_inhibit.raw")
         probe = probe_inhibit(data, expected["marks"]["probe_release"] * 1e-9)
         moving = macro_check.unsettled(data, expected["windows"])

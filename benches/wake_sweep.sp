@@ -1,5 +1,5 @@
 bigkeep16 wake release phase sweep
-.include ../build/variants/bigkeep16_current3s.sp
+.include ../build/variants/bigkeep16_wake.sp
 .include harness.sp
 .include ../build/stimulus/wake.sp
 .include ../build/variants/cells_wake.sp

@@ -59,3 +59,14 @@ def test_sleep_that_never_rises_fails():
     data["v(sleep)"] = np.zeros(TIME.shape)
     with pytest.raises(waves.WaveError):
         flip_check.flipped(data, ["a"])
+
+
+def test_run_that_starts_asleep_takes_its_reference_at_the_start():
+    data = run({"a": ([0.5e-6], True), "b": ([], False)})
+    data["v(sleep)"] = np.where(TIME < 3e-6, VDD, 0.0)
+    # a changes in the first sleep and stays changed
+    assert flip_check.flipped(data, ["a", "b"]) == 1
+    start, samples = flip_check.sample_times(data)
+    assert start == 0.0
+    labels = [label for label, _ in samples]
+    assert len(labels) == 2 and labels[0].startswith("1 ns before the release at 2999.9") and labels[1] == "at the end of the run"

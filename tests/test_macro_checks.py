@@ -330,13 +330,20 @@ def test_read_check_that_cannot_measure_fails(tmp_path, monkeypatch, capsys, cas
     assert " = " not in output.out
 
 
-def wake_waves(valid_at, later_word=0xAAAA, before_word=0x5555):
-    """SLEEP falls at 10 ns, reads at 20, 30 and 40 ns, Q turns from before_word to 0xAAAA at valid_at"""
+def wake_waves(valid_at, later_word=0xAAAA, before_word=0x5555, first_access=20e-9):
+    """SLEEP falls at 10 ns, reads at 20, 30 and 40 ns, Q turns from before_word to 0xAAAA at valid_at.
+
+    The sense amplifiers fire from the read at first_access on. The power block
+    copy's SLEEP falls at 2 ns and its inhibit ends at 6.5 ns.
+    """
     time = np.linspace(0, 50e-9, 50001)
     data = {"time": time, "v(half)": np.full_like(time, VDD / 2)}
     data["v(sleep)"] = step(time, 10e-9, VDD, 0)
     data["v(xdut.inh)"] = step(time, 15e-9, VDD, 0)
-    data["v(xdut.sae)"] = sum(step(time, edge + 0.8e-9, 0, VDD) - step(time, edge + 5e-9, 0, VDD) for edge in (20e-9, 30e-9, 40e-9))
+    data["v(probe_sleep)"] = step(time, 2e-9, VDD, 0)
+    data["v(probe_inh)"] = step(time, 6.5e-9, VDD, 0)
+    edges = [edge for edge in (20e-9, 30e-9, 40e-9) if edge >= first_access - 1e-12]
+    data["v(xdut.sae)"] = sum(step(time, edge + 0.8e-9, 0, VDD) - step(time, edge + 5e-9, 0, VDD) for edge in edges)
     for bit in range(BITS):
         level = VDD * (0xAAAA >> bit & 1)
         later = VDD * (later_word >> bit & 1)
@@ -350,7 +357,7 @@ EXPECTED = {"parameters_first": {"t_release": 10.0}, "reads_ns": [20.0, 30.0, 40
 
 @pytest.mark.parametrize("valid_at", [21.2e-9, 31.2e-9])
 def test_wake_time_to_first_correct_read(valid_at):
-    wake, inhibit = wake_check.wake_time(wake_waves(valid_at), EXPECTED, 0xAAAA, VDD)
+    wake, inhibit = wake_check.wake_time(wake_waves(valid_at, first_access=valid_at - 1.2e-9), EXPECTED, 0xAAAA, VDD)
     assert wake == pytest.approx(valid_at + 0.05e-9 - 10.05e-9, abs=2e-12)
     assert inhibit == pytest.approx(5e-9, abs=2e-12)
 
@@ -395,15 +402,53 @@ def test_worst_phase_without_an_earlier_read_fails():
         wake_check.check_worst_phase(wake_waves(21.2e-9), EXPECTED, 15e-9)
 
 
+def test_wake_first_access_with_a_wrong_word_fails():
+    # the read at 20 ns fires the amplifiers but Q still shows 0x5555
+    with pytest.raises(wake_check.WakeError, match="first access"):
+        wake_check.wake_time(wake_waves(31.2e-9), EXPECTED, 0xAAAA, VDD)
+
+
 def test_probe_inhibit_known_answer():
-    assert wake_check.probe_inhibit(wake_waves(21.2e-9), 10e-9) == pytest.approx(5e-9, abs=2e-12)
+    # the copy's inhibit, not the macro's 5 ns
+    assert wake_check.probe_inhibit(wake_waves(21.2e-9), 2e-9) == pytest.approx(4.5e-9, abs=2e-12)
 
 
-def test_probe_inhibit_without_fall_fails():
+@pytest.mark.parametrize("node", ["v(probe_inh)", "v(probe_sleep)"])
+def test_probe_inhibit_without_fall_fails(node):
     data = wake_waves(21.2e-9)
-    data["v(xdut.inh)"] = np.full_like(data["time"], VDD)
+    data[node] = np.full_like(data["time"], VDD)
     with pytest.raises(wake_check.WakeError):
-        wake_check.probe_inhibit(data, 10e-9)
+        wake_check.probe_inhibit(data, 2e-9)
+
+
+SOLVED_LOG = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n\nInitial Transient Solution\n---\n"
+
+
+def test_operating_point_from_gmin_stepping_passes():
+    wake_check.check_operating_point(SOLVED_LOG)
+
+
+@pytest.mark.parametrize("log", [
+    SOLVED_LOG.replace("Dynamic gmin stepping completed", "Warning: Dynamic gmin stepping failed\nNote: Transient op started\nNote: Transient op finished successfully"),
+    "Operating point simulation skipped by 'uic',\n  now using transient initial conditions.\n",
+    "",
+])
+def test_operating_point_fallback_or_none_fails(log):
+    with pytest.raises(wake_check.WakeError):
+        wake_check.check_operating_point(log)
+
+
+def test_wake_check_without_run_log_fails(tmp_path, monkeypatch, capsys):
+    (tmp_path / "build" / "stimulus").mkdir(parents=True)
+    (tmp_path / "build" / "stimulus" / "wake.json").write_text(json.dumps({"retained": 0x5555, **EXPECTED}))
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    with pytest.raises(SystemExit) as exit_code:
+        wake_check.main()
+    assert exit_code.value.code == 1
+    output = capsys.readouterr().out
+    assert "no run log" in output and "t_wake_ns" not in output
 
 
 @pytest.mark.parametrize("probe, timed", [(40e-9, 40.4e-9), (40.4e-9, 40e-9)])

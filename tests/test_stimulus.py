@@ -55,10 +55,10 @@ def test_movable_edge_index_points_at_its_parameter():
     assert values[index + 2] == f"{{t_release+{stimulus.EDGE}e-9}}"
 
 
-def test_only_the_wake_read_and_powerup_runs_start_from_initial_conditions():
-    assert stimulus.wake_sequence().from_initial_conditions
+def test_only_the_read_and_powerup_runs_start_from_initial_conditions():
     assert stimulus.read_sequence().from_initial_conditions
     assert stimulus.powerup_sequence().from_initial_conditions
+    assert not stimulus.wake_sequence().from_initial_conditions
     assert not stimulus.function_sequence().from_initial_conditions
     assert not stimulus.sleep_sequence().from_initial_conditions
 
@@ -76,7 +76,7 @@ def test_guide_sines_are_a_third_of_a_period_apart():
 
 
 def test_sleep_function_and_interrupted_runs_start_asleep():
-    for sequence in (stimulus.sleep_sequence(), stimulus.function_sequence(), stimulus.interrupted_sequence("write")):
+    for sequence in (stimulus.sleep_sequence(), stimulus.function_sequence(), stimulus.interrupted_sequence("write"), stimulus.wake_sequence()):
         assert sequence.sleep_edges[0][1] == 1
         assert sequence.sources()[0].startswith("vsupply")
         sleep = next(line for line in sequence.sources() if line.startswith("vsleep "))
@@ -106,3 +106,39 @@ def test_function_sleeps_are_preset_after_each_entry():
     for (start, end), entry in zip(sequence.presets, entries):
         release = next(at for at, level, _ in sequence.sleep_edges if level == 0 and at > entry)
         assert end + stimulus.SLEEP_FREE <= release + 1e-6
+
+
+def test_wake_release_is_the_first_and_follows_a_settled_sleep():
+    sequence = stimulus.wake_sequence()
+    assert [level for _, level, _ in sequence.sleep_edges] == [1, 0]
+    release = sequence.parameters["t_release"]
+    start, end = sequence.windows["sleep"]
+    tail = (end - start) * 0.1
+    print(f"  sleep window {start} to {end} ns, tail {tail} ns, release at {release} ns")
+    assert start == 0.0 and end < sequence.marks["edge_release"] < release
+    assert tail >= 100.0
+    assert not sequence.presets
+
+
+def test_probe_copy_is_released_before_the_pause_and_long_before_the_macro():
+    sequence = stimulus.wake_sequence()
+    lines = sequence.sources()
+    probe = next(line for line in lines if line.startswith("vprobe_sleep "))
+    assert probe == "vprobe_sleep probe_sleep_in 0 pwl(0.0000n {vdd} 20.0000n {vdd} 20.2000n 0)"
+    assert sequence.marks["probe_release"] == stimulus.PROBE_RELEASE
+    assert sequence.marks["probe_end"] == stimulus.PROBE_RELEASE + stimulus.WAKE_QUIET
+    assert sequence.marks["probe_end"] < sequence.windows["sleep"][1] * (1 - 0.1)
+
+
+def test_guide_window_covers_the_probe_release():
+    sequence = stimulus.wake_sequence()
+    points = sequence._guide()
+    assert [time for time, _ in points] == sorted(time for time, _ in points)
+    assert level_at(points, stimulus.PROBE_RELEASE + stimulus.GUIDE_SPAN) == 1
+    assert level_at(points, stimulus.PROBE_RELEASE + stimulus.GUIDE_SPAN + 2 * stimulus.GUIDE_RAMP) == 0
+    assert level_at(points, sequence.parameters["t_release"] + stimulus.GUIDE_SPAN) == 1
+
+
+def test_only_the_wake_run_has_a_probe_source():
+    assert not any(line.startswith("vprobe_sleep") for line in stimulus.function_sequence().sources())
+    assert not any(line.startswith("vprobe_sleep") for line in stimulus.sleep_sequence().sources())

@@ -141,6 +141,10 @@ def test_read_log_known_answer():
     assert data["current"]["margin_ua"] == pytest.approx(66.0418)
     assert data["current"]["sensitivity"]["access_t"] == pytest.approx(-121.37)
     assert data["current"]["sensitivity"]["down_t"] == pytest.approx(-22.7)
+    assert data["hold"]["margin_v"] == pytest.approx(0.64325)
+    assert (data["hold"]["vdd_v"], data["hold"]["vvss_v"]) == (1.8, 0.19)
+    assert data["hold"]["sensitivity"]["down_b"] == pytest.approx(0.6365)
+    assert data["hold"]["sensitivity"]["up_b"] == pytest.approx(-0.324925)
 
 
 @pytest.mark.parametrize("change", [
@@ -155,6 +159,13 @@ def test_read_log_known_answer():
     ("s_current_down_t = -22.7\n", ""),
     ("s_current_access_t = -121.37", "s_current_access_t = inf"),
     ("s_current_up_b = 0", "s_current_up_b = 0\ns_current_up_b = 1"),
+    ("hold_snm_v = 0.64325\n", ""),
+    ("hold_vvss_v = 0.19\n", ""),
+    ("hold_vdd_v = 1.8", "hold_vdd_v = 1.8V"),
+    ("hold_vvss_v = 0.19", "hold_vvss_v = 1.9"),
+    ("hold_vvss_v = 0.19", "hold_vvss_v = -0.19"),
+    ("s_hold_up_b = -0.324925\n", ""),
+    ("s_hold_down_b = 0.6365", "s_hold_down_b = nan"),
 ])
 def test_read_log_rejects_missing_or_garbled_lines(change):
     text = (CASES / "sensitivity_run.log").read_text()
@@ -169,6 +180,8 @@ def test_table_round_trip():
     for direction in ("read", "write", "current"):
         assert again[direction]["sensitivity"] == pytest.approx(data[direction]["sensitivity"])
     assert again["current"]["margin_ua"] == pytest.approx(66.0418)
+    assert again["hold"]["margin_v"] == pytest.approx(0.64325)
+    assert (again["hold"]["vdd_v"], again["hold"]["vvss_v"]) == (1.8, 0.19)
     assert again["supply_v"] == data["supply_v"]
     assert again["command"] == RUN["command"]
 
@@ -185,6 +198,8 @@ def test_table_with_other_devices_fails():
     ("margin_ua = 66.0418\n", 'margin_ua = "66"\n'),
     ('commit = "0123abc"\n', ""),
     ('commit = "0123abc"\n', 'commit = " "\n'),
+    ("vvss_v = 0.19\n", ""),
+    ("vdd_v = 1.8\n", 'vdd_v = "1.8"\n'),
 ])
 def test_table_without_the_current_direction_or_its_run_fails(change):
     text = logged_table()
@@ -230,6 +245,20 @@ def test_current_cell_weakens_the_read_path(kit):
     assert [shifts[name] for name in ("access_b", "down_b", "up_t", "up_b")] == [0.0] * 4
     assert cell_shifts(text, "bitcell_read3s")["access_t"] == pytest.approx(-0.09157, abs=1e-5)
     assert cell_shifts(text, "bitcell_write3s")["access_b"] == pytest.approx(0.13024, abs=1e-5)
+
+
+def test_hold_cell_weakens_q_low_through_the_inverter_it_drives(kit):
+    text = three_sigma.generate(logged_table(), kit=kit)
+    shifts = cell_shifts(text, "bitcell_hold3s")
+    print(f"bitcell_hold3s: {shifts}")
+    # 3 x 24.33 mV x 15.49 / 16.28 and 3 x 15.27 mV x 4.96 / 16.28, in V/V x mV
+    assert shifts["down_b"] == pytest.approx(-0.06943, abs=0.0002)
+    assert shifts["up_b"] == pytest.approx(0.01396, abs=0.0002)
+    assert abs(shifts["access_t"]) < 0.001 and abs(shifts["down_t"]) < 0.005
+    comments = [line for line in text.split(".subckt bitcell_hold3s")[1].splitlines() if line.startswith("*")]
+    print(comments[:2])
+    assert "VDD 1.8 V and VVSS 0.19 V, 643.2 mV without shifts" in comments[0]
+    assert comments[1] == "* q low is the weak state: the shifts lower its margin and raise that of q high"
 
 
 def test_committed_cell_matches_the_generator(kit):

@@ -137,7 +137,7 @@ def test_stored_cells_set_both_nodes_of_every_drawn_cell():
 def test_cleared_cells_hold_given_words_in_the_drawn_columns():
     lines = [line for line in variants.cleared_cells(words={1: 0x0006}).splitlines() if line.startswith(".ic")]
     assert len(lines) == 256 + 16
-    # column 0 keeps q low whatever the word, rows without a word stay cleared
+    # bit 0 of the word is 0, so column 0 holds q low; rows without a word stay cleared
     assert lines[1] == ".ic v(xdut.xcolumn0.xcell1.q)=0 v(xdut.xcolumn0.xcell1.qb)={vdd}"
     assert lines[16 + 1] == ".ic v(xdut.xcolumn1.xcell1_q)={vdd} v(xdut.xcolumn1.xcell1_qb)=0"
     assert lines[32 + 1] == ".ic v(xdut.xcolumn2.xcell1_q)={vdd} v(xdut.xcolumn2.xcell1_qb)=0"
@@ -146,13 +146,117 @@ def test_cleared_cells_hold_given_words_in_the_drawn_columns():
 
 
 def test_current_variant_puts_the_mirrored_cell_in_column_zero():
-    column = variants.TOP_VARIANTS["bigkeep16_current3s"]
+    column = variants.TOP_VARIANTS["bigkeep16_current3s"][0]
     cell, mirrored = variants.COLUMN_VARIANTS[column]
     assert (cell, mirrored) == ("bitcell_current3s", True)
-    top = variants.top_variant(variants.TOP.read_text(), column)
+    top = variants.top_variant(variants.TOP.read_text(), {0: column})
     instances = [line.split() for line in top.splitlines() if line.startswith("xcolumn")]
     assert instances[0][0] == "xcolumn0" and instances[0][-1] == column
     assert all(words[-1] == "column" for words in instances[1:])
     text = variants.column_variant(variants.COLUMN.read_text(), column, cell, mirrored)
     first = next(line.split() for line in text.splitlines() if line.startswith("xcell0 "))
     assert first[1:3] == ["blb", "bl"] and first[-1] == "bitcell_current3s"
+
+
+# wake variant
+
+def test_wake_variant_places_the_retention_column_beside_the_current_one():
+    columns = variants.TOP_VARIANTS["bigkeep16_wake"]
+    top = variants.top_variant(variants.TOP.read_text(), columns)
+    instances = [line.split() for line in top.splitlines() if line.startswith("xcolumn")]
+    print(f"columns: {[words[-1] for words in instances[:3]]}")
+    assert instances[0][-1] == "column_current3s_mirrored"
+    assert instances[variants.HOLD_COLUMN][-1] == "column_hold3s"
+    assert all(words[-1] == "column" for words in instances[2:])
+    includes = [line.split()[1] for line in top.splitlines() if line.startswith(".include")]
+    assert includes == ["../../cells/column.sp", "column_current3s_mirrored.sp", "column_hold3s.sp", "../../benches/bitcell_3sigma.sp"]
+    assert variants.COLUMN_VARIANTS["column_hold3s"] == ("bitcell_hold3s", False)
+
+
+def test_top_variant_with_an_absent_column_fails():
+    with pytest.raises(variants.VariantError, match="expected columns"):
+        variants.top_variant(variants.TOP.read_text(), {0: "column_read3s", 16: "column_write3s"})
+
+
+def test_high_only_cells_hold_the_high_node_of_each_cell_alone():
+    text = variants.cleared_cells(words={0: 0x5555, 1: 0xAAAA}, schematic=(0, 1), mirrored=(0,), high_only=True)
+    lines = [line for line in text.splitlines() if line.startswith(".ic")]
+    assert len(lines) == 256
+    assert not any("xio" in line for line in lines)
+    # column 0: the mirrored cell holds the 1 of row 0 with q low, row 1 holds 0
+    assert lines[0] == ".ic v(xdut.xcolumn0.xcell0.qb)={vdd}"
+    assert lines[1] == ".ic v(xdut.xcolumn0.xcell1.qb)={vdd}"
+    # column 1, a schematic copy: 0 in row 0, 1 in row 1, 0 below
+    assert lines[16] == ".ic v(xdut.xcolumn1.xcell0.qb)={vdd}"
+    assert lines[17] == ".ic v(xdut.xcolumn1.xcell1.q)={vdd}"
+    assert lines[18] == ".ic v(xdut.xcolumn1.xcell2.qb)={vdd}"
+    # column 2, drawn: 1 in row 0, 0 in row 1
+    assert lines[32] == ".ic v(xdut.xcolumn2.xcell0_q)={vdd}"
+    assert lines[33] == ".ic v(xdut.xcolumn2.xcell1_qb)={vdd}"
+
+
+def test_mirrored_cell_zero_swaps_the_stored_state_alone():
+    plain = [line for line in variants.cleared_cells(words={0: 0x0003}).splitlines() if line.startswith(".ic")]
+    mirrored = [line for line in variants.cleared_cells(words={0: 0x0003}, mirrored=(1,)).splitlines() if line.startswith(".ic")]
+    assert plain[16] == ".ic v(xdut.xcolumn1.xcell0_q)={vdd} v(xdut.xcolumn1.xcell0_qb)=0"
+    assert mirrored[16] == ".ic v(xdut.xcolumn1.xcell0_q)=0 v(xdut.xcolumn1.xcell0_qb)={vdd}"
+    assert [line for index, line in enumerate(plain) if index != 16] == [line for index, line in enumerate(mirrored) if index != 16]
+
+
+def test_power_probe_loads_known_answer():
+    library = variants.read_library([(CASES / "small_power.sp").read_text()])
+    loads = variants.missing_loads(library, top="top", kept=("xpower",), blocks=("power", "timing", "io"))
+    print(loads)
+    # inh: one NOR input, hold: the timing inverter and two io clear gates
+    assert loads["inh"] == pytest.approx((NFET + PFET, 0.0, 1))
+    assert loads["hold"] == pytest.approx((INVERTER + 2 * NFET, 2.0, 3))
+    text = variants.power_probe(loads)
+    cards = {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("cload_")}
+    assert cards["cload_inh"][1:] == ["inh", "vss", f"{NFET + PFET:.1f}f"]
+    assert cards["cload_hold"][1:] == ["hold", "vss", f"{INVERTER + 2 * NFET + 2.0:.1f}f"]
+    assert "xpower sleep vdd vddp vvss vss inh hold power" in text.splitlines()
+
+
+def test_power_probe_refuses_other_outputs():
+    with pytest.raises(variants.VariantError, match="not inh and hold"):
+        variants.power_probe({"inh": (3.0, 0.0, 1), "hold": (18.0, 0.0, 17), "vddp": (100.0, 0.0, 3)})
+    with pytest.raises(variants.VariantError, match="not inh and hold"):
+        variants.power_probe({"inh": (3.0, 0.0, 1)})
+
+
+def test_product_power_outputs_carry_timing_and_sixteen_io():
+    library = variants.read_library(path.read_text() for path in sorted(variants.CELLS.glob("*.sp")))
+    loads = variants.missing_loads(library, kept=("xpower",), blocks=("power", "timing", "row_decoder", "column", "io"))
+    print(loads)
+    assert set(loads) == {"inh", "hold"}
+    assert loads["inh"][2] == 1 and loads["hold"][2] == 17
+    assert 1.0 < loads["inh"][0] < 10.0 and 10.0 < loads["hold"][0] < 40.0
+
+
+# open gates of the retention cell
+
+def test_open_gates_move_each_offset_to_its_own_port():
+    generated = (variants.ROOT / "benches" / "bitcell_3sigma.sp").read_text()
+    text = variants.open_gates(generated, "bitcell_hold3s")
+    lines = text.splitlines()
+    header = lines[2].split()
+    print(header)
+    assert header[:2] == [".subckt", "bitcell_hold3s_open"]
+    assert header[2:10] == ["bl", "blb", "wl", "vdd", "vvss", "vss", "q", "qb"]
+    assert header[10:] == [f"in_{name}" for name in ("access_t", "access_b", "down_t", "down_b", "up_t", "up_b")]
+    cards = {line.split()[0]: line.split() for line in lines if line.startswith(("rshift_", "ishift_", "x"))}
+    # NMOS offset from its port to the inner gate, PMOS from the inner gate to its port
+    assert cards["rshift_down_b"][1:3] == ["in_down_b", "gate_down_b"]
+    assert cards["ishift_up_b"][1:3] == ["in_up_b", "gate_up_b"]
+    assert cards["xdown_b"][1:5] == ["qb", "gate_down_b", "vvss", "vss"]
+    original = generated.split(".subckt bitcell_hold3s ")[1].split(".ends")[0]
+    currents = [line.split()[-1] for line in original.splitlines() if line.startswith("ishift_")]
+    assert currents == [line.split()[-1] for line in lines if line.startswith("ishift_")]
+    assert lines[-1] == ".ends bitcell_hold3s_open"
+
+
+def test_open_gates_of_an_absent_or_unshifted_cell_fail():
+    with pytest.raises(variants.VariantError, match="no subckt"):
+        variants.open_gates(".subckt other a b\n.ends other\n", "bitcell_hold3s")
+    with pytest.raises(variants.VariantError, match="no gate offsets"):
+        variants.open_gates(variants.COLUMN.read_text().replace(".subckt column", ".subckt bitcell_hold3s"), "bitcell_hold3s")
