@@ -14,6 +14,11 @@
 * with a factor of 10 and 7 s each with 100, and gave the same sleep currents.
 .option noopiter gminfactor=100
 
+* shunt each junction with 1e-15 S, as the sleep bench does
+* The default 1e-12 S passed about 1.5 nA in the sleeping macro at every corner,
+* which would stand in the sleep current in place of leakage.
+.option gmin=1e-15
+
 .control
 set num_threads=1
 set filetype=binary
