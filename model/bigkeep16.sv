@@ -17,7 +17,7 @@ module bigkeep16 (
     // bench run as "signoff sim signoff/bigkeep16.toml model --corner tt": the
     // read path and the supply figures at commit 7284723, the input latches,
     // sleep entry and inhibit at commit 993276d, the sleep current and the wake
-    // charge at commit a35e159. A characterisation run replaces them through
+    // charge at commit 71abf12. A characterisation run replaces them through
     // +bigkeep16_params=FILE, one "name value" line a figure. The offset sigma
     // is stated, not characterised by the bench: it is the largest of the CI
     // run of 6e464bb (6.69 mV at fs_hot).
@@ -50,10 +50,10 @@ module bigkeep16 (
     real i_idle_ua          = 14.50;
     real e_read_pj          = 4.455;
     real e_write_pj         = 4.309;
-    real i_sleep_ua         = 0.001544;
+    real i_sleep_ua         = 0.0001865;
     real sleep_temp_c       = 25.0;
-    real sleep_doubling_c   = 166.0;
-    real q_wake_pc          = 5.838;
+    real sleep_doubling_c   = 27.6;
+    real q_wake_pc          = 5.810;
 
     // load the corner's figures
     initial begin : load

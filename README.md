@@ -256,7 +256,7 @@ The latch nodes follow the bitlines through the PMOS isolation devices, which pa
 
 The model bills the idle current from the rise of SLEEP until the entry delay (t_entry_ns) has cut the periphery, and the sleep current after that. The sleep current at the model's own temperature temp_c is i_sleep_ua * 2^((temp_c - sleep_temp_c) / sleep_doubling_c), so you can set temp_c to run one corner's figures at another temperature. A SLEEP that is high at 0 ns is taken as a power-up asleep, whose periphery never turns on. At each release after the cut the model bills q_wake_pc, which recharges VDDP with its decoupling and the bitlines.
 
-The macro run takes both sleep figures at the DC solution of the sleeping macro, where VVSS stands where the clamp sinks what the array leaks. It reads the current only after the transient has released the held cell nodes, because during the solution each held node takes its leakage from the hold and not from its pull-up (0.60 nA against 1.54 nA at tt). At ff_hot the sleep current doubles every 21 C (8.12 nA at 85 C and 3.08 nA at 55 C, VVSS at 139 mV), but at tt and ss_cold it hardly moves with temperature (1.54 and 1.75 nA at 25 and 55 C, 1.24 and 1.26 nA at -40 and -10 C). There the current is mostly the simulator's own conductance gmin, which ngspice places across every junction (1e-12 S by default), and not leakage. In a run of the same deck at tt with gmin at 1e-15 S, the sleeping macro drew 0.19 nA at 25 C and 0.40 nA at 55 C. The sleep bench uses the default too, so at tt and the cold corners both benches give mostly the gmin current.
+The macro run takes both sleep figures at the DC solution of the sleeping macro, where VVSS stands where the clamp sinks what the array leaks. It reads the current only after the transient has released the held cell nodes, because during the solution each held node takes its leakage from the hold and not from its pull-up. The run sets ngspice's gmin to 1e-15 S across each junction, as the sleep bench does. With the default 1e-12 S the current at tt and at the cold corners was mostly that conductance and hardly moved with temperature (1.54 and 1.75 nA at tt at 25 and 55 C, at commit a35e159). With 1e-15 S the sleep current at tt is 0.187 nA at 25 C and 0.396 nA at 55 C, so it doubles every 28 C, and at ss_cold it is 0.023 nA at -40 C (model bench at tt and ss_cold, commit 71abf12).
 
 The wake charge is taken from the settled sleep, because a short sleep leaves VDDP and the bitlines partly charged, so the model overstates the wake charge of a short sleep. At commit 4b12eae, whose run also slept 400 ns after its reads, that wake drew 5.37 pC at tt against 6.03 pC after the settled sleep. The currents come from the macro run and exclude the charge of the Q loads, as the supply bench does. Each window of e_read_pj and e_write_pj starts at a CLK fall and ends one idle cycle after its accesses, because the precharge of an access runs after CLK falls.
 
@@ -307,7 +307,7 @@ The figures below come from `signoff sim signoff/bigkeep16.toml model --corner C
 | Wake error (%), at most 15 | 0.43 | 0.55 | 0.31 | 0.65 | 0.34 |
 | Bench CPU time (s) | 235 | 250 | 245 | 268 | 206 |
 
-Isolation comes 0.14 to 0.21 ns before the wordline end at every corner, so ISO closes the window. Both follow the replica bitline, ISO through its second detector and the inverter chain. The model's differential lies 2 to 20 % above the macro's. The cell deck drives its wordline from a kit buffer, which rises faster than the decoded wordline of the slice and of the macro, so the deck's latch node runs ahead of theirs. An error of 20 % moves the access time by amp_tau_ns * ln(1.2), under 4 ps. The model's built-in defaults are the tt figures above for the read path and the supply, those of commit 993276d for the input latches, sleep entry and inhibit, and those of commit a35e159 for the sleep current and the wake charge.
+Isolation comes 0.14 to 0.21 ns before the wordline end at every corner, so ISO closes the window. Both follow the replica bitline, ISO through its second detector and the inverter chain. The model's differential lies 2 to 20 % above the macro's. The cell deck drives its wordline from a kit buffer, which rises faster than the decoded wordline of the slice and of the macro, so the deck's latch node runs ahead of theirs. An error of 20 % moves the access time by amp_tau_ns * ln(1.2), under 4 ps. The model's built-in defaults are the tt figures above for the read path and the supply, those of commit 993276d for the input latches, sleep entry and inhibit, and those of commit 71abf12 for the sleep current and the wake charge.
 
 ISO now also rises through a write, so a write no longer leaves the amplifier nodes half on, and e_write_pj follows the square of the supply. e_write_pj / VDD^2 lies between 1.20 and 1.47 pJ/V^2 over the corners, where the runs of commits 993276d and 8362818, before the replica timing, gave 1.27 to 2.19 pJ/V^2. What is left of the spread follows the temperature, with ff_hot and fs_hot highest and the cold corners lowest.
 
