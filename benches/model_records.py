@@ -449,7 +449,9 @@ def sleep_record(saved, run, checks, folder):
         f"its own temperature, and at {second:g} C, each from the DC solution of the sleeping",
         "macro, and the model doubles it every sleep_doubling_c. The sleep bench ran at",
         "the same corner (ff, 1.98 V, low R and C) with its temperature set by ``--at temp``.",
-        "It gives the larger of its clock-running and clock-stopped means.", "",
+        "It gives the larger of its clock-running and clock-stopped means. Both benches run",
+        "with ngspice's default gmin, whose current across the junctions of the sleeping",
+        "macro is much of the figure where leakage is small (README, Timed model).", "",
     ]
     lines += sim_record.table(["Figure", "Value"], [
         ["i_sleep_ua", f"{current:.4g} uA at {fitted:g} C"],
