@@ -196,7 +196,7 @@ def transistor_macro(corner, run, vdd, sequence):
     figures["dv_transistor_mv"] = model_check.sense_differential(data, clock, vdd)
     figures.update(model_check.supply(data, sequence.windows, MODEL_ACCESSES, vdd))
 
-    # sleep current at both temperatures, and the charge of each wake above the idle current
+    # take the sleep current at both temperatures and the wake charge above the idle current
     window = sequence.windows["sleep"]
     figures["i_sleep_ua"] = model_check.sleep_current(data, window)
     figures["vvss_sleep_mv"] = model_check.mean_level(data, "xdut.vvss", window) * 1e3
@@ -289,7 +289,7 @@ def main():
         report("t_wake_model_ns", model_wake)
         report("wake_error_pct", model_check.error_pct(model_wake, wake))
 
-        # the model's own bill over the sleep and wake windows
+        # bill the sleep and wake windows on the model
         idle = figures["i_idle_ua"]
         report("i_sleep_model_ua", model_check.model_window_charge(charges, sequence.windows["sleep"]) / model_check.duration_us(sequence.windows["sleep"]))
         report("q_wake_transistor_pc", macro["q_wake_pc"])

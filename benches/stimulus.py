@@ -560,14 +560,14 @@ def model_sequence(inhibit_ns=MODEL_INHIBIT):
     sequence.mark("release", release)
     sequence.mark("first_access", first_edge + (blocked + 1) * PERIOD)
 
-    # sleep current until the clock or the release and its solver guide start, wake charge until the first access
+    # take the sleep current until the clock or the release and its solver guide start, the wake charge until the first access
     sequence.window("sleep", MODEL_SLEEP_FROM, min(first_edge, release) - GUIDE_RAMP)
     sequence.window("wake", release, sequence.marks["first_access"] - PERIOD / 2)
     for _ in range(blocked + 1 + MODEL_WAKE_READS):
         sequence.read(0, MODEL_WAKE_WORD)
     sequence.mark("wake_end", sequence.time)
 
-    # an idle cycle, so that the precharge of the last read stays out of the write window
+    # idle once, so that the precharge of the last read stays out of the write window
     sequence.idle(1, check=False)
 
     # two writes and two reads, each pair with its supply window

@@ -246,7 +246,7 @@ The wake charge is taken from the settled sleep, because a short sleep leaves VD
 
 ### Comparison
 
-The bench builds one pin sequence (`model_sequence` in `benches/stimulus.py`): about 20 ns of sleep from the start, a release, reads of row 0 in every cycle from the release until three of them have been taken, writes of 0x5555 to row 0 and 0xAAAA to row 15, an idle cycle, a read of each, so that the second one toggles every Q bit, and two idle cycles. Rows 0 and 15 start with the inverse of their words, so that every write flips every cell, and `model/replay_tb.sv` loads the model's memory with the same words. The release is placed by the slice's t_inhibit_ns so that the inhibit ends in the middle of a clock low phase. The transistor macro runs this sequence through the harness's kit buffers, and `model/replay_tb.sv` replays the same pin changes on the model in Icarus. The access time runs from the CLK pin to the last Q bit of the timed read, and the wake time from SLEEP falling to the last Q bit of the first read that shows the retained word (0xAAAA). Every later read of the wake must show it too. The rows model_agreement (access) and model_wake_agreement (wake) hold each error at 15 % or less. For comparison only, the bench also prints the smallest sat to sab differential of the timed read at SAE in the macro (dv_transistor_mv) beside the model's (dv_model_mv), and the model's supply current with one read and one write every 20 ns (i_supply_model_ua). The macro run does not take that pattern, so no transistor figure stands beside it. The supply bench gave 284 uA at tt for it at commit 673b211, before the replica timing. The bench also prints the model's own bill over the sleep window (i_sleep_model_ua) and over the wake window less its idle current (q_wake_model_pc), beside the macro's q_wake_transistor_pc.
+The bench builds one pin sequence (`model_sequence` in `benches/stimulus.py`): about 20 ns of sleep from the start, a release, reads of row 0 in every cycle from the release until three of them have been taken, an idle cycle, writes of 0x5555 to row 0 and 0xAAAA to row 15, an idle cycle, a read of each, so that the second one toggles every Q bit, and two idle cycles. Rows 0 and 15 start with the inverse of their words, so that every write flips every cell, and `model/replay_tb.sv` loads the model's memory with the same words. The release is placed by the slice's t_inhibit_ns so that the inhibit ends in the middle of a clock low phase. The transistor macro runs this sequence through the harness's kit buffers, and `model/replay_tb.sv` replays the same pin changes on the model in Icarus. The access time runs from the CLK pin to the last Q bit of the timed read, and the wake time from SLEEP falling to the last Q bit of the first read that shows the retained word (0xAAAA). Every later read of the wake must show it too. The rows model_agreement (access) and model_wake_agreement (wake) hold each error at 15 % or less. For comparison only, the bench also prints the smallest sat to sab differential of the timed read at SAE in the macro (dv_transistor_mv) beside the model's (dv_model_mv), and the model's supply current with one read and one write every 20 ns (i_supply_model_ua). The macro run does not take that pattern, so no transistor figure stands beside it. The supply bench gave 284 uA at tt for it at commit 673b211, before the replica timing. The bench also prints the model's own bill over the sleep window (i_sleep_model_ua) and over the wake window less its idle current (q_wake_model_pc), beside the macro's q_wake_transistor_pc.
 
 The macro's run starts asleep at the DC solution of the sleeping macro, with the high node of every cell held by an initial condition while the solution is found, as the sleep bench does. With SLEEP low and both nodes of every cell held, the operating point had taken longer than the whole transient at ss_cold, so the run used to start from initial conditions without one. After the transient the control block sets the second temperature and solves the same start again, in the same ngspice process, so the macro is loaded once. The run used to sleep for 400 ns after its reads and wake from there, and it now wakes only from the start. Dropping that sleep saves more transient than the two operating points cost: at tt the transient took 94 s against 135 s at fe1922e, and each operating point 7 s (runs of a35e159 and fe1922e).
 
