@@ -169,7 +169,7 @@ flip-rerun: all
 # Timed model records
 # Two chains run side by side, so at most two macro transients run at a time: the model bench at fs_hot and
 # across the tt supplies, and the model bench at ff_hot with the sleep bench at ff, one run a temperature.
-# Each sleep run has the bench's own time limit, which the run at 25 C did not finish within at commit b83ecab.
+# Each sleep run is its own signoff sim with the bench's own time limit, so a run that stops leaves the others.
 # MODEL_RUNS= writes the record from the saved logs and run folders alone.
 MODEL_SUPPLIES ?= 1.62,1.71,1.8,1.89,1.98
 SLEEP_TEMPS ?= 85 55 25
