@@ -372,17 +372,35 @@ says extracted.
      - The model's sleep current is one stated figure whose temperature term
        cancels, it is billed from SLEEP's rise rather than from the end of
        the entry delay, and no wake charge is billed.
-     - Planned with the work on the sleep floor.
-     - None yet.
-     - pending
+     - The model bench takes the sleep current of the macro at the corner's
+       temperature and 30 C nearer the middle of the range, from the DC
+       solution of the sleeping macro solved twice in one run, and fits its
+       doubling interval. The model bills the idle current until the entry
+       delay has cut the periphery, the sleep current after it, and a wake
+       charge taken from the macro's wake out of that settled sleep, which
+       the bench prints beside the model's own bill.
+     - Model bench at tt and ss_cold (commit 71abf12): 0.187 nA at 25 C
+       doubling every 28 C, 0.023 nA at ss_cold, wake charge 5.81 and
+       5.14 pC, model bill within 0.03 %. `make model-records` against the
+       sleep bench at ff at 25, 55 and 85 C (doc/model_records.rst), and the
+       CI run (README).
+     - done
    * - R19
      - medium
      - The sleep current of 0.170 uA at ff_hot is about 95 % retention bias,
        some twenty times the leakage that the bias saves.
-     - Planned with the work on the sleep floor: a bias sized to need, and
-       benches that start their sleeps from settled rails.
-     - None yet.
-     - pending
+     - The bias is removed, and VVSS settles where the diode clamp sinks what
+       the array leaks. The sleep, wake and model benches start asleep at the
+       DC solution of the sleeping macro with each cell's high node held; the
+       function bench presets its floating nets to that solution in each
+       sleep. A project row holds the sleep current at ff_hot to 0.05 uA. A
+       retention 3-sigma cell, from the sensitivity of the hold margin in
+       sleep, holds bit 1 of the word that the wake bench reads back.
+     - Sleep bench at ff_hot (commit 47e1725): 0.0066 uA. `make sleep-parts`
+       (doc/sleep_parts.rst): VVSS 132 to 212 mV, 22 pA at ss_cold.
+       `make retention-margin` (doc/retention_margin.rst). The CI run
+       (README).
+     - done
    * - R20
      - medium
      - A clean-clone .ci/run of 95136d5 on another machine took 32:42 and

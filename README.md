@@ -64,13 +64,25 @@ The figures below come from one run of `.ci/run` (which runs `make check`) on a 
 | Power-up with SLEEP high, highest VDDP (V) | at most 0.3 | 0.119 | 0.106 | 0.087 | 0.116 | 0.069 |
 | Power-up with SLEEP high, highest wordline (V) | at most 0.3 | 0.064 | 0.079 | 0.050 | 0.081 | 0.061 |
 
-An empty cell is a corner at which the specification states no row. The column's own configuration gives 6.62 mV at tt on the same extracted column (alone). Read-disturb VDDmin is a bound: no step of the scan lost the data at any corner or wordline rise time (50 ps, 250 ps, 1 ns), and every scan ended at its floor, the first step at which the bench's kit buffer no longer raises PRE_N to 80 % of the supply as the wordline starts. Write VDDmin is set by the self-timed wordline, not by the cell. The wake time runs from SLEEP falling to the first read that returns the retained word. The bench times the release whose inhibit ends 0.15 ns after a rising edge, the worst phase that `make wake-phase` found on the earlier read timing. In this run the inhibit ended 0.10 to 0.23 ns after the edge. The inhibit end is timed on a short sleep earlier in the same run, which pauses there to move the release. The sign-off run's own table (`build/signoff/bigkeep16/spec/table.md` after `make check`) is the full record.
+An empty cell is a corner at which the specification states no row. The column's own configuration gives 6.62 mV at tt on the same extracted column (alone). Read-disturb VDDmin is a bound: no step of the scan lost the data at any corner or wordline rise time (50 ps, 250 ps, 1 ns), and every scan ended at its floor, the first step at which the bench's kit buffer no longer raises PRE_N to 80 % of the supply as the wordline starts. Write VDDmin is set by the self-timed wordline, not by the cell. The wake time runs from SLEEP falling to the first read that returns the retained word. The bench times the release whose inhibit ends 0.15 ns after a rising edge, the worst phase that `make wake-phase` found on the earlier read timing. In this run the inhibit ended 0.10 to 0.23 ns after the edge. The inhibit end is timed on a copy of the power block in the same deck, released first, and the run pauses there to move the macro's release. The sign-off run's own table (`build/signoff/bigkeep16/spec/table.md` after `make check`) is the full record.
 
 ### Read timing
 
 The read wordline rises to the full supply and ends once a replica bitline has fallen. The dummy wordline, a half-size copy of the wordline enable, row gate and driver with half a wordline's load, turns on eight replica cells, which discharge a replica bitline loaded like a real one, so it falls about eight times as fast. A NOR detector on the replica bitline, open only in a read, ends the wordline enable, and a second detector starts the inverter chain that raises ISO at its second stage and SAE at its fourth, and ends the dummy wordline. The wordline's length therefore follows the cell current at every corner. The differential at SAE is set by how far each amplifier node follows its bitline through the isolation PMOS before ISO rises, not by the bitline itself, which has moved by more than a volt by then.
 
 In a write, ISO rises with the access phase, so the amplifier stays isolated while the write pair pulls a bitline to VSS. The write end follows the same chain through three current-starved stages. The supply current fell from 284.0 uA (run of 673b211) to 236.9 uA.
+
+### Settled sleeps and the retention 3-sigma cell
+
+Without a bias current, VVSS takes milliseconds to settle at the cold corners, so no bench waits for it. The sleep, wake and model benches start asleep at the DC solution of the sleeping macro, where every rail stands where a long sleep leaves it. Each cell's high node is held at VDD by an initial condition while that solution is found, and its low node settles at VVSS. The function bench enters its sleeps inside accesses. It starts asleep in the same way, samples VVSS, the bitlines and the amplifier nodes at t = 0, and holds them at those levels through bench-only sources for 1 us of each sleep, then lets them go for 4 us. The function, sleep and wake benches fail if VVSS or VDDP still moves faster than 100 mV/ms at the end of a sleep, and the wake bench fails if its DC solution fell back to a transient one.
+
+The wake bench places a retention 3-sigma cell (bitcell_hold3s) in row 0 of column 1, beside the timed read-current cell of column 0. Its threshold shifts follow from the sensitivity of the hold noise margin with the wordline and bitlines low, between 1.8 V and the VVSS of the tt sleep bench before its gmin was lowered (161 mV). q low is its weak state, and bit 1 of the retained word 0x5555 stores it there. Every read after the wake must return the word, so the wake row proves retention on that cell and the read on the weak cell of column 0 at every corner. `make retention-margin` (`doc/retention_margin.rst`, commit 71abf12) measures the cell's hold margin between each corner's VDD and settled VVSS:
+
+| Corner | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| Settled VVSS (mV) | 132.1 | 212.4 | 136.4 | 162.0 | 138.0 |
+| Hold margin, 3-sigma cell, q low (mV) | 606.1 | 531.2 | 618.1 | 452.7 | 599.9 |
+| Hold margin, cell without shifts (mV) | 656.3 | 580.5 | 670.3 | 500.5 | 639.0 |
 
 ### Read-current 3-sigma cell
 
@@ -202,6 +214,7 @@ Only `make read-mismatch` has been rerun since the read wordline became full-swi
 | `make wake-phase` | the wake bench with the release in 1 ns steps over a period at fs_hot, in three parts side by side | run at commit 36c316f, `doc/wake_phase.rst`: the longest wake, 40.09 ns, came where the inhibit ended 0.13 ns after an edge, so CI now times that phase |
 | `make sleep-phase` | SLEEP at six phases of a read (fs_hot) and of a write (sf_cold), every word read back, in three parts each | run at commits d3b89d0 (read) and b10eace (write), `doc/sleep_phase.rst`: no wrong bit at any of the twelve phases, and every interrupted write completed |
 | `make sleep-parts` | the sleeping macro at every corner from its DC solution, 2 us with the clock stopped, each block's VDD and each power device's rail through a 0 V source | run at commit 47e1725, `doc/sleep_parts.rst`: 6.64 nA at ff_hot, of which the array draws 5.40 nA, and 22 pA at ss_cold |
+| `make retention-margin` | the sleep bench at every corner for its settled VVSS, then the hold margin of the retention 3-sigma cell between that corner's VDD and VVSS | run at commit 71abf12, `doc/retention_margin.rst`: least margin 452.7 mV, at sf_cold |
 | `make flip-rerun` | the wake bench at sf_cold without the solver guide, with its own settings (FLIP_MODE=0), a 0.1 ns step limit (1) or reltol 1e-4 (2), every cell compared across both sleeps | run at commit 90d3de1 in all three modes: no cell changed state (see `doc/failures.rst`, which also gives a run without device bypass that lost 160 cells) |
 | `make model-records` | the model bench at fs_hot and at tt from 1.62 to 1.98 V, the sleep bench at ff_hot at 25 and 55 C, then the timed model over the release phase, the supply and the temperature; 25 CPU-minutes, 15 minutes of wall time on two cores | run at commit 673b211, `doc/model_records.rst`: the model wake is within 0.29 % of the transistor sweep at all ten releases and is longest, 40.98 ns, at 0.5 ns after the edge; the access time is within 2.9 % from 1.62 to 1.98 V; the sleep current falls from 0.1727 to 0.1691 uA between 25 and 55 C, so the fitted doubling interval is negative (check failed), and the fit gives 0.1656 uA at 85 C, 2.3 % under the CI figure |
 
