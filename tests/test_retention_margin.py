@@ -12,6 +12,12 @@ import retention_margin  # noqa: E402
 import sim_record  # noqa: E402
 
 
+@pytest.fixture(autouse=True)
+def elsewhere(tmp_path, monkeypatch):
+    """Run each test away from the project, whose build folder may hold real run folders of the same names"""
+    monkeypatch.chdir(tmp_path)
+
+
 @pytest.fixture
 def saved(tmp_path, monkeypatch):
     """Saved logs of a sleep run at tt and ff_hot and a hold margin run at tt, in a project of their own"""
