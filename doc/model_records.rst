@@ -254,7 +254,7 @@ at that supply, on the same pins.
      - 1.674
      - 1.674
      - 1.698
-     - 1.5
+     - 1.4
    * - 1.71
      - 654
      - 1.476
@@ -301,11 +301,11 @@ macro is much of the figure where leakage is small (README, Timed model).
    * - Figure
      - Value
    * - i_sleep_ua
-     - 0.008121 uA at 85 C
+     - 0.006641 uA at 85 C
    * - Sleep current at the second temperature
-     - 0.003082 uA at 55 C
+     - 0.001597 uA at 55 C
    * - sleep_doubling_c
-     - 21.5 C
+     - 14.6 C
 
 The model against the sleep bench:
 
@@ -317,17 +317,17 @@ The model against the sleep bench:
      - sleep_ua, model (uA)
      - Error (%)
    * - 25
-     - none
-     - 0.001169
-     - none
+     - 0.0005902
+     - 0.0003842
+     - 35
    * - 55
-     - none
-     - 0.003082
-     - none
+     - 0.001598
+     - 0.001597
+     - 0.042
    * - 85
-     - none
-     - 0.008121
-     - none
+     - 0.006642
+     - 0.006641
+     - 0.0081
 
 Over the whole range the model gives:
 
@@ -337,21 +337,21 @@ Over the whole range the model gives:
    * - Temperature (C)
      - sleep_ua, model (uA)
    * - -40
-     - 0.0001433
+     - 1.752e-05
    * - -15
-     - 0.0003213
+     - 5.746e-05
    * - 10
-     - 0.0007204
+     - 0.0001884
    * - 25
-     - 0.001169
+     - 0.0003842
    * - 35
-     - 0.001615
+     - 0.0006178
    * - 55
-     - 0.003082
+     - 0.001597
    * - 60
-     - 0.003622
+     - 0.002026
    * - 85
-     - 0.008121
+     - 0.006641
 
 The model's figures outside 55 to 85 C are extrapolations of its two points.
 
@@ -412,7 +412,7 @@ Each agreement check allows 15 %, the bound of the model bench's rows in CI.
      - after 0.3 ns and at most 1.3 ns, as the transistor sweep
      - met
    * - access at 1.62 V
-     - 1.674 against 1.698 ns, 1.5 %
+     - 1.674 against 1.698 ns, 1.4 %
      - at most 15 %
      - met
    * - access at 1.71 V
@@ -432,21 +432,25 @@ Each agreement check allows 15 %, the bound of the model bench's rows in CI.
      - at most 15 %
      - met
    * - model sleep current rises with temperature
-     - sleep_doubling_c 21.5 C
+     - sleep_doubling_c 14.6 C
      - positive, as for leakage
      - met
    * - sleep current at 25 C
-     - none
-     - the sleep bench gave no figure
+     - 0.0003842 against 0.0005902 uA, 34.9 %
+     - at most 15 %
      - failed
    * - sleep current at 55 C
-     - none
-     - the sleep bench gave no figure
-     - failed
+     - 0.001597 against 0.001598 uA, 0.0 %
+     - at most 15 %
+     - met
    * - sleep current at 85 C
-     - none
-     - the sleep bench gave no figure
-     - failed
+     - 0.006641 against 0.006642 uA, 0.0 %
+     - at most 15 %
+     - met
+   * - sleep bench current rises with temperature
+     - 0.0005902 < 0.001598 < 0.006642 uA
+     - rising at every step
+     - met
 
 The transistor runs printed:
 
@@ -458,40 +462,34 @@ The transistor runs printed:
      - Figures or failure
    * - model
      - fs_hot
-     - vdd_v 1.62, temp_c 85, t_wordline_ns 0.8556, t_replica_ns 0.9966, t_kill_ns 0.3142, t_isolate_ns 1.179, t_sense_ns 1.302, i_cell_ua 73.66, bitline_slope_v_per_ns 3.206, c_bitline_ff 22.98, latch_floor_v 0.824, amp_delay_ns 0.1635, amp_tau_ns 0.01833, amp_dv_ref_mv 100, t_output_ns 0.2592, t_inhibit_ns 28.61, t_entry_ns 36.45, setup_ce_ns 0.5451, hold_ce_ns -0.412, setup_we_ns 0.4395, hold_we_ns -0.3002, setup_a_ns 0.431, hold_a_ns -0.3091, setup_d_ns 0.4322, hold_d_ns -0.3093, i_idle_ua 16.42, e_read_pj 3.611, e_write_pj 3.482, i_sleep_ua 0.003695, 19 more in the run log, sleep_temp_c 85
+     - vdd_v 1.62, temp_c 85, t_wordline_ns 0.8556, t_replica_ns 0.9966, t_kill_ns 0.3142, t_isolate_ns 1.179, t_sense_ns 1.302, i_cell_ua 73.66, bitline_slope_v_per_ns 3.206, c_bitline_ff 22.98, latch_floor_v 0.824, amp_delay_ns 0.1635, amp_tau_ns 0.01833, amp_dv_ref_mv 100, t_output_ns 0.2592, t_inhibit_ns 28.61, t_entry_ns 36.45, setup_ce_ns 0.5451, hold_ce_ns -0.412, setup_we_ns 0.4395, hold_we_ns -0.3002, setup_a_ns 0.431, hold_a_ns -0.3091, setup_d_ns 0.4322, hold_d_ns -0.3093, i_idle_ua 16.42, e_read_pj 3.612, e_write_pj 3.481, i_sleep_ua 0.002454, 19 more in the run log, sleep_temp_c 85
    * - model
      - tt vdd=1.62
-     - vdd_v 1.62, temp_c 25, t_wordline_ns 0.8689, t_replica_ns 1, t_kill_ns 0.296, t_isolate_ns 1.167, t_sense_ns 1.298, i_cell_ua 95.03, bitline_slope_v_per_ns 4.69, c_bitline_ff 20.26, latch_floor_v 0.9008, amp_delay_ns 0.1544, amp_tau_ns 0.01427, amp_dv_ref_mv 100, t_output_ns 0.2467, t_inhibit_ns 25.29, t_entry_ns 39.4, setup_ce_ns 0.6774, hold_ce_ns -0.3305, setup_we_ns 0.5414, hold_we_ns -0.2187, setup_a_ns 0.5468, hold_a_ns -0.2187, setup_d_ns 0.5492, hold_d_ns -0.2187, i_idle_ua 12.98, e_read_pj 3.497, e_write_pj 3.301, i_sleep_ua 0.001299, 19 more in the run log, sleep_temp_c 25
+     - vdd_v 1.62, temp_c 25, t_wordline_ns 0.8689, t_replica_ns 1, t_kill_ns 0.296, t_isolate_ns 1.167, t_sense_ns 1.298, i_cell_ua 95.03, bitline_slope_v_per_ns 4.69, c_bitline_ff 20.26, latch_floor_v 0.9008, amp_delay_ns 0.1544, amp_tau_ns 0.01427, amp_dv_ref_mv 100, t_output_ns 0.2467, t_inhibit_ns 25.29, t_entry_ns 39.4, setup_ce_ns 0.6774, hold_ce_ns -0.3305, setup_we_ns 0.5414, hold_we_ns -0.2187, setup_a_ns 0.5468, hold_a_ns -0.2187, setup_d_ns 0.5492, hold_d_ns -0.2187, i_idle_ua 12.97, e_read_pj 3.498, e_write_pj 3.301, i_sleep_ua 7.016e-05, 19 more in the run log, sleep_temp_c 25
    * - model
      - tt vdd=1.71
-     - vdd_v 1.71, temp_c 25, t_wordline_ns 0.7706, t_replica_ns 0.899, t_kill_ns 0.2833, t_isolate_ns 1.031, t_sense_ns 1.138, i_cell_ua 109.2, bitline_slope_v_per_ns 5.389, c_bitline_ff 20.27, latch_floor_v 0.9233, amp_delay_ns 0.1363, amp_tau_ns 0.01162, amp_dv_ref_mv 100, t_output_ns 0.2238, t_inhibit_ns 23.09, t_entry_ns 33.64, setup_ce_ns 0.5616, hold_ce_ns -0.2687, setup_we_ns 0.4516, hold_we_ns -0.18, setup_a_ns 0.4541, hold_a_ns -0.18, setup_d_ns 0.4562, hold_d_ns -0.18, i_idle_ua 13.71, e_read_pj 3.968, e_write_pj 3.734, i_sleep_ua 0.001407, 19 more in the run log, sleep_temp_c 25
+     - vdd_v 1.71, temp_c 25, t_wordline_ns 0.7706, t_replica_ns 0.899, t_kill_ns 0.2833, t_isolate_ns 1.031, t_sense_ns 1.138, i_cell_ua 109.2, bitline_slope_v_per_ns 5.389, c_bitline_ff 20.27, latch_floor_v 0.9233, amp_delay_ns 0.1363, amp_tau_ns 0.01162, amp_dv_ref_mv 100, t_output_ns 0.2238, t_inhibit_ns 23.09, t_entry_ns 33.64, setup_ce_ns 0.5616, hold_ce_ns -0.2687, setup_we_ns 0.4516, hold_we_ns -0.18, setup_a_ns 0.4541, hold_a_ns -0.18, setup_d_ns 0.4562, hold_d_ns -0.18, i_idle_ua 13.71, e_read_pj 3.968, e_write_pj 3.734, i_sleep_ua 0.0001126, 19 more in the run log, sleep_temp_c 25
    * - model
      - tt vdd=1.8
-     - vdd_v 1.8, temp_c 25, t_wordline_ns 0.7153, t_replica_ns 0.8104, t_kill_ns 0.2518, t_isolate_ns 0.9466, t_sense_ns 1.056, i_cell_ua 123.7, bitline_slope_v_per_ns 6.114, c_bitline_ff 20.23, latch_floor_v 0.9552, amp_delay_ns 0.1226, amp_tau_ns 0.009664, amp_dv_ref_mv 100, t_output_ns 0.2117, t_inhibit_ns 21.1, t_entry_ns 29.3, setup_ce_ns 0.486, hold_ce_ns -0.2475, setup_we_ns 0.3963, hold_we_ns -0.1618, setup_a_ns 0.396, hold_a_ns -0.1618, setup_d_ns 0.3975, hold_d_ns -0.1619, i_idle_ua 14.5, e_read_pj 4.453, e_write_pj 4.21, i_sleep_ua 0.001544, 19 more in the run log, sleep_temp_c 25
+     - vdd_v 1.8, temp_c 25, t_wordline_ns 0.7153, t_replica_ns 0.8104, t_kill_ns 0.2518, t_isolate_ns 0.9466, t_sense_ns 1.056, i_cell_ua 123.7, bitline_slope_v_per_ns 6.114, c_bitline_ff 20.23, latch_floor_v 0.9552, amp_delay_ns 0.1226, amp_tau_ns 0.009664, amp_dv_ref_mv 100, t_output_ns 0.2117, t_inhibit_ns 21.1, t_entry_ns 29.3, setup_ce_ns 0.486, hold_ce_ns -0.2475, setup_we_ns 0.3963, hold_we_ns -0.1618, setup_a_ns 0.396, hold_a_ns -0.1618, setup_d_ns 0.3975, hold_d_ns -0.1619, i_idle_ua 14.49, e_read_pj 4.453, e_write_pj 4.21, i_sleep_ua 0.0001865, 19 more in the run log, sleep_temp_c 25
    * - model
      - tt vdd=1.89
-     - vdd_v 1.89, temp_c 25, t_wordline_ns 0.6481, t_replica_ns 0.7387, t_kill_ns 0.2359, t_isolate_ns 0.8618, t_sense_ns 0.9602, i_cell_ua 138.3, bitline_slope_v_per_ns 6.859, c_bitline_ff 20.16, latch_floor_v 0.9897, amp_delay_ns 0.1118, amp_tau_ns 0.008184, amp_dv_ref_mv 100, t_output_ns 0.1916, t_inhibit_ns 20.3, t_entry_ns 25.47, setup_ce_ns 0.4284, hold_ce_ns -0.2251, setup_we_ns 0.3492, hold_we_ns -0.1408, setup_a_ns 0.3579, hold_a_ns -0.1409, setup_d_ns 0.3599, hold_d_ns -0.141, i_idle_ua 15.35, e_read_pj 4.96, e_write_pj 4.7, i_sleep_ua 0.001727, 19 more in the run log, sleep_temp_c 25
+     - vdd_v 1.89, temp_c 25, t_wordline_ns 0.6481, t_replica_ns 0.7387, t_kill_ns 0.2359, t_isolate_ns 0.8618, t_sense_ns 0.9602, i_cell_ua 138.3, bitline_slope_v_per_ns 6.859, c_bitline_ff 20.16, latch_floor_v 0.9897, amp_delay_ns 0.1118, amp_tau_ns 0.008184, amp_dv_ref_mv 100, t_output_ns 0.1916, t_inhibit_ns 20.3, t_entry_ns 25.47, setup_ce_ns 0.4284, hold_ce_ns -0.2251, setup_we_ns 0.3492, hold_we_ns -0.1408, setup_a_ns 0.3579, hold_a_ns -0.1409, setup_d_ns 0.3599, hold_d_ns -0.141, i_idle_ua 15.35, e_read_pj 4.96, e_write_pj 4.7, i_sleep_ua 0.0003044, 19 more in the run log, sleep_temp_c 25
    * - model
      - tt vdd=1.98
-     - vdd_v 1.98, temp_c 25, t_wordline_ns 0.5928, t_replica_ns 0.6983, t_kill_ns 0.2305, t_isolate_ns 0.8005, t_sense_ns 0.8886, i_cell_ua 152.9, bitline_slope_v_per_ns 7.622, c_bitline_ff 20.07, latch_floor_v 1.006, amp_delay_ns 0.1031, amp_tau_ns 0.007056, amp_dv_ref_mv 100, t_output_ns 0.1834, t_inhibit_ns 19.18, t_entry_ns 22.61, setup_ce_ns 0.3907, hold_ce_ns -0.1975, setup_we_ns 0.3184, hold_we_ns -0.1229, setup_a_ns 0.3108, hold_a_ns -0.1229, setup_d_ns 0.3122, hold_d_ns -0.123, i_idle_ua 16.23, e_read_pj 5.536, e_write_pj 5.221, i_sleep_ua 0.001979, 19 more in the run log, sleep_temp_c 25
+     - vdd_v 1.98, temp_c 25, t_wordline_ns 0.5928, t_replica_ns 0.6983, t_kill_ns 0.2305, t_isolate_ns 0.8005, t_sense_ns 0.8886, i_cell_ua 152.9, bitline_slope_v_per_ns 7.622, c_bitline_ff 20.07, latch_floor_v 1.006, amp_delay_ns 0.1031, amp_tau_ns 0.007056, amp_dv_ref_mv 100, t_output_ns 0.1834, t_inhibit_ns 19.18, t_entry_ns 22.61, setup_ce_ns 0.3907, hold_ce_ns -0.1975, setup_we_ns 0.3184, hold_we_ns -0.1229, setup_a_ns 0.3108, hold_a_ns -0.1229, setup_d_ns 0.3122, hold_d_ns -0.123, i_idle_ua 16.23, e_read_pj 5.536, e_write_pj 5.226, i_sleep_ua 0.0004896, 19 more in the run log, sleep_temp_c 25
    * - model
      - ff_hot
-     - vdd_v 1.98, temp_c 85, t_wordline_ns 0.5227, t_replica_ns 0.594, t_kill_ns 0.1987, t_isolate_ns 0.701, t_sense_ns 0.7872, i_cell_ua 164.7, bitline_slope_v_per_ns 8.189, c_bitline_ff 20.11, latch_floor_v 0.8634, amp_delay_ns 0.09333, amp_tau_ns 0.006715, amp_dv_ref_mv 100, t_output_ns 0.1701, t_inhibit_ns 22.99, t_entry_ns 21.03, setup_ce_ns 0.335, hold_ce_ns -0.1807, setup_we_ns 0.2645, hold_we_ns -0.1197, setup_a_ns 0.2588, hold_a_ns -0.1233, setup_d_ns 0.2597, hold_d_ns -0.1234, i_idle_ua 28.05, e_read_pj 5.784, e_write_pj 5.53, i_sleep_ua 0.008122, 19 more in the run log, sleep_temp_c 85
+     - vdd_v 1.98, temp_c 85, t_wordline_ns 0.5227, t_replica_ns 0.594, t_kill_ns 0.1987, t_isolate_ns 0.701, t_sense_ns 0.7872, i_cell_ua 164.7, bitline_slope_v_per_ns 8.189, c_bitline_ff 20.11, latch_floor_v 0.8634, amp_delay_ns 0.09333, amp_tau_ns 0.006715, amp_dv_ref_mv 100, t_output_ns 0.1701, t_inhibit_ns 22.99, t_entry_ns 21.03, setup_ce_ns 0.335, hold_ce_ns -0.1807, setup_we_ns 0.2645, hold_we_ns -0.1197, setup_a_ns 0.2588, hold_a_ns -0.1233, setup_d_ns 0.2597, hold_d_ns -0.1234, i_idle_ua 28.04, e_read_pj 5.784, e_write_pj 5.53, i_sleep_ua 0.006641, 19 more in the run log, sleep_temp_c 85
    * - sleep
      - ff_hot temp=85.0
-     - ngspice: exit code -15; see build/signoff/model_records.sleep_85/spec/sleep/ff_hot_temp_85.0/run.log
+     - settle_vvss_mv_per_ms 0.004174, settle_vddp_mv_per_ms 3.772e-06, i_sleep_clocked_ua 0.004148, i_sleep_stopped_ua 0.006642, vvss_sleep_mv 136.4, i_sleep_ua 0.006642
    * - sleep
      - ff_hot temp=55.0
-     - ngspice: exit code -15; see build/signoff/model_records.sleep_55/spec/sleep/ff_hot_temp_55.0/run.log
+     - settle_vvss_mv_per_ms 0.0004437, settle_vddp_mv_per_ms 1.413e-06, i_sleep_clocked_ua -0.00125, i_sleep_stopped_ua 0.001598, vvss_sleep_mv 133, i_sleep_ua 0.001598
    * - sleep
      - ff_hot temp=25.0
-     - ngspice: exit code -15; see build/signoff/model_records.sleep/spec/sleep/ff_hot_temp_25.0/run.log
-   * - sleep
-     - ff_hot temp=55.0
-     - ngspice: exit code -15; see build/signoff/model_records.sleep/spec/sleep/ff_hot_temp_55.0/run.log
-   * - sleep
-     - ff_hot temp=85.0
-     - ngspice: exit code -15; see build/signoff/model_records.sleep/spec/sleep/ff_hot_temp_85.0/run.log
+     - settle_vvss_mv_per_ms 0.002601, settle_vddp_mv_per_ms 1.051e-06, i_sleep_clocked_ua -0.002743, i_sleep_stopped_ua 0.0005902, vvss_sleep_mv 146.3, i_sleep_ua 0.0005902
 
 The rows that signoff judged:
 
@@ -503,52 +501,61 @@ The rows that signoff judged:
      - Figure
    * - model_agreement
      - met on the schematic
-     - 1.30412 % (at most 15) at fs_hot
+     - 1.30392 % (at most 15) at fs_hot
    * - model_wake_agreement
      - met on the schematic
-     - 0.284459 % (at most 15) at fs_hot
+     - 0.284472 % (at most 15) at fs_hot
    * - model_agreement
      - met on the schematic
-     - 1.58225 % (at most 15) at tt vdd=1.89; 5 values from 0.16779 to 1.5822
+     - 1.58225 % (at most 15) at tt vdd=1.89; 5 values from 0.1678 to 1.5822
    * - model_wake_agreement
      - met on the schematic
-     - 0.44453 % (at most 15) at tt vdd=1.62; 5 values from 0.35574 to 0.44453
+     - 0.445281 % (at most 15) at tt vdd=1.62; 5 values from 0.3559 to 0.44528
    * - model_agreement
      - met on the schematic
-     - 1.71439 % (at most 15) at ff_hot
+     - 1.71436 % (at most 15) at ff_hot
    * - model_wake_agreement
      - met on the schematic
-     - 0.347222 % (at most 15) at ff_hot
+     - 0.347178 % (at most 15) at ff_hot
+   * - sleep_current
+     - met on the schematic
+     - 0.006642 uA (at most 1.5) at ff_hot temp=85.0
+   * - sleep_current_stretch
+     - met on the schematic
+     - 0.006642 uA (at most 0.5) at ff_hot temp=85.0
+   * - sleep_floor
+     - met on the schematic
+     - 0.006642 uA (at most 0.05) at ff_hot temp=85.0
+   * - sleep_current
+     - met on the schematic
+     - 0.001598 uA (at most 1.5) at ff_hot temp=55.0
+   * - sleep_current_stretch
+     - met on the schematic
+     - 0.001598 uA (at most 0.5) at ff_hot temp=55.0
+   * - sleep_floor
+     - met on the schematic
+     - 0.001598 uA (at most 0.05) at ff_hot temp=55.0
    * - sleep_current
      - not measured
-     - 1 of 1 runs gave no value: at ff_hot temp=85.0, ngspice: exit code -15; see build/signoff/model_records.sleep_85/spec/sleep/ff_hot_temp_85.0/run.log
+     - i_sleep_ua is 0.0005902 against at most 1.5 uA, so it seems not to be printed in uA; if it is right, give the [[bench]] as_printed = ["i_sleep_ua"]
    * - sleep_current_stretch
-     - not measured
-     - 1 of 1 runs gave no value: at ff_hot temp=85.0, ngspice: exit code -15; see build/signoff/model_records.sleep_85/spec/sleep/ff_hot_temp_85.0/run.log
-   * - sleep_current
-     - not measured
-     - 1 of 1 runs gave no value: at ff_hot temp=55.0, ngspice: exit code -15; see build/signoff/model_records.sleep_55/spec/sleep/ff_hot_temp_55.0/run.log
-   * - sleep_current_stretch
-     - not measured
-     - 1 of 1 runs gave no value: at ff_hot temp=55.0, ngspice: exit code -15; see build/signoff/model_records.sleep_55/spec/sleep/ff_hot_temp_55.0/run.log
-   * - sleep_current
-     - not measured
-     - 3 of 3 runs gave no value: at ff_hot temp=25.0, ngspice: exit code -15; see build/signoff/model_records.sleep/spec/sleep/ff_hot_temp_25.0/run.log
-   * - sleep_current_stretch
-     - not measured
-     - 3 of 3 runs gave no value: at ff_hot temp=25.0, ngspice: exit code -15; see build/signoff/model_records.sleep/spec/sleep/ff_hot_temp_25.0/run.log
+     - met on the schematic
+     - 0.0005902 uA (at most 0.5) at ff_hot temp=25.0
+   * - sleep_floor
+     - met on the schematic
+     - 0.0005902 uA (at most 0.05) at ff_hot temp=25.0
 
 Run
 ---
 
-The record was written at commit f849869 by ``make model-records``. The transistor runs were made by:
+The record was written at commit 3127653 by ``make model-records``. The transistor runs were made by:
 
-* ``signoff sim signoff/bigkeep16.toml model --corner fs_hot --out build/signoff/model_records.fs_hot``, at commit b83ecab
-* ``signoff sim signoff/bigkeep16.toml model --corner tt --at vdd=1.62,1.71,1.8,1.89,1.98 --out build/signoff/model_records.supply``, at commit b83ecab
-* ``signoff sim signoff/bigkeep16.toml model --corner ff_hot --out build/signoff/model_records.ff_hot``, at commit b83ecab
-* ``signoff sim signoff/bigkeep16.toml sleep --corner ff_hot --at temp=85 --out build/signoff/model_records.sleep_85``, at commit 996b03e
-* ``signoff sim signoff/bigkeep16.toml sleep --corner ff_hot --at temp=55 --out build/signoff/model_records.sleep_55``, at commit 996b03e
-* ``signoff sim signoff/bigkeep16.toml sleep --corner ff_hot --at temp=25,55,85 --out build/signoff/model_records.sleep``, at commit b83ecab
+* ``signoff sim signoff/bigkeep16.toml model --corner fs_hot --out build/signoff/model_records.fs_hot``, at commit 71abf12
+* ``signoff sim signoff/bigkeep16.toml model --corner tt --at vdd=1.62,1.71,1.8,1.89,1.98 --out build/signoff/model_records.supply``, at commit 71abf12
+* ``signoff sim signoff/bigkeep16.toml model --corner ff_hot --out build/signoff/model_records.ff_hot``, at commit 71abf12
+* ``signoff sim signoff/bigkeep16.toml sleep --corner ff_hot --at temp=85 --out build/signoff/model_records.sleep_85``, at commit 71abf12
+* ``signoff sim signoff/bigkeep16.toml sleep --corner ff_hot --at temp=55 --out build/signoff/model_records.sleep_55``, at commit 71abf12
+* ``signoff sim signoff/bigkeep16.toml sleep --corner ff_hot --at temp=25 --out build/signoff/model_records.sleep_25``, at commit 71abf12
 
 Every curve comes from the timed model in Icarus on the block figures of those
 runs. The transistor figures are the model bench's access times and sleep

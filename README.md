@@ -216,7 +216,7 @@ Only `make read-mismatch` has been rerun since the read wordline became full-swi
 | `make sleep-parts` | the sleeping macro at every corner from its DC solution, 2 us with the clock stopped, each block's VDD and each power device's rail through a 0 V source | run at commit 47e1725, `doc/sleep_parts.rst`: 6.64 nA at ff_hot, of which the array draws 5.40 nA, and 22 pA at ss_cold |
 | `make retention-margin` | the sleep bench at every corner for its settled VVSS, then the hold margin of the retention 3-sigma cell between that corner's VDD and VVSS | run at commit 71abf12, `doc/retention_margin.rst`: least margin 452.7 mV, at sf_cold |
 | `make flip-rerun` | the wake bench at sf_cold without the solver guide, with its own settings (FLIP_MODE=0), a 0.1 ns step limit (1) or reltol 1e-4 (2), every cell compared across both sleeps | run at commit 90d3de1 in all three modes: no cell changed state (see `doc/failures.rst`, which also gives a run without device bypass that lost 160 cells) |
-| `make model-records` | the model bench at fs_hot and at tt from 1.62 to 1.98 V, the sleep bench at ff_hot at 25 and 55 C, then the timed model over the release phase, the supply and the temperature; 25 CPU-minutes, 15 minutes of wall time on two cores | run at commit 673b211, `doc/model_records.rst`: the model wake is within 0.29 % of the transistor sweep at all ten releases and is longest, 40.98 ns, at 0.5 ns after the edge; the access time is within 2.9 % from 1.62 to 1.98 V; the sleep current falls from 0.1727 to 0.1691 uA between 25 and 55 C, so the fitted doubling interval is negative (check failed), and the fit gives 0.1656 uA at 85 C, 2.3 % under the CI figure |
+| `make model-records` | the model bench at fs_hot, at tt from 1.62 to 1.98 V and at ff_hot, and the sleep bench at ff at 85, 55 and 25 C, then the timed model over the release phase, the supply and the temperature | transistor runs at commit 71abf12, written at 3127653, `doc/model_records.rst`: the model wake is within 0.97 % of the transistor sweep at all ten releases; the access time is within 1.6 % from 1.62 to 1.98 V; the sleep bench rises from 0.590 to 1.598 to 6.642 nA at 25, 55 and 85 C, and the model, fitted at 85 and 55 C (doubling every 14.6 C), meets both within 0.1 % but gives 0.384 nA at 25 C, 35 % under the bench, so that check failed: the leakage does not double at one rate over 60 C, and the fit's two points lie at the hot end |
 
 ## Timed model
 
