@@ -712,3 +712,16 @@ its gmin of 1e-12 S across every junction, some 3000 in the array, and the
 same deck with gmin at 1e-15 S gave 22 pA at ss_cold and 6.6 nA at ff_hot.
 The sleep bench and the sleep-parts deck now set gmin to 1e-15 S, as the
 devices bench does, so that their figures are the leakage of the macro.
+
+Model sleep current under the bench at 25 C
+-------------------------------------------
+
+The model bench fits the sleep current at each corner from two DC solutions
+of the sleeping macro, at the corner's temperature and 30 C nearer the middle
+of the range. At ff the fit at 85 and 55 C gives a doubling every 14.6 C and
+meets the sleep bench within 0.1 % at both, but it gives 0.384 nA at 25 C
+against the bench's 0.590 nA (`make model-records`, runs at commit 71abf12).
+The leakage does not double at one rate from 25 to 85 C, so a two-point
+exponential holds only near its points. The record keeps the check as
+failed. A third temperature, or a fit form with a second term, would be the
+fix.
