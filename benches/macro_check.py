@@ -52,15 +52,19 @@ def unsettled(data, windows):
     return found
 
 
-def average_current(data, source, window):
-    """Mean current drawn from a source over a window, in amperes, positive into the circuit"""
+def mean_of(data, name, window):
+    """Mean of one saved vector over a window given in ns"""
     time = data["time"]
     start, end = (value * 1e-9 for value in window)
     if start < time[0] - 1e-15 or end > time[-1] + 1e-15 or end <= start:
-        raise waves.WaveError("current window lies outside the run")
+        raise waves.WaveError("window lies outside the run")
     grid = np.linspace(start, end, 20001)
-    current = -np.interp(grid, time, waves.signal(data, f"i({source})"))
-    return float(np.trapezoid(current, grid) / (end - start))
+    return float(np.trapezoid(np.interp(grid, time, waves.signal(data, name)), grid) / (end - start))
+
+
+def average_current(data, source, window):
+    """Mean current drawn from a source over a window, in amperes, positive into the circuit"""
+    return -mean_of(data, f"i({source})", window)
 
 
 def load_current(data, window):
@@ -103,16 +107,6 @@ RAIL_SOURCES = {"array": "v.xdut.vrail_array", "power": "v.xdut.vrail_power", "t
 # parts of the power block, each through its own 0 V source in the rails variant
 POWER_SOURCES = {part: f"v.xdut.xpower.vpart_{part}" for part in ("header", "footer", "clamp", "discharge")}
 STOPPED_SHARE = 0.5  # tail share of the clock-stopped sleep over which the steady currents are taken
-
-
-def mean_of(data, name, window):
-    """Mean of one saved vector over a window given in ns"""
-    time = data["time"]
-    start, end = (value * 1e-9 for value in window)
-    if start < time[0] - 1e-15 or end > time[-1] + 1e-15 or end <= start:
-        raise waves.WaveError("window lies outside the run")
-    grid = np.linspace(start, end, 20001)
-    return float(np.trapezoid(np.interp(grid, time, waves.signal(data, name)), grid) / (end - start))
 
 
 def sleep_parts(data, window):
