@@ -159,9 +159,9 @@ def crossings(logs, commit):
         lines += ["Wake", "----", "",
                   "The datasheet's wake time, the model's wake window and the sequencer's count",
                   "take the worst of these runs. t_inhibit runs from SLEEP falling to the end of",
-                  "the access inhibit, after the short sleep that times it and after the timed",
-                  "release, and t_wake to the first correct read.", ""]
-        lines += table(["Corner", "t_inhibit, short sleep (ns)", "t_inhibit, timed release (ns)",
+                  "the access inhibit, in the power block copy that times it and in the macro",
+                  "after the timed release, and t_wake to the first correct read.", ""]
+        lines += table(["Corner", "t_inhibit, power block copy (ns)", "t_inhibit, timed release (ns)",
                         "t_wake (ns)"], rows)
         try:
             slowest = worst_wake(wakes)

@@ -46,8 +46,8 @@ in the README, except where a run is named.
        phase each (commit b10eace)
    * - ``make flip-rerun``
      - wake at sf_cold without the solver guide, every cell's state compared
-       across both sleeps, with the bench's settings (FLIP_MODE=0), a 0.1 ns
-       step limit (1) or reltol 1e-4 (2)
+       with its state at the start of the run, with the bench's settings
+       (FLIP_MODE=0), a 0.1 ns step limit (1) or reltol 1e-4 (2)
      - doc/failures.rst (cells flipped by long solver steps), by hand
      - 8 min (mode 0), 14 min (mode 1), 7 min (mode 2) of wall time,
        measured at commit 90d3de1
@@ -58,6 +58,14 @@ in the README, except where a run is named.
      - model_records.rst
      - 25 min, 15 min of wall time on two cores (measured for the runs at
        commit fab91e5); 18 min of wall time at commit 673b211
+   * - ``make retention-margin``
+     - sleep at tt, ss_cold, ff_hot, sf_cold and fs_hot (RETENTION_CORNERS),
+       CORES side by side, then the hold margin of the retention 3-sigma cell
+       at each corner's VDD and settled VVSS
+     - retention_margin.rst
+     - about 33 min (five sleep runs at the README's 6.4 min and five hold
+       margin runs of 11 s); the sleep run at tt did not finish within its
+       45 minutes at commit fe1922e
 
 The crossing corners are defined in corners/crossings.toml, which includes the
 main configuration, so every row of a bench holds at those corners as it does
@@ -86,7 +94,8 @@ You can run any target on fewer corners, samples or phases, for example
 ``make crossings CROSSING_BENCHES=read CROSSING_CORNERS=ff_hot_lv
 WAKE_CROSSINGS=``, ``make read-mismatch READ_SAMPLES=2 OFFSET_SAMPLES=2``,
 ``make wake-phase WAKE_PHASES=2``, ``make sleep-phase SLEEP_PHASES=1`` or
-``make model-records MODEL_SUPPLIES=1.8``. ``make model-records MODEL_RUNS=``
+``make model-records MODEL_SUPPLIES=1.8`` or ``make retention-margin
+RETENTION_CORNERS=ff_hot``. ``make model-records MODEL_RUNS=``
 writes the model record again from the saved logs and run folders without
 simulating.
 A trial overwrites the record, so do not commit it as the full record.
