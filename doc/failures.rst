@@ -725,3 +725,14 @@ The leakage does not double at one rate from 25 to 85 C, so a two-point
 exponential holds only near its points. The record keeps the check as
 failed. A third temperature, or a fit form with a second term, would be the
 fix.
+
+Hold margin from a DC sweep
+---------------------------
+
+The first hold-margin deck swept the noise on both inverter inputs of the
+cell in a DC sweep. Under the sign-off settings the sweep fell back to gmin
+stepping at 814 of its 9001 points, the cell jumped between its states, and
+it flipped at 0.441 V instead of 0.643 V (tt, VVSS 0.19 V). With three cells
+in one sweep, one cell's flip forced gmin stepping that scrambled the others.
+The sensitivity bench and the hold-margin deck now ramp the noise in a
+transient at 10 mV/us, which gave 0.6432 V, and 0.6434 V at 1 mV/us.
