@@ -84,6 +84,11 @@ def figure(run, name, part=0):
     return run["figures"][name][part]
 
 
+def measured_runs(logs, benches):
+    """Runs of the named benches that gave figures, in log order"""
+    return [run for log in logs for run in log["runs"] if run["bench"] in benches and run["figures"]]
+
+
 def shown(value, digits=4):
     return "none" if value is None else f"{value:.{digits}g}"
 
@@ -283,15 +288,12 @@ def sleep_phase(logs, commit):
         "as the virtual ground rises.", "",
     ]
     rows = []
-    for log in logs:
-        for run in log["runs"]:
-            if run["bench"] not in ("sleep_read", "sleep_write") or not run["figures"]:
-                continue
-            access = run["bench"].removeprefix("sleep_")
-            done = by_label(run, "write_completed_")
-            for key, wrong in by_label(run, "wrong_bits_").items():
-                outcome = "" if access == "read" else "completed" if done.get(key) == 1 else "not completed"
-                rows.append([access, run["corner"], key.replace("p", "."), shown(wrong), outcome])
+    for run in measured_runs(logs, ("sleep_read", "sleep_write")):
+        access = run["bench"].removeprefix("sleep_")
+        done = by_label(run, "write_completed_")
+        for key, wrong in by_label(run, "wrong_bits_").items():
+            outcome = "" if access == "read" else "completed" if done.get(key) == 1 else "not completed"
+            rows.append([access, run["corner"], key.replace("p", "."), shown(wrong), outcome])
     if rows:
         lines += table(["Access", "Corner", "SLEEP after the edge (ns)", "Wrong bits", "Write"], rows)
     lines += ["Results", "-------", ""] + run_lines(logs)
@@ -321,14 +323,11 @@ def sleep_parts(logs, commit):
         "bitlines, the precharge devices, VDDP and its discharge device.", "",
     ]
     rows = []
-    for log in logs:
-        for run in log["runs"]:
-            if run["bench"] != "sleep_parts" or not run["figures"]:
-                continue
-            values = [figure(run, name) for name, _ in SLEEP_PARTS]
-            if values[1] is not None:
-                values[1] *= 1e3
-            rows.append([run["corner"], *(shown(value, 3) for value in values)])
+    for run in measured_runs(logs, ("sleep_parts",)):
+        values = [figure(run, name) for name, _ in SLEEP_PARTS]
+        if values[1] is not None:
+            values[1] *= 1e3
+        rows.append([run["corner"], *(shown(value, 3) for value in values)])
     if rows:
         lines += table(["Corner", *(label for _, label in SLEEP_PARTS)], rows)
     lines += ["Results", "-------", ""] + run_lines(logs)
