@@ -5,8 +5,9 @@ bigkeep16 read access
 
 * store the words that the bench reads
 * Column 0 holds the opposite bit below the weak cell, and the weak cell never
-* has to flip before it is read. Every other cell and the output latches start
-* low, because the run starts from these initial conditions.
+* has to flip before it is read. Every other cell holds q low. SLEEP is high
+* from the start, so the run begins at the DC solution of the sleeping macro,
+* with each cell's high node held while it is found, and wakes before the reads.
 .include ../build/variants/cells_read.sp
 
 .control

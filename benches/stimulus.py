@@ -371,12 +371,16 @@ def function_sequence():
 
 
 def read_sequence():
-    # Rows 0 and 15 start with their words stored (build/variants/cells_read.sp),
-    # because the bench times reads, not writes. The run starts from those
-    # initial conditions without an operating point, which failed for one
-    # mismatch sample at sf_cold and left a stored cell undefined.
-    sequence = Sequence(from_initial_conditions=True)
-    sequence.start()
+    """Reads of the two end rows after a wake from the settled sleep that the run starts in.
+
+    Rows 0 and 15 start with their words stored (build/variants/cells_read.sp),
+    because the bench times reads, not writes. An earlier start from initial
+    conditions of every node without an operating point flipped the weak cell
+    of column 0 at ss_cold once the retention bias was gone, and an operating
+    point with SLEEP low had failed for one mismatch sample at sf_cold.
+    """
+    sequence = Sequence(asleep=True)
+    wake_from_start(sequence)
     sequence.read(0, READ_WORD)
 
     # every Q bit toggles in both directions, on the decoder's two end rows

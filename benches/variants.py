@@ -544,7 +544,7 @@ def main():
         if stimulus.READ_WORD & 1 != 1 or (stimulus.READ_WORD ^ 0xFFFF) & 1 != 0:
             raise VariantError("the read words must hold 1 in row 0 and 0 in row 15 of the mirrored column 0")
         read_words = {0: stimulus.READ_WORD, stimulus.WORDS - 1: stimulus.READ_WORD ^ 0xFFFF}
-        (OUTPUT / "cells_read.sp").write_text(cleared_cells(words=read_words, mirrored=(0,)))
+        (OUTPUT / "cells_read.sp").write_text(cleared_cells(words=read_words, mirrored=(0,), high_only=True))
         print("wrote build/variants/cells_read.sp")
         (OUTPUT / "cells_cleared.sp").write_text(cleared_cells())
         print("wrote build/variants/cells_cleared.sp")

@@ -55,9 +55,10 @@ def test_movable_edge_index_points_at_its_parameter():
     assert values[index + 2] == f"{{t_release+{stimulus.EDGE}e-9}}"
 
 
-def test_only_the_read_and_powerup_runs_start_from_initial_conditions():
-    assert stimulus.read_sequence().from_initial_conditions
+def test_only_the_powerup_run_starts_from_initial_conditions():
     assert stimulus.powerup_sequence().from_initial_conditions
+    assert not stimulus.read_sequence().from_initial_conditions
+    assert stimulus.read_sequence().sleep_edges[0][1] == 1
     assert not stimulus.wake_sequence().from_initial_conditions
     assert not stimulus.function_sequence().from_initial_conditions
     assert not stimulus.sleep_sequence().from_initial_conditions
