@@ -736,3 +736,18 @@ it flipped at 0.441 V instead of 0.643 V (tt, VVSS 0.19 V). With three cells
 in one sweep, one cell's flip forced gmin stepping that scrambled the others.
 The sensitivity bench and the hold-margin deck now ramp the noise in a
 transient at 10 mV/us, which gave 0.6432 V, and 0.6434 V at 1 mV/us.
+
+Weak cell flipped by the read bench's start
+-------------------------------------------
+
+The clean-clone CI run of 06cecbe failed the read rows at ss_cold: every read
+of row 0 returned 0 in bit 0, while the other fifteen columns read right. The
+read bench started from initial conditions of the stored cells with every
+other node at 0 V and no operating point. In that start the footer is off
+until the always-on gates come up, and with the bias gone (whose gates had
+loaded the footer's control net) the read-current 3-sigma cell of column 0
+came out of it holding the opposite bit. The read bench now starts asleep at
+the DC solution of the sleeping macro, with the high node of each stored cell
+held while it is found, and wakes before its reads, as the wake bench does. At
+ss_cold and tt it then gave the differentials of the last CI run (501.9 and
+481.4 mV, 618.8 and 584.7 mV, `signoff sim` at commit 3719f67).

@@ -74,7 +74,7 @@ In a write, ISO rises with the access phase, so the amplifier stays isolated whi
 
 ### Settled sleeps and the retention 3-sigma cell
 
-Without a bias current, VVSS takes milliseconds to settle at the cold corners, so no bench waits for it. The sleep, wake and model benches start asleep at the DC solution of the sleeping macro, where every rail stands where a long sleep leaves it. Each cell's high node is held at VDD by an initial condition while that solution is found, and its low node settles at VVSS. The function bench enters its sleeps inside accesses. It starts asleep in the same way, samples VVSS, the bitlines and the amplifier nodes at t = 0, and holds them at those levels through bench-only sources for 1 us of each sleep, then lets them go for 4 us. The function, sleep and wake benches fail if VVSS or VDDP still moves faster than 100 mV/ms at the end of a sleep, and the wake bench fails if its DC solution fell back to a transient one.
+Without a bias current, VVSS takes milliseconds to settle at the cold corners, so no bench waits for it. The read, sleep, wake and model benches start asleep at the DC solution of the sleeping macro, where every rail stands where a long sleep leaves it. Each cell's high node is held at VDD by an initial condition while that solution is found, and its low node settles at VVSS. The function bench enters its sleeps inside accesses. It starts asleep in the same way, samples VVSS, the bitlines and the amplifier nodes at t = 0, and holds them at those levels through bench-only sources for 1 us of each sleep, then lets them go for 4 us. The function, sleep and wake benches fail if VVSS or VDDP still moves faster than 100 mV/ms at the end of a sleep, and the wake bench fails if its DC solution fell back to a transient one.
 
 The wake bench places a retention 3-sigma cell (bitcell_hold3s) in row 0 of column 1, beside the timed read-current cell of column 0. Its threshold shifts follow from the sensitivity of the hold noise margin with the wordline and bitlines low, between 1.8 V and the VVSS of the tt sleep bench before its gmin was lowered (161 mV). q low is its weak state, and bit 1 of the retained word 0x5555 stores it there. Every read after the wake must return the word, so the wake row proves retention on that cell and the read on the weak cell of column 0 at every corner. `make retention-margin` (`doc/retention_margin.rst`, commit 71abf12) measures the cell's hold margin between each corner's VDD and settled VVSS:
 
@@ -86,7 +86,7 @@ The wake bench places a retention 3-sigma cell (bitcell_hold3s) in row 0 of colu
 
 ### Read-current 3-sigma cell
 
-The read bench places a cell that is weak in read current (bitcell_current3s in `benches/bitcell_3sigma.sp`) in row 0 of column 0. Its threshold shifts follow from the read current's sensitivities, which the sensitivity bench measured on the schematic cell at tt and 1.4 V (commit ac6de4d), by the same formula as those of the other two 3-sigma cells. They raise the threshold of access_t by 132.2 mV and of down_t by 7.5 mV, which lowers the cell's read current of 66.0 uA by 16.2 uA to first order. Each shift is a current source across a 1 kOhm resistor in series with the gate. Column 0 of the bench is a copy of the column schematic with the drawn column's wiring loads, and the cell is mirrored, so the stored 1 of row 0 discharges BLB through its weak side. Rows 1 to 15 of that column hold the opposite bit, so their leakage pulls BL. Columns 1 to 15 remain extracted. The bench stores rows 0 and 15 by initial condition, because it times reads, not writes. The wake bench times the bit of the same cell.
+The read bench places a cell that is weak in read current (bitcell_current3s in `benches/bitcell_3sigma.sp`) in row 0 of column 0. Its threshold shifts follow from the read current's sensitivities, which the sensitivity bench measured on the schematic cell at tt and 1.4 V (commit ac6de4d), by the same formula as those of the other two 3-sigma cells. They raise the threshold of access_t by 132.2 mV and of down_t by 7.5 mV, which lowers the cell's read current of 66.0 uA by 16.2 uA to first order. Each shift is a current source across a 1 kOhm resistor in series with the gate. Column 0 of the bench is a copy of the column schematic with the drawn column's wiring loads, and the cell is mirrored, so the stored 1 of row 0 discharges BLB through its weak side. Rows 1 to 15 of that column hold the opposite bit, so their leakage pulls BL. Columns 1 to 15 remain extracted. The bench stores rows 0 and 15 by initial condition, because it times reads, not writes, and starts asleep at the DC solution of the sleeping macro, then wakes before its reads. The wake bench times the bit of the same cell.
 
 | Figure | Name | Limit |
 |---|---|---|
