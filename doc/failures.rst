@@ -743,10 +743,11 @@ Weak cell flipped by the read bench's start
 The clean-clone CI run of 06cecbe failed the read rows at ss_cold: every read
 of row 0 returned 0 in bit 0, while the other fifteen columns read right. The
 read bench started from initial conditions of the stored cells with every
-other node at 0 V and no operating point. In that start the footer is off
-until the always-on gates come up, and with the bias gone (whose gates had
-loaded the footer's control net) the read-current 3-sigma cell of column 0
-came out of it holding the opposite bit. The read bench now starts asleep at
+other node at 0 V and no operating point, and the read-current 3-sigma cell
+of column 0 came out of that start holding the opposite bit. The only circuit
+change since the last passing run was the removal of the bias, whose five
+gates had loaded cut_n, and how the start flipped the cell was not traced.
+The read bench now starts asleep at
 the DC solution of the sleeping macro, with the high node of each stored cell
 held while it is found, and wakes before its reads, as the wake bench does. At
 ss_cold and tt it then gave the differentials of the last CI run (501.9 and
