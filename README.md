@@ -193,12 +193,12 @@ Each fault is a patch that the sign-off run applies to a copy of the project, an
 
 | Patch | Slip | Row that catches it |
 |---|---|---|
-| tests/faults/small_header_phase.patch | The small header's driver takes the wrong phase, so the header is on in sleep | sleep_current at ff_hot |
+| tests/faults/small_header_phase.patch | The small header's driver takes the wrong phase, so the header is on in sleep | sleep_current and sleep_floor at ff_hot |
 | tests/faults/dummy_wordline_held.patch | The dummy enable is copied from the wordline enable with its detector input tied low, so the replica never ends the dummy wordline, which then draws against its clamp for the rest of every clock-high phase | supply_current_margin at tt |
 | tests/faults/wake_count_short.patch | The sequencer's wake count is two edges | logic_bench |
 | tests/faults/pair_gate_on_tail.patch (column configuration) | A strip of the amplifier's input pair lands one contact to the left in the layout script, shorting sab to the tail | the column's LVS |
 
-The dummy wordline fault moves the model's energy figures. On a patched copy of dc75485, `signoff sim signoff/bigkeep16.toml supply --corner tt` gave 251.1 uA instead of the 236.9 uA of the same commit unpatched. On a patched copy of 16ecb1b, `signoff sim signoff/bigkeep16.toml model --corner tt` gave e_read_pj 4.572 instead of 4.455 and e_write_pj 4.497 instead of 4.309 (unpatched run at 7284723, the same circuit), with its timing figures unchanged (both extracted column). The wordline driver fault that this replaced no longer applies, because the full-swing read wordline no longer depends on the driver's strength for its height.
+On a patched copy of 4a2ac00, `signoff sim signoff/bigkeep16.toml sleep --corner ff_hot` gave 270.8 uA for the small header fault. The dummy wordline fault moves the model's energy figures. On a patched copy of dc75485, `signoff sim signoff/bigkeep16.toml supply --corner tt` gave 251.1 uA instead of the 236.9 uA of the same commit unpatched. On a patched copy of 16ecb1b, `signoff sim signoff/bigkeep16.toml model --corner tt` gave e_read_pj 4.572 instead of 4.455 and e_write_pj 4.497 instead of 4.309 (unpatched run at 7284723, the same circuit), with its timing figures unchanged (both extracted column). The wordline driver fault that this replaced no longer applies, because the full-swing read wordline no longer depends on the driver's strength for its height.
 
 ## Records outside CI
 
