@@ -216,11 +216,13 @@ Electrical characteristics
 --------------------------
 
 The transistor figures come from one run of the project's checks (``make
-check``) on a clean clone of commit aa2455d, in which every macro bench
+check``) on a clean clone of commit 3719f67, in which every macro bench
 simulates the extracted column in place of the column schematic, while the
 timing, replica, decoder, io and power blocks are schematic with estimated wire
 loads. The read and wake benches place a schematic copy of the column, with the
-drawn column's wiring, as column 0, which holds the read-current 3-sigma cell.
+drawn column's wiring, as column 0, which holds the read-current 3-sigma cell,
+and the wake bench places another as column 1, which holds the retention
+3-sigma cell.
 The model figures come from the model bench of the same run. The corners are
 tt (1.80 V, 25 C), ss_cold (1.62 V, -40 C, slow R and C), ff_hot (1.98 V,
 85 C, fast R and C), sf_cold (1.62 V, -40 C) and fs_hot (1.62 V, 85 C). An
@@ -240,10 +242,10 @@ empty cell is a corner at which the figure is not measured.
      - Source
    * - Read access time, clock to Q (ns)
      - at most 6
-     - 1.373
-     - 2.169
-     - 1.020
-     - 1.855
+     - 1.371
+     - 2.164
+     - 1.019
+     - 1.854
      - 1.713
      - extracted column
    * - Read access time, model (ns)
@@ -257,8 +259,8 @@ empty cell is a corner at which the figure is not measured.
    * - Bitline differential at SAE (mV)
      - at least 90
      - 619
-     - 501
-     - 688
+     - 502
+     - 687
      - 452
      - 567
      - extracted column
@@ -267,8 +269,8 @@ empty cell is a corner at which the figure is not measured.
      - 585
      - 481
      - 653
-     - 432
-     - 502
+     - 433
+     - 505
      - schematic column 0
    * - Read wordline peak (% of VDDP)
      - at least 95
@@ -306,33 +308,33 @@ empty cell is a corner at which the figure is not measured.
      - at most 1.5
      -
      -
-     - 0.169
+     - 0.0066
      -
      -
      - extracted column
-   * - Sleep release to a correct read, read-current 3-sigma cell (ns)
+   * - Sleep release to a correct read, read-current and retention 3-sigma cells (ns)
      - at most 100
      - 32.7
-     - 39.5
+     - 39.6
      - 33.9
      - 35.4
-     - 40.4
+     - 40.5
      - extracted column
    * - End of the access inhibit after SLEEP falls (ns)
      -
-     - 21.72
-     - 27.49
-     - 22.91
-     - 23.61
-     - 28.80
+     - 21.76
+     - 27.39
+     - 22.97
+     - 23.69
+     - 28.76
      - extracted column
    * - Wake time, model, nominal cell (ns)
      -
-     - 25.3
-     - 32.4
-     - 26.2
-     - 28.0
-     - 32.7
+     - 25.0
+     - 32.5
+     - 26.5
+     - 28.1
+     - 32.8
      - model
    * - Supply current, inverting checkerboards (uA)
      - at most 300
@@ -352,11 +354,11 @@ empty cell is a corner at which the figure is not measured.
      - extracted column
    * - Power-up with SLEEP high, highest VDDP (V)
      - at most 0.3
-     - 0.119
-     - 0.106
-     - 0.087
-     - 0.116
-     - 0.069
+     - 0.068
+     - 0.081
+     - 0.046
+     - 0.088
+     - 0.044
      - extracted column
 
 Read-disturb VDDmin is a bound. No step of the scan lost the 3-sigma cell's

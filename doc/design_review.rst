@@ -382,8 +382,10 @@ says extracted.
      - Model bench at tt and ss_cold (commit 71abf12): 0.187 nA at 25 C
        doubling every 28 C, 0.023 nA at ss_cold, wake charge 5.81 and
        5.14 pC, model bill within 0.03 %. `make model-records` against the
-       sleep bench at ff at 25, 55 and 85 C (doc/model_records.rst), and the
-       CI run (README).
+       sleep bench at ff at 25, 55 and 85 C (doc/model_records.rst): within
+       0.1 % at 55 and 85 C, 35 % under at 25 C (failed check, recorded). The
+       clean-clone CI run of 3719f67 gave the same model figures at every
+       corner (README).
      - done
    * - R19
      - medium
@@ -396,10 +398,12 @@ says extracted.
        sleep. A project row holds the sleep current at ff_hot to 0.05 uA. A
        retention 3-sigma cell, from the sensitivity of the hold margin in
        sleep, holds bit 1 of the word that the wake bench reads back.
-     - Sleep bench at ff_hot (commit 47e1725): 0.0066 uA. `make sleep-parts`
+     - The clean-clone CI run of 3719f67: 0.0066 uA at ff_hot against the
+       0.05 uA row, and the retained word, with the retention cell's bit, read
+       back after the wake at every corner. `make sleep-parts`
        (doc/sleep_parts.rst): VVSS 132 to 212 mV, 22 pA at ss_cold.
-       `make retention-margin` (doc/retention_margin.rst). The CI run
-       (README).
+       `make retention-margin` (doc/retention_margin.rst): least hold margin
+       of the retention 3-sigma cell 452.7 mV, at sf_cold.
      - done
    * - R20
      - medium
@@ -414,5 +418,6 @@ says extracted.
        bench and shares no results between benches.
      - The clean-clone run of aa2455d: 30.6 minutes and 168.8 CPU-minutes on
        this machine, on which the decks of 95136d5 took 12 to 40 % longer
-       than the recorded table.
+       than the recorded table. With the sleep floor, the run of 3719f67:
+       30.2 minutes and 174.8 CPU-minutes.
      - pending (ci_budget), unmet after three attempts

@@ -529,6 +529,13 @@ user, 176 s system). The budget stays pending, unmet after three attempts at
 150 (the searches and the solver guide, KLU and stored words for the variant
 benches, and the looser tolerance), at 168.8 CPU-minutes.
 
+With the sleep floor, the clean-clone run of 3719f67 took 30.2 minutes and
+174.8 CPU-minutes (10320 s user, 167 s system). The read bench, which now
+starts asleep and wakes before its reads, took 3.5 CPU-minutes more than in
+the run of aa2455d, and the function and model benches 3.3 more each, while the
+wake and sleep benches took 0.8 less. The budget stays pending at 174.8
+CPU-minutes.
+
 Device bypass changed a marginal start
 --------------------------------------
 

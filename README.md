@@ -43,28 +43,28 @@ CE, WE, A and D may change at the rising edge at the pins, because each input la
 
 The datasheet (`doc/datasheet.rst`) gives these figures with the operation of the macro, its timing, the model's figures and the plots.
 
-The figures below come from one run of `.ci/run` (which runs `make check`) on a clean clone of commit aa2455d. Every macro bench simulates the extracted column in place of the column schematic, while the other blocks (timing, replica, decoder, io, power) are schematic with estimated wire loads. The sign-off tool therefore labels these rows schematic, since not every block of the macro is drawn. The read and wake benches place a schematic copy of the column, with the drawn column's wiring loads, as column 0, because it holds the read-current 3-sigma cell. The binding limits are those of the specification. The corners are tt (1.80 V, 25 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 85 C), sf_cold (1.62 V, -40 C) and fs_hot (1.62 V, 85 C).
+The figures below come from one run of `.ci/run` (which runs `make check`) on a clean clone of commit 3719f67. Every macro bench simulates the extracted column in place of the column schematic, while the other blocks (timing, replica, decoder, io, power) are schematic with estimated wire loads. The sign-off tool therefore labels these rows schematic, since not every block of the macro is drawn. The read and wake benches place a schematic copy of the column, with the drawn column's wiring loads, as column 0, because it holds the read-current 3-sigma cell, and the wake bench places another as column 1, which holds the retention 3-sigma cell. The binding limits are those of the specification. The corners are tt (1.80 V, 25 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 85 C), sf_cold (1.62 V, -40 C) and fs_hot (1.62 V, 85 C).
 
 | Figure | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| Read access time, clock to Q (ns) | at most 6 | 1.373 | 2.169 | 1.020 | 1.855 | 1.713 |
-| Bitline differential at SAE, drawn columns (mV) | at least 90 | 619 | 501 | 688 | 452 | 567 |
-| Bitline differential at SAE, read-current 3-sigma cell (mV) | at least 90 (project) | 585 | 481 | 653 | 432 | 502 |
+| Read access time, clock to Q (ns) | at most 6 | 1.371 | 2.164 | 1.019 | 1.854 | 1.713 |
+| Bitline differential at SAE, drawn columns (mV) | at least 90 | 619 | 502 | 687 | 452 | 567 |
+| Bitline differential at SAE, read-current 3-sigma cell (mV) | at least 90 (project) | 585 | 481 | 653 | 433 | 505 |
 | Read wordline peak (% of VDDP) | at least 95 (project) | 99.5 | 98.7 | 99.5 | 97.6 | 100.3 |
 | Offset sigma (mV), 40 samples | at most 12 | 6.62 | 6.45 | 6.47 | 6.30 | 6.69 |
 | Read-disturb VDDmin, 3-sigma cell (V) | at most 1.45 | 0.86 (floor) | 1.06 (floor) | 0.68 (floor) | 1.08 (floor) | 0.84 (floor) |
 | Write VDDmin, 3-sigma cell (V), stretch | at most 1.40 | 1.18 | 1.30 | 1.06 | 1.30 | 1.14 |
 | 3-sigma write at the corner supply (failed writes) | 0 | 0 | 0 | 0 | 0 | 0 |
-| Sleep current (uA) | at most 1.5 (stretch 0.5) |  |  | 0.169 |  |  |
-| Sleep release to a correct read, read-current 3-sigma cell (ns) | at most 100 | 32.7 | 39.5 | 33.9 | 35.4 | 40.4 |
-| End of the access inhibit after SLEEP falls (ns) |  | 21.72 | 27.49 | 22.91 | 23.61 | 28.80 |
+| Sleep current (uA) | at most 1.5 (stretch 0.5; project: 0.05) |  |  | 0.0066 |  |  |
+| Sleep release to a correct read, read-current and retention 3-sigma cells (ns) | at most 100 | 32.7 | 39.6 | 33.9 | 35.4 | 40.5 |
+| End of the access inhibit after SLEEP falls (ns) |  | 21.76 | 27.39 | 22.97 | 23.69 | 28.76 |
 | Supply current, alternating inverting checkerboards (uA) | at most 300 (project: 240) | 236.9 |  |  |  |  |
 | Function bench, wrong bits | 0 | 0 | 0 | 0 | 0 | 0 |
 | Power-up with SLEEP low, wrong bits | 0 | 0 | 0 | 0 | 0 | 0 |
-| Power-up with SLEEP high, highest VDDP (V) | at most 0.3 | 0.119 | 0.106 | 0.087 | 0.116 | 0.069 |
-| Power-up with SLEEP high, highest wordline (V) | at most 0.3 | 0.064 | 0.079 | 0.050 | 0.081 | 0.061 |
+| Power-up with SLEEP high, highest VDDP (V) | at most 0.3 | 0.068 | 0.081 | 0.046 | 0.088 | 0.044 |
+| Power-up with SLEEP high, highest wordline (V) | at most 0.3 | 0.064 | 0.079 | 0.058 | 0.081 | 0.059 |
 
-An empty cell is a corner at which the specification states no row. The column's own configuration gives 6.62 mV at tt on the same extracted column (alone). Read-disturb VDDmin is a bound: no step of the scan lost the data at any corner or wordline rise time (50 ps, 250 ps, 1 ns), and every scan ended at its floor, the first step at which the bench's kit buffer no longer raises PRE_N to 80 % of the supply as the wordline starts. Write VDDmin is set by the self-timed wordline, not by the cell. The wake time runs from SLEEP falling to the first read that returns the retained word. The bench times the release whose inhibit ends 0.15 ns after a rising edge, the worst phase that `make wake-phase` found on the earlier read timing. In this run the inhibit ended 0.10 to 0.23 ns after the edge. The inhibit end is timed on a copy of the power block in the same deck, released first, and the run pauses there to move the macro's release. The sign-off run's own table (`build/signoff/bigkeep16/spec/table.md` after `make check`) is the full record.
+An empty cell is a corner at which the specification states no row. The column's own configuration gives 6.62 mV at tt on the same extracted column (alone). Read-disturb VDDmin is a bound: no step of the scan lost the data at any corner or wordline rise time (50 ps, 250 ps, 1 ns), and every scan ended at its floor, the first step at which the bench's kit buffer no longer raises PRE_N to 80 % of the supply as the wordline starts. Write VDDmin is set by the self-timed wordline, not by the cell. The sleep current is the larger of the means with the clock stopped (0.0066 uA) and running (0.0041 uA, where the charge that the clock edges couple into the pin does not quite cancel in the solver), with ngspice's gmin at 1e-15 S. The wake time runs from SLEEP falling to the first read that returns the retained word. The bench times the release whose inhibit ends 0.15 ns after a rising edge, the worst phase that `make wake-phase` found on the earlier read timing. In this run the inhibit ended 0.03 to 0.19 ns after the edge. The inhibit end is timed on a copy of the power block in the same deck, released first, and the run pauses there to move the macro's release. The sign-off run's own table (`build/signoff/bigkeep16/spec/table.md` after `make check`) is the full record.
 
 ### Read timing
 
@@ -164,28 +164,28 @@ The array's current reaches VSS mostly through the clamp; the rest leaves each c
 
 ## Bench CPU times
 
-CPU time (user and system) of each ngspice run of the same clean-clone run, sampled once a second from /proc, in minutes, so each run's last second is missing. The flow, the Icarus benches and the post scripts are not ngspice runs and are left out of the table. The whole `.ci/run` took 30.6 minutes on 8 cores and 168.8 CPU-minutes (165.8 user, 2.9 system), over the 150 CPU-minutes and the 30 minutes that CI aims at. The budget therefore stays on the pending list (see Design failures, CI over its budget). On a machine with 2 cores the run would take about 85 minutes. An earlier clean-clone run of 9d78e81, whose read bench still solved an operating point, took 30.3 minutes and 175.8 CPU-minutes, and single benches moved by up to 30 % between the two runs with the load on the machine.
+CPU time (user and system) of each ngspice run of the same clean-clone run, sampled once a second from /proc, in minutes, so each run's last second is missing. The flow, the Icarus benches and the post scripts are not ngspice runs and are left out of the table. The whole `.ci/run` of 3719f67 took 30.2 minutes on 8 cores and 174.8 CPU-minutes (172.0 user, 2.8 system), over the 150 CPU-minutes and the 30 minutes that CI aims at. The budget therefore stays on the pending list (see Design failures, CI over its budget). On a machine with 2 cores the run would take about 90 minutes. The clean-clone run of aa2455d, before the sleep floor, took 30.6 minutes and 168.8 CPU-minutes, and single benches moved by up to 30 % between such runs with the load on the machine.
 
 | Bench | tt | ss_cold | ff_hot | sf_cold | fs_hot | All corners |
 |---|---|---|---|---|---|---|
-| function | 8.9 | 10.7 | 8.5 | 11.2 | 8.7 | 48.1 |
-| wake | 4.1 | 4.2 | 4.0 | 4.6 | 3.8 | 20.7 |
-| model | 3.3 | 4.2 | 3.7 | 4.1 | 4.0 | 19.3 |
-| powerup | 2.8 | 3.4 | 2.9 | 4.1 | 3.0 | 16.1 |
-| input_timing | 1.4 | 2.0 | 1.6 | 5.1 | 1.0 | 11.2 |
-| read | 1.7 | 1.9 | 1.5 | 2.0 | 1.8 | 8.8 |
-| write_margin | 1.1 | 1.4 | 1.1 | 2.5 | 1.2 | 7.4 |
-| sa_offset | 1.3 | 1.3 | 1.2 | 1.6 | 1.7 | 7.1 |
-| sleep |  |  | 6.4 |  |  | 6.4 |
+| function | 9.7 | 11.1 | 9.5 | 11.5 | 9.7 | 51.4 |
+| model | 4.8 | 4.5 | 4.0 | 6.0 | 3.4 | 22.6 |
+| wake | 4.0 | 3.8 | 4.1 | 4.5 | 3.8 | 20.2 |
+| powerup | 2.8 | 2.6 | 2.4 | 3.6 | 2.7 | 14.1 |
+| read | 2.6 | 2.4 | 2.3 | 2.6 | 2.4 | 12.3 |
+| write_margin | 1.1 | 1.7 | 1.2 | 3.4 | 1.4 | 8.8 |
+| input_timing | 1.3 | 1.3 | 1.3 | 3.6 | 0.8 | 8.2 |
+| sa_offset | 1.3 | 1.3 | 1.3 | 1.9 | 1.6 | 7.3 |
 | fault small_header_phase (sleep) |  |  | 6.4 |  |  | 6.4 |
-| read_disturb | 0.8 | 0.6 | 0.9 | 0.7 | 0.8 | 3.7 |
-| supply | 3.0 |  |  |  |  | 3.0 |
-| fault dummy_wordline_held (supply) | 3.0 |  |  |  |  | 3.0 |
+| sleep |  |  | 6.1 |  |  | 6.1 |
+| read_disturb | 0.7 | 0.6 | 0.9 | 0.6 | 0.9 | 3.7 |
+| supply | 3.6 |  |  |  |  | 3.6 |
+| fault dummy_wordline_held (supply) | 2.7 |  |  |  |  | 2.7 |
 | column configuration, sa_offset | 1.6 |  |  |  |  | 1.6 |
 | project tests (offset search) | 0.4 |  |  |  |  | 0.4 |
-| all ngspice runs |  |  |  |  |  | 163.3 |
+| all ngspice runs |  |  |  |  |  | 169.4 |
 
-Every macro run spends some 45 s loading and setting up the macro before its operating point or transient (209 s in all against 161 s of transient in the model bench's macro run at tt), which over the 34 macro runs is about 25 of these minutes by estimate. The function bench writes and reads all sixteen words through the pins, which is most of its transient. The earlier clean-clone run of 673b211, at 161.8 CPU-minutes, was made on a faster machine: the same decks of 95136d5, run one at a time here beside other runs, took 12 to 40 % longer than its table gives. Against that table the offset search, the input-timing search and the wake bench cost less, while the read bench, with its 3-sigma column, and the function, model and power-up benches cost more.
+Every macro run spends some 45 s loading and setting up the macro before its operating point or transient, which over the 34 macro runs is about 25 of these minutes by estimate. The function bench writes and reads all sixteen words through the pins, which is most of its transient. Against the run of aa2455d, the read bench costs 3.5 CPU-minutes more, because it now starts asleep and wakes before its reads, and the wake bench, which no longer takes a second sleep, 0.5 less. The sleep bench costs about the same, with a 2 us sleep from its DC solution in place of a 40 us settle.
 
 ## Planted faults
 
@@ -321,6 +321,20 @@ The figures below come from `signoff sim signoff/bigkeep16.toml model --corner C
 | Bench CPU time (s) | 235 | 250 | 245 | 268 | 206 |
 
 Isolation comes 0.14 to 0.21 ns before the wordline end at every corner, so ISO closes the window. Both follow the replica bitline, ISO through its second detector and the inverter chain. The model's differential lies 2 to 20 % above the macro's. The cell deck drives its wordline from a kit buffer, which rises faster than the decoded wordline of the slice and of the macro, so the deck's latch node runs ahead of theirs. An error of 20 % moves the access time by amp_tau_ns * ln(1.2), under 4 ps. The model's built-in defaults are the tt figures above for the read path and the supply, those of commit 993276d for the input latches, sleep entry and inhibit, and those of commit 71abf12 for the sleep current and the wake charge.
+
+The sleep and wake figures below come from the model bench of the clean-clone CI run of 3719f67, in which the macro run starts asleep at the DC solution of the sleeping macro and the wake comparison uses its first release (model figures unless they say transistor, extracted column).
+
+| Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| i_sleep_ua at the corner (nA) | 0.187 | 0.023 | 6.64 | 0.031 | 2.45 |
+| Second temperature (C) and its sleep current (nA) | 55, 0.396 | -10, 0.034 | 55, 1.60 | -10, 0.049 | 55, 0.276 |
+| sleep_doubling_c (C) | 27.6 | 53.5 | 14.6 | 44.6 | 9.5 |
+| VVSS in sleep (mV) | 132 | 212 | 136 | 162 | 138 |
+| Wake charge, transistor / model (pC) | 5.810 / 5.809 | 5.141 / 5.140 | 6.633 / 6.630 | 5.031 / 5.030 | 5.346 / 5.344 |
+| Wake, transistor / model (ns) | 24.86 / 24.97 | 32.25 / 32.46 | 26.44 / 26.53 | 27.95 / 28.12 | 32.71 / 32.81 |
+| Wake error (%), at most 15 | 0.44 | 0.64 | 0.35 | 0.61 | 0.28 |
+| Access error (%), at most 15 | 0.17 | 0.48 | 1.71 | 3.95 | 1.30 |
+| Bench CPU time (s), from its own log | 288 | 270 | 240 | 362 | 209 |
 
 ISO now also rises through a write, so a write no longer leaves the amplifier nodes half on, and e_write_pj follows the square of the supply. e_write_pj / VDD^2 lies between 1.20 and 1.47 pJ/V^2 over the corners, where the runs of commits 993276d and 8362818, before the replica timing, gave 1.27 to 2.19 pJ/V^2. What is left of the spread follows the temperature, with ff_hot and fs_hot highest and the cold corners lowest.
 
