@@ -5,7 +5,7 @@ bigkeep16 function
 
 * start asleep with every cell holding the inverse of its checkerboard word
 * SLEEP is high from the start, so the run begins at the DC solution of the
-* sleeping macro, whose VVSS the later sleeps are preset to. Each cell's high
+* sleeping macro, whose floating nets the later sleeps are preset to. Each cell's high
 * node is held at VDD while that solution is found; every write then flips
 * every cell.
 .include ../build/variants/cells_inverse_high.sp
