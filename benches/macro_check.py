@@ -15,6 +15,23 @@ HIGH = 0.7  # share of VDD that reads as 1
 LOW = 0.3  # share of VDD that reads as 0
 SETTLED_MV_PER_MS = 100.0  # a rail slower than this has stopped moving
 TAIL = 0.1  # share of a sleep window over which the rail rate is taken
+TRANSIENT_START = "transient op started"  # ngspice's note when the operating point fell back to a transient
+ASLEEP_AT_START = ("function", "sleep", "sleep_parts")  # benches that start at the DC solution of the sleeping macro
+
+
+def dc_start(log):
+    """The run must start from its DC solution, not from ngspice's transient fallback"""
+    if "initial transient solution" not in log.lower():
+        raise waves.WaveError("the run log shows no operating point")
+    if TRANSIENT_START in log.lower():
+        raise waves.WaveError("the operating point fell back to a transient one, so the run does not start from the DC solution")
+
+
+def run_log(run):
+    try:
+        return (run / "run.log").read_text(errors="replace")
+    except OSError as error:
+        raise waves.WaveError(f"no run log: {error}") from error
 
 
 def wrong_bits(data, checks, vdd):
@@ -176,6 +193,8 @@ def main():
     expected = json.loads(pathlib.Path(f"build/stimulus/{bench}.json").read_text())
     data = waves.read_raw(run / f"{bench}.raw")
     print(f"macro_check: {bench}, {len(expected['checks'])} checks, {len(expected['windows'])} windows")
+    if bench in ASLEEP_AT_START:
+        dc_start(run_log(run))
     moving = unsettled(data, {name: window for name, window in expected["windows"].items() if name != "measure"})
     if moving:
         for line in moving:

@@ -11,6 +11,7 @@ import time
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+import macro_check  # noqa: E402
 import model_check  # noqa: E402
 import stimulus  # noqa: E402
 import waves  # noqa: E402
@@ -191,6 +192,10 @@ def transistor_macro(corner, run, vdd, sequence):
         write_stimulus(run, "macro", sequence, extra), stored_state(run, vdd, sequence), benches / "model_macro.sp",
     ]
     data, second_data = simulate(run, "macro", includes, ["macro.raw", "macro_second.raw"])
+    try:
+        macro_check.dc_start((run / "macro.log").read_text(errors="replace"))
+    except (OSError, waves.WaveError) as error:
+        raise BenchError(f"macro: {error}") from error
     figures = {"t_inhibit_macro_ns": model_check.inhibit(data, sequence.marks["release"] * 1e-9, vdd, "xdut.inh")}
     clock = model_check.clock_edge(data, sequence.marks["access"] * 1e-9, vdd)
     figures["dv_transistor_mv"] = model_check.sense_differential(data, clock, vdd)

@@ -7,6 +7,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import macro_check  # noqa: E402
 import stimulus  # noqa: E402
 import waves  # noqa: E402
 
@@ -166,6 +167,7 @@ def main():
         run = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
         vdd = float(os.environ["SIGNOFF_VDD"])
         expected = json.loads(pathlib.Path("build/stimulus/read.json").read_text())
+        macro_check.dc_start(macro_check.run_log(run))
         figures = measure(waves.read_raw(run / "read.raw"), expected, vdd)
     except (OSError, KeyError, ValueError, TypeError, waves.WaveError) as error:
         print(f"read_check: {type(error).__name__}: {error}", file=sys.stderr)

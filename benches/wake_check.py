@@ -12,7 +12,6 @@ BITS = 16
 CHECK_AT = 6e-9  # after the rising edge, the access-time limit
 TIMED_BIT = 0  # Q bit of the 3-sigma cell, which must change at the first correct read
 PROBE_TOLERANCE = 0.5e-9  # largest gap between the inhibit of the power block copy and of the macro
-TRANSIENT_START = "transient op started"  # ngspice's note when the operating point fell back to a transient
 
 
 class WakeError(Exception):
@@ -76,21 +75,6 @@ def check_probe(probe, timed):
         raise WakeError(f"the inhibit lasts {timed * 1e9:.2f} ns in the macro but {probe * 1e9:.2f} ns in the power block copy")
 
 
-def check_operating_point(log):
-    """The run must start from the DC solution of the sleeping macro, not from ngspice's transient fallback"""
-    if "initial transient solution" not in log.lower():
-        raise WakeError("the run log shows no operating point")
-    if TRANSIENT_START in log.lower():
-        raise WakeError("the operating point fell back to a transient one, so the run does not start from the DC solution")
-
-
-def run_log(run):
-    try:
-        return (run / "run.log").read_text(errors="replace")
-    except OSError as error:
-        raise WakeError(f"no run log: {error}") from error
-
-
 def check_worst_phase(data, expected, inhibit_end):
     """The read at the last rising edge before the inhibit ends must make no access.
 
@@ -141,7 +125,7 @@ def main():
     expected = json.loads(pathlib.Path("build/stimulus/wake.json").read_text())
     retained = expected["retained"]
     try:
-        check_operating_point(run_log(run))
+        macro_check.dc_start(macro_check.run_log(run))
         data = waves.read_raw(run / "wake_inhibit.raw")
         probe = probe_inhibit(data, expected["marks"]["probe_release"] * 1e-9)
         moving = macro_check.unsettled(data, expected["windows"])

@@ -17,6 +17,7 @@ import waves  # noqa: E402
 
 VDD = 1.8
 BITS = 16
+SOLVED_LOG = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n\nInitial Transient Solution\n---\n"
 
 
 def step(time, at, start, end, edge=0.1e-9):
@@ -292,9 +293,11 @@ def test_read_bench_without_the_reads_it_needs_fails(expected):
         read_check.measure(read_run(), expected, VDD)
 
 
-def run_read_check(tmp_path, monkeypatch, data, expected_text):
+def run_read_check(tmp_path, monkeypatch, data, expected_text, log=SOLVED_LOG):
     (tmp_path / "build" / "stimulus").mkdir(parents=True)
     (tmp_path / "build" / "stimulus" / "read.json").write_text(expected_text)
+    if log is not None:
+        (tmp_path / "run.log").write_text(log)
     if data is not None:
         write_raw(tmp_path / "read.raw", data)
     monkeypatch.chdir(tmp_path)
@@ -421,11 +424,8 @@ def test_probe_inhibit_without_fall_fails(node):
         wake_check.probe_inhibit(data, 2e-9)
 
 
-SOLVED_LOG = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n\nInitial Transient Solution\n---\n"
-
-
 def test_operating_point_from_gmin_stepping_passes():
-    wake_check.check_operating_point(SOLVED_LOG)
+    macro_check.dc_start(SOLVED_LOG)
 
 
 @pytest.mark.parametrize("log", [
@@ -434,8 +434,8 @@ def test_operating_point_from_gmin_stepping_passes():
     "",
 ])
 def test_operating_point_fallback_or_none_fails(log):
-    with pytest.raises(wake_check.WakeError):
-        wake_check.check_operating_point(log)
+    with pytest.raises(waves.WaveError):
+        macro_check.dc_start(log)
 
 
 def test_wake_check_without_run_log_fails(tmp_path, monkeypatch, capsys):
@@ -544,3 +544,25 @@ def test_sleep_parts_without_a_source_or_outside_the_run_fails():
         macro_check.sleep_parts(data, (1000.0, 2000.0))
     with pytest.raises(waves.WaveError):
         macro_check.sleep_parts(parts_data(), (1000.0, 3000.0))
+
+
+@pytest.mark.parametrize("log", [SOLVED_LOG.replace("Dynamic gmin stepping completed", "Note: Transient op started"), None])
+def test_read_check_without_a_dc_start_fails(tmp_path, monkeypatch, capsys, log):
+    assert run_read_check(tmp_path, monkeypatch, read_run(), json.dumps(read_expected()), log=log) == 1
+    assert "dv_sae_mv" not in capsys.readouterr().out
+
+
+def test_sleep_check_without_a_dc_start_fails(tmp_path, monkeypatch):
+    (tmp_path / "build" / "stimulus").mkdir(parents=True)
+    (tmp_path / "build" / "stimulus" / "sleep.json").write_text(json.dumps(SLEEP_EXPECTED))
+    data = sleep_data(5.0, 8.0)
+    write_raw(tmp_path / "sleep.raw", {"time": data["time"], **{name if "(" in name else f"v({name})": wave for name, wave in data.items() if name != "time"}})
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setattr(sys, "argv", ["macro_check.py", "sleep"])
+    (tmp_path / "run.log").write_text(SOLVED_LOG)
+    macro_check.main()
+    (tmp_path / "run.log").write_text(SOLVED_LOG.replace("Dynamic gmin stepping completed", "Note: Transient op started"))
+    with pytest.raises(waves.WaveError, match="transient"):
+        macro_check.main()
