@@ -15,7 +15,7 @@
 .option noopiter gminfactor=100
 
 * shunt each junction with 1e-15 S, as the sleep bench does
-* The default 1e-12 S passed about 1.5 nA in the sleeping macro at every corner,
+* The default 1e-12 S passed 1.2 to 1.5 nA in the sleeping macro at every corner,
 * which would stand in the sleep current in place of leakage.
 .option gmin=1e-15
 

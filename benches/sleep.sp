@@ -12,10 +12,10 @@ bigkeep16 sleep current
 .include ../build/variants/cells_checkerboard_high.sp
 
 * shunt each junction with 1e-15 S
-* ngspice's default gmin of 1e-12 S across every junction passed about 1.5 nA
-* in the sleeping macro at every corner, nearly all of the 1.24 nA at ss_cold, where
-* the leakage itself is 22 pA (sleep-parts deck of commit 4a2ac00, run with
-* and without this option).
+* ngspice's default gmin of 1e-12 S across every junction passed 1.2 to 1.5 nA
+* in the sleeping macro at every corner, nearly all of the 1.24 nA at ss_cold,
+* where the leakage itself is 22 pA (sleep-parts runs of commits 4a2ac00,
+* without this option, and 47e1725, with it).
 .option gmin=1e-15
 
 .control

@@ -5,9 +5,10 @@ bigkeep16 sleep current by part
 .include ../build/variants/cells_checkerboard_high.sp
 
 * solve with the sparse solver and a small gmin
-* With KLU, the 0 V sources of the rails variant slowed each time point of the
-* sleep about thirtyfold at ff_hot (17 ns of sleep in five minutes); the sparse
-* solver ran the 2 us sleep in 2.3 s. The sleep bench sets gmin as here.
+* With KLU, this deck at ff_hot was still in the sleep after more than two
+* CPU-minutes, where the product top ran the same sleep in 1.3 s of transient
+* and the sparse solver runs this deck's in 2.3 s. The sleep bench sets gmin
+* as here.
 .option sparse gmin=1e-15
 
 .control

@@ -471,7 +471,7 @@ The first five plots are made by doc/plots.py from the run folder of the same ru
 The sleep current over temperature comes from the model, fitted to two DC
 solutions of the sleeping macro at ff and 1.98 V (85 and 55 C) and checked
 against the sleep bench at 25, 55 and 85 C (``make model-records``, runs at
-commit 71abf12). The bench gives 0.59, 1.60 and 6.64 nA. The model meets it
+commit 71abf12, extracted column). The bench gives 0.59, 1.60 and 6.64 nA. The model meets it
 within 0.1 % at 55 and 85 C and gives 0.38 nA at 25 C, 35 % under, because the
 leakage does not double at one rate over that range. The plot is made by the
 records script of the model (Timed model records).

@@ -698,15 +698,17 @@ amplifier nodes held, the rails moved 6 mV/ms at ss_cold and ff_hot at the
 end of each sleep, against the 100 mV/ms of the check, and every word was
 read back (commit 23836cf).
 
-Sources that slowed the solver thirtyfold
------------------------------------------
+Sources that stalled the solver
+-------------------------------
 
 To read the parts of the sleep current, the sleep bench was first run on a
 variant of the top in which each block's VDD passes through a 0 V source.
-With KLU, every time point of the quiet sleep then cost seconds: 17 ns of
-sleep took five minutes at ff_hot, against 2 us in 1.3 s on the product top.
-Saving the drain currents of the power devices as device parameters slowed
-the run in the same way. The CI sleep bench stays on the product top, and the
+With KLU the whole bench at ff_hot had not finished after more than 20
+CPU-minutes, against about 6 minutes on the product top, and a deck of the
+variant with only its 2 us sleep was still in that sleep after more than two
+CPU-minutes, where the product top ran it in 1.3 s of transient. Saving the
+drain currents of the power devices as device parameters made the full bench
+run past 11 CPU-minutes too, and that run was stopped. The CI sleep bench stays on the product top, and the
 parts come from a separate run of the rails variant with the sparse solver,
 which ran its 2 us sleep in 2.3 s (`make sleep-parts`).
 

@@ -76,7 +76,7 @@ In a write, ISO rises with the access phase, so the amplifier stays isolated whi
 
 Without a bias current, VVSS takes milliseconds to settle at the cold corners, so no bench waits for it. The read, sleep, wake and model benches start asleep at the DC solution of the sleeping macro, where every rail stands where a long sleep leaves it. Each cell's high node is held at VDD by an initial condition while that solution is found, and its low node settles at VVSS. The function bench enters its sleeps inside accesses. It starts asleep in the same way, samples VVSS, the bitlines and the amplifier nodes at t = 0, and holds them at those levels through bench-only sources for 1 us of each sleep, then lets them go for 4 us. The function, sleep and wake benches fail if VVSS or VDDP still moves faster than 100 mV/ms at the end of a sleep, and the wake bench fails if its DC solution fell back to a transient one.
 
-The wake bench places a retention 3-sigma cell (bitcell_hold3s) in row 0 of column 1, beside the timed read-current cell of column 0. Its threshold shifts follow from the sensitivity of the hold noise margin with the wordline and bitlines low, between 1.8 V and the VVSS of the tt sleep bench before its gmin was lowered (161 mV). q low is its weak state, and bit 1 of the retained word 0x5555 stores it there. Every read after the wake must return the word, so the wake row proves retention on that cell and the read on the weak cell of column 0 at every corner. `make retention-margin` (`doc/retention_margin.rst`, commit 71abf12) measures the cell's hold margin between each corner's VDD and settled VVSS:
+The wake bench places a retention 3-sigma cell (bitcell_hold3s) in row 0 of column 1, beside the timed read-current cell of column 0. Its threshold shifts follow from the sensitivity of the hold noise margin with the wordline and bitlines low, between 1.8 V and 161 mV, the VVSS of the DC solution of the tt sleep bench at commit fe1922e, before its gmin was lowered (extracted column). q low is its weak state, and bit 1 of the retained word 0x5555 stores it there. Every read after the wake must return the word, so the wake row proves retention on that cell and the read on the weak cell of column 0 at every corner. `make retention-margin` (`doc/retention_margin.rst`, commit 71abf12) measures the cell's hold margin between each corner's VDD and settled VVSS. The VVSS comes from the sleep bench with the extracted column, and the margin from a deck of the schematic 3-sigma cell:
 
 | Corner | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
@@ -160,7 +160,7 @@ No bias current flows into VVSS in sleep, so the sleep current is the leakage of
 | VDDP discharge device | 0.016 | 0.002 | 1.66 | 0.004 | 0.85 |
 | VVSS (mV) | 132 | 212 | 136 | 162 | 138 |
 
-The array's current reaches VSS mostly through the clamp; the rest leaves each cell's high node through its access device and reaches VSS through the bitlines, the precharge devices, VDDP and the discharge device, which also carries the headers' current. The footer carries almost nothing, because its gate is at VSS while the clamp's gate sits at VVSS. At ngspice's default gmin of 1e-12 S the same runs gave about 1.5 nA more at every corner (see Design failures, Sleep current that was mostly gmin).
+The array's current reaches VSS mostly through the clamp; the rest leaves each cell's high node through its access device and reaches VSS through the bitlines, the precharge devices, VDDP and the discharge device, which also carries the headers' current. The footer carries almost nothing, because its gate is at VSS while the clamp's gate sits at VVSS. At ngspice's default gmin of 1e-12 S the same runs at commit 4a2ac00 gave 1.2 to 1.5 nA more at every corner (see Design failures, Sleep current that was mostly gmin).
 
 ## Bench CPU times
 
@@ -198,7 +198,7 @@ Each fault is a patch that the sign-off run applies to a copy of the project, an
 | tests/faults/wake_count_short.patch | The sequencer's wake count is two edges | logic_bench |
 | tests/faults/pair_gate_on_tail.patch (column configuration) | A strip of the amplifier's input pair lands one contact to the left in the layout script, shorting sab to the tail | the column's LVS |
 
-On a patched copy of 4a2ac00, `signoff sim signoff/bigkeep16.toml sleep --corner ff_hot` gave 270.8 uA for the small header fault. The dummy wordline fault moves the model's energy figures. On a patched copy of dc75485, `signoff sim signoff/bigkeep16.toml supply --corner tt` gave 251.1 uA instead of the 236.9 uA of the same commit unpatched. On a patched copy of 16ecb1b, `signoff sim signoff/bigkeep16.toml model --corner tt` gave e_read_pj 4.572 instead of 4.455 and e_write_pj 4.497 instead of 4.309 (unpatched run at 7284723, the same circuit), with its timing figures unchanged (both extracted column). The wordline driver fault that this replaced no longer applies, because the full-swing read wordline no longer depends on the driver's strength for its height.
+On a patched copy of 4a2ac00, `signoff sim signoff/bigkeep16.toml sleep --corner ff_hot` gave 270.8 uA for the small header fault (extracted column). The dummy wordline fault moves the model's energy figures. On a patched copy of dc75485, `signoff sim signoff/bigkeep16.toml supply --corner tt` gave 251.1 uA instead of the 236.9 uA of the same commit unpatched. On a patched copy of 16ecb1b, `signoff sim signoff/bigkeep16.toml model --corner tt` gave e_read_pj 4.572 instead of 4.455 and e_write_pj 4.497 instead of 4.309 (unpatched run at 7284723, the same circuit), with its timing figures unchanged (both extracted column). The wordline driver fault that this replaced no longer applies, because the full-swing read wordline no longer depends on the driver's strength for its height.
 
 ## Records outside CI
 
