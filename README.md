@@ -74,7 +74,7 @@ In a write, ISO rises with the access phase, so the amplifier stays isolated whi
 
 ### Settled sleeps and the retention 3-sigma cell
 
-Without a bias current, VVSS takes milliseconds to settle at the cold corners, so no bench waits for it. The read, sleep, wake and model benches start asleep at the DC solution of the sleeping macro, where every rail stands where a long sleep leaves it. Each cell's high node is held at VDD by an initial condition while that solution is found, and its low node settles at VVSS. The function bench enters its sleeps inside accesses. It starts asleep in the same way, samples VVSS, the bitlines and the amplifier nodes at t = 0, and holds them at those levels through bench-only sources for 1 us of each sleep, then lets them go for 4 us. The function, sleep and wake benches fail if VVSS or VDDP still moves faster than 100 mV/ms at the end of a sleep, and the wake bench fails if its DC solution fell back to a transient one.
+Without a bias current, VVSS takes milliseconds to settle at the cold corners, so no bench waits for it. The read, sleep, wake and model benches start asleep at the DC solution of the sleeping macro, where every rail stands where a long sleep leaves it. Each cell's high node is held at VDD by an initial condition while that solution is found, and its low node settles at VVSS. The function bench enters its sleeps inside accesses. It starts asleep in the same way, samples VVSS, the bitlines and the amplifier nodes at t = 0, and holds them at those levels through bench-only sources for 1 us of each sleep, then lets them go for 4 us. The function, sleep and wake benches fail if VVSS or VDDP still moves faster than 100 mV/ms at the end of a sleep, and every bench that starts asleep fails if its DC solution fell back to a transient one.
 
 The wake bench places a retention 3-sigma cell (bitcell_hold3s) in row 0 of column 1, beside the timed read-current cell of column 0. Its threshold shifts follow from the sensitivity of the hold noise margin with the wordline and bitlines low, between 1.8 V and 161 mV, the VVSS of the DC solution of the tt sleep bench at commit fe1922e, before its gmin was lowered (extracted column). q low is its weak state, and bit 1 of the retained word 0x5555 stores it there. Every read after the wake must return the word, so the wake row proves retention on that cell and the read on the weak cell of column 0 at every corner. `make retention-margin` (`doc/retention_margin.rst`, commit 71abf12) measures the cell's hold margin between each corner's VDD and settled VVSS. The VVSS comes from the sleep bench with the extracted column, and the margin from a deck of the schematic 3-sigma cell:
 
