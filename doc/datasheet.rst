@@ -216,7 +216,7 @@ Electrical characteristics
 --------------------------
 
 The transistor figures come from one run of the project's checks (``make
-check``) on a clean clone of commit 3719f67, in which every macro bench
+check``) on a clean clone of commit 136f05b, in which every macro bench
 simulates the extracted column in place of the column schematic, while the
 timing, replica, decoder, io and power blocks are schematic with estimated wire
 loads. The read and wake benches place a schematic copy of the column, with the

@@ -384,7 +384,7 @@ says extracted.
        5.14 pC, model bill within 0.03 %. `make model-records` against the
        sleep bench at ff at 25, 55 and 85 C (doc/model_records.rst): within
        0.1 % at 55 and 85 C, 35 % under at 25 C (failed check, recorded). The
-       clean-clone CI run of 3719f67 gave the same model figures at every
+       clean-clone CI runs of 3719f67 and 136f05b gave the same model figures at every
        corner (README).
      - done
    * - R19
@@ -398,7 +398,7 @@ says extracted.
        sleep. A project row holds the sleep current at ff_hot to 0.05 uA. A
        retention 3-sigma cell, from the sensitivity of the hold margin in
        sleep, holds bit 1 of the word that the wake bench reads back.
-     - The clean-clone CI run of 3719f67: 0.0066 uA at ff_hot against the
+     - The clean-clone CI run of 136f05b: 0.0066 uA at ff_hot against the
        0.05 uA row, and the retained word, with the retention cell's bit, read
        back after the wake at every corner. `make sleep-parts`
        (doc/sleep_parts.rst): VVSS 132 to 212 mV, 22 pA at ss_cold.
@@ -418,6 +418,6 @@ says extracted.
        bench and shares no results between benches.
      - The clean-clone run of aa2455d: 30.6 minutes and 168.8 CPU-minutes on
        this machine, on which the decks of 95136d5 took 12 to 40 % longer
-       than the recorded table. With the sleep floor, the run of 3719f67:
-       30.2 minutes and 174.8 CPU-minutes.
+       than the recorded table. With the sleep floor, the runs of 3719f67
+       and 136f05b: 30.2 and 26.5 minutes, 174.8 and 155.8 CPU-minutes.
      - pending (ci_budget), unmet after three attempts

@@ -533,8 +533,10 @@ With the sleep floor, the clean-clone run of 3719f67 took 30.2 minutes and
 174.8 CPU-minutes (10320 s user, 167 s system). The read bench, which now
 starts asleep and wakes before its reads, took 3.5 CPU-minutes more than in
 the run of aa2455d, and the function and model benches 3.3 more each, while the
-wake and sleep benches took 0.8 less. The budget stays pending at 174.8
-CPU-minutes.
+wake and sleep benches took 0.8 less. The run of 136f05b, whose benches
+differ only in the check of each run's DC start, took 26.5 minutes and 155.8
+CPU-minutes (9196 s user, 153 s system), so the load on the machine moves a
+whole run by some 10 %. The budget stays pending at 155.8 CPU-minutes.
 
 Device bypass changed a marginal start
 --------------------------------------

@@ -43,7 +43,7 @@ CE, WE, A and D may change at the rising edge at the pins, because each input la
 
 The datasheet (`doc/datasheet.rst`) gives these figures with the operation of the macro, its timing, the model's figures and the plots.
 
-The figures below come from one run of `.ci/run` (which runs `make check`) on a clean clone of commit 3719f67. Every macro bench simulates the extracted column in place of the column schematic, while the other blocks (timing, replica, decoder, io, power) are schematic with estimated wire loads. The sign-off tool therefore labels these rows schematic, since not every block of the macro is drawn. The read and wake benches place a schematic copy of the column, with the drawn column's wiring loads, as column 0, because it holds the read-current 3-sigma cell, and the wake bench places another as column 1, which holds the retention 3-sigma cell. The binding limits are those of the specification. The corners are tt (1.80 V, 25 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 85 C), sf_cold (1.62 V, -40 C) and fs_hot (1.62 V, 85 C).
+The figures below come from one run of `.ci/run` (which runs `make check`) on a clean clone of commit 136f05b. Every macro bench simulates the extracted column in place of the column schematic, while the other blocks (timing, replica, decoder, io, power) are schematic with estimated wire loads. The sign-off tool therefore labels these rows schematic, since not every block of the macro is drawn. The read and wake benches place a schematic copy of the column, with the drawn column's wiring loads, as column 0, because it holds the read-current 3-sigma cell, and the wake bench places another as column 1, which holds the retention 3-sigma cell. The binding limits are those of the specification. The corners are tt (1.80 V, 25 C), ss_cold (1.62 V, -40 C), ff_hot (1.98 V, 85 C), sf_cold (1.62 V, -40 C) and fs_hot (1.62 V, 85 C).
 
 | Figure | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
@@ -164,28 +164,27 @@ The array's current reaches VSS mostly through the clamp; the rest leaves each c
 
 ## Bench CPU times
 
-CPU time (user and system) of each ngspice run of the same clean-clone run, sampled once a second from /proc, in minutes, so each run's last second is missing. The flow, the Icarus benches and the post scripts are not ngspice runs and are left out of the table. The whole `.ci/run` of 3719f67 took 30.2 minutes on 8 cores and 174.8 CPU-minutes (172.0 user, 2.8 system), over the 150 CPU-minutes and the 30 minutes that CI aims at. The budget therefore stays on the pending list (see Design failures, CI over its budget). On a machine with 2 cores the run would take about 90 minutes. The clean-clone run of aa2455d, before the sleep floor, took 30.6 minutes and 168.8 CPU-minutes, and single benches moved by up to 30 % between such runs with the load on the machine.
+CPU time (user and system) of each ngspice run of the same clean-clone run, sampled once a second from /proc, in minutes, so each run's last second is missing. The flow, the Icarus benches and the post scripts are not ngspice runs and are left out of the table. The whole `.ci/run` of 136f05b took 26.5 minutes on 8 cores and 155.8 CPU-minutes (153.3 user, 2.6 system): within the 30 minutes that CI aims at, and over its 150 CPU-minutes. The budget therefore stays on the pending list (see Design failures, CI over its budget). On a machine with 2 cores the run would take about 80 minutes. The clean-clone run of 3719f67, whose benches differ from 136f05b only in the check of each run's DC start, took 30.2 minutes and 174.8 CPU-minutes the same afternoon, and that of aa2455d, before the sleep floor, 30.6 minutes and 168.8 CPU-minutes, so single benches move by 10 to 20 % between such runs with the load on the machine.
 
 | Bench | tt | ss_cold | ff_hot | sf_cold | fs_hot | All corners |
 |---|---|---|---|---|---|---|
-| function | 9.7 | 11.1 | 9.5 | 11.5 | 9.7 | 51.4 |
-| model | 4.8 | 4.5 | 4.0 | 6.0 | 3.4 | 22.6 |
-| wake | 4.0 | 3.8 | 4.1 | 4.5 | 3.8 | 20.2 |
-| powerup | 2.8 | 2.6 | 2.4 | 3.6 | 2.7 | 14.1 |
-| read | 2.6 | 2.4 | 2.3 | 2.6 | 2.4 | 12.3 |
-| write_margin | 1.1 | 1.7 | 1.2 | 3.4 | 1.4 | 8.8 |
-| input_timing | 1.3 | 1.3 | 1.3 | 3.6 | 0.8 | 8.2 |
-| sa_offset | 1.3 | 1.3 | 1.3 | 1.9 | 1.6 | 7.3 |
-| fault small_header_phase (sleep) |  |  | 6.4 |  |  | 6.4 |
-| sleep |  |  | 6.1 |  |  | 6.1 |
-| read_disturb | 0.7 | 0.6 | 0.9 | 0.6 | 0.9 | 3.7 |
-| supply | 3.6 |  |  |  |  | 3.6 |
-| fault dummy_wordline_held (supply) | 2.7 |  |  |  |  | 2.7 |
-| column configuration, sa_offset | 1.6 |  |  |  |  | 1.6 |
-| project tests (offset search) | 0.4 |  |  |  |  | 0.4 |
-| all ngspice runs |  |  |  |  |  | 169.4 |
+| function | 9.1 | 10.2 | 8.8 | 10.2 | 8.5 | 46.8 |
+| model | 3.1 | 3.8 | 3.5 | 5.1 | 3.3 | 18.7 |
+| wake | 3.4 | 3.5 | 3.5 | 4.4 | 3.5 | 18.3 |
+| read | 2.4 | 2.6 | 2.4 | 2.5 | 2.3 | 12.2 |
+| powerup | 2.5 | 2.4 | 1.9 | 2.7 | 2.0 | 11.5 |
+| write_margin | 1.2 | 1.7 | 1.1 | 2.7 | 1.1 | 7.9 |
+| sa_offset | 1.3 | 1.5 | 1.3 | 1.5 | 1.3 | 6.9 |
+| input_timing | 1.0 | 0.9 | 1.0 | 2.9 | 0.8 | 6.5 |
+| sleep |  |  | 5.5 |  |  | 5.5 |
+| fault small_header_phase (sleep) |  |  | 5.4 |  |  | 5.4 |
+| supply | 3.7 |  |  |  |  | 3.7 |
+| read_disturb | 0.6 | 0.5 | 0.8 | 0.5 | 0.7 | 3.1 |
+| fault dummy_wordline_held (supply) | 2.5 |  |  |  |  | 2.5 |
+| column configuration, sa_offset | 1.4 |  |  |  |  | 1.4 |
+| all ngspice runs, with the project tests |  |  |  |  |  | 150.7 |
 
-Every macro run spends some 45 s loading and setting up the macro before its operating point or transient, which over the 34 macro runs is about 25 of these minutes by estimate. The function bench writes and reads all sixteen words through the pins, which is most of its transient. Against the run of aa2455d, the read bench costs 3.5 CPU-minutes more, because it now starts asleep and wakes before its reads, and the wake bench, which no longer takes a second sleep, 0.5 less. The sleep bench costs about the same, with a 2 us sleep from its DC solution in place of a 40 us settle.
+Every macro run spends some 45 s loading and setting up the macro before its operating point or transient, which over the 34 macro runs is about 25 of these minutes by estimate. The function bench writes and reads all sixteen words through the pins, which is most of its transient. Against the run of aa2455d, the read bench costs 3.4 CPU-minutes more, because it now starts asleep and wakes before its reads, and the wake bench, which no longer takes a second sleep, 2.4 less. The sleep bench, with a 2 us sleep from its DC solution in place of a 40 us settle, costs 0.9 less.
 
 ## Planted faults
 
@@ -322,7 +321,7 @@ The figures below come from `signoff sim signoff/bigkeep16.toml model --corner C
 
 Isolation comes 0.14 to 0.21 ns before the wordline end at every corner, so ISO closes the window. Both follow the replica bitline, ISO through its second detector and the inverter chain. The model's differential lies 2 to 20 % above the macro's. The cell deck drives its wordline from a kit buffer, which rises faster than the decoded wordline of the slice and of the macro, so the deck's latch node runs ahead of theirs. An error of 20 % moves the access time by amp_tau_ns * ln(1.2), under 4 ps. The model's built-in defaults are the tt figures above for the read path and the supply, those of commit 993276d for the input latches, sleep entry and inhibit, and those of commit 71abf12 for the sleep current and the wake charge.
 
-The sleep and wake figures below come from the model bench of the clean-clone CI run of 3719f67, in which the macro run starts asleep at the DC solution of the sleeping macro and the wake comparison uses its first release (model figures unless they say transistor, extracted column).
+The sleep and wake figures below come from the model bench of the clean-clone CI run of 136f05b, in which the macro run starts asleep at the DC solution of the sleeping macro and the wake comparison uses its first release (model figures unless they say transistor, extracted column).
 
 | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
