@@ -505,9 +505,15 @@ model with the transistor macro on one pin sequence. In the runs of commit
 extracted column), its access time lies within 2.5 % and its wake time within
 0.7 % of the transistor figures at the five corners (limit 15 %), and its
 differential lies 2 to 20 % above the transistor one. The set-up and hold
-figures that it characterises are delays through the latches, and come out 45
-to 95 ps shorter in set-up than the bisection of the Input timing table, so
-add that margin when you rely on the model's checks.
+figures that it characterises are delays through the latches, not the
+bisection at the pins of the Input timing table. Against that table (clean-clone
+run of 136f05b), the set-up figures of the runs of 7284723 are 28 to 221 ps
+shorter, most for WE at fs_hot (433 against 654 ps), at every corner and input
+but CE and D at sf_cold, where they are 23 and 26 ps longer. Their
+hold figures are 12 to 109 ps less negative than the table's. The model's
+set-up check can therefore pass an input that the macro does not take: time
+your inputs to the set-up and hold times of the Input timing table, not to the
+model's checks.
 
 The built-in figures are the typical corner. To simulate another corner, pass
 the parameter file that the model bench writes at that corner::

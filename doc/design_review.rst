@@ -421,3 +421,10 @@ says extracted.
        than the recorded table. With the sleep floor, the runs of 3719f67
        and 136f05b: 30.2 and 26.5 minutes, 174.8 and 155.8 CPU-minutes.
      - pending (ci_budget), unmet after three attempts
+   * - R21
+     - low
+     - The model's set-up margin, taken at tt, was too small: WE at fs_hot
+       is 221 ps under the Input timing table.
+     - Set-up is timed to the Input timing table.
+     - Model and Input timing tables.
+     - done
