@@ -424,7 +424,7 @@ says extracted.
    * - R21
      - low
      - The model's set-up margin, taken at tt, was too small: WE at fs_hot
-       is 221 ps under the Input timing table.
+       is 221 ps under the Input timing table (extracted column).
      - Set-up is timed to the Input timing table.
      - Model and Input timing tables.
      - done
