@@ -507,10 +507,11 @@ extracted column), its access time lies within 2.5 % and its wake time within
 differential lies 2 to 20 % above the transistor one. The set-up and hold
 figures that it characterises are delays through the latches, not the
 bisection at the pins of the Input timing table. Against that table (clean-clone
-run of 136f05b), the set-up figures of the runs of 7284723 are 28 to 221 ps
-shorter, most for WE at fs_hot (433 against 654 ps), at every corner and input
-but CE and D at sf_cold, where they are 23 and 26 ps longer. Their
-hold figures are 12 to 109 ps less negative than the table's. The model's
+run of 136f05b, extracted column), the set-up figures of the runs of 7284723
+(extracted column) are 28 to 221 ps shorter, most for WE at fs_hot (433
+against 654 ps), at every corner and input but CE and D at sf_cold, where they
+are 23 and 26 ps longer. Their hold figures are 12 to 109 ps less negative
+than the table's. The model's
 set-up check can therefore pass an input that the macro does not take: time
 your inputs to the set-up and hold times of the Input timing table, not to the
 model's checks.

@@ -536,7 +536,10 @@ the run of aa2455d, and the function and model benches 3.3 more each, while the
 wake and sleep benches took 0.8 less. The run of 136f05b, whose benches
 differ only in the check of each run's DC start, took 26.5 minutes and 155.8
 CPU-minutes (9196 s user, 153 s system), so the load on the machine moves a
-whole run by some 10 %. The budget stays pending at 155.8 CPU-minutes.
+whole run by some 10 %. The clean-clone run of f0422b6, whose benches are
+those of 136f05b, took 32.6 minutes and 187.2 CPU-minutes (11007 s user,
+223 s system). The budget stays pending at its best figure, 155.8
+CPU-minutes.
 
 Device bypass changed a marginal start
 --------------------------------------
