@@ -511,10 +511,9 @@ run of 136f05b, extracted column), the set-up figures of the runs of 7284723
 (extracted column) are 28 to 221 ps shorter, most for WE at fs_hot (433
 against 654 ps), at every corner and input but CE and D at sf_cold, where they
 are 23 and 26 ps longer. Their hold figures are 12 to 109 ps less negative
-than the table's. The model's
-set-up check can therefore pass an input that the macro does not take: time
-your inputs to the set-up and hold times of the Input timing table, not to the
-model's checks.
+than the table's. By these figures the model's set-up check can pass an input
+that the macro does not take (no replay has shown one): time your inputs to the
+set-up and hold times of the Input timing table, not to the model's checks.
 
 The built-in figures are the typical corner. To simulate another corner, pass
 the parameter file that the model bench writes at that corner::

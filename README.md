@@ -341,7 +341,7 @@ In the clean-clone runs of 9d78e81 and aa2455d, after the solver guide changed, 
 
 The slice's inhibit follows a 1 us sleep and the macro's a 400 ns sleep. They differ by 0.19 ns at most, so the slice stands in for the macro. At sf_cold the bitline load reads 12.6 fF against about 20 fF elsewhere, because sat trails BL through the isolation device in the slope window, so the slope on BL sees less of the amplifier node. The whole bench took 20.1 CPU-minutes (user and system, `/usr/bin/time`) over the five corners, most of it in the macro transient.
 
-The set-up and hold times above are delays through the latches at their 50 % points, not the bisection at the pins of the Input timing table. Against that table (clean-clone run of 136f05b, extracted column) these model figures (runs of 7284723, extracted column) give set-up times 28 to 221 ps shorter, most for WE at fs_hot (0.433 ns against 654 ps), at every corner and input but CE and D at sf_cold, where they are 23 and 26 ps longer, and hold times 12 to 109 ps less negative. The model's set-up check can therefore pass an input that the macro does not take, so a host's inputs are timed to the Input timing table, not to the model's checks.
+The set-up and hold times above are delays through the latches at their 50 % points, not the bisection at the pins of the Input timing table. Against that table (clean-clone run of 136f05b, extracted column) these model figures (runs of 7284723, extracted column) give set-up times 28 to 221 ps shorter, most for WE at fs_hot (0.433 ns against 654 ps), at every corner and input but CE and D at sf_cold, where they are 23 and 26 ps longer, and hold times 12 to 109 ps less negative. By these figures the model's set-up check can pass an input that the macro does not take (no replay has shown one), so a host's inputs are timed to the Input timing table, not to the model's checks.
 
 ## Sleep sequencer
 
